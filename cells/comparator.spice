@@ -1,0 +1,41 @@
+* StrongARM comparator
+.subckt comparator inp inn ckc ibias outp outn vdd vss
+
+* bias mirror, 1:8
+XMB ibias ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L for mirror accuracy
+XMS src ibias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 uA tail sets t0 and tau as C/I
+
+* clocked tail
+XMT tail ckc src vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only, small drop
+
+* input pair
+XM1 dip inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ weak inversion for gm/I and noise
+XM2 din inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ weak inversion for gm/I and noise
+
+* cross-coupled latch
+* Keep the latch devices wide so they stay in weak inversion at 1.08 V and
+* 0 C. Narrow ones starve the stack there and the tail no longer sets tau.
+XM3 xp xn dip vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ low Vgs for stack headroom
+XM4 xn xp din vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ low Vgs for stack headroom
+XM5 xp xn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ raises the metastable level
+XM6 xn xp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ raises the metastable level
+
+* Slow the differential mode only: a cap between the latch nodes sets tau
+* while the common-mode discharge, and with it t0, is left alone.
+XCC1 xp xn cap_cmim w=4.5u l=4.5u $ about 30 fF, tau near 0.7 ns at typical
+XCC2 xn xp cap_cmim w=4.5u l=4.5u $ reversed copy keeps both nodes alike
+
+* reset switches
+XR1 xp ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ resets within a few ns
+XR2 xn ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ resets within a few ns
+XR3 dip ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ clears decision memory
+XR4 din ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ clears decision memory
+
+* output buffers
+* Skew the inverters (strong NMOS, weak PMOS) so the trip point sits well
+* below the latch's metastable level and an undecided latch keeps both low.
+XBN1 outp xp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
+XBP1 outp xp vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
+XBN2 outn xn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
+XBP2 outn xn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
+.ends comparator

@@ -1,0 +1,85 @@
+* SILTRIMSAR macro
+
+.subckt siltrimsar VDD VSS VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY TFLAG
+
+* pin buffers
+XBclk clk_b CLK VDD VSS sg13g2_buf_1
+XBrst rst_b RST_N VDD VSS sg13g2_buf_1
+XBt4 trim4 TRIM4 VDD VSS sg13g2_buf_1
+XBt3 trim3 TRIM3 VDD VSS sg13g2_buf_1
+XBt2 trim2 TRIM2 VDD VSS sg13g2_buf_1
+XBt1 trim1 TRIM1 VDD VSS sg13g2_buf_1
+XBt0 trim0 TRIM0 VDD VSS sg13g2_buf_1
+
+* sampling switches and phases
+Xsmp VINP VINN smp vtop top_p top_n drv_en
++ bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bpp9 bppd
++ bpn1 bpn2 bpn3 bpn4 bpn5 bpn6 bpn7 bpn8 bpn9 bpnd VDD VSS sampler
+
+* capacitor array, drivers and VCM/VTOP divider
+Xdac top_p top_n
++ bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bpp9 bppd
++ bpn1 bpn2 bpn3 bpn4 bpn5 bpn6 bpn7 bpn8 bpn9 bpnd
++ dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
++ dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ drv_en vtop VREF VDD VSS cdac
+
+* comparator, time comparators and ring oscillator
+* A positive input lowers top_p, so top_n drives the comparator's plus input.
+Xcore top_n top_p en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int VDD VSS decision_core
+
+* logic, cosimulated from rtl/siltrimsar_ctrl.sv
+* The deck defines the model siltrimsar_logic, which names the compiled RTL.
+Ain [clk_b rst_b ck_int tcp tcn] [d_clk d_rst d_ck d_tcp d_tcn] siltrimsar_in
+Alogic [d_clk d_rst d_ck d_tcp d_tcn]
++ [d_smp d_en d_sel1 d_sel0
++  d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1
++  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1
++  d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0 d_rdy d_tf] siltrimsar_logic
+Aout [d_smp d_en d_sel1 d_sel0
++  d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1
++  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1
++  d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0 d_rdy d_tf]
++ [l_smp l_en l_sel1 l_sel0
++  l_dp9 l_dp8 l_dp7 l_dp6 l_dp5 l_dp4 l_dp3 l_dp2 l_dp1
++  l_dn9 l_dn8 l_dn7 l_dn6 l_dn5 l_dn4 l_dn3 l_dn2 l_dn1
++  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY TFLAG] siltrimsar_out
+.model siltrimsar_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model siltrimsar_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* logic outputs into the analog blocks through standard-cell buffers
+* DOUT, DRDY and TFLAG leave the macro from the logic itself, so they get no
+* analog buffer here.
+XBsmp smp l_smp VDD VSS sg13g2_buf_1
+XBen en l_en VDD VSS sg13g2_buf_1
+XBsel1 sel1 l_sel1 VDD VSS sg13g2_buf_1
+XBsel0 sel0 l_sel0 VDD VSS sg13g2_buf_1
+XBdp1 dp1 l_dp1 VDD VSS sg13g2_buf_1
+XBdp2 dp2 l_dp2 VDD VSS sg13g2_buf_1
+XBdp3 dp3 l_dp3 VDD VSS sg13g2_buf_1
+XBdp4 dp4 l_dp4 VDD VSS sg13g2_buf_1
+XBdp5 dp5 l_dp5 VDD VSS sg13g2_buf_1
+XBdp6 dp6 l_dp6 VDD VSS sg13g2_buf_1
+XBdp7 dp7 l_dp7 VDD VSS sg13g2_buf_1
+XBdp8 dp8 l_dp8 VDD VSS sg13g2_buf_1
+XBdp9 dp9 l_dp9 VDD VSS sg13g2_buf_1
+XBdn1 dn1 l_dn1 VDD VSS sg13g2_buf_1
+XBdn2 dn2 l_dn2 VDD VSS sg13g2_buf_1
+XBdn3 dn3 l_dn3 VDD VSS sg13g2_buf_1
+XBdn4 dn4 l_dn4 VDD VSS sg13g2_buf_1
+XBdn5 dn5 l_dn5 VDD VSS sg13g2_buf_1
+XBdn6 dn6 l_dn6 VDD VSS sg13g2_buf_1
+XBdn7 dn7 l_dn7 VDD VSS sg13g2_buf_1
+XBdn8 dn8 l_dn8 VDD VSS sg13g2_buf_1
+XBdn9 dn9 l_dn9 VDD VSS sg13g2_buf_1
+
+* wire loads on the long control nets
+XWsmp smp VSS cparasitic c=10f
+XWen en VSS cparasitic c=5f
+XWsel1 sel1 VSS cparasitic c=5f
+XWsel0 sel0 VSS cparasitic c=5f
+XWtcp tcp VSS cparasitic c=3f
+XWtcn tcn VSS cparasitic c=3f
+XWck ck_int VSS cparasitic c=3f
+.ends siltrimsar

@@ -1,0 +1,117 @@
+// SILTRIMSAR conversion control
+`timescale 1ns / 1ps
+
+module siltrimsar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ck_int,
+    input  logic       tcp,
+    input  logic       tcn,
+    output logic       smp,
+    output logic       en,
+    output logic [1:0] sel,
+    output logic [8:0] dacp,
+    output logic [8:0] dacn,
+    output logic [9:0] dout,
+    output logic       drdy,
+    output logic       tflag
+);
+
+    localparam logic [3:0] FIRST_G2 = 4'd5;
+    localparam logic [3:0] FIRST_G3 = 4'd8;
+    localparam logic [3:0] LAST = 4'd10;
+
+    // Conversion state is held clear while CLK is high, so a rising CLK
+    // always stops the ring and hands the plates back to the sampler.
+    logic clear;
+    assign clear = clk | ~rst_n;
+
+    logic [3:0] stage;
+    logic       finished;
+    logic       g3_zero;
+    logic signed [10:0] sum;
+
+    logic up, down, zero;
+    assign up = tcp & ~tcn;
+    assign down = tcn & ~tcp;
+    assign zero = ~(up | down);
+
+    logic [3:0] next_stage;
+    logic       next_finished;
+    always_comb begin
+        next_stage = stage + 4'd1;
+        next_finished = 1'b0;
+        if (stage != 4'd0) begin
+            if (zero) begin
+                if (stage < FIRST_G2) next_stage = FIRST_G2;
+                else if (stage < FIRST_G3) next_stage = FIRST_G3;
+                else next_finished = 1'b1;
+            end else if (stage == LAST) begin
+                next_finished = 1'b1;
+            end
+        end
+    end
+
+    logic signed [10:0] weight;
+    assign weight = (stage >= 4'd1 && stage <= 4'd9) ? (11'sd1 <<< (4'd9 - stage)) : 11'sd0;
+
+    logic signed [10:0] next_sum;
+    assign next_sum = up ? sum + weight : (down ? sum - weight : sum);
+
+    // Stage digits and DAC groups
+    always_ff @(posedge ck_int or posedge clear) begin
+        if (clear) begin
+            stage <= 4'd0;
+            finished <= 1'b0;
+            g3_zero <= 1'b0;
+            sum <= 11'sd0;
+            dacp <= 9'd0;
+            dacn <= 9'd0;
+            sel <= 2'b00;
+        end else if (!finished) begin
+            stage <= next_stage;
+            finished <= next_finished;
+            if (stage != 4'd0) begin
+                sum <= next_sum;
+                if (stage <= 4'd9) begin
+                    if (up) dacp[stage-1] <= 1'b1;
+                    if (down) dacn[stage-1] <= 1'b1;
+                end
+                if (stage >= FIRST_G3 && zero) g3_zero <= 1'b1;
+            end
+            if (next_stage >= FIRST_G3) sel <= 2'b10;
+            else if (next_stage >= FIRST_G2) sel <= 2'b01;
+            else sel <= 2'b00;
+        end
+    end
+
+    // Output word, flag and ready
+    // A G3 stage that returned 00 makes d10 zero, and the word then takes the
+    // upper code of the transition it sits on.
+    logic ready;
+    logic signed [11:0] code;
+    assign code = 12'sd512 + next_sum - ((stage == LAST && down) ? 12'sd1 : 12'sd0);
+
+    always_ff @(posedge ck_int or negedge rst_n) begin
+        if (!rst_n) begin
+            dout <= 10'd0;
+            tflag <= 1'b0;
+            ready <= 1'b0;
+        end else if (!clk && !finished) begin
+            if (stage == 4'd0) begin
+                ready <= 1'b0;
+            end else if (next_finished) begin
+                dout <= code[9:0];
+                tflag <= g3_zero | (stage >= FIRST_G3 && zero);
+                ready <= 1'b1;
+            end
+        end
+    end
+
+    // DRDY falls exactly at the sample edge: during the conversion it follows
+    // the conversion's own finish, during acquisition the last result.
+    assign drdy = ready & (clk | finished);
+    assign smp = clk;
+    assign en = rst_n & ~clk & ~finished;
+
+endmodule

@@ -1,0 +1,1 @@
+"""SILTRIMSAR measurement and planning code."""

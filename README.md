@@ -1,0 +1,99 @@
+# SILTRIMSAR
+
+SILTRIMSAR is a 10-bit, 1 MS/s ternary SAR ADC hard macro on IHP SG13G2 sg13_lv
+devices, made for the multiplexed ECG and PPG channels of a wearable monitor
+within 60 uW. It runs from 1.08 to 1.32 V over 0 to 85 C, with the reference
+equal to the supply. Its comparator is slow on purpose: when a decision is
+still open at a delayed strobe, the residue is taken as near zero, the stage
+returns the third level 00, the DAC stays put and the logic skips the rest of
+that stage's group. A 5-bit trim of the ring oscillator sets where the last
+group's 00 band lies.
+
+```
+                 VREF VDD VSS                          TRIM[4:0]
+                   |                                        |
+ VINP --[sampler]--+--[cdac P]-- top_p --+          +--[ringosc + trim DAC]--+
+ VINN --[sampler]--+--[cdac N]-- top_n --+          |   ckc, taps, ck_int    |
+                        ^ dp/dn[9:1]      |          |   ibias (fixed)        |
+                        |                 +-->[comparator]--outp/outn-->[timecomp]--tcp/tcn--+
+                        |                     (StrongARM + inverter buffers)  ^ strobe        |
+                        |                                                     | sel[1:0]      |
+ CLK, RST_N ----->[siltrimsar_ctrl.sv]<---------------------------------------+---------------+
+                        |--> DOUT[9:0], DRDY, TFLAG            decision_core = comparator,
+                                                               timecomp, ringosc
+```
+
+## Using the macro
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | supply | Reference, equal to VDD, a separate pin so that its power can be measured |
+| VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
+| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples |
+| RST_N | in | Asynchronous reset, active low |
+| TRIM[4:0] | in | Oscillator trim. 16 (10000) is the untrimmed code |
+| DOUT[9:0] | out | Offset binary output word, valid while DRDY is high |
+| DRDY | out | Conversion done. It falls at the next sample edge |
+| TFLAG | out | High when the last-stage digit d10 of the previous conversion was zero |
+
+A conversion starts at the falling edge of CLK. The top-plate switch opens
+first, the bottom-plate gates follow, the plates move to VCM and the ring
+oscillator starts. Its first period is a start-up period, and every later
+period decides one stage. A rising CLK always stops the ring and hands the
+plates back to the sampler, so a conversion must end before it. The groups are
+stages 1 to 4, 5 to 7 and 8 to 10. When any stage of the last group returns 00,
+the word takes the upper code of the transition it sits on and TFLAG is set, so
+the fraction of conversions with TFLAG high is twice the last group's threshold
+over a uniform input. The tester trims TRIM until half of the flags are set.
+
+## Results
+
+Every figure below names its run. All are schematic figures (no block is drawn
+yet) unless stated.
+
+| Figure | Limit | Value | Corner | Source and run |
+|---|---|---|---|---|
+| (filled in below) | | | | |
+
+The rows that are not met yet, and the parts not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Building and testing
+
+The project needs these tools, which the machine image provides: ngspice 45
+with XSPICE and d_cosim, Icarus Verilog 13 (built with libvvp for d_cosim),
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, GNU make, and
+`signoff`, the project's sign-off command. Only a run of `signoff` whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
+
+Pass the tests (the project's own measurement code and the RTL build):
+
+    make test
+
+Run the whole converter at the typical corner:
+
+    make typ
+
+Run the sign-off as CI does:
+
+    bash .ci/run
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | One subcircuit a file. cdac.spice and ringosc.spice are written by cdac.py and ringosc.py beside them |
+| rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
+| benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py |
+| siltrimsar/ | Measurement code of the benches |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code |
+| doc/ | The design review table and the failure log |
+
+## CI times
+
+| Run | Time on one core |
+|---|---|
+| (filled in below) | |
