@@ -78,7 +78,7 @@ Ctflag TFLAG 0 5f
 .control
 set num_threads=1
 save {vectors} i(vdd) i(vref)
-tran 2n {stop:.0f}n
+tran 0.5n {stop:.0f}n
 meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
 meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
 let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6

@@ -26,46 +26,50 @@ XBt4 trim4 t4_s vddl 0 sg13g2_buf_1
 XBs0 sel0 s0_s vddl 0 sg13g2_buf_1
 XBs1 sel1 s1_s vddl 0 sg13g2_buf_1
 
-XDUT en trim0 trim1 trim2 trim3 trim4 sel0 sel1 ckc strobe ck_int ibias vdd 0 ringosc
+* the oscillator inside the decision core, with its real comparator and
+* time-comparator loads; the comparator inputs rest at VTOP
+Vcm cm 0 {0.75*vdd}
+Rinp cm inp 1k
+Rinn cm inn 1k
+Cinp inp 0 2p
+Cinn inn 0 2p
+XDUT inp inn en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int vdd 0 decision_core
 
-* loads: comparator clock, logic inputs, comparator bias diode
-XCck ckc 0 cparasitic c=15f
-XCckw ckc 0 cparasitic c=5f
-XLstb stb_o strobe vddl 0 sg13g2_buf_1
-XCstb strobe 0 cparasitic c=3f
+* loads: logic inputs
+XLtcp tcp_o tcp vddl 0 sg13g2_buf_1
+XLtcn tcn_o tcn vddl 0 sg13g2_buf_1
 XLcki cki_o ck_int vddl 0 sg13g2_buf_1
 XCcki ck_int 0 cparasitic c=3f
-XMcmp ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 
 * every ring node forced to one level, released at t = 0 with en already high
-.ic v(xdut.ring0)={start}
-.ic v(xdut.ring1)={start}
-.ic v(xdut.ring2)={start}
-.ic v(xdut.ring3)={start}
-.ic v(xdut.ring4)={start}
-.ic v(xdut.ring5)={start}
-.ic v(xdut.ring6)={start}
-.ic v(xdut.ring7)={start}
-.ic v(xdut.ring8)={start}
-.ic v(xdut.ring9)={start}
-.ic v(xdut.ring10)={start}
-.ic v(xdut.ring11)={start}
-.ic v(xdut.ring12)={start}
-.ic v(xdut.ring13)={start}
-.ic v(xdut.ring14)={start}
-.ic v(xdut.ring15)={start}
-.ic v(xdut.ring16)={start}
-.ic v(xdut.ring17)={start}
-.ic v(xdut.ring18)={start}
-.ic v(xdut.ring19)={start}
-.ic v(xdut.ring20)={start}
+.ic v(xdut.xosc.ring0)={start}
+.ic v(xdut.xosc.ring1)={start}
+.ic v(xdut.xosc.ring2)={start}
+.ic v(xdut.xosc.ring3)={start}
+.ic v(xdut.xosc.ring4)={start}
+.ic v(xdut.xosc.ring5)={start}
+.ic v(xdut.xosc.ring6)={start}
+.ic v(xdut.xosc.ring7)={start}
+.ic v(xdut.xosc.ring8)={start}
+.ic v(xdut.xosc.ring9)={start}
+.ic v(xdut.xosc.ring10)={start}
+.ic v(xdut.xosc.ring11)={start}
+.ic v(xdut.xosc.ring12)={start}
+.ic v(xdut.xosc.ring13)={start}
+.ic v(xdut.xosc.ring14)={start}
+.ic v(xdut.xosc.ring15)={start}
+.ic v(xdut.xosc.ring16)={start}
+.ic v(xdut.xosc.ring17)={start}
+.ic v(xdut.xosc.ring18)={start}
+.ic v(xdut.xosc.ring19)={start}
+.ic v(xdut.xosc.ring20)={start}
 
 .options method=gear reltol=1e-4
 .csparam vdd_c = {vdd}
 .control
 set num_threads=1
-save ckc i(VDD)
+save v(xdut.ckc) i(VDD)
 let half = vdd_c/2
 let high = 0.9*vdd_c
 let low = 0.1*vdd_c
@@ -85,17 +89,17 @@ foreach c 0 31
     tran 20p 330n
 
     * first full-swing rising edge of ckc after it was low
-    let v0 = v(ckc)[0]
+    let v0 = v(xdut.ckc)[0]
     if v0 < low
       let t_low = 0
     else
-      meas tran t_low when v(ckc)=$lo fall=1
+      meas tran t_low when v(xdut.ckc)=$lo fall=1
     end
-    meas tran t_edge when v(ckc)=$hi rise=1 td=t_low
+    meas tran t_edge when v(xdut.ckc)=$hi rise=1 td=t_low
 
     * steady period later in the same run
-    meas tran t_a when v(ckc)=$hv rise=4
-    meas tran t_b when v(ckc)=$hv rise=7
+    meas tran t_a when v(xdut.ckc)=$hv rise=4
+    meas tran t_b when v(xdut.ckc)=$hv rise=7
     let period = (t_b - t_a)/3
     let delay = t_edge/period
     let p_ns = period*1e9

@@ -48,7 +48,10 @@ def simulate(env, name, body):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["run"], stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if done.returncode != 0 or "simulation interrupted" in text.lower() or "error" in text.lower().replace("error_", ""):
+    # batch mode ends every .control run with an 'empty netlist' note, so
+    # look for the failures themselves
+    failures = ("aborted", "timestep too small", "no such vector", "failed!", "interrupted")
+    if done.returncode != 0 or any(f in text.lower() for f in failures):
         sys.exit(f"trim: ngspice failed on {deck}, see {log}")
     return text
 
@@ -140,7 +143,7 @@ XLn ltn tcn vdd 0 sg13g2_buf_1
 XLk lck ck_int vdd 0 sg13g2_buf_1
 .control
 save v(inp) v(inn) v(xc.ckc) v(ck_int) v(tcp) v(tcn) v(xc.outp) v(xc.outn) v(xc.strobe)
-tran 1n {START_NS + RAMP_NS}n
+tran 0.2n {START_NS + RAMP_NS}n
 let vin = v(inp) - v(inn)
 wrdata ramp_{code}.txt vin v(xc.ckc) v(ck_int) v(tcp) v(tcn) v(xc.outp) v(xc.outn) v(xc.strobe)
 .endc

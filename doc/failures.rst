@@ -45,6 +45,39 @@ Tracking HD3 at the limit at slow_cold
    Gates of 0.3 um per unit gave -66.7 dBc, because the gate resistance
    peaks at mid-rail. Gates of 0.5 um per unit give -70.8 dBc.
 
+Ring oscillator and bias
+------------------------
+
+Diode and resistor reference too slow at slow_cold
+   A PMOS diode over a poly resistor made the period 1.59 times its typical
+   value at slow_cold, because the current follows VDD - Vsg and the wcs
+   resistor. The reference is now the Vgs of a strong-inversion NMOS across
+   800 um of rppd, with a follower loop and a start-up kick.
+
+Current fell 25% at slow_hot
+   A weak-inversion Vgs reference has a negative temperature coefficient. A
+   strong-inversion device gives a flat current within 5%.
+
+Period collapsed to 4.7 ns
+   Starving sources of 1 to 3 um length dumped their channel charge onto the
+   ring nodes. Sources of 0.25 um length and small area fixed it.
+
+Mirror ratio spread from 2.3 to 6.1 over corners
+   A 0.15 um diode against wider sources suffered the narrow-width effect,
+   and fast_cold ran at 41 ns. Diode and sources are now fingers of one
+   width, giving 28.4 ns.
+
+ck_int fell early in the first period
+   The wrapped tap rests high while the ring is stopped. It is gated by the
+   tap half a period earlier, which rests low.
+
+Inverted taps lagged by 0.26 ns
+   Falling ring edges were slower than rising ones. Stronger NMOS sources and
+   two or three logic inverters per tap by polarity equalise them.
+
+Ring drew 10.5 uW running
+   Minimum logic and smaller sense gates bring it to 7.6 uW.
+
 Whole converter
 ---------------
 
@@ -52,6 +85,24 @@ Codes run far over its 15-minute aim
    The first typical codes run took 7.3 minutes for 3 conversions. ngspice
    spends 85% of the time loading the PSP models of about 800 transistors,
    with 3,600 time points per conversion. The saved nodes were already the
-   14 that the figures need. reltol was relaxed from 1e-4 to 1e-3 for this
-   bench (1.8 times faster), the logic's output pins lost their analog
-   buffers, and the warm-up conversion was dropped.
+   14 that the figures need. The logic's output pins lost their analog
+   buffers and the offset staircase went from eight to four inputs. The
+   output step stays at 0.5 ns, which ngspice also takes as its largest
+   time step: at 2 ns a mismatch sample stopped with a timestep too small in
+   its first conversion. reltol stays at 1e-4:
+   gear at 1e-3 and trapezoidal integration at 1e-3 both stopped with a
+   timestep too small during a conversion.
+
+First conversions wrong by 8 LSB
+   The logic holds the top-plate switch open at the operating point, so the
+   floating top plates started near 0.1 V. Closing the switch pulled VTOP
+   down to 0.45 V, which recovers through the divider over microseconds, and
+   the comparator ran slow at that common mode until a G2 stage returned 00
+   on an 11 LSB residue. The bench now starts the top plates at VTOP with an
+   initial condition, as after any earlier acquisition.
+
+Trim bench over its time limit
+   The first trim bench ramped over 150 periods at a 0.05 ns output step and
+   took over 20 minutes at one corner. The ramp is now 50 periods long at a
+   0.2 ns output step. A 1 ns step, which is also the largest time step,
+   stopped with a timestep too small at the comparator input.

@@ -1,0 +1,36 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import codes_post  # noqa: E402
+
+WIDTH = len(codes_post.COLUMNS)
+
+
+def write(tmp_path, lines):
+    path = tmp_path / "codes.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waveforms_are_read_in_nanoseconds(tmp_path):
+    row = lambda t, v: " ".join(f"{t:e} {v}" for _ in range(WIDTH))
+    time, wave = codes_post.read_waveforms(write(tmp_path, [row(0.0, 0.0), row(1e-6, 1.2)]))
+    assert time == pytest.approx([0.0, 1000.0])
+    assert wave["drdy"] == pytest.approx([0.0, 1.2])
+
+
+def test_a_short_line_is_refused(tmp_path):
+    good = " ".join("0 0" for _ in range(WIDTH))
+    with pytest.raises(ValueError):
+        codes_post.read_waveforms(write(tmp_path, [good, "0 0 0"]))
+
+
+def test_a_garbled_or_empty_record_is_refused(tmp_path):
+    good = " ".join("0 0" for _ in range(WIDTH))
+    with pytest.raises(ValueError):
+        codes_post.read_waveforms(write(tmp_path, [good, good.replace("0", "x", 1)]))
+    with pytest.raises(ValueError):
+        codes_post.read_waveforms(write(tmp_path, []))
