@@ -88,6 +88,13 @@ foreach c 0 31
     reset
     tran 20p 330n
 
+    * A ring that never starts must still print a failing figure: a failed
+    * measure keeps the value set here, the whole run and a 40 ns period.
+    let t_low = 0
+    let t_edge = 330e-9
+    let t_a = 0
+    let t_b = 120e-9
+
     * first full-swing rising edge of ckc after it was low
     let v0 = v(xdut.ckc)[0]
     if v0 < low

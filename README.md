@@ -49,15 +49,43 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 
 ## Results
 
-Every figure below names its run. All are schematic figures (no block is drawn
-yet) unless stated.
+All figures are from schematic simulation: no block is drawn yet, so the
+threshold rows, which the specification sets on the extracted core, judge the
+schematic core for now. The sign-off figures come from `signoff run
+signoff/siltrimsar.toml`, and `signoff/pending` lists every row that is not
+met or not built, which CI prints.
 
-| Figure | Limit | Value | Corner | Source and run |
-|---|---|---|---|---|
-| (filled in below) | | | | |
+### Sign-off rows
 
-The rows that are not met yet, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+CODES_TABLE
+
+### Block figures
+
+These come from the block benches, run once with `signoff sim` at the corners
+named. They are not rows of the sign-off.
+
+| Figure | Budget | typ | slow_cold | slow_hot | fast_cold | Bench |
+|---|---|---|---|---|---|---|
+| Tracking HD3, 500 kHz full scale (dBc) | -66 or less | -85.9 | -70.8 | -77.6 | not run | sampler_track.sp |
+| MSB settling to 1/4 LSB (ns) | about 12 | 3.8 | 8.5 | not run | not run | dac_settle.sp |
+| alpha, array over top-plate capacitance | | 0.963 | 0.964 | | | dac_settle.sp |
+| VCM and VTOP divider (uW) | 2 | 1.24 | 0.75 | 0.92 | not run | sampler_track.sp |
+| Comparator tau (ns) | | 0.72 | 0.94 | 0.85 | 0.66 | comparator_delay.sp |
+| Comparator decision time at 1 mV (ns) | | 7.76 | 9.25 | 9.99 | 7.60 | comparator_delay.sp |
+| Buffer trip below the metastable level (mV) | 100 or more | 331 | 119 | 214 | 495 | comparator_meta.sp |
+| Comparator noise, estimate from .noise (uV rms) | 400 | 305 | 277 | 371 | 278 | comparator_noise.sp |
+| Comparator and buffers at 10 decisions/us (uW) | 5 | 3.70 | 2.97 | 3.16 | 4.30 | comparator_delay.sp |
+| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 32.1 / 27.4 / 24.2 | 37.1 / 32.1 / 28.7 | 35.3 / 30.7 / 27.5 | 33.4 / 28.4 / 24.9 | ring_period.sp |
+| Largest trim step (% of delay) | about 1.1 | 1.07 | 0.98 | 0.95 | 1.09 | ring_period.sp |
+| Trim span, code 0 over code 31 | 1.35 to 1.55 | 1.32 | 1.29 | 1.28 | 1.34 | ring_period.sp |
+| tap1 / tap2 / tap3 after ckc (ns) | | 5.29 / 7.39 / 8.73 | 6.24 / 8.57 / 10.15 | 5.95 / 8.20 / 9.71 | 5.47 / 7.72 / 9.11 | ring_period.sp |
+| Ring, trim DAC and bias (uW) | 8 | 7.57 | 5.84 | 5.76 | 9.92 | ring_period.sp |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the
+integration phase is frozen at a bias point and its .noise is integrated over
+a 1 ns window. The trim span is short of its 1.35 target at every corner, and
+the ring exceeds its 8 uW budget at fast_cold (1.32 V), where the budget was
+set at 1.2 V.
 
 ## Building and testing
 
