@@ -65,7 +65,9 @@ XCcki ck_int 0 cparasitic c=3f
 .ic v(xdut.xosc.ring19)={start}
 .ic v(xdut.xosc.ring20)={start}
 
-.options method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 the operating point from every node high failed at
+* slow_cold, code 0
+.options method=gear reltol=1e-3
 .csparam vdd_c = {vdd}
 .control
 set num_threads=1

@@ -101,6 +101,12 @@ First conversions wrong by 8 LSB
    on an 11 LSB residue. The bench now starts the top plates at VTOP with an
    initial condition, as after any earlier acquisition.
 
+No operating point for the start-up bench at slow_cold
+   With every ring node forced high at code 0, the operating point failed
+   with a timestep too small at reltol 1e-4. The start-up bench measures
+   edges to a fraction of a period and runs at reltol 1e-3, which converges
+   at every corner.
+
 Trim bench over its time limit
    The first trim bench ramped over 150 periods at a 0.05 ns output step and
    took over 20 minutes at one corner. The ramp is now 50 periods long at a
