@@ -29,7 +29,8 @@ def pwl(sign):
 
 def main():
     plan = codes_plan.sequence()
-    stop = len(plan) * codes_plan.PERIOD_NS
+    # run into the next acquisition, where the last word is read
+    stop = len(plan) * codes_plan.PERIOD_NS + codes_plan.ACQUISITION_NS
     static = [n for n, (group, _) in enumerate(plan) if group == "static"]
     window = (static[0] * codes_plan.PERIOD_NS, (static[-1] + 1) * codes_plan.PERIOD_NS)
     vectors = " ".join(["v(clk)", "v(drdy)", "v(tflag)", "v(xdut.xcore.ckc)"] + [f"v({b.lower()})" for b in BITS])
