@@ -112,3 +112,24 @@ Trim bench over its time limit
    took over 20 minutes at one corner. The ramp is now 50 periods long at a
    0.2 ns output step. A 1 ns step, which is also the largest time step,
    stopped with a timestep too small at the comparator input.
+
+Every word at slow_hot within 32 LSB of mid-scale
+   At slow_hot every G1 stage returned 00, even for a full-scale input, and
+   the word stopped at 480 or 543. The comparator's decision time does not
+   fall below its integration time however large the input (6.4 ns at 50 mV
+   at slow_hot), while tap1, eight stage delays after ckc, comes at 5.95 ns.
+   G1 then over-ranges. The fix is to strobe G1 and G2 later, at 10 and 12
+   stage delays, which puts their thresholds between 3 and 16 mV at every
+   corner against an over-range limit of 72 mV for G1 and 8 mV for G2. It is
+   not applied yet, and static_corners stays pending.
+
+One mismatch sample with every G1 and G2 stage at 00
+   The second fixed-seed sample at typ returned 00 in G1 and G2 for every
+   input, so its words stayed within 4 LSB of mid-scale. The cause has not
+   been traced yet, and static_mismatch stays pending.
+
+Last word of the codes bench never read
+   The codes deck stopped at the rising CLK edge after the last conversion,
+   before the acquisition in which its word is read, so the measurement
+   refused the record. The deck now runs 250 ns into that acquisition.
+

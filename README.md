@@ -57,7 +57,35 @@ met or not built, which CI prints.
 
 ### Sign-off rows
 
-CODES_TABLE
+These come from the clean-clone CI run of this tree on 2026-12-23 (`bash
+.ci/run`, commit a908084), read from its run folders. That run differed from
+this tree in two benches only: its start-up deck ran at reltol 1e-4, which
+lost the operating point at slow_cold (fixed here, and the four corners rerun
+by hand at 1e-3 gave the start-up figures below), and its codes deck stopped
+before the last word could be read, so the codes figures cover the first 23 of
+24 conversions.
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
+|---|---|---|---|---|---|---|---|
+| static_typ, worst code error (LSB) | 1 at typ | 449 | | | | | missed |
+| static_corners (LSB) | 2 | 449 | 0.75 | 449.5 | 449 | | missed |
+| static_mismatch (LSB) | 2 | | | | | samples 1 and 2: 454.5, 477.5 | missed |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 483 | 407 | 514 | 446 | samples 1 and 2: 424, 640 | met over 23 conversions |
+| offset, printed only (LSB) | | -0.25 | -0.25 | -0.50 | 0.00 | samples 1 and 2: 6.5, -0.5 | |
+| analog power over the code inputs (uW) | 60 with the logic | 13.9 | 11.8 | | | | logic share not built |
+| oscillator_startup (periods) | 1 | 0.90 | 0.78 | 0.79 | 0.96 | | met |
+| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | bench stopped | bench stopped | 0.22, 0.25, 0.30 (code 3) | 0.21, 0.25, 0.27 (code 26) | bench stopped | missed |
+| threshold_untrimmed, code 16 (of FS) | printed only | | | 1.01 | 0.07 | | |
+| alpha | | 0.964 | | 0.965 | 0.962 | | |
+| tap3 over decision time at 1/4 of FS, code 16 | | | | 0.87 | 1.10 | | |
+
+A design-session run of the trim bench at typ with a finer output step gave
+0.20, 0.22, 0.26 and 0.32 of FS at codes 15, 16, 17 and 19, before it reached
+its time limit. The codes rows fail because tap1 strobes G1 no later than the
+comparator's large-signal decision time, so a full-scale input returns 00 in
+G1 and over-ranges. At slow_cold, where tap1 falls 0.5 ns after that time, the
+converter meets 0.75 LSB over all 16 inputs including plus and minus 15/16 of
+full scale. The failure log gives the fix.
 
 ### Block figures
 
@@ -122,6 +150,14 @@ Run the sign-off as CI does:
 
 ## CI times
 
-| Run | Time on one core |
+| Run | Time |
 |---|---|
-| (filled in below) | |
+| codes, typical, one core, 3 conversions | 7.3 minutes in the first cut; 24 conversions take about 65 minutes |
+| codes, 7 runs (4 corners and 3 samples) in parallel | about 65 minutes |
+| trim, one corner | 15 to 20 minutes where it completes |
+| startup, one corner | 4 to 7 minutes |
+| whole clean-clone CI | about 100 minutes on 8 cores, far over the 30-minute aim |
+
+The codes bench is the longest run at about 65 minutes a corner on one core,
+against an aim of 15. ngspice spends most of its time evaluating the PSP
+models of about 800 transistors, and the failure log records what was cut.
