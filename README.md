@@ -150,14 +150,21 @@ Run the sign-off as CI does:
 
 ## CI times
 
+Times of the clean-clone CI run (8 cores shared by all runs, so each run saw
+some contention).
+
 | Run | Time |
 |---|---|
-| codes, typical, one core, 3 conversions | 7.3 minutes in the first cut; 24 conversions take about 65 minutes |
-| codes, 7 runs (4 corners and 3 samples) in parallel | about 65 minutes |
-| trim, one corner | 15 to 20 minutes where it completes |
-| startup, one corner | 4 to 7 minutes |
-| whole clean-clone CI | about 100 minutes on 8 cores, far over the 30-minute aim |
+| codes, typ | 78 minutes |
+| codes, slow_cold / slow_hot / fast_cold | 79 / 65 / 85 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 89 / 54 / stopped at the 100-minute limit |
+| trim, fast_cold / slow_hot | 20 / 17 minutes (typ and the samples stop early) |
+| startup, each corner | 5 to 7 minutes |
+| signoff run, whole | about 105 minutes |
 
-The codes bench is the longest run at about 65 minutes a corner on one core,
-against an aim of 15. ngspice spends most of its time evaluating the PSP
-models of about 800 transistors, and the failure log records what was cut.
+The codes bench is the longest run at 54 to 89 minutes a corner, against an
+aim of 15 minutes on one core, and the whole CI is far over its 30-minute aim.
+ngspice spends most of its time evaluating the PSP models of about 800
+transistors; the failure log records what was cut and what failed. The bench
+limit is now 95 minutes, so that a slow mismatch sample cannot hold the run
+past the CI limit.
