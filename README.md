@@ -59,7 +59,8 @@ met or not built, which CI prints.
 
 These come from the clean-clone CI run of this tree on 2026-12-23 (`bash
 .ci/run`, commit a908084), read from its run folders. That run differed from
-this tree in two benches only: its start-up deck ran at reltol 1e-4, which
+this tree in two benches and one time limit (the codes bench was held to 100
+minutes, now 95): its start-up deck ran at reltol 1e-4, which
 lost the operating point at slow_cold (fixed here, and the four corners rerun
 by hand at 1e-3 gave the start-up figures below), and its codes deck stopped
 before the last word could be read, so the codes figures cover the first 23 of
