@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings
 
 all: rtl generated
 
@@ -39,6 +39,24 @@ typ: rtl
 
 signoff: rtl
 	signoff run signoff/siltrimsar.toml
+
+# decision-core timing at the four corners and ten samples, outside the sign-off
+blocks:
+	mkdir -p $(BUILD)/blocks
+	status=0; \
+	signoff sim benches/blocks.toml core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold \
+	  --out $(BUILD)/signoff/blocks.sim.core_timing.corners || status=1; \
+	signoff sim benches/blocks.toml core_timing -j 1 --corner typ --samples 10 \
+	  --out $(BUILD)/signoff/blocks.sim.core_timing.samples || status=1; \
+	$(PYTHON) benches/core_timing_summary.py $(BUILD)/signoff/blocks.sim.core_timing.corners \
+	  $(BUILD)/signoff/blocks.sim.core_timing.samples $(BUILD)/blocks/core_timing.txt || status=1; \
+	exit $$status
+
+# each block's shortest bench at the three crossings, outside the sign-off
+CROSSINGS := slow_cold_fast_passives,slow_hot_fast_passives,fast_hot_low_supply
+crossings:
+	signoff sim benches/blocks.toml sampler_track dac_settle comparator_delay timecomp ring_period startup \
+	  --corner $(CROSSINGS) --out $(BUILD)/signoff/blocks.sim.crossings
 
 pending:
 	cat signoff/pending

@@ -27,6 +27,16 @@ def pwl(sign):
     return "\n".join(text)
 
 
+def trim_pins():
+    lines = []
+    for bit in reversed(range(5)):
+        if codes_plan.TRIM_CODE >> bit & 1:
+            lines += [f"Vt{bit} t{bit} 0 {{vdd}}", f"Rt{bit} t{bit} TRIM{bit} 1k"]
+        else:
+            lines.append(f"Rt{bit} TRIM{bit} 0 1k")
+    return "\n".join(lines)
+
+
 def main():
     plan = codes_plan.sequence()
     # run into the next acquisition, where the last word is read
@@ -53,23 +63,22 @@ Vinn sn 0 PWL(0 {{vdd/2}}
 Rinp sp VINP 200
 Rinn sn VINN 200
 
-* clock, reset and the untrimmed code 16
+* clock, reset and trim code {codes_plan.TRIM_CODE}
 Vclk clk_s 0 PULSE(0 {{vdd}} 0 200p 200p {codes_plan.ACQUISITION_NS:.0f}n {codes_plan.PERIOD_NS:.0f}n)
 Rclk clk_s CLK 100
 Vrst rst_s 0 PWL(0 0 100n 0 100.2n {{vdd}})
 Rrst rst_s RST_N 100
-Vt4 t4 0 {{vdd}}
-Rt4 t4 TRIM4 1k
-Rt3 TRIM3 0 1k
-Rt2 TRIM2 0 1k
-Rt1 TRIM1 0 1k
-Rt0 TRIM0 0 1k
+{trim_pins()}
 
 * The logic holds the top-plate switch open at the operating point, so the
 * floating top plates start at VTOP as after any earlier acquisition.
-.ic v(xdut.top_p)={{0.75*vref}} v(xdut.top_n)={{0.75*vref}}
+.ic v(xdut.top_p)={{0.5*vref}} v(xdut.top_n)={{0.5*vref}}
 Xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + {' '.join(BITS)} DRDY TFLAG siltrimsar
+
+* Keep ngspice's own 1 uV voltage tolerance here. At the configuration's
+* 10 uV, with xtrtol 5, every codes run stopped with a timestep too small.
+.options vntol=1e-6
 
 * output loads
 {chr(10).join(f'C{b} {b} 0 5f' for b in BITS)}
@@ -78,12 +87,19 @@ Ctflag TFLAG 0 5f
 
 .control
 set num_threads=1
+* xtrtol 3 keeps every G3 decision time within 0.02 ns of a run at 1, for a
+* quarter fewer iterations
+set xtrtol=3
+echo "codes: conversions at trim code {codes_plan.TRIM_CODE}"
 save {vectors} i(vdd) i(vref)
-tran 0.5n {stop:.0f}n
+tran 0.5n {stop:.0f}n 0 10n
 meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
 meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
 let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6
 print analog_power_uw
+* one core device's mismatch, the same chip as the trim decks of this seed
+let core_delvto_mv = @n.xdut.xcore.xcmp.xm1.nsg13_lv_nmos[delvto]*1e3
+print core_delvto_mv
 wrdata codes.txt {vectors}
 .endc
 .end

@@ -7,8 +7,8 @@ Vtc vddt 0 {vdd}
 Vref vref 0 {vref}
 
 * inputs around the top-plate level
-Vinp srcp 0 {0.75*vref}
-Vinn srcn 0 {0.75*vref}
+Vinp srcp 0 {0.5*vref}
+Vinn srcn 0 {0.5*vref}
 Rinp srcp inp 10k
 Rinn srcn inn 10k
 XCP inp 0 cparasitic c=2p
@@ -35,7 +35,7 @@ XCL2 tcn 0 cparasitic c=5f
 .control
 set num_threads=1
 let vh = vdd_c/2
-let vtop = 0.75*vref_c
+let vtop = 0.5*vref_c
 save ckc outp outn tcp tcn strobe inp inn i(vcmp) i(vtc) xcmp.xp xcmp.xn
 
 echo "vd_mv    td_ns   tcp tcn"

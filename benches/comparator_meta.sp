@@ -7,7 +7,7 @@ Vtc vddt 0 {vdd}
 
 * Tie both inputs to one node at the top-plate level. Separate top plates
 * would keep a differential kickback from the previous decision.
-Vin src 0 {0.75*vref}
+Vin src 0 {0.5*vref}
 Rin src in 5k
 XCIN in 0 cparasitic c=4p
 

@@ -4,8 +4,8 @@ Comparator input-referred noise estimate
 Vcmp vddc 0 {vdd}
 
 * inputs at the top-plate level, no source resistance
-Vinp inp 0 dc {0.75*vref} ac 1
-Vinn inn 0 dc {0.75*vref}
+Vinp inp 0 dc {0.5*vref} ac 1
+Vinn inn 0 dc {0.5*vref}
 
 * bias current and a held evaluation
 Ibias vddc ibias 1u

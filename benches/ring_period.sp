@@ -36,7 +36,7 @@ XLstb stb_o strobe vddl 0 sg13g2_buf_1
 XCstb strobe 0 cparasitic c=3f
 XLcki cki_o ck_int vddl 0 sg13g2_buf_1
 XCcki ck_int 0 cparasitic c=3f
-XMcmp ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcmp ibias ibias 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .options method=gear reltol=1e-4
 .csparam vdd_c = {vdd}
@@ -51,9 +51,9 @@ foreach c 0 1 15 16 17 30 31
   alterparam code = $c
   reset
   if $c = 16
-    tran 20p 440n
+    tran 0.1n 440n 0 0.2n
   else
-    tran 20p 280n
+    tran 0.1n 280n 0 0.2n
   end
   meas tran t_a when v(ckc)=$hv rise=2
   meas tran t_b when v(ckc)=$hv rise=6
@@ -67,7 +67,7 @@ foreach c 0 1 15 16 17 30 31
     meas tran v_ibias find v(ibias) at=10n
     let run_ua = -i_run*1e6
     let stop_ua = -i_stop*1e6
-    let p_uw = vdd_c*(0.35*run_ua + 0.65*stop_ua)
+    let p_uw = vdd_c*(0.25*run_ua + 0.75*stop_ua)
     echo "supply_run_ua = $&run_ua"
     echo "supply_stop_ua = $&stop_ua"
     echo "power_uw = $&p_uw"
@@ -108,7 +108,7 @@ let stmax = max(stmax, st30)
 echo "step_pct_max = $&stmax"
 let span = $p0/$p31
 echo "span = $&span"
-let td = $p16/42*1e9
+let td = $p16/14*1e9
 echo "stage_delay_ns = $&td"
 .endc
 .end

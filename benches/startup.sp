@@ -1,14 +1,16 @@
-ring oscillator start-up from forced ring states
+ring oscillator and bias reference start-up
 
 .param code=0 start=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 
-* supplies, the cell apart from the stimulus buffers
+* supplies, the cell apart from the load buffers
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 
-* stimulus through standard-cell buffers
+* Static pins through 1 kohm, as in the trim bench. Standard-cell buffers
+* resting at a rail here stopped runs with a timestep too small at their
+* output or inner node (sel0, xbs0.net1, xben.net1) at three corners.
 VEN en_s 0 {vdd}
 Vt0 t0_s 0 {vdd*b0}
 Vt1 t1_s 0 {vdd*b1}
@@ -17,18 +19,18 @@ Vt3 t3_s 0 {vdd*b3}
 Vt4 t4_s 0 {vdd*b4}
 Vs0 s0_s 0 0
 Vs1 s1_s 0 0
-XBen en en_s vddl 0 sg13g2_buf_1
-XBt0 trim0 t0_s vddl 0 sg13g2_buf_1
-XBt1 trim1 t1_s vddl 0 sg13g2_buf_1
-XBt2 trim2 t2_s vddl 0 sg13g2_buf_1
-XBt3 trim3 t3_s vddl 0 sg13g2_buf_1
-XBt4 trim4 t4_s vddl 0 sg13g2_buf_1
-XBs0 sel0 s0_s vddl 0 sg13g2_buf_1
-XBs1 sel1 s1_s vddl 0 sg13g2_buf_1
+RBen en_s en 1k
+RBt0 t0_s trim0 1k
+RBt1 t1_s trim1 1k
+RBt2 t2_s trim2 1k
+RBt3 t3_s trim3 1k
+RBt4 t4_s trim4 1k
+RBs0 s0_s sel0 1k
+RBs1 s1_s sel1 1k
 
 * the oscillator inside the decision core, with its real comparator and
-* time-comparator loads; the comparator inputs rest at VTOP
-Vcm cm 0 {0.75*vdd}
+* time-comparator loads; the comparator inputs rest at VCM
+Vcm cm 0 {0.5*vdd}
 Rinp cm inp 1k
 Rinn cm inn 1k
 Cinp inp 0 2p
@@ -50,24 +52,33 @@ XCcki ck_int 0 cparasitic c=3f
 .ic v(xdut.xosc.ring4)={start}
 .ic v(xdut.xosc.ring5)={start}
 .ic v(xdut.xosc.ring6)={start}
-.ic v(xdut.xosc.ring7)={start}
-.ic v(xdut.xosc.ring8)={start}
-.ic v(xdut.xosc.ring9)={start}
-.ic v(xdut.xosc.ring10)={start}
-.ic v(xdut.xosc.ring11)={start}
-.ic v(xdut.xosc.ring12)={start}
-.ic v(xdut.xosc.ring13)={start}
-.ic v(xdut.xosc.ring14)={start}
-.ic v(xdut.xosc.ring15)={start}
-.ic v(xdut.xosc.ring16)={start}
-.ic v(xdut.xosc.ring17)={start}
-.ic v(xdut.xosc.ring18)={start}
-.ic v(xdut.xosc.ring19)={start}
-.ic v(xdut.xosc.ring20)={start}
 
-* reltol 1e-3: at 1e-4 the operating point from every node high failed at
-* slow_cold, code 0
-.options method=gear reltol=1e-3
+* bias reference on its own supply ramp, its own current through Vrefsup
+.param ramp=1u
+VDDR vddr 0 DC {vdd} PWL(0 0 0.5u 0 {0.5u+ramp} {vdd})
+Vrefsup vddr vddr_ref 0
+Xref pref loop_out loop_in vddr_ref 0 biasref
+XWpref pref 0 cparasitic c=20f
+
+* loop break, closed at DC so both sides keep their operating point
+Vloop loop_in loop_out DC 0 AC 0
+Iloop 0 loop_in DC 0 AC 0
+
+* comparator bias mirror into a copy of its diode, through the current probe
+XMLcmp ibias pref vddr vddr sg13_lv_pmos w=53u l=1u ng=106 as=18.02p ad=18.02p ps=106.7u pd=106.7u
+Vibias ibias ibias_d 0
+XMLdiode ibias_d ibias_d 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWibias ibias 0 cparasitic c=3f
+
+* ring base current into a copy of its starving diode
+XMLbase nbias pref vddr vddr sg13_lv_pmos w=18u l=2.2u ng=36 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XMLnbias nbias nbias 0 0 sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* trim DAC units at code 0, where the open switches leave their drains at
+* the supply and their gates load pref the most
+XMLdac dac pref vddr vddr sg13_lv_pmos w=15.5u l=2.2u ng=31 as=5.27p ad=5.27p ps=31.68u pd=31.68u
+
+.options method=gear reltol=1e-4
 .csparam vdd_c = {vdd}
 .control
 set num_threads=1
@@ -88,28 +99,26 @@ foreach c 0 31
       alterparam start = 0
     end
     reset
-    tran 20p 330n
+    tran 0.1n 330n 0 0.5n
 
     * A ring that never starts must still print a failing figure: a failed
-    * measure keeps the value set here, the whole run and a 40 ns period.
+    * measure keeps the value set here, the whole run and a 50 ns period.
     let t_low = 0
     let t_edge = 330e-9
     let t_a = 0
-    let t_b = 120e-9
+    let t_b = 100e-9
 
     * first full-swing rising edge of ckc after it was low
     let v0 = v(xdut.ckc)[0]
-    if v0 < low
-      let t_low = 0
-    else
+    if v0 >= low
       meas tran t_low when v(xdut.ckc)=$lo fall=1
     end
     meas tran t_edge when v(xdut.ckc)=$hi rise=1 td=t_low
 
     * steady period later in the same run
-    meas tran t_a when v(xdut.ckc)=$hv rise=4
-    meas tran t_b when v(xdut.ckc)=$hv rise=7
-    let period = (t_b - t_a)/3
+    meas tran t_a when v(xdut.ckc)=$hv rise=3
+    meas tran t_b when v(xdut.ckc)=$hv rise=5
+    let period = (t_b - t_a)/2
     let delay = t_edge/period
     let p_ns = period*1e9
     let e_ns = t_edge*1e9
@@ -117,6 +126,108 @@ foreach c 0 31
     echo "delay_periods = $&delay"
     echo "period_ns = $&p_ns"
   end
+end
+
+* power down the ring for the bias reference runs
+echo "bias reference: operating point"
+alterparam start = 0
+reset
+alter @VDD[dc] = 0
+alter @VDDL[dc] = 0
+save i(Vibias) i(Vrefsup) v(vddr) v(loop_out) v(loop_in) i(Vloop)
+op
+let i_op = i(Vibias)
+let i_ua = i_op*1e6
+let p_uw = i(Vrefsup)*vdd_c*1e6
+set op_current = "$&i_op"
+echo "reference_current_ua = $&i_ua"
+echo "reference_power_uw = $&p_uw"
+
+* Measure the loop gain by Middlebrook's double injection, one voltage run
+* and one current run. Neither side's impedance is negligible at the break (a
+* drain of megohms into a gate), and the 0 V source keeps the DC loop and both
+* loads as they are.
+echo "bias reference: loop gain"
+alter @Vloop[acmag] = 1
+ac dec 20 1 10g
+let t_voltage = -v(loop_out)/v(loop_in)
+set voltage_plot = $curplot
+alter @Vloop[acmag] = 0
+alter @Iloop[acmag] = 1
+ac dec 20 1 10g
+let t_voltage = {$voltage_plot}.t_voltage
+let t_current = i(Vloop)/(1 - i(Vloop))
+let loop_gain = (t_voltage*t_current - 1)/(t_voltage + t_current + 2)
+let gain_mag = mag(loop_gain)
+let gain_phase = 180/pi*cph(loop_gain)
+let dc_gain = real(loop_gain[0])
+
+* take the worse of the first and last unity crossings
+let f_first = 0
+let f_last = 0
+let margin = 0
+meas ac f_first when gain_mag=1 fall=1
+meas ac f_last when gain_mag=1 fall=last
+if f_first > 0 & dc_gain > 1 & $op_current > 1e-7
+  meas ac phase_first find gain_phase at=f_first
+  meas ac phase_last find gain_phase at=f_last
+  let margin = 180 + phase_first
+  if phase_last < phase_first
+    let margin = 180 + phase_last
+  end
+end
+let gain_db = 20*log10(abs(dc_gain))
+let f_mhz = f_first*1e-6
+echo "loop gain $&gain_db dB at DC, unity at $&f_mhz MHz"
+echo "reference_phase_margin_deg = $&margin"
+
+* ramp the supply from every node at 0 V
+let v_ninety = 0.9*vdd_c
+set v90 = "$&v_ninety"
+foreach ramp 1e-6 1e-4
+  echo "bias reference: supply ramp of $ramp s"
+  alterparam ramp = $ramp
+  reset
+  alter @VDD[dc] = 0
+  alter @VDDL[dc] = 0
+  let t_stop = 0.5e-6 + $ramp + 40e-6
+  let t_tail = t_stop - 5e-6
+  set stop = "$&t_stop"
+  set tail = "$&t_tail"
+  tran 10n $stop 0 50n uic
+  let t_stop = $stop
+
+  * find the final current and its 1 % band
+  meas tran t_supply when v(vddr)=$v90 rise=1
+  meas tran i_final avg i(Vibias) from=$tail to=$stop
+  let i_high = 1.01*i_final
+  let i_low = 0.99*i_final
+  set high_band = "$&i_high"
+  set low_band = "$&i_low"
+
+  * A current that only rises never crosses the upper edge. A current that
+  * never reaches the lower edge keeps the whole run as its delay.
+  let t_over = 0
+  let t_under = t_stop
+  meas tran t_over when i(Vibias)=$high_band cross=last
+  meas tran t_under when i(Vibias)=$low_band cross=last
+  let t_settled = t_supply
+  if t_over > t_settled
+    let t_settled = t_over
+  end
+  if t_under > t_settled
+    let t_settled = t_under
+  end
+  let delay = (t_settled - t_supply)*1e6
+
+  * A run that ends off the operating point, or an operating point below a
+  * tenth of the working current, fails with the whole run.
+  if $op_current < 1e-7 | abs(i_final - $op_current) > 0.01*$op_current
+    let delay = t_stop*1e6
+  end
+  let final_ua = i_final*1e6
+  echo "ramp of $ramp s ends at $&final_ua uA"
+  echo "reference_delay_us = $&delay"
 end
 .endc
 .end

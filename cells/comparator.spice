@@ -1,16 +1,20 @@
 * StrongARM comparator
 .subckt comparator inp inn ckc ibias outp outn vdd vss
 
-* bias mirror, 1:8
+* tail bias, 1:16 from the untrimmed reference
 XMB ibias ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L for mirror accuracy
-XMS src ibias vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 uA tail sets t0 and tau as C/I
+XMS src ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 16 uA tail, low Vdsat at the VCM common mode
+
+* Hold ibias still while the tail switches: XMS's gate carries 0.3 pF and its
+* drain kicks it at every ckc edge.
+XCB ibias vss cap_cmim w=8u l=8u $ about 0.1 pF against the diode's 30 kohm
 
 * clocked tail
-XMT tail ckc src vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch only, small drop
+XMT tail ckc src vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch only, wide for a small drop
 
 * input pair
-XM1 dip inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ weak inversion for gm/I and noise
-XM2 din inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ weak inversion for gm/I and noise
+XM1 dip inp tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ weak inversion, low Vgs for the tail at VCM
+XM2 din inn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ weak inversion, low Vgs for the tail at VCM
 
 * cross-coupled latch
 * Keep the latch devices wide so they stay in weak inversion at 1.08 V and

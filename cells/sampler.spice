@@ -12,8 +12,8 @@ XI2P smpd smpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * drive the top-plate switches
 * The top plates open three inverter delays after smp falls, about 1 ns ahead of the bottom plates.
-XI3N topg smpd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XI3P topg smpd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XI3N topg smpd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XI3P topg smpd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * delay smp for the bottom plates
 * Long-channel inverters set the top-to-bottom non-overlap.
@@ -58,9 +58,12 @@ XE4N enc drv_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XE4P enc drv_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * switch the top plates to vtop
-* A PMOS alone is used because vtop sits at 3/4 VREF. 60u gives about 100 ohm a side at slow_cold.
-XTP top_p topg vtop vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=120.68u pd=120.68u
-XTN top_n topg vtop vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=20.4p ad=20.4p ps=120.68u pd=120.68u
+* vtop is VCM, so a full-scale residue keeps both plates inside the rails. A
+* plate above VDD would turn the PMOS back on through its gate at VDD.
+XTPP top_p topg vtop vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ with the NMOS, about 1 kohm at slow_cold mid-rail
+XTPN top_p smpd vtop vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 pF through about 1 kohm is a 2 ns pole on the tracked input
+XTNP top_n topg vtop vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XTNN top_n smpd vtop vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * track vinp on the P-side bottom plates
 * Each device is 0.5u per unit capacitor, about 100 ohm for the whole array at slow_cold mid-rail.

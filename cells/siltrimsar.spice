@@ -3,6 +3,12 @@
 .subckt siltrimsar VDD VSS VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY TFLAG
 
+* comparator, time comparators and ring oscillator
+* Keep the core the first instance: ngspice draws mismatch in instance order,
+* and the trim decks must draw the same core for the same seed.
+* A positive input lowers top_p, so top_n drives the comparator's plus input.
+Xcore top_n top_p en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int VDD VSS decision_core
+
 * pin buffers
 XBclk clk_b CLK VDD VSS sg13g2_buf_1
 XBrst rst_b RST_N VDD VSS sg13g2_buf_1
@@ -13,7 +19,7 @@ XBt1 trim1 TRIM1 VDD VSS sg13g2_buf_1
 XBt0 trim0 TRIM0 VDD VSS sg13g2_buf_1
 
 * sampling switches and phases
-Xsmp VINP VINN smp vtop top_p top_n drv_en
+Xsmp VINP VINN smp vcm top_p top_n drv_en
 + bpp1 bpp2 bpp3 bpp4 bpp5 bpp6 bpp7 bpp8 bpp9 bppd
 + bpn1 bpn2 bpn3 bpn4 bpn5 bpn6 bpn7 bpn8 bpn9 bpnd VDD VSS sampler
 
@@ -23,11 +29,7 @@ Xdac top_p top_n
 + bpn1 bpn2 bpn3 bpn4 bpn5 bpn6 bpn7 bpn8 bpn9 bpnd
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
-+ drv_en vtop VREF VDD VSS cdac
-
-* comparator, time comparators and ring oscillator
-* A positive input lowers top_p, so top_n drives the comparator's plus input.
-Xcore top_n top_p en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int VDD VSS decision_core
++ drv_en vcm VREF VDD VSS cdac
 
 * logic, cosimulated from rtl/siltrimsar_ctrl.sv
 * The deck defines the model siltrimsar_logic, which names the compiled RTL.

@@ -3,10 +3,12 @@ Design review of the plan
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and it was fixed before the first circuit. A
-second reading of the plan added cases S1 and S2. The table keeps each failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it. "Not covered yet" means that the part which would show it is not
-built, and the matching row stands in ``signoff/pending``.
+second reading of the plan added cases S1 and S2. The first transistor cut was
+reviewed in turn (cases C1 to C9), and the top-plate level was changed after a
+finding of the corner work (case T1). The table keeps each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+"Not covered yet" means that the part which would show it is not built, and
+the matching row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +55,9 @@ built, and the matching row stands in ``signoff/pending``.
        both delays scale as C/I. The comparator's common mode VTOP is chosen
        for headroom. S1 refines this.
      - trim bench prints ``tap3_over_decision`` at code 16 at every corner.
-       The crossings and 3-sigma samples are not covered yet.
+       ``make crossings`` runs the block benches at the three crossings
+       (README). The trim bench has not run there, and 3-sigma samples are
+       not covered yet.
    * - R5
      - At slow_cold code 16 can strobe 2 tau early, so h16 nears 1.85 LSB
        and an offset taken at code 16 carries h16 into the code rows.
@@ -69,7 +73,8 @@ built, and the matching row stands in ``signoff/pending``.
      - Gates sized for 300 ohm at slow_cold, with 4 uW of margin moved to
        their drivers.
      - sampler tracking bench (``benches/sampler_track.sp``) at slow_cold
-       and slow_hot, figures in the README.
+       and slow_hot, figures in the README. With the top plates at VCM it
+       gives -57.2 dBc at slow_cold, a miss listed in ``signoff/pending``.
    * - R7
      - A metastable StrongARM holds both outputs near 0.55 V, a balanced
        buffer trips at 0.53 V, and the time comparators return 11.
@@ -133,3 +138,114 @@ built, and the matching row stands in ``signoff/pending``.
        cosimulated logic at each corner.
      - Not covered yet. The flow is not built, and the case is listed in
        ``signoff/pending``.
+   * - C1
+     - A full-scale input at typ: tap1 came no later than the comparator's
+       large-signal decision time (5.2 ns at 50 mV), every G1 stage returned
+       00 and the word over-ranged to 480 or 543.
+     - serious
+     - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
+       and G2 shares tap3. At code 31, its fastest, tap1 clears the
+       comparator's decision time at full scale by 0.81 ns at typ, 1.14 ns
+       at slow_cold, 0.94 ns at slow_hot and 0.23 ns at fast_cold
+       (``benches/core_timing.sp``, base current of 36 units).
+     - ``benches/core_timing.sp`` prints the decision time at plus and minus
+       alpha VREF and the margin of each tap (``make blocks``, four corners
+       and ten samples); codes bench inputs at plus and minus 15/16 of full
+       scale inside ``error_lsb`` at every corner and sample.
+   * - C2
+     - The codes bench took 54 to 89 minutes a corner and CI 105 of its 120
+       minutes on 8 cores.
+     - serious
+     - A largest step of 10 ns, ``xtrtol=3``, and a ring of 7 stages in
+       place of 21, with less than half the ring's transistors. The aim is
+       still missed (see the README's table of CI times). Looser truncation
+       control was measured and refused where it moved a G3 decision time by
+       more than 0.05 ns or stopped (``doc/failures.rst``).
+     - README table of CI times, from the clean-clone run.
+   * - C3
+     - The trim bench stopped on its input ramp and resolved the band to
+       only 0.02 or 0.03 of FS.
+     - serious
+     - Both band edges are bisected on DC inputs to 0.005 of FS, each search
+       centred on the run's own offset, with the resolution printed.
+     - trim bench at every corner and sample; ``tests/test_trim.py``
+       recovers a band of known width centred off zero.
+   * - C4
+     - Single-finger bias diodes gave the ring a delay sigma of 16 to 28%,
+       and mismatch sample 2 had every G1 and G2 stage at 00.
+     - serious
+     - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
+       The ring period sigma at code 0 over ten samples is 1.3%.
+       Sample 2 was traced to a ring 30% fast (``doc/failures.rst``).
+     - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
+       fixed-seed samples (``make blocks``).
+   * - C5
+     - The trim span was 1.32 against 1.35 to 1.55 planned, and the corners
+       alone chose codes 3 and 26.
+     - moderate
+     - The base current is 36 units against 31, a span of 1.86 in current.
+       At 48 units fast_cold had no code with its threshold in range and
+       slow_hot chose code 0.
+     - trim bench prints the chosen code at every corner and sample. The
+       window sum is redone below the table.
+   * - C6
+     - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
+       what the offset correction can use.
+     - serious
+     - The untrimmed code is 0. The codes bench runs there and says so.
+     - codes bench ``offset_lsb`` at code 0; trim bench ``untrimmed_fs``.
+   * - C7
+     - Mismatch is drawn in instance order, so a seed in the codes deck and
+       in the trim decks named different chips.
+     - serious
+     - The decision core is the first instance in the top netlist and in
+       every deck of the trim bench.
+     - codes and trim benches print ``core_delvto_mv`` of the comparator's
+       input device, and the trim bench fails when its decks differ.
+   * - C8
+     - The plan's text had the trimmed current feeding the comparator.
+     - minor
+     - Text corrected. The comparator's tail bias mirrors the untrimmed
+       reference (``cells/comparator.spice``).
+     - None needed.
+   * - C9
+     - The ring's bias reference has a zero-current state and a follower
+       loop, and neither its start-up nor its stability was shown.
+     - serious
+     - Start-up bleed gated by the loop, and the loop compensated by the
+       start-up device's gate load.
+     - start-up bench: ``reference_delay_us`` from supply ramps of 1 us and
+       100 us, and ``reference_phase_margin_deg`` by Middlebrook's double
+       injection, at every corner.
+   * - T1
+     - With the top plates sampled at 3/4 VREF, a full-scale input takes one
+       plate 0.28 V above VDD, and the PMOS top-plate switch conducts
+       through its channel (6.7 uA at typ, 48 uA at fast_cold), so full
+       scale read 10 LSB short at typ.
+     - serious
+     - The top plates are sampled at VCM through a transmission gate, which
+       keeps both plates inside the rails. The comparator's common mode
+       moves to VCM with them.
+     - codes bench inputs at plus and minus 15/16 of full scale at every
+       corner and sample.
+
+Trim window with the measured step
+----------------------------------
+
+The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
+moves as exp(-t/tau) with the strobe time t. In the clean-clone run of commit
+07523ca (schematic core, base current of 36 units) the neighbouring
+thresholds were 0.2261, 0.2550 and 0.2886 of FS at typ (codes 20 to 22), a
+step of 0.12 tau; 0.2074, 0.2500 and 0.2788 at slow_cold (codes 13 to 15),
+0.11 to 0.19 tau; and 0.2006, 0.2505 and 0.3016 at fast_cold (codes 1 to 3),
+0.19 to 0.22 tau, the largest because fast_cold trims nearest code 0, where
+one unit is the largest share of the current. Each threshold is bisected to
+0.005 of FS, which is 0.02 tau of the step. Half a step of quantization and
+one step of procedure tolerance take 0.18 tau at typ and up to 0.33 tau at
+fast_cold, so the 0.1 tau step that R2 asks for is not met: at typ 0.11 tau
+is left for the model's error, at fast_cold nothing, and a procedure one code
+off at fast_cold can land below 3/16. The bisection on the transistors that
+chooses the code lands every corner and sample inside the window with both
+neighbours, which is what the threshold rows judge. A finer step at the same
+span needs more trim bits than the specification's five; a smaller unit would
+narrow the span that fast_cold needs.

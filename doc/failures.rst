@@ -1,11 +1,51 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix. Figures are from schematic simulation.
+Each entry is a failure met while the converter was built, with its cause and
+the fix. Figures are from schematic simulation at the corner named.
 
 Comparator
 ----------
+
+Comparator too slow at the VCM common mode
+   With its inputs at VCM, the comparator with an 8 uA tail took 11.2 ns to
+   decide 0.5 mV at typ and 11.9 ns at slow_cold, because its tail source
+   and switch had little headroom below the input pair. That would have
+   needed a ring period near 45 ns. The tail is now 16 uA through a source of
+   16 um and a switch of 4 um, and the input pair is 8 um wide for a lower
+   gate-source voltage. It decides 0.5 mV in 4.9 ns at typ and 7.3 ns at
+   slow_cold, for about the same energy a decision.
+
+Timestep too small at the comparator's bias node (fixed)
+   The trim bench stopped with a timestep too small at xc.ibias in two of ten
+   samples, where the tail's 0.3 pF gate hangs on a 1 uA diode and is kicked
+   at every ckc edge. A 0.1 pF cap_cmim on ibias cleared sample 1 in a rerun,
+   but the clean-clone run still stopped at typ and in samples 2, 3 and 6 with
+   the same message. The same kind of stop met the start-up deck (see
+   below). With Newton's voltage tolerance vntol at 10 uV in place of
+   ngspice's 1 uV, the typ trim run that had stopped at code 16 ran through,
+   but samples 2 and 9 still stopped at xc.ibias. Each stopped node sits on
+   a device resting at zero drain-source voltage: here the tail source
+   XMS, whose drain is pulled to VSS while the tail switch is open, and in
+   the start-up deck the output devices of a buffer resting at a rail. Both
+   samples ran through with vntol at 100 uV, and with vntol at 10 uV and
+   abstol at 100 pA in place of 1 pA, and gave the same codes and
+   thresholds within the bisection's 0.005 of FS. With abstol at 100 pA
+   in every configuration the start-up deck stopped at slow_hot instead
+   (node en), and with it in the trim bench alone sample 5 stopped at
+   xc.ibias at 657 ns. Each change of a tolerance moves the stops without
+   removing them, and a stop recurs at the same instant when a run is
+   repeated. Every configuration now runs at vntol 10 uV, and the trim
+   bench adds abstol 100 pA to its own decks. When a transient still stops
+   with a timestep too small, the bench starts that code again from a fresh
+   operating point with another largest step and drops the reads of the
+   stopped transient. In the clean-clone run of commit d2f1ac8 sample 5
+   stopped at code 17, ran through on its restart at 0.08 ns (code 18,
+   thresholds 0.221, 0.265 and 0.307 of FS), and the sign-off voided the run
+   all the same, because an ngspice failure was printed. The bench's largest
+   step is now 0.08 ns in place of 0.1 ns, at which the four corners and ten
+   samples at typ ran through with no restart. The device-level cause was
+   not traced further.
 
 Latch time constant far too short
    The latch's own node capacitance gave tau = 0.22 ns and t0 = 2.8 ns, so
@@ -45,6 +85,30 @@ Tracking HD3 at the limit at slow_cold
    Gates of 0.3 um per unit gave -66.7 dBc, because the gate resistance
    peaks at mid-rail. Gates of 0.5 um per unit give -70.8 dBc.
 
+Tracking HD3 of -57 dBc at slow_cold (open)
+   The sampler tracking bench, rerun at the four corners after the top
+   plates moved to VCM, gave -57.2 dBc at slow_cold against the -66 dBc
+   budget, and -79.9, -85.8 and -88.6 dBc at slow_hot, typ and fast_cold.
+   The bottom-plate gates are unchanged since the -70.8 dBc above. The top
+   plates are now sampled through a transmission gate of 8 and 4 um at VCM,
+   0.54 V at slow_cold, where both of its devices are near threshold, so
+   the top plates can follow the signal current through a resistance that
+   itself moves with the signal. That share has not been measured yet, and
+   the fix is not made.
+
+Full-scale words 10 LSB short at typ
+   With the first cut's taps moved, a 3-conversion run at typ read 42 and
+   983 for inputs of -479.5 and +480.5 LSB, a gain error of 2%. The top
+   plates were sampled at VTOP = 3/4 VREF, so a full-scale input took one
+   plate to 1.48 V, 0.28 V above VDD. The PMOS top-plate switch, with its
+   gate at VDD, then conducted through its channel: 6.7 uA at typ and 48 uA
+   at fast_cold in a DC run, for the first period and stage 1 of every
+   large input. The top plates are now sampled at VCM, which keeps both
+   plates inside the rails for any input, through a transmission gate.
+   The same run then read 32 and 992. The comparator is slower at the lower
+   common mode (8.3 to 11.2 ns at 0.5 mV, tau 0.72 to 1.24 ns at typ), and
+   the ring was retuned to it.
+
 Ring oscillator and bias
 ------------------------
 
@@ -77,6 +141,51 @@ Inverted taps lagged by 0.26 ns
 
 Ring drew 10.5 uW running
    Minimum logic and smaller sense gates bring it to 7.6 uW.
+
+Start-up bleed far above its design value
+   Pstart, a 0.15/20 um PMOS with its gate on VSS, was meant to bleed a few
+   nA but drew 0.29 uA at typ and 0.46 uA at fast_cold, up to a quarter of
+   the reference's own supply current. Its gate now takes loop_out, which
+   the zero-current state holds low, so it is strongly on only while the
+   loop is dead. It bleeds 22 nA at typ and 114 nA at fast_cold, and the
+   reference takes 1.54 uW at typ in place of 1.86 uW. The added gate load
+   lowers the loop's unity-gain frequency from 7.7 to 4.1 MHz and raises its
+   phase margin from 76 to 85 degrees at typ.
+
+Ring too costly to simulate
+   The first cut's 21-stage ring kept a ring edge in flight at every
+   instant, and the codes bench spent 20,500 Newton iterations on a
+   conversion. A 9-stage ring with the same period still took 37,000
+   iterations a conversion at typ in a 3-conversion run, because a
+   conversion of 10 comparisons at its 43 ns period lasted 470 ns. A 5-stage
+   ring took 27,000. Once the comparator was made faster, the ring got 7
+   stages of about 1.3 ns at typ, with the taps 3 and 4 stage delays after
+   ckc and ck_int 5, so that tap1 keeps its margin over the comparator's
+   large-signal decision time. It takes 33,000 iterations a conversion at
+   trtol 1, and the ring with its reference went from 236 to 108
+   transistors.
+
+Threshold out of reach at fast_cold, trim codes at the ends of the range
+   With the base current at 48 units against the DAC's 1 to 31, fast_cold
+   gave a threshold of 1.28 to 1.43 of FS even at code 0, and slow_hot chose
+   code 0, outside 2 to 29. In the decision core the comparator decided
+   1/4 LSB in 6.06 ns at fast_cold against tap3 at 5.36 ns at code 0,
+   because the comparator slows there while the ring speeds up. The base
+   current is now 36 units, a span of 1.86: tap3 at code 0 comes at 6.48 ns
+   at fast_cold, and in the clean-clone run of commit 07523ca the trim
+   bench chose codes 21 (typ), 14 (slow_cold), 12 (slow_hot) and 2
+   (fast_cold), and 16 to 24 in the ten samples, every threshold and both
+   neighbours in 0.201 to 0.309 of FS. The ring period at code 0 rose from 22.2 to
+   26.8 ns at typ and from 27.3 to 33.9 ns at slow_cold, inside the 40 ns
+   budget, and tap1's margin over the full-scale decision time at code 31
+   rose from 0.42 to 0.81 ns at typ and from -0.18 to +0.23 ns at fast_cold.
+
+Ring node capacitance set by the devices
+   A 2 by 2 um cap_cmim on every ring node was meant to set the stage delay,
+   as the latch capacitors set the comparator's tau. Halving it moved the
+   delay by only 12%, because the sources, switches and sense gates put
+   about 10 fF on every node. The capacitors were removed, and the delay is
+   set by the sources' current alone.
 
 Whole converter
 ---------------
@@ -113,20 +222,90 @@ Trim bench over its time limit
    0.2 ns output step. A 1 ns step, which is also the largest time step,
    stopped with a timestep too small at the comparator input.
 
-Every word at slow_hot within 32 LSB of mid-scale
+Every word at slow_hot within 32 LSB of mid-scale (fixed)
    At slow_hot every G1 stage returned 00, even for a full-scale input, and
    the word stopped at 480 or 543. The comparator's decision time does not
    fall below its integration time however large the input (6.4 ns at 50 mV
    at slow_hot), while tap1, eight stage delays after ckc, comes at 5.95 ns.
    G1 then over-ranges. The fix is to strobe G1 and G2 later, at 10 and 12
    stage delays, which puts their thresholds between 3 and 16 mV at every
-   corner against an over-range limit of 72 mV for G1 and 8 mV for G2. It is
-   not applied yet, and static_corners stays pending.
+   corner against an over-range limit of 72 mV for G1 and 8 mV for G2. The
+   ring was redesigned instead (see the ring entries below): tap1 comes
+   three of seven stage delays after ckc, 1.4 ns or more after the
+   decision time at 50 mV at code 0.
 
 One mismatch sample with every G1 and G2 stage at 00
    The second fixed-seed sample at typ returned 00 in G1 and G2 for every
-   input, so its words stayed within 4 LSB of mid-scale. The cause has not
-   been traced yet, and static_mismatch stays pending.
+   input, so its words stayed within 4 LSB of mid-scale. A rerun of the
+   first cut's macro at seed 2, with a full-scale first conversion, showed a
+   ring period of 19.1 ns against 27.4 ns nominal. Its single-finger bias
+   diodes drew +17.3 mV (Nbias) and -23.2 mV (Nfeed) of threshold shift,
+   1.2 and 1.7 sigma for a 0.3 by 0.25 um device, so the ring ran 30% fast.
+   tap1 then strobed at 3.7 ns and tap2 at 5.1 ns, both before the
+   comparator's large-signal decision time of 5.9 ns. The new ring's bias
+   devices are 30 to 46 um2 each, with sources of 1.6 and 2.2 um2 a stage,
+   and its period sigma at code 0 over ten samples is 1.3%.
+
+Start-up deck stopped at typ under the converter's configuration (fixed)
+   The start-up deck ran at reltol 1e-3 until the new comparator stopped it
+   with a timestep too small at xdut.outp at three corners. At reltol 1e-4 it
+   runs at every corner under the decision core's own configuration, but
+   under the converter's configuration, whose cell file also holds the
+   sampler and DAC, its typ run stopped 106 ns into the run from every ring
+   node high at code 0, reported at node sel0, and the run at code 31 from
+   every node high stopped at 243 ns at xben.net1, both nodes held at a rail
+   by a standard-cell buffer. ``.option rshunt=1e12`` moved the stop to
+   173 ns (node trim0). The run at code 0 from every node high, alone and
+   rerun with one change each, passed through its 330 ns with vntol 10 uV
+   (0.492 periods), abstol 100 pA or gmin 1e-11, and stopped at the same
+   instant with none. With vntol 10 uV alone the runs at slow_hot and
+   fast_cold then stopped near 320 ns at sel0 and xbs0.net1, and gmin
+   1e-11 did not clear slow_hot. The static pins of the deck (enable, trim
+   and select) now come through 1 kohm, as in the trim bench, in place of
+   standard-cell buffers resting at a rail, and all four corners run
+   through. The logic still drives these pins through standard-cell buffers
+   in the codes bench.
+
+Codes run over its time aims
+   After the ring and comparator changes a 3-conversion run at typ took 99,600
+   Newton iterations at trtol 1, about 33,000 a conversion, because every
+   conversion now runs 10 comparisons and its time points follow about 27
+   points a nanosecond. ``set xtrtol=3`` with gear kept every G3 decision
+   time within 0.020 ns of the trtol 1 run at typ and 0.018 ns at fast_cold,
+   with the same codes, for 26% fewer iterations, and the codes bench now
+   uses it. In the clean-clone CI run each codes run took 32 to 50 minutes
+   with seven side by side, and the whole run about 370 core-minutes.
+   A second round on three conversions at typ (inputs +480.5, +100.25 and
+   -32.5 LSB, gear, reltol 1e-4, largest step 10 ns, vntol 10 uV) counted
+   110,000 Newton iterations at trtol 1, 79,300 at ``xtrtol=3``, 69,000 at
+   5, 62,500 at 7 and 57,200 at 10, all with the same words. Against the
+   trtol 1 run, measured at the comparator's buffered outputs, the latest
+   G3 decision time moved by 0.033 ns at 5, 0.046 ns at 7 and 0.080 ns at
+   10. reltol 2e-4 with ``xtrtol=7`` stopped with a timestep too small at
+   2.28 us. abstol of 100 pA and vntol of 10 uV changed the iterations by
+   under 4%. The codes bench was moved to ``xtrtol=5`` with the
+   configuration's vntol of 10 uV, and in the next clean-clone run (commit
+   216c6d3) every codes run that finished had stopped with a timestep too
+   small and no recorded cause, at 0.40 us (mismatch sample 3), 6.4 us
+   (slow_cold), 8.5 us (fast_cold) and 11.5 us (slow_hot). The first
+   conversion of sample 3, rerun alone, stopped at the same instant, and ran
+   through at ``xtrtol=3``, at ``xtrtol=1``, at vntol 1 uV or with abstol
+   100 pA. The codes bench is back at ``xtrtol=3`` with ngspice's own 1 uV,
+   the settings with which every codes run of the earlier clean-clone run
+   ran through. A conversion costs about 26,000 iterations there, so the
+   aim is still missed.
+
+Looser time-step control stopped the codes run
+   With the 5-stage ring, gear at reltol 5e-4 or 1e-3, and gear with
+   ``set xtrtol=7``, stopped with a timestep too small 37 to 47 ns into
+   the first conversion at typ, where the ring's last stage drives its
+   enable stage. Trapezoidal integration at reltol 1e-4 and trtol 1 ran at
+   typ, slow_cold and slow_hot with the same codes, every G3 decision time
+   within 0.032 ns of the gear run and 23% fewer iterations, but stopped
+   1.6 us into the fast_cold run. With ``xtrtol=2`` or reltol 2e-4 it stopped
+   at typ. The codes bench stays at gear, reltol 1e-4, trtol 1 and a largest
+   step of 10 ns. With the 9-stage ring, ``xtrtol=7`` had run through but
+   moved a G3 decision time by 0.077 ns, outside the 0.05 ns agreement.
 
 Last word of the codes bench never read
    The codes deck stopped at the rising CLK edge after the last conversion,

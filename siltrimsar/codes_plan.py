@@ -6,6 +6,7 @@ falling edge ACQUISITION_NS later.
 """
 
 PERIOD_NS = 1000.0
+TRIM_CODE = 0
 ACQUISITION_NS = 250.0
 
 # offset: one LSB period around mid-scale in 1/4 LSB steps, which resolves

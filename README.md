@@ -13,14 +13,15 @@ group's 00 band lies.
                  VREF VDD VSS                          TRIM[4:0]
                    |                                        |
  VINP --[sampler]--+--[cdac P]-- top_p --+          +--[ringosc + trim DAC]--+
- VINN --[sampler]--+--[cdac N]-- top_n --+          |   ckc, taps, ck_int    |
-                        ^ dp/dn[9:1]      |          |   ibias (fixed)        |
+ VINN --[sampler]--+--[cdac N]-- top_n --+          |   ckc, tap1, tap3,     |
+            (top plates at VCM)           |          |   ck_int, ibias (fixed)|
+                        ^ dp/dn[9:1]      |          +--[biasref]-------------+
                         |                 +-->[comparator]--outp/outn-->[timecomp]--tcp/tcn--+
                         |                     (StrongARM + inverter buffers)  ^ strobe        |
                         |                                                     | sel[1:0]      |
  CLK, RST_N ----->[siltrimsar_ctrl.sv]<---------------------------------------+---------------+
                         |--> DOUT[9:0], DRDY, TFLAG            decision_core = comparator,
-                                                               timecomp, ringosc
+                                                               timecomp, ringosc, biasref
 ```
 
 ## Using the macro
@@ -32,15 +33,18 @@ group's 00 band lies.
 | VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
 | CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples |
 | RST_N | in | Asynchronous reset, active low |
-| TRIM[4:0] | in | Oscillator trim. 16 (10000) is the untrimmed code |
+| TRIM[4:0] | in | Oscillator trim. 0 (00000), the slowest ring and the smallest threshold, is the untrimmed code |
 | DOUT[9:0] | out | Offset binary output word, valid while DRDY is high |
 | DRDY | out | Conversion done. It falls at the next sample edge |
 | TFLAG | out | High when the last-stage digit d10 of the previous conversion was zero |
 
-A conversion starts at the falling edge of CLK. The top-plate switch opens
-first, the bottom-plate gates follow, the plates move to VCM and the ring
-oscillator starts. Its first period is a start-up period, and every later
-period decides one stage. A rising CLK always stops the ring and hands the
+A conversion starts at the falling edge of CLK. The top plates, which track at
+VCM, are released first, the bottom-plate gates follow, the bottom plates move
+to VCM and the ring oscillator starts. Its first period is a start-up period,
+and every later period decides one stage. The ring has seven stages. ckc rises
+at its first stage, G1 strobes three stage delays later (tap1), G2 and G3 four
+stage delays later (tap3), and the logic clock ck_int follows one stage delay
+after that, so the DAC settles for the rest of the period. A rising CLK always stops the ring and hands the
 plates back to the sampler, so a conversion must end before it. The groups are
 stages 1 to 4, 5 to 7 and 8 to 10. When any stage of the last group returns 00,
 the word takes the upper code of the transition it sits on and TFLAG is set, so
@@ -50,76 +54,104 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 ## Results
 
 All figures are from schematic simulation: no block is drawn yet, so the
-threshold rows, which the specification sets on the extracted core, judge the
-schematic core for now. The sign-off figures come from `signoff run
-signoff/siltrimsar.toml`, and `signoff/pending` lists every row that is not
-met or not built, which CI prints.
+threshold and start-up rows, which the specification sets on the extracted
+core, judge the schematic core for now. The sign-off figures come from the
+clean-clone run of `bash .ci/run` on 2026-12-24 (commit 07523ca; the codes
+bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
+other benches at vntol 10 uV),
+read from its run folders, and `signoff/pending` lists every row that is not
+met or not built, which CI prints. The codes rows run at the untrimmed code 0,
+and the trim code is chosen by a bisection on the transistors until the
+tester procedure exists.
 
 ### Sign-off rows
 
-These come from the clean-clone CI run of this tree on 2026-12-23 (`bash
-.ci/run`, commit a908084), read from its run folders. That run differed from
-this tree in two benches and one time limit (the codes bench was held to 100
-minutes, now 95): its start-up deck ran at reltol 1e-4, which
-lost the operating point at slow_cold (fixed here, and the four corners rerun
-by hand at 1e-3 gave the start-up figures below), and its codes deck stopped
-before the last word could be read, so the codes figures cover the first 23 of
-24 conversions.
-
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
-| static_typ, worst code error (LSB) | 1 at typ | 449 | | | | | missed |
-| static_corners (LSB) | 2 | 449 | 0.75 | 449.5 | 449 | | missed |
-| static_mismatch (LSB) | 2 | | | | | samples 1 and 2: 454.5, 477.5 | missed |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 483 | 407 | 514 | 446 | samples 1 and 2: 424, 640 | met over 23 conversions |
-| offset, printed only (LSB) | | -0.25 | -0.25 | -0.50 | 0.00 | samples 1 and 2: 6.5, -0.5 | |
-| analog power over the code inputs (uW) | 60 with the logic | 13.9 | 11.8 | | | | logic share not built |
-| oscillator_startup (periods) | 1 | 0.90 | 0.78 | 0.79 | 0.96 | | met |
-| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | bench stopped | bench stopped | 0.22, 0.25, 0.30 (code 3) | 0.21, 0.25, 0.27 (code 26) | bench stopped | missed |
-| threshold_untrimmed, code 16 (of FS) | printed only | | | 1.01 | 0.07 | | |
-| alpha | | 0.964 | | 0.965 | 0.962 | | |
-| tap3 over decision time at 1/4 of FS, code 16 | | | | 0.87 | 1.10 | | |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0 | | | | | met |
+| static_corners (LSB) | 2 | 0 | 0 | 0 | 0 | | met |
+| static_mismatch (LSB) | 2 | | | | | 0.25, 0.25, 0.5 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 466.8 | 391.9 | 411.4 | 508.1 | 464.6, 468.2, 467.0 | met |
+| offset, printed only (LSB) | | 0 | 0 | 0 | 0 | -0.25, 3.75, 0.5 | |
+| comparisons per conversion, 16 code inputs | | 10.0 | 10.0 | 10.0 | 10.0 | 10.0, 10.0, 10.0 | |
+| analog power over the code inputs (uW) | 60 with the logic | 14.5 | 11.6 | 12.0 | 18.4 | 14.5, 14.6, 14.6 | logic share not built |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.50 | 0.63 | 0.57 | 0.42 | | met on the schematic |
+| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.19 | | met |
+| reference_stability, phase margin (degrees) | 45 | 83.4 | 77.1 | 83.4 | 83.8 | | met |
+| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | 0.226, 0.255, 0.289 | 0.207, 0.250, 0.279 | 0.212, 0.255, 0.294 | 0.201, 0.251, 0.302 | ten samples 0.202 to 0.309 | met on the schematic |
+| trim code chosen by bisection | 2 to 29 | 21 | 14 | 12 | 2 | 16 to 24 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.005 | 0.011 | 0.020 | 0.165 | 0 to 0.010 | |
+| alpha | | 0.975 | 0.976 | 0.976 | 0.974 | 0.975 to 0.976 | |
 
-A design-session run of the trim bench at typ with a finer output step gave
-0.20, 0.22, 0.26 and 0.32 of FS at codes 15, 16, 17 and 19, before it reached
-its time limit. The codes rows fail because tap1 strobes G1 no later than the
-comparator's large-signal decision time, so a full-scale input returns 00 in
-G1 and over-ranges. At slow_cold, where tap1 falls 0.5 ns after that time, the
-converter meets 0.75 LSB over all 16 inputs including plus and minus 15/16 of
-full scale. The failure log gives the fix.
+The reference settles before the supply reaches 90% on the 100 us ramp, so
+reference_delay_us is 0 there at every corner. The planted fault (the ring's
+enable gating of the wrong polarity) fails oscillator_startup, as it must. The
+decision core's own configuration ran the same start-up deck with the same
+figures, and stays open because the core is not drawn. The codes and trim
+benches print the same threshold shift of the comparator's input device for
+each seed (for example -0.212 mV in sample 1), so both judge the same chips.
 
 ### Block figures
 
-These come from the block benches, run once with `signoff sim` at the corners
-named. They are not rows of the sign-off.
+These come from the block benches in `benches/blocks.toml` and from the short
+runs named, before the sign-off run. They are not rows of the sign-off.
 
-| Figure | Budget | typ | slow_cold | slow_hot | fast_cold | Bench |
+| Figure | Budget | typ | slow_cold | slow_hot | fast_cold | Run |
 |---|---|---|---|---|---|---|
-| Tracking HD3, 500 kHz full scale (dBc) | -66 or less | -85.9 | -70.8 | -77.6 | not run | sampler_track.sp |
-| MSB settling to 1/4 LSB (ns) | about 12 | 3.8 | 8.5 | not run | not run | dac_settle.sp |
-| alpha, array over top-plate capacitance | | 0.963 | 0.964 | | | dac_settle.sp |
-| VCM and VTOP divider (uW) | 2 | 1.24 | 0.75 | 0.92 | not run | sampler_track.sp |
-| Comparator tau (ns) | | 0.72 | 0.94 | 0.85 | 0.66 | comparator_delay.sp |
-| Comparator decision time at 1 mV (ns) | | 7.76 | 9.25 | 9.99 | 7.60 | comparator_delay.sp |
-| Buffer trip below the metastable level (mV) | 100 or more | 331 | 119 | 214 | 495 | comparator_meta.sp |
-| Comparator noise, estimate from .noise (uV rms) | 400 | 305 | 277 | 371 | 278 | comparator_noise.sp |
-| Comparator and buffers at 10 decisions/us (uW) | 5 | 3.70 | 2.97 | 3.16 | 4.30 | comparator_delay.sp |
-| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 32.1 / 27.4 / 24.2 | 37.1 / 32.1 / 28.7 | 35.3 / 30.7 / 27.5 | 33.4 / 28.4 / 24.9 | ring_period.sp |
-| Largest trim step (% of delay) | about 1.1 | 1.07 | 0.98 | 0.95 | 1.09 | ring_period.sp |
-| Trim span, code 0 over code 31 | 1.35 to 1.55 | 1.32 | 1.29 | 1.28 | 1.34 | ring_period.sp |
-| tap1 / tap2 / tap3 after ckc (ns) | | 5.29 / 7.39 / 8.73 | 6.24 / 8.57 / 10.15 | 5.95 / 8.20 / 9.71 | 5.47 / 7.72 / 9.11 | ring_period.sp |
-| Ring, trim DAC and bias (uW) | 8 | 7.57 | 5.84 | 5.76 | 9.92 | ring_period.sp |
+| Comparator decision time at 0.5 mV (ns) | | 5.29 | 7.28 | 7.23 | 5.24 | comparator_delay.sp |
+| Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
+| Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
+| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -57.2 | -79.9 | -88.6 | sampler tracking bench |
+| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 26.8 / 21.1 / 18.1 | 33.9 / 25.8 / 21.8 | 32.2 / 25.3 / 21.8 | 23.0 / 18.0 / 15.5 | ring bench |
+| tap3 after ckc at code 0 / 31 (ns) | | 7.58 / 5.12 | 9.62 / 6.20 | 9.12 / 6.20 | 6.48 / 4.37 | core timing bench |
+| tap1 after ckc at code 0 / 31 (ns) | | 6.14 / 4.05 | 7.84 / 4.95 | 7.32 / 4.87 | 5.27 / 3.49 | core timing bench |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 3.24 / 5.50 | 3.80 / 7.62 | 3.93 / 7.75 | 3.27 / 6.04 | core timing bench |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.81 | 1.14 | 0.94 | 0.23 | core timing bench |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.28 | | | | core timing bench, seeds 1 to 10, base current of 48 units |
+| Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench |
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the
-integration phase is frozen at a bias point and its .noise is integrated over
-a 1 ns window. The trim span is short of its 1.35 target at every corner, and
-the ring exceeds its 8 uW budget at fast_cold (1.32 V), where the budget was
-set at 1.2 V.
+The comparator figures are from the comparator bench with an ideal 1 uA bias.
+The typ column was run with the final comparator, the other three before its
+0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The ring
+and core timing figures are from `benches/blocks.toml` (`ring_period` and
+`core_timing`, schematic, one run at each corner) with the base current of
+36 units; the period sigma was measured with the earlier base of 48 units and
+the same mirrors, and has not been rerun. In the decision core the comparator
+is slower than on the ideal bias (the core timing rows above), and at
+fast_cold it is slower than at typ while the ring is faster, which is why
+fast_cold trims nearest code 0.
+
+The tracking HD3 misses its -66 dBc budget at slow_cold. It was -70.8 dBc
+there before the top plates moved to VCM, and the top-plate switch, now a
+transmission gate at VCM where both of its devices are weak at slow_cold, is
+the change since then. The cause is listed as open in the failure log and in
+`signoff/pending`.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, with the
+transistors at one extreme and the passives at the other. The figures below
+are from that run on the schematic at commit 07523ca, one run a bench and
+corner. The ring and comparator figures here are block figures, so the trim
+range at the crossings is not shown by them.
+
+| Figure | Budget | slow, 0 C, fast passives | slow, 85 C, fast passives | fast, 85 C, 1.08 V, slow passives |
+|---|---|---|---|---|
+| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -62.1 (missed) | -80.6 | -85.8 |
+| DAC MSB settling (ns) | | 7.3 | 5.3 | 4.7 |
+| alpha | | 0.975 | 0.975 | 0.976 |
+| Comparator decision time at 0.5 mV / tau (ns) | | 6.38 / 0.66 | 6.40 / 0.60 | 7.09 / 0.73 |
+| Time comparator clock to output (ns) | | 0.38 | 0.39 | 0.24 |
+| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 27.6 / 21.5 / 18.5 | 26.4 / 21.2 / 18.5 | 29.3 / 23.7 / 20.9 |
+| tap1 / tap3 after ckc at code 16 (ns) | | 4.87 / 6.11 | 4.70 / 5.99 | 5.34 / 6.66 |
+| Start-up, worst of codes 0 and 31 (periods) | 1 | 0.66 | 0.61 | 0.43 |
+| Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.3 | 0.17 / 82.1 | 0.32 / 90.0 |
 
 ## Building and testing
 
 The project needs these tools, which the machine image provides: ngspice 45
-with XSPICE and d_cosim, Icarus Verilog 13 (built with libvvp for d_cosim),
+with XSPICE and d_cosim and its shared library libngspice (the trim bench
+drives it), Icarus Verilog 13 (built with libvvp for d_cosim),
 the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, GNU make, and
 `signoff`, the project's sign-off command. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -133,6 +165,15 @@ Run the whole converter at the typical corner:
 
     make typ
 
+Run the block benches of the decision core (core timing at the four corners
+and ten samples, about 35 minutes):
+
+    make blocks
+
+Run each block's shortest bench at the three crossings (about 15 minutes):
+
+    make crossings
+
 Run the sign-off as CI does:
 
     bash .ci/run
@@ -141,31 +182,37 @@ Run the sign-off as CI does:
 
 | Path | Contents |
 |---|---|
-| cells/ | One subcircuit a file. cdac.spice and ringosc.spice are written by cdac.py and ringosc.py beside them |
+| cells/ | One subcircuit a file. cdac.spice and ringosc.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
-| benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py |
+| benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
 | siltrimsar/ | Measurement code of the benches |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The sign-off configurations of the converter and of the decision core, the locked limits and the pending list |
 | tests/ | pytest tests of the measurement code |
 | doc/ | The design review table and the failure log |
 
 ## CI times
 
-Times of the clean-clone CI run (8 cores shared by all runs, so each run saw
-some contention).
+Times of the clean-clone CI run of commit 07523ca on 8 cores, each run from
+its deck to its log, with the runs of each configuration side by side. Block
+benches of two cores ran beside it for its first 25 minutes.
 
 | Run | Time |
 |---|---|
-| codes, typ | 78 minutes |
-| codes, slow_cold / slow_hot / fast_cold | 79 / 65 / 85 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 89 / 54 / stopped at the 100-minute limit |
-| trim, fast_cold / slow_hot | 20 / 17 minutes (typ and the samples stop early) |
-| startup, each corner | 5 to 7 minutes |
-| signoff run, whole | about 105 minutes |
+| codes, typ / slow_cold / slow_hot / fast_cold | 49.9 / 47.2 / 42.2 / 49.5 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 47.2 / 49.3 / 48.2 minutes |
+| trim, each corner and sample | 2.8 to 4.4 minutes, 48 in all |
+| start-up, each corner, in each configuration | 1.5 to 2.9 minutes, 17 in all |
+| planted fault (start-up at typ) | 0.4 minutes |
+| whole .ci/run | 53 minutes, 371 core-minutes of CPU time |
 
-The codes bench is the longest run at 54 to 89 minutes a corner, against an
-aim of 15 minutes on one core, and the whole CI is far over its 30-minute aim.
-ngspice spends most of its time evaluating the PSP models of about 800
-transistors; the failure log records what was cut and what failed. The bench
-limit is now 95 minutes, so that a slow mismatch sample cannot hold the run
-past the CI limit.
+The whole run is over its aim of 240 core-minutes, and the codes bench over
+its aim of 12 minutes alone on one core; the typical codes run was not timed
+alone, and its 50 minutes above were measured with seven others. A
+3-conversion codes run at typ, with the ring's earlier base of 48 units, took
+110,000 Newton iterations at trtol 1 and 81,000 at xtrtol 3, about 27,000 a
+conversion. A conversion runs 11 ring
+periods (a start-up period and 10 comparisons), now of 27 ns at code 0, and its
+time points follow the ring's edges and the comparator's, logic's and DAC's
+events at about 17 accepted points a nanosecond, a third more rejected. The
+failure log records what was measured and refused, among it ``xtrtol=5``,
+which saved 13% but stopped every codes run of one clean-clone run.
