@@ -97,23 +97,22 @@ def main():
     lines.append("* invert drv_en")
     lines.append("XENB enb drv_en vdd vss sg13g2_inv_2")
     lines.append("")
+    lines.append("* The logic clears dp and dn whenever CLK is high, so only the VCM switches")
+    lines.append("* wait for drv_en. A plate moves to VREF or VSS only during a conversion.")
     for group in range(1, GROUPS + 1):
         count = units(group)
         strong = count >= 64
-        and2 = "sg13g2_and2_2" if strong else "sg13g2_and2_1"
         inv = "sg13g2_inv_2" if strong else "sg13g2_inv_1"
         mid_inv = "sg13g2_inv_4" if strong else inv
         nor3 = "sg13g2_nor3_2" if strong else "sg13g2_nor3_1"
         lines.append(f"* decode group {group}")
-        lines.append(f"XAP{group} pos{group} drv_en dp{group} vdd vss {and2}")
-        lines.append(f"XAPB{group} posb{group} pos{group} vdd vss {inv}")
-        lines.append(f"XAN{group} neg{group} drv_en dn{group} vdd vss {and2}")
-        lines.append(f"XANB{group} negb{group} neg{group} vdd vss {inv}")
+        lines.append(f"XAPB{group} dpb{group} dp{group} vdd vss {inv}")
+        lines.append(f"XANB{group} dnb{group} dn{group} vdd vss {inv}")
         lines.append(f"XMID{group} mid{group} enb dp{group} dn{group} vdd vss {nor3}")
         lines.append(f"XMIDB{group} midb{group} mid{group} vdd vss {mid_inv}")
         lines.append(f"* drive group {group}, {count} units a side")
-        driver(lines, "P", group, f"bpp{group}", count, f"posb{group}", f"neg{group}", f"mid{group}", f"midb{group}")
-        driver(lines, "N", group, f"bpn{group}", count, f"negb{group}", f"pos{group}", f"mid{group}", f"midb{group}")
+        driver(lines, "P", group, f"bpp{group}", count, f"dpb{group}", f"dn{group}", f"mid{group}", f"midb{group}")
+        driver(lines, "N", group, f"bpn{group}", count, f"dnb{group}", f"dp{group}", f"mid{group}", f"midb{group}")
         lines.append("")
 
     lines.append("* hold the dummies at VCM during conversion")

@@ -60,10 +60,10 @@ XE4P enc drv_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * switch the top plates to vtop
 * vtop is VCM, so a full-scale residue keeps both plates inside the rails. A
 * plate above VDD would turn the PMOS back on through its gate at VDD.
-XTPP top_p topg vtop vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ with the NMOS, about 1 kohm at slow_cold mid-rail
-XTPN top_p smpd vtop vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 pF through about 1 kohm is a 2 ns pole on the tracked input
-XTNP top_n topg vtop vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XTNN top_n smpd vtop vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XTPP top_p topg vtop vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ with the NMOS, about 500 ohm at slow_cold mid-rail
+XTPN top_p smpd vtop vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ both devices are near threshold at slow_cold, and the array current through them sets HD3
+XTNP top_n topg vtop vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XTNN top_n smpd vtop vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * track vinp on the P-side bottom plates
 * Each device is 0.5u per unit capacitor, about 100 ohm for the whole array at slow_cold mid-rail.

@@ -7,16 +7,12 @@
 * Keep the core the first instance: ngspice draws mismatch in instance order,
 * and the trim decks must draw the same core for the same seed.
 * A positive input lowers top_p, so top_n drives the comparator's plus input.
-Xcore top_n top_p en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int VDD VSS decision_core
+Xcore top_n top_p en TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 sel0 sel1 tcp tcn ck_int VDD VSS decision_core
 
 * pin buffers
+* TRIM is static and goes straight to the ring's own input inverters.
 XBclk clk_b CLK VDD VSS sg13g2_buf_1
 XBrst rst_b RST_N VDD VSS sg13g2_buf_1
-XBt4 trim4 TRIM4 VDD VSS sg13g2_buf_1
-XBt3 trim3 TRIM3 VDD VSS sg13g2_buf_1
-XBt2 trim2 TRIM2 VDD VSS sg13g2_buf_1
-XBt1 trim1 TRIM1 VDD VSS sg13g2_buf_1
-XBt0 trim0 TRIM0 VDD VSS sg13g2_buf_1
 
 * sampling switches and phases
 Xsmp VINP VINN smp vcm top_p top_n drv_en

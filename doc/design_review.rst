@@ -73,8 +73,10 @@ the matching row stands in ``signoff/pending``.
      - Gates sized for 300 ohm at slow_cold, with 4 uW of margin moved to
        their drivers.
      - sampler tracking bench (``benches/sampler_track.sp``) at slow_cold
-       and slow_hot, figures in the README. With the top plates at VCM it
-       gives -57.2 dBc at slow_cold, a miss listed in ``signoff/pending``.
+       and slow_hot, figures in the README. With the top plates at VCM the
+       top-plate gate, near threshold at slow_cold, set -57.2 dBc there.
+       Doubled to 16 and 8 um it gives -86.9 dBc at slow_cold and -78.0 dBc
+       at slow_hot, and -79.3 dBc or less at the crossings.
    * - R7
      - A metastable StrongARM holds both outputs near 0.55 V, a balanced
        buffer trips at 0.53 V, and the time comparators return 11.

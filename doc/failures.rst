@@ -85,16 +85,17 @@ Tracking HD3 at the limit at slow_cold
    Gates of 0.3 um per unit gave -66.7 dBc, because the gate resistance
    peaks at mid-rail. Gates of 0.5 um per unit give -70.8 dBc.
 
-Tracking HD3 of -57 dBc at slow_cold (open)
+Tracking HD3 of -57 dBc at slow_cold
    The sampler tracking bench, rerun at the four corners after the top
    plates moved to VCM, gave -57.2 dBc at slow_cold against the -66 dBc
    budget, and -79.9, -85.8 and -88.6 dBc at slow_hot, typ and fast_cold.
-   The bottom-plate gates are unchanged since the -70.8 dBc above. The top
-   plates are now sampled through a transmission gate of 8 and 4 um at VCM,
-   0.54 V at slow_cold, where both of its devices are near threshold, so
-   the top plates can follow the signal current through a resistance that
-   itself moves with the signal. That share has not been measured yet, and
-   the fix is not made.
+   The bottom-plate gates were unchanged since the -70.8 dBc above. The
+   whole array's tracking current (about 3.4 uA at full scale and 500 kHz)
+   flows through the top-plate transmission gate, which at VCM, 0.54 V at
+   slow_cold, has both devices near threshold. Its resistance then moves
+   with the millivolts across it, and that odd term is the HD3. The gate
+   was doubled to 16 and 8 um, and the same bench at slow_cold gave
+   -86.9 dBc.
 
 Full-scale words 10 LSB short at typ
    With the first cut's taps moved, a 3-conversion run at typ read 42 and
@@ -294,6 +295,18 @@ Codes run over its time aims
    the settings with which every codes run of the earlier clean-clone run
    ran through. A conversion costs about 26,000 iterations there, so the
    aim is still missed.
+
+Decoder and pin buffers evaluated at every time point
+   Every transistor is evaluated at every Newton iteration, and the DAC
+   decoder (216 transistors of AND, NOR and inverter cells) and the five
+   TRIM pin buffers (20) were about a quarter of the macro's devices. The
+   logic already clears dp and dn whenever CLK is high, so only the VCM
+   switches still need drv_en, and the decoder became one inverter for each
+   of dp and dn plus the NOR and its inverter (90 transistors). TRIM now
+   goes straight to the ring's own input inverters. Six conversions at typ,
+   run side by side with the earlier netlist, took 161,196 against 162,807
+   iterations and 581 s against 749 s, with the same words and every DRDY
+   edge within 0.02 ns.
 
 Looser time-step control stopped the codes run
    With the 5-stage ring, gear at reltol 5e-4 or 1e-3, and gear with

@@ -101,31 +101,29 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator decision time at 0.5 mV (ns) | | 5.29 | 7.28 | 7.23 | 5.24 | comparator_delay.sp |
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
-| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -57.2 | -79.9 | -88.6 | sampler tracking bench |
+| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
 | Ring period at code 0 / 16 / 31 (ns) | 40 or less | 26.8 / 21.1 / 18.1 | 33.9 / 25.8 / 21.8 | 32.2 / 25.3 / 21.8 | 23.0 / 18.0 / 15.5 | ring bench |
 | tap3 after ckc at code 0 / 31 (ns) | | 7.58 / 5.12 | 9.62 / 6.20 | 9.12 / 6.20 | 6.48 / 4.37 | core timing bench |
 | tap1 after ckc at code 0 / 31 (ns) | | 6.14 / 4.05 | 7.84 / 4.95 | 7.32 / 4.87 | 5.27 / 3.49 | core timing bench |
 | Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 3.24 / 5.50 | 3.80 / 7.62 | 3.93 / 7.75 | 3.27 / 6.04 | core timing bench |
 | tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.81 | 1.14 | 0.94 | 0.23 | core timing bench |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.28 | | | | core timing bench, seeds 1 to 10, base current of 48 units |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.52 | | | | core timing bench, seeds 1 to 10 |
 | Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The ring
 and core timing figures are from `benches/blocks.toml` (`ring_period` and
-`core_timing`, schematic, one run at each corner) with the base current of
-36 units; the period sigma was measured with the earlier base of 48 units and
-the same mirrors, and has not been rerun. In the decision core the comparator
+`core_timing`, schematic, one run at each corner, ten samples at typ with
+seeds 1 to 10, mean period 26.95 ns). In the decision core the comparator
 is slower than on the ideal bias (the core timing rows above), and at
 fast_cold it is slower than at typ while the ring is faster, which is why
 fast_cold trims nearest code 0.
 
-The tracking HD3 misses its -66 dBc budget at slow_cold. It was -70.8 dBc
-there before the top plates moved to VCM, and the top-plate switch, now a
-transmission gate at VCM where both of its devices are weak at slow_cold, is
-the change since then. The cause is listed as open in the failure log and in
-`signoff/pending`.
+The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
+4 um, where both of its devices sit near threshold at VCM. With the gate
+doubled the sampler tracking bench gives the figures above, rerun at all
+seven corners on 2026-12-24.
 
 ### Crossings
 
@@ -137,7 +135,7 @@ range at the crossings is not shown by them.
 
 | Figure | Budget | slow, 0 C, fast passives | slow, 85 C, fast passives | fast, 85 C, 1.08 V, slow passives |
 |---|---|---|---|---|
-| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -62.1 (missed) | -80.6 | -85.8 |
+| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -80.2 | -79.3 | -85.8 |
 | DAC MSB settling (ns) | | 7.3 | 5.3 | 4.7 |
 | alpha | | 0.975 | 0.975 | 0.976 |
 | Comparator decision time at 0.5 mV / tau (ns) | | 6.38 / 0.66 | 6.40 / 0.60 | 7.09 / 0.73 |
