@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout
 
 all: rtl generated
 
@@ -29,6 +29,13 @@ check-generated:
 	  cmp $$f $(BUILD)/regen/$$f || { echo "$$f differs from its generator"; exit 1; }; \
 	done
 	echo "generated files match their generators"
+
+# decision-core layout from the kit's PCells
+layout: $(BUILD)/gds/decision_core.gds
+
+$(BUILD)/gds/decision_core.gds: layout/decision_core.py cells/decision_core.spice cells/comparator.spice \
+  cells/timecomp.spice cells/ringosc.spice cells/biasref.spice
+	$${PYTHON_EXE:-$(PYTHON)} layout/decision_core.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

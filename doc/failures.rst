@@ -312,3 +312,23 @@ Last word of the codes bench never read
    before the acquisition in which its word is read, so the measurement
    refused the record. The deck now runs 250 ns into that acquisition.
 
+
+Layout
+------
+
+Source and drain pads under the Metal1 minimum area (M1.d)
+   The Via1 pad on a short source or drain strip, 0.21 by 0.29 um over a
+   strip of 0.16 by 0.26 um, left 0.066 um² of Metal1 against the 0.09 um²
+   minimum. Each pad now reaches 0.3 um below the strip centre, off the
+   diffusion, which gives 0.093 um².
+
+Gate via too close to the strip below it (M2.b)
+   On a 0.3 um finger the gate's Via1 sat 0.34 um above the diffusion, and
+   its Metal2 came within 0.20 um of the drain's Via1 pad, against the
+   0.21 um minimum. The gate contact, poly bar and Via1 were moved up by
+   0.1 um.
+
+Trunks of two nets touching on one track (M3.b)
+   The track packing kept 0.5 um between the outermost pins of two nets on a
+   track, but each trunk runs 0.25 um past its outermost pin, so two trunks
+   came within 0.01 um. The packing now keeps 0.8 um between pins.

@@ -1,0 +1,470 @@
+# Decision core layout
+
+import os
+import re
+import sys
+from pathlib import Path
+
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["decision_core", "comparator", "timecomp", "ringosc", "biasref"]
+PORTS = "inp inn en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int vdd vss".split()
+
+ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+NWELL, METAL3_PIN = (31, 0), (30, 2)
+
+TRACK = 0.6          # trunk pitch in a channel
+MARGIN = 0.7         # channel edge to row
+GAP = 0.3            # between devices in a row
+TIE_EVERY = 24.0     # LU.a and LU.b ask for a tie within 20 um
+
+
+# read the schematic and flatten it
+
+def read_subcircuits():
+    circuits = {}
+    for name in CELLS:
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        for match in re.finditer(r"^\.subckt (\S+) (.*?)$(.*?)^\.ends", text, re.M | re.S):
+            body = []
+            for line in match.group(3).splitlines():
+                line = re.split(r"[;$]", line)[0].split()
+                if line and line[0][0] in "Xx":
+                    body.append(line)
+            circuits[match.group(1)] = (match.group(2).split(), body)
+    return circuits
+
+
+def flatten(circuits, cell, prefix, nets, devices):
+    ports, body = circuits[cell]
+    for line in body:
+        name = prefix + line[0][1:]
+        params = dict(item.split("=") for item in line[1:] if "=" in item)
+        terminals = [item for item in line[1:] if "=" not in item]
+        model = terminals.pop()
+        mapped = [nets.get(net, prefix + net) for net in terminals]
+        if model in circuits:
+            flatten(circuits, model, name + ".", dict(zip(circuits[model][0], mapped)), devices)
+        elif model != "cparasitic":
+            devices[name] = dict(model=model, nets=mapped, **params)
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+# device drawing in a row
+
+class Row:
+    def __init__(self, kind, items):
+        self.kind = kind
+        self.items = items
+        self.pins = []       # (net, x, y, side, stack)
+        self.shapes = []     # (layer, box) in row coordinates
+        self.instances = []  # (cell, x, y)
+        self.top = 0.0
+        self.bottom = -0.7
+
+
+class Layout:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("decision_core")
+        self.variants = {}
+        self.devices = {}
+        self.placed = {}
+        flatten(read_subcircuits(), "decision_core", "", {net: net for net in PORTS}, self.devices)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def shapes_of(self, cell, layer):
+        index = self.layout.layer(*layer)
+        return [item.shape().dbox.transformed(item.dtrans()) for item in cell.begin_shapes_rec(index)
+                if item.shape().is_box() or item.shape().is_polygon()]
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+
+def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout):
+    """Place one MOS PCell at x with gate contacts above and vias on every strip.
+
+    terminals is (drain, gate, source); strips alternate source and drain from the left.
+    """
+    kind = "pmos" if "pmos" in model else "nmos"
+    cell = layout.pcell(kind, w=f"{w_finger * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
+    activ = layout.shapes_of(cell, ACTIV)
+    left = min(b.left for b in activ)
+    right = max(b.right for b in activ)
+    top = max(b.top for b in activ)
+    gates = sorted(set(layout.shapes_of(cell, GATPOLY)))
+    strips = sorted({(round(b.center().x, 3), round(b.center().y, 3)) for b in layout.shapes_of(cell, METAL1)
+                     if b.top <= top + 0.1})
+    origin = x - left
+    row.instances.append((cell, origin, 0.0))
+    drain, gate, source = terminals
+
+    # strips and their vias
+    for index, (sx, sy) in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        row.shapes.append((METAL1, db.DBox(origin + sx - 0.105, sy - 0.3, origin + sx + 0.105, sy + 0.145)))
+        row.pins.append((net, origin + sx, sy, "bottom", False))
+
+    # gate bar and contact
+    extension = max(0.0, (0.30 - length) / 2)
+    bar_left = origin + gates[0].left - extension
+    bar_right = origin + gates[-1].right + extension
+    for g in gates:
+        row.shapes.append((GATPOLY, db.DBox(origin + g.left, top, origin + g.right, top + 0.59)))
+        centre = origin + g.center().x
+        row.shapes.append((CONT, db.DBox(centre - 0.08, top + 0.36, centre + 0.08, top + 0.52)))
+    row.shapes.append((GATPOLY, db.DBox(bar_left, top + 0.29, bar_right, top + 0.59)))
+    middle = origin + gates[len(gates) // 2].center().x
+    row.shapes.append((METAL1, db.DBox(min(bar_left, middle - 0.16), top + 0.28,
+                                       max(bar_right, middle + 0.16), top + 0.60)))
+    row.pins.append((gate, middle, top + 0.44, "top", False))
+    row.top = max(row.top, top + 0.6)
+    return origin + right
+
+
+def tie_piece(row, x, layout):
+    if row.kind == "p":
+        cell = layout.pcell("ntap1", w="1u", l="0.78u")
+        width, net = 1.0, "vdd"
+    else:
+        cell = layout.pcell("ptap1", w="0.78u", l="0.78u")
+        width, net = 0.78, "vss"
+    row.instances.append((cell, x, 0.0))
+    row.pins.append((net, x + width / 2, 0.39, "bottom", False))
+    row.top = max(row.top, 1.1)
+    return x + width
+
+
+def build_row(layout, row):
+    x = 0.0
+    last_tie = None
+    for item in row.items:
+        if last_tie is None or x - last_tie > TIE_EVERY:
+            last_tie = x + 0.4
+            x = tie_piece(row, x + (0.6 if x else 0.0), layout) + 0.6
+        if item[0] == "gap":
+            x += item[1]
+            continue
+        if item[0] == "dummy":
+            _, w_finger, length = item
+            rail = "vdd" if row.kind == "p" else "vss"
+            model = "sg13_lv_pmos" if row.kind == "p" else "sg13_lv_nmos"
+            x = mos_piece(row, model, w_finger, length, 1, (rail, rail, rail), x, layout) + GAP
+            continue
+        name, fingers = item
+        device = layout.devices[name]
+        total = int(device.get("ng", 1))
+        fingers = fingers or total
+        layout.placed[name] = layout.placed.get(name, 0) + fingers
+        w_finger = microns(device["w"]) / total
+        drain, gate, source, _ = device["nets"]
+        x = mos_piece(row, device["model"], w_finger, microns(device["l"]), fingers,
+                      (drain, gate, source), x, layout) + GAP
+    x = tie_piece(row, x + 0.3, layout)
+    row.width = x
+    if row.kind == "p":
+        row.shapes.append((NWELL, db.DBox(-0.6, -0.7, x + 0.6, max(row.top + 0.3, 1.4))))
+        row.bottom = -0.8
+    row.top += 0.3
+
+
+def resistor_row(layout, names, segments_each):
+    """The reference resistors as straight rppd segments in series, folded with Metal1 jumpers."""
+    row = Row("r", [])
+    first = layout.devices[names[0]]
+    total = sum(microns(layout.devices[name]["l"]) for name in names)
+    count = segments_each * len(names)
+    length = total / count
+    cell = layout.pcell("rppd", w=f"{microns(first['w']):.3f}u", l=f"{length:.3f}u", b="0")
+    pitch = 1.5
+    for index in range(count):
+        x = index * pitch
+        row.instances.append((cell, x, 0.0))
+        layout.placed[names[index // segments_each]] = 1
+        if index + 1 < count:
+            y0, y1 = (length + 0.13, length + 0.43) if index % 2 == 0 else (-0.43, -0.13)
+            row.shapes.append((METAL1, db.DBox(x + 0.02, y0, x + pitch + 0.48, y1)))
+    row.pins.append((first["nets"][0], 0.25, -0.28, "bottom", False))
+    row.pins.append((layout.devices[names[-1]]["nets"][1], (count - 1) * pitch + 0.25, -0.28, "bottom", False))
+    row.top = length + 0.9
+    row.bottom = -0.9
+    row.width = count * pitch
+    return row
+
+
+def capacitor_row(layout, names):
+    """MIM caps with their plates brought down to landings at y = 0 for the channel below."""
+    row = Row("c", [])
+    x = 0.0
+    for name in names:
+        device = layout.devices[name]
+        width, length = microns(device["w"]), microns(device["l"])
+        top_net, bottom_net = device["nets"][:2]
+        cell = layout.pcell("cmim", w=f"{width:.3f}u", l=f"{length:.3f}u")
+        layout.placed[name] = 1
+        cap_x, cap_y = x + 1.0, 2.6
+        row.instances.append((cell, cap_x, cap_y))
+        top_x = cap_x + width / 2 - 1.0
+        bottom_x = top_x + 2.0
+
+        # top plate down through TopVia1
+        row.shapes.append((TOPMETAL1, db.DBox(top_x - 0.82, -0.82, top_x + 0.82, cap_y + 1.2)))
+        row.shapes.append((METAL5, db.DBox(top_x - 0.31, -0.31, top_x + 0.31, 0.31)))
+        row.shapes.append((TOPVIA1, db.DBox(top_x - 0.21, -0.21, top_x + 0.21, 0.21)))
+        row.pins.append((top_net, top_x, 0.0, "bottom", True))
+
+        # bottom plate down on Metal5
+        row.shapes.append((METAL5, db.DBox(bottom_x - 0.3, -0.3, bottom_x + 0.3, cap_y)))
+        row.pins.append((bottom_net, bottom_x, 0.0, "bottom", True))
+        x = cap_x + width + 3.0
+    row.top = 2.6 + max(microns(layout.devices[name]["l"]) for name in names) + 0.6
+    row.bottom = -1.0
+    row.width = x
+    return row
+
+
+# wiring
+
+def via(layout, layer, x, y, size=0.19):
+    layout.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(layout, x, y):
+    via(layout, VIA2, x, y)
+    for layer in (METAL3, METAL4):
+        layout.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    via(layout, VIA3, x, y)
+    via(layout, VIA4, x, y)
+
+
+def assign_tracks(spans):
+    """Left-edge packing of net spans onto channel tracks."""
+    tracks = []
+    result = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(tracks):
+            if end + 0.8 <= x0:
+                tracks[index] = x1
+                result[net] = index
+                break
+        else:
+            result[net] = len(tracks)
+            tracks.append(x1)
+    return result, len(tracks)
+
+
+def choose_spines(channel_pins):
+    reach = {}
+    for channel, pins in enumerate(channel_pins):
+        for net, x in pins:
+            low, high, xs = reach.get(net, (channel, channel, []))
+            reach[net] = (min(low, channel), max(high, channel), xs + [x])
+    spines = {}
+    taken = []
+    for net, (low, high, xs) in sorted(reach.items(), key=lambda item: item[1][0] - item[1][1]):
+        if low == high:
+            continue
+        centre = round(sorted(xs)[len(xs) // 2] / 0.05) * 0.05
+        for step in range(2000):
+            x = centre + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
+            if all(abs(x - other) >= TRACK or high < lo or low > hi for other, lo, hi in taken):
+                break
+        taken.append((x, low, high))
+        spines[net] = (x, low, high)
+    return spines
+
+
+def draw(layout, rows):
+    # channel pins, two channels per row
+    channel_pins = []
+    for row in rows:
+        for side in ("bottom", "top"):
+            channel_pins.append([(net, row.x + x) for net, x, _, s, _ in row.pins if s == side])
+    spines = choose_spines(channel_pins)
+
+    channels = []
+    for channel, pins in enumerate(channel_pins):
+        spans = {}
+        for net, x in pins:
+            x0, x1 = spans.get(net, (x, x))
+            spans[net] = (min(x0, x), max(x1, x))
+        for net, (x, low, high) in spines.items():
+            if low <= channel <= high and net in spans:
+                x0, x1 = spans[net]
+                spans[net] = (min(x0, x), max(x1, x))
+        tracks, count = assign_tracks(spans)
+        channels.append((spans, tracks, count))
+
+    # stack rows and channels from the bottom
+    y = 0.0
+    track_y = []
+    for index, row in enumerate(rows):
+        count = channels[2 * index][2]
+        track_y.append([y + MARGIN + k * TRACK for k in range(count)])
+        y += 2 * MARGIN + max(count - 1, 0) * TRACK
+        row.y = y - row.bottom
+        y = row.y + row.top
+        count = channels[2 * index + 1][2]
+        track_y.append([y + MARGIN + k * TRACK for k in range(count)])
+        y += 2 * MARGIN + max(count - 1, 0) * TRACK if count else 0.0
+
+    # rows
+    for row in rows:
+        for cell, x, yy in row.instances:
+            layout.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(row.x + x, row.y + yy)))
+        for layer, box in row.shapes:
+            layout.top.shapes(layout.layout.layer(*layer)).insert(box.moved(row.x, row.y))
+
+    # stubs from pins to their trunks
+    for index, row in enumerate(rows):
+        for net, x, yy, side, stacked in row.pins:
+            channel = 2 * index + (1 if side == "top" else 0)
+            spans, tracks, _ = channels[channel]
+            trunk = track_y[channel][tracks[net]]
+            x += row.x
+            yy += row.y
+            if stacked:
+                stack(layout, x, yy)
+            else:
+                via(layout, VIA1, x, yy)
+            layout.box(METAL2, x - 0.1, min(trunk, yy) - 0.145, x + 0.1, max(trunk, yy) + 0.145)
+            via(layout, VIA2, x, trunk)
+
+    # trunks
+    trunks = {}
+    for channel, (spans, tracks, _) in enumerate(channels):
+        for net, (x0, x1) in spans.items():
+            trunk = track_y[channel][tracks[net]]
+            layout.box(METAL3, x0 - 0.25, trunk - 0.15, x1 + 0.25, trunk + 0.15)
+            trunks.setdefault(net, (x0 - 0.25, trunk))
+
+    # spines
+    for net, (x, low, high) in spines.items():
+        ys = [track_y[c][channels[c][1][net]] for c in range(low, high + 1) if net in channels[c][1]]
+        layout.box(METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        for trunk in ys:
+            via(layout, VIA3, x, trunk)
+
+    # port labels
+    pin_layer = layout.layout.layer(*METAL3_PIN)
+    for port in PORTS:
+        x, trunk = trunks[port]
+        layout.box(METAL3_PIN, x, trunk - 0.15, x + 0.5, trunk + 0.15)
+        layout.top.shapes(pin_layer).insert(db.DText(port, db.DTrans(x + 0.25, trunk)))
+    return y
+
+
+# floorplan
+
+def units(layout, names, per_row, dummies=1):
+    """Interleave single-finger units of the named devices so each one's centroid sits mid-array."""
+    slots = []
+    for name in names:
+        count = int(layout.devices[name].get("ng", 1))
+        slots += [((k + 0.5) / count, name) for k in range(count)]
+    slots.sort()
+    length = microns(layout.devices[names[0]]["l"])
+    w_finger = microns(layout.devices[names[0]]["w"]) / int(layout.devices[names[0]].get("ng", 1))
+    rows = []
+    for start in range(0, len(slots), per_row):
+        chunk = [(name, 1) for _, name in slots[start:start + per_row]]
+        chunk += [("dummy", w_finger, length)] * (per_row - len(chunk))
+        edge = [("dummy", w_finger, length)] * dummies
+        rows.append(edge + chunk + edge)
+    return rows
+
+
+def main():
+    layout = Layout()
+    devices = layout.devices
+    print(f"decision core: {len(devices)} devices in the schematic")
+
+    def whole(*names):
+        return [(name, None) for name in names]
+
+    # comparator, common-centroid input pair and mirrored latch
+    pair_w, pair_l = 2.0, 0.5
+    pair = [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBAABBA"]
+    comparator_n = ([("cmp.MS", 1), ("cmp.MT", 1)] + whole("cmp.BN1", "cmp.M3")
+                    + [("dummy", pair_w, pair_l)] + pair + [("dummy", pair_w, pair_l)]
+                    + whole("cmp.M4", "cmp.BN2") + [("cmp.MT", 1), ("cmp.MS", 1)] + whole("cmp.MB"))
+    comparator_p = whole("cmp.BP1", "cmp.R1", "cmp.R3", "cmp.M5", "cmp.M6", "cmp.R4", "cmp.R2", "cmp.BP2")
+
+    # time comparators, the n channel mirrors the p channel
+    latch_n = ["IN", "MT", "M1", "M2", "M3", "M4", "A3", "A4", "B3", "B4"]
+    latch_p = ["IP", "M5", "M6", "R1", "R2", "A1", "A2", "B1", "B2"]
+    timecomp_n = whole(*[f"tc.p.{d}" for d in latch_n]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_n)])
+    timecomp_p = whole(*[f"tc.p.{d}" for d in latch_p]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_p)])
+
+    # ring, one column a stage with its sense or dummy inverter
+    sense = {0: "ckcs", 1: "d1", 2: "d2", 3: "tap1s", 4: "tap3s", 5: "ckis", 6: "d6"}
+    ring_n = whole("osc.MN0e")
+    ring_p = whole("osc.MP0e")
+    for stage in range(7):
+        ring_n += whole(f"osc.MN{stage}s", f"osc.MN{stage}a", f"osc.MN{sense[stage]}")
+        ring_p += whole(f"osc.MP{stage}a", f"osc.MP{stage}s", f"osc.MP{sense[stage]}")
+
+    # logic: trim, enable and select inverters, tap buffers, strobe mux
+    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "ckd", "cki1", "cki2",
+             "latea", "lateb", "early", "mux1a", "mux1b", "mux3a", "mux3b", "muxoa", "muxob"])
+    logic_n = whole(*[f"osc.MN{name}" for name in logic])
+    logic_p = whole(*[f"osc.MP{name}" for name in logic] + [f"osc.MPw{bit}" for bit in range(5)])
+
+    # long-channel bias devices
+    bias_n = whole("osc.MNbias", "osc.MNfeed", "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick")
+    bias_p = whole("osc.MPbias", "osc.ref.MPstart")
+
+    # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 2.2 um
+    mirror_rows = units(layout, ["osc.ref.MPref", "osc.MPcmp", "osc.ref.MPvgs"], 48)
+    dac_rows = units(layout, ["osc.MPbase", "osc.MPu4", "osc.MPu3", "osc.MPu2", "osc.MPu1", "osc.MPu0"], 23)
+
+    plan = ([("p", items) for items in mirror_rows] + [("p", items) for items in dac_rows]
+            + [("p", bias_p), ("n", bias_n), ("n", comparator_n), ("p", comparator_p),
+               ("n", timecomp_n + [("gap", 2.0)] + logic_n), ("p", timecomp_p + [("gap", 2.0)] + logic_p),
+               ("n", ring_n), ("p", ring_p)])
+    rows = []
+    for kind, items in plan:
+        row = Row(kind, items)
+        build_row(layout, row)
+        rows.append(row)
+    rows.insert(0, resistor_row(layout, [f"osc.ref.Rref{k}" for k in range(4)], 8))
+    rows.append(capacitor_row(layout, ["cmp.CB", "cmp.CC1", "cmp.CC2"]))
+    for row in rows:
+        row.x = 0.0
+
+    missing = [name for name, device in devices.items()
+               if layout.placed.get(name, 0) != (int(device.get("ng", 1)) if "mos" in device["model"] else 1)]
+    if missing:
+        sys.exit(f"not placed in full: {', '.join(missing)}")
+
+    height = draw(layout, rows)
+    width = max(row.width for row in rows)
+    print(f"placed {len(devices)} devices in {len(rows)} rows, {width:.1f} x {height:.1f} um")
+
+    output = ROOT / "build/gds/decision_core.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.layout.write(str(output))
+    print(f"wrote {output.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
