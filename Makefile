@@ -25,7 +25,7 @@ check-generated:
 	rm -rf $(BUILD)/regen && mkdir -p $(BUILD)/regen
 	git ls-files -z | xargs -0 -I{} cp --parents {} $(BUILD)/regen
 	cd $(BUILD)/regen && $(MAKE) --no-print-directory generated
-	for f in cells/cdac.spice cells/ringosc.spice benches/codes.sp; do \
+	for f in cells/cdac.spice cells/ringosc.spice cells/ringosc_wires.spice benches/codes.sp; do \
 	  cmp $$f $(BUILD)/regen/$$f || { echo "$$f differs from its generator"; exit 1; }; \
 	done
 	echo "generated files match their generators"

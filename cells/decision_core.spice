@@ -1,15 +1,11 @@
 * decision core
 
+* Devices only, as drawn. Schematic benches list decision_core_wires.spice in
+* place of this file, which adds the estimated wire loads.
+
 * inp takes the top plate that rises for a positive residue
 .subckt decision_core inp inn en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int vdd vss
 Xcmp inp inn ckc ibias outp outn vdd vss comparator
 Xtc outp outn strobe tcp tcn vdd vss timecomp
 Xosc en trim0 trim1 trim2 trim3 trim4 sel0 sel1 ckc strobe ck_int ibias vdd vss ringosc
-
-* wire loads between the three blocks
-XWckc ckc vss cparasitic c=5f
-XWstrobe strobe vss cparasitic c=3f
-XWoutp outp vss cparasitic c=2f
-XWoutn outn vss cparasitic c=2f
-XWibias ibias vss cparasitic c=3f
 .ends decision_core
