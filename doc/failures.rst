@@ -332,3 +332,24 @@ Trunks of two nets touching on one track (M3.b)
    The track packing kept 0.5 um between the outermost pins of two nets on a
    track, but each trunk runs 0.25 um past its outermost pin, so two trunks
    came within 0.01 um. The packing now keeps 0.8 um between pins.
+
+Wire-load estimates refused by LVS
+   The schematic of the decision core carried its estimated wire loads as
+   ideal capacitors (cparasitic) in decision_core.spice and ringosc.spice,
+   which LVS refuses because no layout can draw them. The drawn cells'
+   files now hold devices only. The estimates moved to
+   decision_core_wires.spice and ringosc_wires.spice, which define the same
+   subcircuits with the loads added and are listed by the schematic-level
+   configurations (siltrimsar.toml and blocks.toml) in place of the plain
+   files.
+
+Extracted wiring far above the estimates
+   The first cut of the core puts each block in device rows with one trunk
+   channel on each side and Metal4 spines between channels. Its extraction
+   gives 22 fF on ckc, 25 fF on strobe, 26 fF on each latch node and 6 to
+   22 fF on the ring nodes, where the schematic assumed 5, 3, 0 and 0.5 fF.
+   ring6, which wraps back to the first stage, carries 22 fF, and 7 fF of
+   it couples to nbias along a shared channel. Moving the ring, the
+   comparator and the latch caps next to each other took ckc from 36 to
+   22 fF. The ring and the latch still need a denser placement before the
+   extracted core can meet the schematic's timing.

@@ -437,10 +437,12 @@ def main():
     mirror_rows = units(layout, ["osc.ref.MPref", "osc.MPcmp", "osc.ref.MPvgs"], 48)
     dac_rows = units(layout, ["osc.MPbase", "osc.MPu4", "osc.MPu3", "osc.MPu2", "osc.MPu1", "osc.MPu0"], 23)
 
+    # Keep the ring, its buffers, the comparator and the latch caps adjacent at the top, so ckc, strobe
+    # and the latch nodes stay short. The bias arrays feed only static nets.
     plan = ([("p", items) for items in mirror_rows] + [("p", items) for items in dac_rows]
-            + [("p", bias_p), ("n", bias_n), ("n", comparator_n), ("p", comparator_p),
-               ("n", timecomp_n + [("gap", 2.0)] + logic_n), ("p", timecomp_p + [("gap", 2.0)] + logic_p),
-               ("n", ring_n), ("p", ring_p)])
+            + [("p", bias_p), ("n", bias_n), ("n", ring_n), ("p", ring_p),
+               ("n", logic_n + [("gap", 2.0)] + timecomp_n), ("p", logic_p + [("gap", 2.0)] + timecomp_p),
+               ("n", comparator_n), ("p", comparator_p)])
     rows = []
     for kind, items in plan:
         row = Row(kind, items)

@@ -174,6 +174,10 @@ Run each block's shortest bench at the three crossings (about 15 minutes):
 
     make crossings
 
+Draw the decision core (KLayout's Python module, found through `$PYTHON_EXE`):
+
+    make layout
+
 Run the sign-off as CI does:
 
     bash .ci/run
@@ -182,7 +186,8 @@ Run the sign-off as CI does:
 
 | Path | Contents |
 |---|---|
-| cells/ | One subcircuit a file. cdac.spice and ringosc.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference |
+| cells/ | One subcircuit a file. cdac.spice, ringosc.spice and ringosc_wires.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference. The drawn decision core's files hold devices only; decision_core_wires.spice and ringosc_wires.spice add the estimated wire loads for schematic benches |
+| layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
 | benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
 | siltrimsar/ | Measurement code of the benches |
