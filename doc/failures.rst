@@ -353,3 +353,28 @@ Extracted wiring far above the estimates
    comparator and the latch caps next to each other took ckc from 36 to
    22 fF. The ring and the latch still need a denser placement before the
    extracted core can meet the schematic's timing.
+
+Ring wiring set by the stage order
+   With the stages in order along a row, the return from stage 6 ran the
+   whole ring width and shared a channel with nbias and pbias. The ring is
+   now folded as 0, 6, 1, 5, 2, 4, 3 in an n row and a p row that face each
+   other across a channel holding the ring nodes alone. The stages that run
+   leftwards are mirrored, the bias gates and the supplies turn to the outer
+   channels, and the forward and return trunks keep fixed tracks 1.2 um
+   apart. Every node now extracts to 3.1 to 3.8 fF.
+
+Two Via2 cuts 0.2 um apart (V2.b)
+   In the shared ring channel the drain stubs from the n and p rows of one
+   stage land on the same trunk 0.2 um apart. Stubs of one net that land
+   closer than 0.45 um now share one Via2 and are joined on Metal2.
+
+pSD too close between ring devices (pSD.b)
+   A 0.2 um filler between the starving PMOS and the sense PMOS left 0.14 um
+   between their pSD regions against the 0.31 um minimum. The filler in the
+   p row is now 0.4 um, and the n row takes 0.2 um to keep the stage pitch.
+
+Padded ring trunks shorting on one track (LVS)
+   Padding every ring trunk to the longest, which is ring0's because it also
+   reaches the enable switch, ran the stage 4 trunk into the stage 3 trunk on
+   the same track. The trunks are now padded to the median length, and only
+   into the free room on their own track.

@@ -69,8 +69,16 @@ class Row:
         self.pins = []       # (net, x, y, side, stack)
         self.shapes = []     # (layer, box) in row coordinates
         self.instances = []  # (cell, x, y)
+        self.strips = []     # (net, x, y, top) of every source and drain strip
         self.top = 0.0
         self.bottom = -0.7
+        self.share_below = False
+        self.tie_side = "bottom"
+        self.tie_every = TIE_EVERY
+        self.matched = []    # nets in the channel above drawn to one trunk length
+        self.pitch = TRACK   # of the channel above
+        self.tracks = {}     # fixed tracks of the channel above
+        self.x = 0.0
 
 
 class Layout:
@@ -100,11 +108,14 @@ class Layout:
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout):
-    """Place one MOS PCell at x with gate contacts above and vias on every strip.
+def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides=None):
+    """Place one MOS PCell at x with its gate contact above or below and vias on the strips.
 
     terminals is (drain, gate, source); strips alternate source and drain from the left.
+    sides gives the channel each terminal goes to: "top", "bottom", None for a strip that is
+    joined on Metal1 by the caller, or "tie" for a source bridged to the tie on its left.
     """
+    sides = dict(dict(gate="top", drain="bottom", source="bottom"), **(sides or {}))
     kind = "pmos" if "pmos" in model else "nmos"
     cell = layout.pcell(kind, w=f"{w_finger * fingers:.3f}u", l=f"{length:.3f}u", ng=str(fingers))
     activ = layout.shapes_of(cell, ACTIV)
@@ -117,27 +128,46 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout):
     origin = x - left
     row.instances.append((cell, origin, 0.0))
     drain, gate, source = terminals
+    below = sides["gate"] == "bottom"
 
-    # strips and their vias
+    # strips and their vias, pads reach away from the gate for the Metal1 area
     for index, (sx, sy) in enumerate(strips):
-        net = source if index % 2 == 0 else drain
-        row.shapes.append((METAL1, db.DBox(origin + sx - 0.105, sy - 0.3, origin + sx + 0.105, sy + 0.145)))
-        row.pins.append((net, origin + sx, sy, "bottom", False))
+        role = "source" if index % 2 == 0 else "drain"
+        net = source if role == "source" else drain
+        row.strips.append((net, origin + sx, sy, top))
+        side = sides[role]
+        if side == "tie":
+            row.shapes.append((METAL1, db.DBox(row.last_tie, 0.0, origin + sx + 0.08, 0.3)))
+        if side not in ("top", "bottom"):
+            continue
+        low, high = (sy - 0.145, sy + 0.3) if below else (sy - 0.3, sy + 0.145)
+        row.shapes.append((METAL1, db.DBox(origin + sx - 0.105, low, origin + sx + 0.105, high)))
+        row.pins.append((net, origin + sx, sy, side, False))
 
     # gate bar and contact
     extension = max(0.0, (0.30 - length) / 2)
     bar_left = origin + gates[0].left - extension
     bar_right = origin + gates[-1].right + extension
-    for g in gates:
-        row.shapes.append((GATPOLY, db.DBox(origin + g.left, top, origin + g.right, top + 0.59)))
-        centre = origin + g.center().x
-        row.shapes.append((CONT, db.DBox(centre - 0.08, top + 0.36, centre + 0.08, top + 0.52)))
-    row.shapes.append((GATPOLY, db.DBox(bar_left, top + 0.29, bar_right, top + 0.59)))
     middle = origin + gates[len(gates) // 2].center().x
-    row.shapes.append((METAL1, db.DBox(min(bar_left, middle - 0.16), top + 0.28,
-                                       max(bar_right, middle + 0.16), top + 0.60)))
-    row.pins.append((gate, middle, top + 0.44, "top", False))
-    row.top = max(row.top, top + 0.6)
+
+    def span(a, b):
+        return (-b, -a) if below else (top + a, top + b)
+
+    for g in gates:
+        low, high = span(0.0, 0.59)
+        row.shapes.append((GATPOLY, db.DBox(origin + g.left, low, origin + g.right, high)))
+        centre = origin + g.center().x
+        low, high = span(0.36, 0.52)
+        row.shapes.append((CONT, db.DBox(centre - 0.08, low, centre + 0.08, high)))
+    low, high = span(0.29, 0.59)
+    row.shapes.append((GATPOLY, db.DBox(bar_left, low, bar_right, high)))
+    low, high = span(0.28, 0.60)
+    row.shapes.append((METAL1, db.DBox(min(bar_left, middle - 0.16), low, max(bar_right, middle + 0.16), high)))
+    row.pins.append((gate, middle, sum(span(0.44, 0.44)) / 2, sides["gate"], False))
+    if below:
+        row.bottom = min(row.bottom, -0.9)
+    else:
+        row.top = max(row.top, top + 0.6)
     return origin + right
 
 
@@ -149,41 +179,49 @@ def tie_piece(row, x, layout):
         cell = layout.pcell("ptap1", w="0.78u", l="0.78u")
         width, net = 0.78, "vss"
     row.instances.append((cell, x, 0.0))
-    row.pins.append((net, x + width / 2, 0.39, "bottom", False))
+    row.pins.append((net, x + width / 2, 0.39, row.tie_side, False))
+    row.last_tie = x + width / 2
     row.top = max(row.top, 1.1)
-    return x + width
+    # step by the wider tap, so n and p rows of the same items stay aligned
+    return x + 1.0
 
 
 def build_row(layout, row):
     x = 0.0
     last_tie = None
     for item in row.items:
-        if last_tie is None or x - last_tie > TIE_EVERY:
+        if last_tie is None or (row.tie_every and x - last_tie > row.tie_every):
             last_tie = x + 0.4
             x = tie_piece(row, x + (0.6 if x else 0.0), layout) + 0.6
         if item[0] == "gap":
             x += item[1]
             continue
         if item[0] == "dummy":
-            _, w_finger, length = item
+            _, w_finger, length = item[:3]
             rail = "vdd" if row.kind == "p" else "vss"
             model = "sg13_lv_pmos" if row.kind == "p" else "sg13_lv_nmos"
-            x = mos_piece(row, model, w_finger, length, 1, (rail, rail, rail), x, layout) + GAP
+            x = mos_piece(row, model, w_finger, length, 1, (rail, rail, rail), x, layout,
+                          item[3] if len(item) > 3 else None) + GAP
             continue
-        name, fingers = item
+        name, fingers = item[:2]
+        sides = item[2] if len(item) > 2 else {}
         device = layout.devices[name]
         total = int(device.get("ng", 1))
         fingers = fingers or total
         layout.placed[name] = layout.placed.get(name, 0) + fingers
         w_finger = microns(device["w"]) / total
         drain, gate, source, _ = device["nets"]
+        sides = dict(sides)
+        if sides.pop("swap", False):
+            drain, source = source, drain
+            sides["drain"], sides["source"] = sides.get("source", "bottom"), sides.get("drain", "bottom")
         x = mos_piece(row, device["model"], w_finger, microns(device["l"]), fingers,
-                      (drain, gate, source), x, layout) + GAP
+                      (drain, gate, source), x, layout, sides) + GAP
     x = tie_piece(row, x + 0.3, layout)
     row.width = x
     if row.kind == "p":
-        row.shapes.append((NWELL, db.DBox(-0.6, -0.7, x + 0.6, max(row.top + 0.3, 1.4))))
-        row.bottom = -0.8
+        row.shapes.append((NWELL, db.DBox(-0.6, min(row.bottom, -0.7), x + 0.6, max(row.top + 0.3, 1.4))))
+        row.bottom = min(row.bottom, -0.8)
     row.top += 0.3
 
 
@@ -294,11 +332,19 @@ def choose_spines(channel_pins):
 
 
 def draw(layout, rows):
-    # channel pins, two channels per row
-    channel_pins = []
+    # channels, one below and one above each row unless a row shares the one below
+    count = 0
+    for index, row in enumerate(rows):
+        if index and row.share_below:
+            row.channels = (rows[index - 1].channels[1], count)
+            count += 1
+        else:
+            row.channels = (count, count + 1)
+            count += 2
+    channel_pins = [[] for _ in range(count)]
     for row in rows:
-        for side in ("bottom", "top"):
-            channel_pins.append([(net, row.x + x) for net, x, _, s, _ in row.pins if s == side])
+        for net, x, _, side, _ in row.pins:
+            channel_pins[row.channels[side == "top"]].append((net, row.x + x))
     spines = choose_spines(channel_pins)
 
     channels = []
@@ -311,21 +357,50 @@ def draw(layout, rows):
             if low <= channel <= high and net in spans:
                 x0, x1 = spans[net]
                 spans[net] = (min(x0, x), max(x1, x))
-        tracks, count = assign_tracks(spans)
-        channels.append((spans, tracks, count))
+        channels.append(spans)
+
+    # Pad the matched nets to their median trunk length, into the free room on their own track.
+    # The first stage's node also reaches the enable switch and is left longer.
+    for row in rows:
+        if not row.matched:
+            continue
+        spans = channels[row.channels[1]]
+        lengths = sorted(spans[net][1] - spans[net][0] for net in row.matched)
+        target = lengths[len(lengths) // 2]
+        for net in row.matched:
+            x0, x1 = spans[net]
+            others = [spans[other] for other in row.matched if other != net and row.tracks[other] == row.tracks[net]]
+            room_right = min([a for a, b in others if a > x1] + [1e9]) - 1.3
+            room_left = max([b for a, b in others if b < x0] + [-1e9]) + 1.3
+            x1 = min(max(x1, x0 + target), max(x1, room_right))
+            x0 = max(min(x0, x1 - target), min(x0, room_left))
+            spans[net] = (x0, x1)
+    channels = [(spans,) + assign_tracks(spans) for spans in channels]
+    for row in rows:
+        if row.tracks:
+            spans = channels[row.channels[1]][0]
+            channels[row.channels[1]] = (spans, row.tracks, max(row.tracks.values()) + 1)
+    if os.environ.get("SHOW_RING"):
+        for spans, tracks, _ in channels:
+            for net in sorted(spans):
+                if net.startswith("osc.ring"):
+                    print(net, [round(v, 2) for v in spans[net]], tracks[net])
 
     # stack rows and channels from the bottom
     y = 0.0
-    track_y = []
-    for index, row in enumerate(rows):
-        count = channels[2 * index][2]
-        track_y.append([y + MARGIN + k * TRACK for k in range(count)])
-        y += 2 * MARGIN + max(count - 1, 0) * TRACK
+    track_y = [None] * count
+
+    def place_channel(channel, y, pitch=TRACK):
+        tracks = channels[channel][2]
+        track_y[channel] = [y + MARGIN + k * pitch for k in range(tracks)]
+        return y + 2 * MARGIN + max(tracks - 1, 0) * pitch if tracks else y
+
+    for row in rows:
+        below, above = row.channels
+        if track_y[below] is None:
+            y = place_channel(below, y)
         row.y = y - row.bottom
-        y = row.y + row.top
-        count = channels[2 * index + 1][2]
-        track_y.append([y + MARGIN + k * TRACK for k in range(count)])
-        y += 2 * MARGIN + max(count - 1, 0) * TRACK if count else 0.0
+        y = place_channel(above, row.y + row.top, row.pitch)
 
     # rows
     for row in rows:
@@ -335,9 +410,11 @@ def draw(layout, rows):
             layout.top.shapes(layout.layout.layer(*layer)).insert(box.moved(row.x, row.y))
 
     # stubs from pins to their trunks
-    for index, row in enumerate(rows):
+    landings = {}
+    stubs = []
+    for row in rows:
         for net, x, yy, side, stacked in row.pins:
-            channel = 2 * index + (1 if side == "top" else 0)
+            channel = row.channels[side == "top"]
             spans, tracks, _ = channels[channel]
             trunk = track_y[channel][tracks[net]]
             x += row.x
@@ -347,7 +424,27 @@ def draw(layout, rows):
             else:
                 via(layout, VIA1, x, yy)
             layout.box(METAL2, x - 0.1, min(trunk, yy) - 0.145, x + 0.1, max(trunk, yy) + 0.145)
+            landings.setdefault((channel, net), []).append((x, trunk))
+            stubs.append((x, min(trunk, yy) - 0.145, max(trunk, yy) + 0.145, net))
+
+    # stop on stubs of two nets that would touch
+    stubs.sort()
+    for index, (x, low, high, net) in enumerate(stubs):
+        for other_x, other_low, other_high, other in stubs[index + 1:]:
+            if other_x - x >= 0.41:
+                break
+            if other != net and other_low < high and low < other_high:
+                sys.exit(f"stubs of {net} and {other} collide at x = {x:.2f} um")
+
+    # one Via2 for stubs that land closer than the via spacing, bridged on Metal2
+    for points in landings.values():
+        last = None
+        for x, trunk in sorted(points):
+            if last is not None and x - last < 0.45:
+                layout.box(METAL2, last - 0.1, trunk - 0.145, x + 0.1, trunk + 0.145)
+                continue
             via(layout, VIA2, x, trunk)
+            last = x
 
     # trunks
     trunks = {}
@@ -415,13 +512,25 @@ def main():
     timecomp_n = whole(*[f"tc.p.{d}" for d in latch_n]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_n)])
     timecomp_p = whole(*[f"tc.p.{d}" for d in latch_p]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_p)])
 
-    # ring, one column a stage with its sense or dummy inverter
+    # Fold the ring as 0, 6, 1, 5, 2, 4, 3 so every stage drives a neighbour but one and the
+    # return to stage 0 is no longer than the rest. Stages 4 to 6 run leftwards and are mirrored.
     sense = {0: "ckcs", 1: "d1", 2: "d2", 3: "tap1s", 4: "tap3s", 5: "ckis", 6: "d6"}
-    ring_n = whole("osc.MN0e")
-    ring_p = whole("osc.MP0e")
-    for stage in range(7):
-        ring_n += whole(f"osc.MN{stage}s", f"osc.MN{stage}a", f"osc.MN{sense[stage]}")
-        ring_p += whole(f"osc.MP{stage}a", f"osc.MP{stage}s", f"osc.MP{sense[stage]}")
+    ring_n = [("osc.MN0e", None, dict(gate="bottom", drain="top", source="tie"))]
+    ring_p = [("osc.MP0e", None, dict(gate="top", drain=None, source="tie"))]
+    for stage in (0, 6, 1, 5, 2, 4, 3):
+        tile_n = [(f"osc.MN{stage}a", None, dict(gate="top", drain=None)),
+                  (f"osc.MN{stage}s", None, dict(gate="bottom", drain="top", source=None)),
+                  ("gap", 0.2),
+                  (f"osc.MN{sense[stage]}", None, dict(gate="top"))]
+        tile_p = [(f"osc.MP{stage}a", None, dict(gate="bottom", source=None if stage == 0 else "top", drain=None)),
+                  (f"osc.MP{stage}s", None, dict(gate="top", source=None)),
+                  ("gap", 0.4),
+                  (f"osc.MP{sense[stage]}", None, dict(gate="bottom", source="top", drain="top"))]
+        if stage in (4, 5, 6):
+            tile_n = [item if item[0] == "gap" else (item[0], None, dict(item[2], swap=True)) for item in reversed(tile_n)]
+            tile_p = [item if item[0] == "gap" else (item[0], None, dict(item[2], swap=True)) for item in reversed(tile_p)]
+        ring_n += tile_n
+        ring_p += tile_p
 
     # logic: trim, enable and select inverters, tap buffers, strobe mux
     logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "ckd", "cki1", "cki2",
@@ -439,19 +548,34 @@ def main():
 
     # Keep the ring, its buffers, the comparator and the latch caps adjacent at the top, so ckc, strobe
     # and the latch nodes stay short. The bias arrays feed only static nets.
-    plan = ([("p", items) for items in mirror_rows] + [("p", items) for items in dac_rows]
-            + [("p", bias_p), ("n", bias_n), ("n", ring_n), ("p", ring_p),
-               ("n", logic_n + [("gap", 2.0)] + timecomp_n), ("p", logic_p + [("gap", 2.0)] + timecomp_p),
-               ("n", comparator_n), ("p", comparator_p)])
+    # The ring rows face each other across a channel of ring nodes only, with the bias gates and
+    # the supplies turned to the outer channels. Their taps sit at the row ends only, to keep the
+    # stage pitch uniform, and both rows stay under 40 um for LU.a and LU.b.
+    ring = dict(tie_every=None)
+    plan = ([("p", items, {}) for items in mirror_rows] + [("p", items, {}) for items in dac_rows]
+            + [("p", bias_p, {}), ("n", bias_n, {}),
+               ("n", ring_n, dict(ring, matched=[f"osc.ring{k}" for k in range(7)], pitch=2 * TRACK,
+                                  tracks={f"osc.ring{k}": 0 if k < 3 else 2 for k in range(7)})),
+               ("p", ring_p, dict(ring, share_below=True, tie_side="top")),
+               ("n", logic_n + [("gap", 2.0)] + timecomp_n, {}), ("p", logic_p + [("gap", 2.0)] + timecomp_p, {}),
+               ("n", comparator_n, {}), ("p", comparator_p, {})])
     rows = []
-    for kind, items in plan:
+    for kind, items, options in plan:
         row = Row(kind, items)
+        row.__dict__.update(options)
         build_row(layout, row)
         rows.append(row)
     rows.insert(0, resistor_row(layout, [f"osc.ref.Rref{k}" for k in range(4)], 8))
     rows.append(capacitor_row(layout, ["cmp.CB", "cmp.CC1", "cmp.CC2"]))
+
+    # join sources and drains that meet on Metal1 alone
     for row in rows:
-        row.x = 0.0
+        joined = {}
+        for net, x, y, top in row.strips:
+            joined.setdefault(net, []).append(x)
+        for net, xs in joined.items():
+            if net.endswith(("_p", "_n", "_e")) and net.startswith("osc.ring") and len(xs) == 2:
+                row.shapes.append((METAL1, db.DBox(min(xs) - 0.08, 0.0, max(xs) + 0.08, 0.3)))
 
     missing = [name for name, device in devices.items()
                if layout.placed.get(name, 0) != (int(device.get("ng", 1)) if "mos" in device["model"] else 1)]
