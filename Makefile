@@ -1,6 +1,7 @@
 # SILTRIMSAR build, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
 .PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout
@@ -35,7 +36,7 @@ layout: $(BUILD)/gds/decision_core.gds
 
 $(BUILD)/gds/decision_core.gds: layout/decision_core.py cells/decision_core.spice cells/comparator.spice \
   cells/timecomp.spice cells/ringosc.spice cells/biasref.spice
-	$${PYTHON_EXE:-$(PYTHON)} layout/decision_core.py
+	$(PYTHON_EXE) layout/decision_core.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

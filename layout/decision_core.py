@@ -5,12 +5,19 @@ import re
 import sys
 from pathlib import Path
 
-KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+KLAYOUT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2/libs.tech/klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
 sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python/pycell4klayout-api/source/python")]
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+# load KLayout and the kit's PCells
+try:
+    import klayout.db as db
+except ImportError:
+    sys.exit(f"{sys.executable} has no klayout module; set PYTHON_EXE to a Python that has one")
+try:
+    import sg13g2_pycell_lib  # noqa: F401
+except ImportError as error:
+    sys.exit(f"the SG13G2 PCell library does not load from {KLAYOUT / 'python'} ({error}); check PDK_ROOT")
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["decision_core", "comparator", "timecomp", "ringosc", "biasref"]
@@ -96,6 +103,8 @@ class Layout:
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                sys.exit(f"the kit's PCell library SG13_dev has no {name}; check PDK_ROOT and KLAYOUT_PATH")
             self.variants[key] = cell
         return self.variants[key]
 
@@ -380,11 +389,6 @@ def draw(layout, rows):
         if row.tracks:
             spans = channels[row.channels[1]][0]
             channels[row.channels[1]] = (spans, row.tracks, max(row.tracks.values()) + 1)
-    if os.environ.get("SHOW_RING"):
-        for spans, tracks, _ in channels:
-            for net in sorted(spans):
-                if net.startswith("osc.ring"):
-                    print(net, [round(v, 2) for v in spans[net]], tracks[net])
 
     # stack rows and channels from the bottom
     y = 0.0

@@ -174,7 +174,7 @@ Run each block's shortest bench at the three crossings (about 15 minutes):
 
     make crossings
 
-Draw the decision core (KLayout's Python module, found through `$PYTHON_EXE`):
+Draw the decision core with the Python that has KLayout's module (`PYTHON_EXE`, /opt/eda/bin/python unless you set it):
 
     make layout
 
