@@ -378,3 +378,16 @@ Padded ring trunks shorting on one track (LVS)
    reaches the enable switch, ran the stage 4 trunk into the stage 3 trunk on
    the same track. The trunks are now padded to the median length, and only
    into the free room on their own track.
+
+Latch, clock and strobe nets spanning the comparator
+   The input pair sat between the two latch halves with the clocked tail at
+   both row ends, so xp and xn ran the full row on parallel tracks beside
+   ckc, and the strobed time-comparator devices sat at the outer ends of
+   their rows. The pair now has its own row with the clocked tail between
+   its two common-centroid halves, the latch and the buffers sit in a short
+   row of their own, and the time comparators mirror about the strobe
+   driver. This took ckc from 23 to 14 fF, strobe from 26 to 12 fF and
+   each latch node from about 27 to 16 to 19 fF. Sharing one channel
+   between the latch row and the reset row was tried and dropped, because
+   the gate stubs of one row fall within the Metal2 spacing of the source
+   stubs of the other.

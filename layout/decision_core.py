@@ -502,19 +502,25 @@ def main():
     def whole(*names):
         return [(name, None) for name in names]
 
-    # comparator, common-centroid input pair and mirrored latch
+    # Comparator: the pair row takes the clocked tail at its centre, between the two
+    # common-centroid halves, so ckc stays short. The latch row and the reset row above it
+    # mirror about the same axis.
     pair_w, pair_l = 2.0, 0.5
-    pair = [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBAABBA"]
-    comparator_n = ([("cmp.MS", 1), ("cmp.MT", 1)] + whole("cmp.BN1", "cmp.M3")
-                    + [("dummy", pair_w, pair_l)] + pair + [("dummy", pair_w, pair_l)]
-                    + whole("cmp.M4", "cmp.BN2") + [("cmp.MT", 1), ("cmp.MS", 1)] + whole("cmp.MB"))
-    comparator_p = whole("cmp.BP1", "cmp.R1", "cmp.R3", "cmp.M5", "cmp.M6", "cmp.R4", "cmp.R2", "cmp.BP2")
+    half = [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBA"]
+    comparator_pair = ([("cmp.MS", 1), ("dummy", pair_w, pair_l)] + half + [("cmp.MT", 1), ("cmp.MT", 1)]
+                       + half + [("dummy", pair_w, pair_l), ("cmp.MS", 1)] + whole("cmp.MB"))
+    comparator_n = whole("cmp.BN1", "cmp.M3", "cmp.M4", "cmp.BN2")
+    comparator_p = whole("cmp.BP1", "cmp.R3", "cmp.R1", "cmp.M5", "cmp.M6", "cmp.R2", "cmp.R4", "cmp.BP2")
 
-    # time comparators, the n channel mirrors the p channel
-    latch_n = ["IN", "MT", "M1", "M2", "M3", "M4", "A3", "A4", "B3", "B4"]
-    latch_p = ["IP", "M5", "M6", "R1", "R2", "A1", "A2", "B1", "B2"]
-    timecomp_n = whole(*[f"tc.p.{d}" for d in latch_n]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_n)])
-    timecomp_p = whole(*[f"tc.p.{d}" for d in latch_p]) + [("gap", 1.0)] + whole(*[f"tc.n.{d}" for d in reversed(latch_p)])
+    # time comparators mirror about the strobe driver, with the strobed devices next to it
+    latch_n = ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "MT"]
+    latch_p = ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "R1", "R2"]
+    driver_n = whole("osc.MNmuxoa", "osc.MNmuxob")
+    driver_p = whole("osc.MPmuxoa", "osc.MPmuxob")
+    timecomp_n = (whole(*[f"tc.p.{d}" for d in latch_n]) + driver_n
+                  + whole(*[f"tc.n.{d}" for d in reversed(latch_n)]))
+    timecomp_p = (whole(*[f"tc.p.{d}" for d in latch_p]) + driver_p
+                  + whole(*[f"tc.n.{d}" for d in reversed(latch_p)]))
 
     # Fold the ring as 0, 6, 1, 5, 2, 4, 3 so every stage drives a neighbour but one and the
     # return to stage 0 is no longer than the rest. Stages 4 to 6 run leftwards and are mirrored.
@@ -538,7 +544,7 @@ def main():
 
     # logic: trim, enable and select inverters, tap buffers, strobe mux
     logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "ckd", "cki1", "cki2",
-             "latea", "lateb", "early", "mux1a", "mux1b", "mux3a", "mux3b", "muxoa", "muxob"])
+             "latea", "lateb", "early", "mux1a", "mux1b", "mux3a", "mux3b"])
     logic_n = whole(*[f"osc.MN{name}" for name in logic])
     logic_p = whole(*[f"osc.MP{name}" for name in logic] + [f"osc.MPw{bit}" for bit in range(5)])
 
@@ -562,7 +568,7 @@ def main():
                                   tracks={f"osc.ring{k}": 0 if k < 3 else 2 for k in range(7)})),
                ("p", ring_p, dict(ring, share_below=True, tie_side="top")),
                ("n", logic_n + [("gap", 2.0)] + timecomp_n, {}), ("p", logic_p + [("gap", 2.0)] + timecomp_p, {}),
-               ("n", comparator_n, {}), ("p", comparator_p, {})])
+               ("n", comparator_pair, {}), ("n", comparator_n, {}), ("p", comparator_p, {})])
     rows = []
     for kind, items, options in plan:
         row = Row(kind, items)
