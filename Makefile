@@ -1,9 +1,10 @@
 # SILTRIMSAR build, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout
 
 all: rtl generated
 
@@ -25,10 +26,17 @@ check-generated:
 	rm -rf $(BUILD)/regen && mkdir -p $(BUILD)/regen
 	git ls-files -z | xargs -0 -I{} cp --parents {} $(BUILD)/regen
 	cd $(BUILD)/regen && $(MAKE) --no-print-directory generated
-	for f in cells/cdac.spice cells/ringosc.spice benches/codes.sp; do \
+	for f in cells/cdac.spice cells/ringosc.spice cells/ringosc_wires.spice benches/codes.sp; do \
 	  cmp $$f $(BUILD)/regen/$$f || { echo "$$f differs from its generator"; exit 1; }; \
 	done
 	echo "generated files match their generators"
+
+# decision-core layout from the kit's PCells
+layout: $(BUILD)/gds/decision_core.gds
+
+$(BUILD)/gds/decision_core.gds: layout/decision_core.py cells/decision_core.spice cells/comparator.spice \
+  cells/timecomp.spice cells/ringosc.spice cells/biasref.spice
+	$(PYTHON_EXE) layout/decision_core.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -325,3 +325,82 @@ Last word of the codes bench never read
    before the acquisition in which its word is read, so the measurement
    refused the record. The deck now runs 250 ns into that acquisition.
 
+
+Layout
+------
+
+Source and drain pads under the Metal1 minimum area (M1.d)
+   The Via1 pad on a short source or drain strip, 0.21 by 0.29 um over a
+   strip of 0.16 by 0.26 um, left 0.066 um² of Metal1 against the 0.09 um²
+   minimum. Each pad now reaches 0.3 um below the strip centre, off the
+   diffusion, which gives 0.093 um².
+
+Gate via too close to the strip below it (M2.b)
+   On a 0.3 um finger the gate's Via1 sat 0.34 um above the diffusion, and
+   its Metal2 came within 0.20 um of the drain's Via1 pad, against the
+   0.21 um minimum. The gate contact, poly bar and Via1 were moved up by
+   0.1 um.
+
+Trunks of two nets touching on one track (M3.b)
+   The track packing kept 0.5 um between the outermost pins of two nets on a
+   track, but each trunk runs 0.25 um past its outermost pin, so two trunks
+   came within 0.01 um. The packing now keeps 0.8 um between pins.
+
+Wire-load estimates refused by LVS
+   The schematic of the decision core carried its estimated wire loads as
+   ideal capacitors (cparasitic) in decision_core.spice and ringosc.spice,
+   which LVS refuses because no layout can draw them. The drawn cells'
+   files now hold devices only. The estimates moved to
+   decision_core_wires.spice and ringosc_wires.spice, which define the same
+   subcircuits with the loads added and are listed by the schematic-level
+   configurations (siltrimsar.toml and blocks.toml) in place of the plain
+   files.
+
+Extracted wiring far above the estimates
+   The first cut of the core puts each block in device rows with one trunk
+   channel on each side and Metal4 spines between channels. Its extraction
+   gives 22 fF on ckc, 25 fF on strobe, 26 fF on each latch node and 6 to
+   22 fF on the ring nodes, where the schematic assumed 5, 3, 0 and 0.5 fF.
+   ring6, which wraps back to the first stage, carries 22 fF, and 7 fF of
+   it couples to nbias along a shared channel. Moving the ring, the
+   comparator and the latch caps next to each other took ckc from 36 to
+   22 fF. The ring and the latch still need a denser placement before the
+   extracted core can meet the schematic's timing.
+
+Ring wiring set by the stage order
+   With the stages in order along a row, the return from stage 6 ran the
+   whole ring width and shared a channel with nbias and pbias. The ring is
+   now folded as 0, 6, 1, 5, 2, 4, 3 in an n row and a p row that face each
+   other across a channel holding the ring nodes alone. The stages that run
+   leftwards are mirrored, the bias gates and the supplies turn to the outer
+   channels, and the forward and return trunks keep fixed tracks 1.2 um
+   apart. Every node now extracts to 3.1 to 3.8 fF.
+
+Two Via2 cuts 0.2 um apart (V2.b)
+   In the shared ring channel the drain stubs from the n and p rows of one
+   stage land on the same trunk 0.2 um apart. Stubs of one net that land
+   closer than 0.45 um now share one Via2 and are joined on Metal2.
+
+pSD too close between ring devices (pSD.b)
+   A 0.2 um filler between the starving PMOS and the sense PMOS left 0.14 um
+   between their pSD regions against the 0.31 um minimum. The filler in the
+   p row is now 0.4 um, and the n row takes 0.2 um to keep the stage pitch.
+
+Padded ring trunks shorting on one track (LVS)
+   Padding every ring trunk to the longest, which is ring0's because it also
+   reaches the enable switch, ran the stage 4 trunk into the stage 3 trunk on
+   the same track. The trunks are now padded to the median length, and only
+   into the free room on their own track.
+
+Latch, clock and strobe nets spanning the comparator
+   The input pair sat between the two latch halves with the clocked tail at
+   both row ends, so xp and xn ran the full row on parallel tracks beside
+   ckc, and the strobed time-comparator devices sat at the outer ends of
+   their rows. The pair now has its own row with the clocked tail between
+   its two common-centroid halves, the latch and the buffers sit in a short
+   row of their own, and the time comparators mirror about the strobe
+   driver. This took ckc from 23 to 14 fF, strobe from 26 to 12 fF and
+   each latch node from about 27 to 16 to 19 fF. Sharing one channel
+   between the latch row and the reset row was tried and dropped, because
+   the gate stubs of one row fall within the Metal2 spacing of the source
+   stubs of the other.
