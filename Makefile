@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract
 
 all: rtl generated
 
@@ -37,6 +37,13 @@ layout: $(BUILD)/gds/decision_core.gds
 $(BUILD)/gds/decision_core.gds: layout/decision_core.py cells/decision_core.spice cells/comparator.spice \
   cells/timecomp.spice cells/ringosc.spice cells/biasref.spice
 	$(PYTHON_EXE) layout/decision_core.py
+
+# extracted decision core with its fingers merged, for the converter's benches
+extract: $(BUILD)/extracted/decision_core_merged.spice
+
+$(BUILD)/extracted/decision_core_merged.spice: $(BUILD)/gds/decision_core.gds layout/merge_fingers.py
+	signoff extract signoff/decision_core.toml decision_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/decision_core.spice $@
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

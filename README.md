@@ -130,7 +130,8 @@ seven corners on 2026-12-24.
 `make crossings` runs each block's shortest bench once, outside CI, with the
 transistors at one extreme and the passives at the other. The figures below
 are from that run on the schematic at commit 07523ca, one run a bench and
-corner. The ring and comparator figures here are block figures, so the trim
+corner, except the sampler and DAC rows, which were rerun after the top-plate
+gate was doubled and the DAC decoder cut. The ring and comparator figures here are block figures, so the trim
 range at the crossings is not shown by them.
 
 | Figure | Budget | slow, 0 C, fast passives | slow, 85 C, fast passives | fast, 85 C, 1.08 V, slow passives |
