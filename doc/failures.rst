@@ -404,3 +404,26 @@ Latch, clock and strobe nets spanning the comparator
    between the latch row and the reset row was tried and dropped, because
    the gate stubs of one row fall within the Metal2 spacing of the source
    stubs of the other.
+
+Extracted core slower and offset in the trim bench
+   The trim bench at typ was run on the extracted core of the folded-ring
+   layout (fingers merged, C-only extraction). Against the schematic, the
+   ring period at code 0 rose from 26.8 to 29.8 ns, but the strobe at code
+   16 came about 2 ns later, because the long-channel sense inverters now
+   drive 15 to 18 fF of tap wiring. The comparator slowed more: the
+   integration phase discharges xp, xn, dip and din, which gained 12 to
+   19 fF each in common mode. The asymmetric wiring of the two halves (outp
+   25.6 against outn 18.8 fF, dip 16.2 against din 12.7 fF) gave an offset
+   of about 3 of the bench's FS units. Near the edge of the 00 band the
+   decision also alternated from period to period (decided at 8.957, 9.026,
+   8.947 and 9.020 ns at one input), and the bench stopped on decisions that
+   did not rise with the input. With every coupling capacitor between two
+   signal nets moved to ground, the alternation went away, so it is carried
+   by coupling from the previous decision. With all wiring capacitance
+   removed, the merged netlist chose code 19 with thresholds of 0.213,
+   0.253 and 0.289 of FS, beside the schematic's code 21, which shows that
+   the merging itself keeps the circuit. The converter's benches therefore
+   still judge the schematic core. The fix needs symmetric wiring of the
+   comparator halves, a shield between the decision nets and the time
+   comparators' outputs, and the comparator and ring recentred for the
+   drawn loads.
