@@ -31,6 +31,18 @@ TRACK = 0.6          # trunk pitch in a channel
 MARGIN = 0.7         # channel edge to row
 GAP = 0.3            # between devices in a row
 TIE_EVERY = 24.0     # LU.a and LU.b ask for a tie within 20 um
+AXIS = 18.0          # mirror axis of the comparator and the time comparators
+SUPPLIES = ("vdd", "vss")
+CENTRED = SUPPLIES + ("ckc", "strobe", "ibias", "cmp.tail", "cmp.src")
+PARTNERS = dict(outp="outn", inp="inn", tcp="tcn", **{"cmp.xp": "cmp.xn", "cmp.dip": "cmp.din"})
+PARTNERS.update({b: a for a, b in PARTNERS.items()})
+
+
+def partner(net):
+    """The net's mirror image about the axis, or the net itself."""
+    if net.startswith(("tc.p.", "tc.n.")):
+        return "tc." + "np"[net[3] == "n"] + net[4:]
+    return PARTNERS.get(net, net)
 
 
 # read the schematic and flatten it
@@ -86,6 +98,8 @@ class Row:
         self.pitch = TRACK   # of the channel above
         self.tracks = {}     # fixed tracks of the channel above
         self.x = 0.0
+        self.mirrored = False  # centred on AXIS with the tracks of its channels mirrored
+        self.plates = None     # x range of MIM plates, kept clear of spines
 
 
 class Layout:
@@ -117,7 +131,7 @@ class Layout:
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
 
 
-def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides=None):
+def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides=None, mirror=False):
     """Place one MOS PCell at x with its gate contact above or below and vias on the strips.
 
     terminals is (drain, gate, source); strips alternate source and drain from the left.
@@ -157,7 +171,7 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides
     extension = max(0.0, (0.30 - length) / 2)
     bar_left = origin + gates[0].left - extension
     bar_right = origin + gates[-1].right + extension
-    middle = origin + gates[len(gates) // 2].center().x
+    middle = origin + gates[(len(gates) - 1) // 2 if mirror else len(gates) // 2].center().x
 
     def span(a, b):
         return (-b, -a) if below else (top + a, top + b)
@@ -198,10 +212,13 @@ def tie_piece(row, x, layout):
 def build_row(layout, row):
     x = 0.0
     last_tie = None
+    first = None
     for item in row.items:
         if last_tie is None or (row.tie_every and x - last_tie > row.tie_every):
             last_tie = x + 0.4
             x = tie_piece(row, x + (0.6 if x else 0.0), layout) + 0.6
+        if first is None:
+            first = x
         if item[0] == "gap":
             x += item[1]
             continue
@@ -221,12 +238,15 @@ def build_row(layout, row):
         w_finger = microns(device["w"]) / total
         drain, gate, source, _ = device["nets"]
         sides = dict(sides)
-        if sides.pop("swap", False):
+        mirror = sides.pop("mirror", False)
+        if sides.pop("swap", False) or (mirror and fingers % 2):
             drain, source = source, drain
             sides["drain"], sides["source"] = sides.get("source", "bottom"), sides.get("drain", "bottom")
         x = mos_piece(row, device["model"], w_finger, microns(device["l"]), fingers,
-                      (drain, gate, source), x, layout, sides) + GAP
-    x = tie_piece(row, x + 0.3, layout)
+                      (drain, gate, source), x, layout, sides, mirror) + GAP
+    row.centre = (first + x - GAP) / 2
+    # a mirrored n row keeps the same gap to both taps, which differ in width
+    x = tie_piece(row, x + 0.3 + (0.22 if row.mirrored and row.kind == "n" else 0.0), layout)
     row.width = x
     if row.kind == "p":
         row.shapes.append((NWELL, db.DBox(-0.6, min(row.bottom, -0.7), x + 0.6, max(row.top + 0.3, 1.4))))
@@ -258,8 +278,11 @@ def resistor_row(layout, names, segments_each):
     return row
 
 
-def capacitor_row(layout, names):
-    """MIM caps with their plates brought down to landings at y = 0 for the channel below."""
+def capacitor_row(layout, names, mirrored=()):
+    """MIM caps with their plates brought down to landings at y = 0 for the channel below.
+
+    The caps named in mirrored take the bottom-plate landing on the left of the top-plate one.
+    """
     row = Row("c", [])
     x = 0.0
     for name in names:
@@ -270,8 +293,9 @@ def capacitor_row(layout, names):
         layout.placed[name] = 1
         cap_x, cap_y = x + 1.0, 2.6
         row.instances.append((cell, cap_x, cap_y))
-        top_x = cap_x + width / 2 - 1.0
-        bottom_x = top_x + 2.0
+        side = -1.0 if name in mirrored else 1.0
+        top_x = cap_x + width / 2 - side
+        bottom_x = top_x + 2.0 * side
 
         # top plate down through TopVia1
         row.shapes.append((TOPMETAL1, db.DBox(top_x - 0.82, -0.82, top_x + 0.82, cap_y + 1.2)))
@@ -283,6 +307,8 @@ def capacitor_row(layout, names):
         row.shapes.append((METAL5, db.DBox(bottom_x - 0.3, -0.3, bottom_x + 0.3, cap_y)))
         row.pins.append((bottom_net, bottom_x, 0.0, "bottom", True))
         x = cap_x + width + 3.0
+    row.centre = (1.0 + x - 3.0) / 2
+    row.plates = (1.0, x - 3.0)
     row.top = 2.6 + max(microns(layout.devices[name]["l"]) for name in names) + 0.6
     row.bottom = -1.0
     row.width = x
@@ -319,7 +345,57 @@ def assign_tracks(spans):
     return result, len(tracks)
 
 
-def choose_spines(channel_pins):
+def assign_mirrored(spans):
+    """Packing about AXIS: a net and its partner share a track, one on each side."""
+    def mirror(span):
+        return (2 * AXIS - span[1], 2 * AXIS - span[0])
+
+    items = []
+    seen = set()
+    for net in sorted(spans, key=lambda net: (net not in SUPPLIES, spans[net][0], net)):
+        if net in seen:
+            continue
+        mate = partner(net)
+        seen |= {net, mate}
+        if mate != net and mate in spans:
+            image = mirror(spans[mate])
+            x0, x1 = min(spans[net][0], image[0]), max(spans[net][1], image[1])
+            if x1 < AXIS - 0.4 or x0 > AXIS + 0.4:
+                spans[net], spans[mate] = (x0, x1), mirror((x0, x1))
+                items.append([(net, 0), (mate, 0)])
+            else:
+                # Both cross the axis, so they take neighbouring tracks. An empty track on each
+                # side keeps their other neighbours alike.
+                spans[net] = spans[mate] = (min(x0, 2 * AXIS - x1), max(x1, 2 * AXIS - x0))
+                items.append([(None, 0), (net, 1), (mate, 2), (None, 3)])
+            continue
+        items.append([(net, 0)])
+
+    tracks = []
+    result = {}
+    for item in items:
+        span = spans[item[1][0] if item[0][0] is None else item[0][0]]
+        for base in range(len(tracks) + 1):
+            if all(base + offset >= len(tracks)
+                   or all(b + 0.8 <= span[0] or span[1] + 0.8 <= a for a, b in tracks[base + offset])
+                   for net, offset in item if net is None) and \
+               all(base + offset >= len(tracks)
+                   or all(b + 0.8 <= spans[net][0] or spans[net][1] + 0.8 <= a for a, b in tracks[base + offset])
+                   for net, offset in item if net is not None):
+                break
+        for net, offset in item:
+            while len(tracks) <= base + offset:
+                tracks.append([])
+            tracks[base + offset].append(span if net is None else spans[net])
+            if net is not None:
+                result[net] = base + offset
+    while tracks and not any(True for net, track in result.items() if track == len(tracks) - 1):
+        tracks.pop()
+    return result, len(tracks)
+
+
+def choose_spines(channel_pins, fixed, block, block_range, plates):
+    """Metal4 spines: fixed ones first, partners at mirrored x, others clear of the mirrored block."""
     reach = {}
     for channel, pins in enumerate(channel_pins):
         for net, x in pins:
@@ -327,16 +403,37 @@ def choose_spines(channel_pins):
             reach[net] = (min(low, channel), max(high, channel), xs + [x])
     spines = {}
     taken = []
+
+    def free(x, low, high):
+        return (all(abs(x - other) >= TRACK or high < lo or low > hi for other, lo, hi in taken)
+                and all(not (x0 - 0.5 < x < x1 + 0.5 and low < channel < high) for x0, x1, channel in plates))
+
+    for net, xs in fixed.items():
+        low, high, _ = reach[net]
+        spines[net] = (xs, low, high)
+        taken += [(x, low, high) for x in xs]
     for net, (low, high, xs) in sorted(reach.items(), key=lambda item: item[1][0] - item[1][1]):
-        if low == high:
+        if low == high or net in spines:
             continue
+        mate = partner(net)
+        inside = any(low <= channel <= high for channel in block)
         centre = round(sorted(xs)[len(xs) // 2] / 0.05) * 0.05
         for step in range(2000):
             x = centre + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
-            if all(abs(x - other) >= TRACK or high < lo or low > hi for other, lo, hi in taken):
+            if mate != net:
+                if (x - AXIS) * (centre - AXIS) <= 0 or abs(x - AXIS) < TRACK / 2:
+                    continue
+                if free(x, low, high) and free(2 * AXIS - x, *reach[mate][:2]):
+                    break
+            elif inside and block_range[0] - 0.5 < x < block_range[1] + 0.5:
+                continue
+            elif free(x, low, high):
                 break
         taken.append((x, low, high))
-        spines[net] = (x, low, high)
+        spines[net] = ([x], low, high)
+        if mate != net:
+            taken.append((2 * AXIS - x, *reach[mate][:2]))
+            spines[mate] = ([2 * AXIS - x], *reach[mate][:2])
     return spines
 
 
@@ -354,7 +451,12 @@ def draw(layout, rows):
     for row in rows:
         for net, x, _, side, _ in row.pins:
             channel_pins[row.channels[side == "top"]].append((net, row.x + x))
-    spines = choose_spines(channel_pins)
+    block = {channel for row in rows if row.mirrored for channel in row.channels}
+    block_range = (min(row.x for row in rows if row.mirrored), max(row.x + row.width for row in rows if row.mirrored))
+    fixed = {"ckc": [AXIS], "strobe": [AXIS - 2 * TRACK, AXIS + 2 * TRACK],
+             "osc.mux1_o": [AXIS - 4 * TRACK], "osc.mux3_o": [AXIS + 4 * TRACK]}
+    plates = [(row.x + row.plates[0], row.x + row.plates[1], row.channels[0]) for row in rows if row.plates]
+    spines = choose_spines(channel_pins, fixed, block, block_range, plates)
 
     channels = []
     for channel, pins in enumerate(channel_pins):
@@ -362,10 +464,14 @@ def draw(layout, rows):
         for net, x in pins:
             x0, x1 = spans.get(net, (x, x))
             spans[net] = (min(x0, x), max(x1, x))
-        for net, (x, low, high) in spines.items():
+        for net in CENTRED:
+            if channel in block and net in spans:
+                x0, x1 = spans[net]
+                spans[net] = (min(x0, 2 * AXIS - x1), max(x1, 2 * AXIS - x0))
+        for net, (xs, low, high) in spines.items():
             if low <= channel <= high and net in spans:
                 x0, x1 = spans[net]
-                spans[net] = (min(x0, x), max(x1, x))
+                spans[net] = (min([x0] + xs), max([x1] + xs))
         channels.append(spans)
 
     # Pad the matched nets to their median trunk length, into the free room on their own track.
@@ -384,7 +490,8 @@ def draw(layout, rows):
             x1 = min(max(x1, x0 + target), max(x1, room_right))
             x0 = max(min(x0, x1 - target), min(x0, room_left))
             spans[net] = (x0, x1)
-    channels = [(spans,) + assign_tracks(spans) for spans in channels]
+    channels = [(spans,) + (assign_mirrored(spans) if channel in block else assign_tracks(spans))
+                for channel, spans in enumerate(channels)]
     for row in rows:
         if row.tracks:
             spans = channels[row.channels[1]][0]
@@ -459,11 +566,12 @@ def draw(layout, rows):
             trunks.setdefault(net, (x0 - 0.25, trunk))
 
     # spines
-    for net, (x, low, high) in spines.items():
+    for net, (xs, low, high) in spines.items():
         ys = [track_y[c][channels[c][1][net]] for c in range(low, high + 1) if net in channels[c][1]]
-        layout.box(METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
-        for trunk in ys:
-            via(layout, VIA3, x, trunk)
+        for x in xs:
+            layout.box(METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+            for trunk in ys:
+                via(layout, VIA3, x, trunk)
 
     # port labels
     pin_layer = layout.layout.layer(*METAL3_PIN)
@@ -494,6 +602,18 @@ def units(layout, names, per_row, dummies=1):
     return rows
 
 
+def mirrored(items, names):
+    """The items in reverse order, renamed to their partners and drawn as mirror images."""
+    result = []
+    for item in reversed(items):
+        if item[0] in ("gap", "dummy"):
+            result.append(item)
+            continue
+        sides = dict(item[2]) if len(item) > 2 else {}
+        result.append((names.get(item[0], item[0]), item[1], dict(sides, mirror=True)))
+    return result
+
+
 def main():
     layout = Layout()
     devices = layout.devices
@@ -502,25 +622,29 @@ def main():
     def whole(*names):
         return [(name, None) for name in names]
 
-    # Comparator: the pair row takes the clocked tail at its centre, between the two
-    # common-centroid halves, so ckc stays short. The latch row and the reset row above it
-    # mirror about the same axis.
+    # Comparator: every row is a mirror image about AXIS, the right half drawn from the left
+    # one with each device renamed to its partner. The pair takes ABBA on the left and BAAB on
+    # the right, which keeps both devices' centroids on the axis, with the clocked tail between.
     pair_w, pair_l = 2.0, 0.5
-    half = [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBA"]
-    comparator_pair = ([("cmp.MS", 1), ("dummy", pair_w, pair_l)] + half + [("cmp.MT", 1), ("cmp.MT", 1)]
-                       + half + [("dummy", pair_w, pair_l), ("cmp.MS", 1)] + whole("cmp.MB"))
-    comparator_n = whole("cmp.BN1", "cmp.M3", "cmp.M4", "cmp.BN2")
-    comparator_p = whole("cmp.BP1", "cmp.R3", "cmp.R1", "cmp.M5", "cmp.M6", "cmp.R2", "cmp.R4", "cmp.BP2")
+    names = {"cmp.M1": "cmp.M2", "cmp.M2": "cmp.M1", "cmp.BN1": "cmp.BN2", "cmp.M3": "cmp.M4",
+             "cmp.BP1": "cmp.BP2", "cmp.R3": "cmp.R4", "cmp.R1": "cmp.R2", "cmp.M5": "cmp.M6"}
+    half = ([("cmp.MS", 1), ("dummy", pair_w, pair_l)]
+            + [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBA"] + [("cmp.MT", 1)])
+    comparator_pair = half + mirrored(half, names)
+    buffer = dict(gate="bottom", drain="top", source="top")
+    half = [("cmp.BN1", None, buffer)] + whole("cmp.M3")
+    comparator_n = half + [("gap", 0.6)] + mirrored(half, names)
+    half = [("cmp.BP1", None, buffer)] + whole("cmp.R3", "cmp.R1", "cmp.M5")
+    comparator_p = half + [("gap", 0.6)] + mirrored(half, names)
 
     # time comparators mirror about the strobe driver, with the strobed devices next to it
-    latch_n = ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "MT"]
-    latch_p = ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "R1", "R2"]
-    driver_n = whole("osc.MNmuxoa", "osc.MNmuxob")
-    driver_p = whole("osc.MPmuxoa", "osc.MPmuxob")
-    timecomp_n = (whole(*[f"tc.p.{d}" for d in latch_n]) + driver_n
-                  + whole(*[f"tc.n.{d}" for d in reversed(latch_n)]))
-    timecomp_p = (whole(*[f"tc.p.{d}" for d in latch_p]) + driver_p
-                  + whole(*[f"tc.n.{d}" for d in reversed(latch_p)]))
+    names = {f"tc.p.{d}": f"tc.n.{d}" for d in "A1 A2 A3 A4 B1 B2 B3 B4 IN IP M1 M2 M3 M4 M5 M6 MT R1 R2".split()}
+    driver = dict(gate="bottom", drain="top", source="top")
+    half = whole(*[f"tc.p.{d}" for d in ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "MT"]])
+    timecomp_n = half + [("osc.MNmuxoa", None, driver), ("osc.MNmuxob", None, driver)] + mirrored(half, names)
+    half = whole(*[f"tc.p.{d}" for d in ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "R1", "R2"]])
+    timecomp_p = (half + [("osc.MPmuxoa", None, driver), ("osc.MPmuxob", None, dict(driver, mirror=True))]
+                  + mirrored(half, names))
 
     # Fold the ring as 0, 6, 1, 5, 2, 4, 3 so every stage drives a neighbour but one and the
     # return to stage 0 is no longer than the rest. Stages 4 to 6 run leftwards and are mirrored.
@@ -549,7 +673,8 @@ def main():
     logic_p = whole(*[f"osc.MP{name}" for name in logic] + [f"osc.MPw{bit}" for bit in range(5)])
 
     # long-channel bias devices
-    bias_n = whole("osc.MNbias", "osc.MNfeed", "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick")
+    bias_n = whole("osc.MNbias", "osc.MNfeed", "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick",
+                   "cmp.MB")
     bias_p = whole("osc.MPbias", "osc.ref.MPstart")
 
     # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 2.2 um
@@ -567,8 +692,9 @@ def main():
                ("n", ring_n, dict(ring, matched=[f"osc.ring{k}" for k in range(7)], pitch=2 * TRACK,
                                   tracks={f"osc.ring{k}": 0 if k < 3 else 2 for k in range(7)})),
                ("p", ring_p, dict(ring, share_below=True, tie_side="top")),
-               ("n", logic_n + [("gap", 2.0)] + timecomp_n, {}), ("p", logic_p + [("gap", 2.0)] + timecomp_p, {}),
-               ("n", comparator_pair, {}), ("n", comparator_n, {}), ("p", comparator_p, {})])
+               ("n", logic_n, {}), ("p", logic_p, {})]
+            + [(kind, items, dict(mirrored=True, tie_every=None)) for kind, items in
+               [("n", timecomp_n), ("p", timecomp_p), ("n", comparator_pair), ("n", comparator_n), ("p", comparator_p)]])
     rows = []
     for kind, items, options in plan:
         row = Row(kind, items)
@@ -576,7 +702,17 @@ def main():
         build_row(layout, row)
         rows.append(row)
     rows.insert(0, resistor_row(layout, [f"osc.ref.Rref{k}" for k in range(4)], 8))
-    rows.append(capacitor_row(layout, ["cmp.CB", "cmp.CC1", "cmp.CC2"]))
+    # Stack the coupling caps on the axis, the second one reversed, so every xp landing sits
+    # left of the axis and every xn landing right of it.
+    rows.append(capacitor_row(layout, ["cmp.CC1"]))
+    rows.append(capacitor_row(layout, ["cmp.CC2"], mirrored=["cmp.CC2"]))
+    rows[-1].mirrored = rows[-2].mirrored = True
+    rows.append(capacitor_row(layout, ["cmp.CB"]))
+    for row in rows:
+        if row.mirrored:
+            row.x = AXIS - row.centre
+            if row.width > 40.0:
+                sys.exit(f"a mirrored row of {row.width:.1f} um has taps only at its ends, over the 40 um LU.b allows")
 
     # join sources and drains that meet on Metal1 alone
     for row in rows:
