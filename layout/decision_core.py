@@ -345,8 +345,12 @@ def assign_tracks(spans):
     return result, len(tracks)
 
 
-def assign_mirrored(spans):
-    """Packing about AXIS: a net and its partner share a track, one on each side."""
+def assign_mirrored(spans, far_low, crossed):
+    """Packing about AXIS: a net and its partner share a track, one on each side.
+
+    A pair that crosses the axis takes two tracks, farthest from the row, and swaps them at the
+    axis. crossed receives each such net's (left, right) tracks.
+    """
     def mirror(span):
         return (2 * AXIS - span[1], 2 * AXIS - span[0])
 
@@ -370,6 +374,10 @@ def assign_mirrored(spans):
                 items.append([(None, 0), (net, 1), (mate, 2), (None, 3)])
             continue
         items.append([(net, 0)])
+    crossing = [item for item in items if item[0][0] is None]
+    items = [item for item in items if item[0][0] is not None]
+    supplies = sum(1 for item in items if item[0][0] in SUPPLIES)
+    items = items[:supplies] + crossing + items[supplies:] if far_low else items + crossing
 
     tracks = []
     result = {}
@@ -389,6 +397,9 @@ def assign_mirrored(spans):
             tracks[base + offset].append(span if net is None else spans[net])
             if net is not None:
                 result[net] = base + offset
+        if item[0][0] is None:
+            crossed[item[1][0]] = (base + 1, base + 2)
+            crossed[item[2][0]] = (base + 2, base + 1)
     while tracks and not any(True for net, track in result.items() if track == len(tracks) - 1):
         tracks.pop()
     return result, len(tracks)
@@ -490,7 +501,10 @@ def draw(layout, rows):
             x1 = min(max(x1, x0 + target), max(x1, room_right))
             x0 = max(min(x0, x1 - target), min(x0, room_left))
             spans[net] = (x0, x1)
-    channels = [(spans,) + (assign_mirrored(spans) if channel in block else assign_tracks(spans))
+    far_low = {row.channels[0] for row in rows if row.mirrored}
+    crossed = [{} for _ in channels]
+    channels = [(spans,) + (assign_mirrored(spans, channel in far_low, crossed[channel]) if channel in block
+                            else assign_tracks(spans))
                 for channel, spans in enumerate(channels)]
     for row in rows:
         if row.tracks:
@@ -520,14 +534,17 @@ def draw(layout, rows):
         for layer, box in row.shapes:
             layout.top.shapes(layout.layout.layer(*layer)).insert(box.moved(row.x, row.y))
 
+    def track_at(channel, net, x):
+        left, right = crossed[channel].get(net, (channels[channel][1][net],) * 2)
+        return track_y[channel][left if x < AXIS else right]
+
     # stubs from pins to their trunks
     landings = {}
     stubs = []
     for row in rows:
         for net, x, yy, side, stacked in row.pins:
             channel = row.channels[side == "top"]
-            spans, tracks, _ = channels[channel]
-            trunk = track_y[channel][tracks[net]]
+            trunk = track_at(channel, net, x + row.x)
             x += row.x
             yy += row.y
             if stacked:
@@ -535,7 +552,7 @@ def draw(layout, rows):
             else:
                 via(layout, VIA1, x, yy)
             layout.box(METAL2, x - 0.1, min(trunk, yy) - 0.145, x + 0.1, max(trunk, yy) + 0.145)
-            landings.setdefault((channel, net), []).append((x, trunk))
+            landings.setdefault((channel, net, trunk), []).append((x, trunk))
             stubs.append((x, min(trunk, yy) - 0.145, max(trunk, yy) + 0.145, net))
 
     # stop on stubs of two nets that would touch
@@ -561,14 +578,50 @@ def draw(layout, rows):
     trunks = {}
     for channel, (spans, tracks, _) in enumerate(channels):
         for net, (x0, x1) in spans.items():
+            if net in crossed[channel]:
+                continue
             trunk = track_y[channel][tracks[net]]
             layout.box(METAL3, x0 - 0.25, trunk - 0.15, x1 + 0.25, trunk + 0.15)
             trunks.setdefault(net, (x0 - 0.25, trunk))
 
+    # Swap each crossing pair's tracks at the axis, one net over Metal5 and its partner under
+    # on Metal1. The swap point keeps clear of every pin and spine in the channel.
+    for channel, pairs in enumerate(crossed):
+        for net, (left, right) in pairs.items():
+            if left > right:
+                continue
+            mate = partner(net)
+            lower, upper = track_y[channel][left], track_y[channel][right]
+            # only the pair's own stubs and the supplies' reach its tracks
+            pins = [x for other, x in channel_pins[channel] if other in (net, mate) + SUPPLIES]
+            rails = [x for xs, low, high in spines.values() if low <= channel <= high for x in xs if x != AXIS]
+            gap = next(g / 20 for g in range(16, 80)
+                       if all(abs(abs(x - AXIS) - g / 20) >= 0.52 for x in pins)
+                       and all(abs(abs(x - AXIS) - g / 20) >= 0.58 for x in rails))
+            x0, x1 = channels[channel][0][net]
+            if any(abs(x - AXIS) < gap + 0.3 for x in pins):
+                sys.exit(f"pins of {net} fall in its swap at the axis")
+            for name, (y_left, y_right) in ((net, (lower, upper)), (mate, (upper, lower))):
+                layout.box(METAL3, x0 - 0.25, y_left - 0.15, AXIS - gap + 0.25, y_left + 0.15)
+                layout.box(METAL3, AXIS + gap - 0.25, y_right - 0.15, x1 + 0.25, y_right + 0.15)
+                trunks.setdefault(name, (x0 - 0.25, y_left))
+            for x, y in ((AXIS - gap, lower), (AXIS + gap, upper)):
+                via(layout, VIA3, x, y)
+                layout.box(METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                via(layout, VIA4, x, y)
+            layout.box(METAL5, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
+            layout.box(METAL5, AXIS + gap - 0.15, lower - 0.15, AXIS + gap + 0.15, upper + 0.15)
+            for x, y in ((AXIS - gap, upper), (AXIS + gap, lower)):
+                via(layout, VIA2, x, y)
+                layout.box(METAL2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+                via(layout, VIA1, x, y)
+            layout.box(METAL1, AXIS - gap - 0.15, lower - 0.15, AXIS - gap + 0.15, upper + 0.15)
+            layout.box(METAL1, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
+
     # spines
     for net, (xs, low, high) in spines.items():
-        ys = [track_y[c][channels[c][1][net]] for c in range(low, high + 1) if net in channels[c][1]]
         for x in xs:
+            ys = [track_at(c, net, x) for c in range(low, high + 1) if net in channels[c][1]]
             layout.box(METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
             for trunk in ys:
                 via(layout, VIA3, x, trunk)
@@ -633,9 +686,9 @@ def main():
     comparator_pair = half + mirrored(half, names)
     buffer = dict(gate="bottom", drain="top", source="top")
     half = [("cmp.BN1", None, buffer)] + whole("cmp.M3")
-    comparator_n = half + [("gap", 0.6)] + mirrored(half, names)
+    comparator_n = half + [("gap", 1.8)] + mirrored(half, names)
     half = [("cmp.BP1", None, buffer)] + whole("cmp.R3", "cmp.R1", "cmp.M5")
-    comparator_p = half + [("gap", 0.6)] + mirrored(half, names)
+    comparator_p = half + [("gap", 1.8)] + mirrored(half, names)
 
     # time comparators mirror about the strobe driver, with the strobed devices next to it
     names = {f"tc.p.{d}": f"tc.n.{d}" for d in "A1 A2 A3 A4 B1 B2 B3 B4 IN IP M1 M2 M3 M4 M5 M6 MT R1 R2".split()}
