@@ -148,8 +148,14 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides
     gates = sorted(set(layout.shapes_of(cell, GATPOLY)))
     strips = sorted({(round(b.center().x, 3), round(b.center().y, 3)) for b in layout.shapes_of(cell, METAL1)
                      if b.top <= top + 0.1})
-    origin = x - left
-    row.instances.append((cell, origin, 0.0))
+    # a mirrored piece is the PCell flipped about its own vertical axis, placed at the same x
+    flip = -1.0 if mirror else 1.0
+    origin = x + right if mirror else x - left
+
+    def at(cx):
+        return origin + flip * cx
+
+    row.instances.append((cell, origin, 0.0, mirror))
     drain, gate, source = terminals
     below = sides["gate"] == "bottom"
 
@@ -157,29 +163,29 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides
     for index, (sx, sy) in enumerate(strips):
         role = "source" if index % 2 == 0 else "drain"
         net = source if role == "source" else drain
-        row.strips.append((net, origin + sx, sy, top))
+        row.strips.append((net, at(sx), sy, top))
         side = sides[role]
         if side == "tie":
-            row.shapes.append((METAL1, db.DBox(row.last_tie, 0.0, origin + sx + 0.08, 0.3)))
+            row.shapes.append((METAL1, db.DBox(row.last_tie, 0.0, at(sx) + 0.08, 0.3)))
         if side not in ("top", "bottom"):
             continue
         low, high = (sy - 0.145, sy + 0.3) if below else (sy - 0.3, sy + 0.145)
-        row.shapes.append((METAL1, db.DBox(origin + sx - 0.105, low, origin + sx + 0.105, high)))
-        row.pins.append((net, origin + sx, sy, side, False))
+        row.shapes.append((METAL1, db.DBox(at(sx) - 0.105, low, at(sx) + 0.105, high)))
+        row.pins.append((net, at(sx), sy, side, False))
 
     # gate bar and contact
     extension = max(0.0, (0.30 - length) / 2)
-    bar_left = origin + gates[0].left - extension
-    bar_right = origin + gates[-1].right + extension
-    middle = origin + gates[(len(gates) - 1) // 2 if mirror else len(gates) // 2].center().x
+    bar_left = min(at(gates[0].left), at(gates[-1].right)) - extension
+    bar_right = max(at(gates[0].left), at(gates[-1].right)) + extension
+    middle = at(gates[len(gates) // 2].center().x)
 
     def span(a, b):
         return (-b, -a) if below else (top + a, top + b)
 
     for g in gates:
         low, high = span(0.0, 0.59)
-        row.shapes.append((GATPOLY, db.DBox(origin + g.left, low, origin + g.right, high)))
-        centre = origin + g.center().x
+        row.shapes.append((GATPOLY, db.DBox(min(at(g.left), at(g.right)), low, max(at(g.left), at(g.right)), high)))
+        centre = at(g.center().x)
         low, high = span(0.36, 0.52)
         row.shapes.append((CONT, db.DBox(centre - 0.08, low, centre + 0.08, high)))
     low, high = span(0.29, 0.59)
@@ -191,7 +197,7 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides
         row.bottom = min(row.bottom, -0.9)
     else:
         row.top = max(row.top, top + 0.6)
-    return origin + right
+    return x + right - left
 
 
 def tie_piece(row, x, layout):
@@ -201,7 +207,7 @@ def tie_piece(row, x, layout):
     else:
         cell = layout.pcell("ptap1", w="0.78u", l="0.78u")
         width, net = 0.78, "vss"
-    row.instances.append((cell, x, 0.0))
+    row.instances.append((cell, x, 0.0, False))
     row.pins.append((net, x + width / 2, 0.39, row.tie_side, False))
     row.last_tie = x + width / 2
     row.top = max(row.top, 1.1)
@@ -226,8 +232,9 @@ def build_row(layout, row):
             _, w_finger, length = item[:3]
             rail = "vdd" if row.kind == "p" else "vss"
             model = "sg13_lv_pmos" if row.kind == "p" else "sg13_lv_nmos"
-            x = mos_piece(row, model, w_finger, length, 1, (rail, rail, rail), x, layout,
-                          item[3] if len(item) > 3 else None) + GAP
+            sides = dict(item[3]) if len(item) > 3 else {}
+            mirror = sides.pop("mirror", False)
+            x = mos_piece(row, model, w_finger, length, 1, (rail, rail, rail), x, layout, sides, mirror) + GAP
             continue
         name, fingers = item[:2]
         sides = item[2] if len(item) > 2 else {}
@@ -239,7 +246,7 @@ def build_row(layout, row):
         drain, gate, source, _ = device["nets"]
         sides = dict(sides)
         mirror = sides.pop("mirror", False)
-        if sides.pop("swap", False) or (mirror and fingers % 2):
+        if sides.pop("swap", False):
             drain, source = source, drain
             sides["drain"], sides["source"] = sides.get("source", "bottom"), sides.get("drain", "bottom")
         x = mos_piece(row, device["model"], w_finger, microns(device["l"]), fingers,
@@ -265,7 +272,7 @@ def resistor_row(layout, names, segments_each):
     pitch = 1.5
     for index in range(count):
         x = index * pitch
-        row.instances.append((cell, x, 0.0))
+        row.instances.append((cell, x, 0.0, False))
         layout.placed[names[index // segments_each]] = 1
         if index + 1 < count:
             y0, y1 = (length + 0.13, length + 0.43) if index % 2 == 0 else (-0.43, -0.13)
@@ -292,7 +299,7 @@ def capacitor_row(layout, names, mirrored=()):
         cell = layout.pcell("cmim", w=f"{width:.3f}u", l=f"{length:.3f}u")
         layout.placed[name] = 1
         cap_x, cap_y = x + 1.0, 2.6
-        row.instances.append((cell, cap_x, cap_y))
+        row.instances.append((cell, cap_x, cap_y, False))
         side = -1.0 if name in mirrored else 1.0
         top_x = cap_x + width / 2 - side
         bottom_x = top_x + 2.0 * side
@@ -483,6 +490,11 @@ def draw(layout, rows):
             if low <= channel <= high and net in spans:
                 x0, x1 = spans[net]
                 spans[net] = (min([x0] + xs), max([x1] + xs))
+        # run the supplies across the whole block, so they shield both halves alike
+        for net in SUPPLIES:
+            if channel in block and net in spans:
+                x0, x1 = spans[net]
+                spans[net] = (min(x0, block_range[0]), max(x1, block_range[1]))
         channels.append(spans)
 
     # Pad the matched nets to their median trunk length, into the free room on their own track.
@@ -529,8 +541,9 @@ def draw(layout, rows):
 
     # rows
     for row in rows:
-        for cell, x, yy in row.instances:
-            layout.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(row.x + x, row.y + yy)))
+        for cell, x, yy, mirror in row.instances:
+            flip = db.DTrans.M90 if mirror else db.DTrans.R0
+            layout.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(flip, row.x + x, row.y + yy)))
         for layer, box in row.shapes:
             layout.top.shapes(layout.layout.layer(*layer)).insert(box.moved(row.x, row.y))
 
@@ -584,39 +597,40 @@ def draw(layout, rows):
             layout.box(METAL3, x0 - 0.25, trunk - 0.15, x1 + 0.25, trunk + 0.15)
             trunks.setdefault(net, (x0 - 0.25, trunk))
 
-    # Swap each crossing pair's tracks at the axis, one net over Metal5 and its partner under
-    # on Metal1. The swap point keeps clear of every pin and spine in the channel.
+    # Swap each crossing pair's tracks at the axis, one net over on Metal5 and its partner under
+    # on Metal1. The swap keeps clear of the pair's own pins and of every spine but the one on
+    # the axis, and as far from that one as the pins allow.
     for channel, pairs in enumerate(crossed):
         for net, (left, right) in pairs.items():
             if left > right:
                 continue
             mate = partner(net)
             lower, upper = track_y[channel][left], track_y[channel][right]
-            # only the pair's own stubs and the supplies' reach its tracks
             pins = [x for other, x in channel_pins[channel] if other in (net, mate) + SUPPLIES]
             rails = [x for xs, low, high in spines.values() if low <= channel <= high for x in xs if x != AXIS]
-            gap = next(g / 20 for g in range(16, 80)
-                       if all(abs(abs(x - AXIS) - g / 20) >= 0.52 for x in pins)
-                       and all(abs(abs(x - AXIS) - g / 20) >= 0.58 for x in rails))
+            inner = min(abs(x - AXIS) for other, x in channel_pins[channel] if other in (net, mate))
+            gaps = [g / 20 for g in range(16, int((inner - 0.3) * 20) + 1)
+                    if all(abs(abs(x - AXIS) - g / 20) >= 0.52 for x in pins)
+                    and all(abs(abs(x - AXIS) - g / 20) >= 0.58 for x in rails)]
+            if not gaps:
+                sys.exit(f"no room to swap {net} and {mate} at the axis")
+            gap = gaps[-1]
             x0, x1 = channels[channel][0][net]
-            if any(abs(x - AXIS) < gap + 0.3 for x in pins):
-                sys.exit(f"pins of {net} fall in its swap at the axis")
+            over = min(net, mate)
             for name, (y_left, y_right) in ((net, (lower, upper)), (mate, (upper, lower))):
                 layout.box(METAL3, x0 - 0.25, y_left - 0.15, AXIS - gap + 0.25, y_left + 0.15)
                 layout.box(METAL3, AXIS + gap - 0.25, y_right - 0.15, x1 + 0.25, y_right + 0.15)
                 trunks.setdefault(name, (x0 - 0.25, y_left))
-            for x, y in ((AXIS - gap, lower), (AXIS + gap, upper)):
-                via(layout, VIA3, x, y)
-                layout.box(METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-                via(layout, VIA4, x, y)
-            layout.box(METAL5, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
-            layout.box(METAL5, AXIS + gap - 0.15, lower - 0.15, AXIS + gap + 0.15, upper + 0.15)
-            for x, y in ((AXIS - gap, upper), (AXIS + gap, lower)):
-                via(layout, VIA2, x, y)
-                layout.box(METAL2, x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-                via(layout, VIA1, x, y)
-            layout.box(METAL1, AXIS - gap - 0.15, lower - 0.15, AXIS - gap + 0.15, upper + 0.15)
-            layout.box(METAL1, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
+                vias, pad, wire = (VIA3, METAL4, VIA4), 0.2, METAL5
+                if name != over:
+                    vias, pad, wire = (VIA2, METAL2, VIA1), 0.195, METAL1
+                for x, y in ((AXIS - gap, y_left), (AXIS + gap, y_right)):
+                    via(layout, vias[0], x, y)
+                    layout.box(vias[1], x - pad, y - pad, x + pad, y + pad)
+                    via(layout, vias[2], x, y)
+                rise = AXIS + gap if y_right == upper else AXIS - gap
+                layout.box(wire, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
+                layout.box(wire, rise - 0.15, lower - 0.15, rise + 0.15, upper + 0.15)
 
     # spines
     for net, (xs, low, high) in spines.items():
@@ -659,8 +673,11 @@ def mirrored(items, names):
     """The items in reverse order, renamed to their partners and drawn as mirror images."""
     result = []
     for item in reversed(items):
-        if item[0] in ("gap", "dummy"):
+        if item[0] == "gap":
             result.append(item)
+            continue
+        if item[0] == "dummy":
+            result.append(item[:3] + (dict(item[3] if len(item) > 3 else {}, mirror=True),))
             continue
         sides = dict(item[2]) if len(item) > 2 else {}
         result.append((names.get(item[0], item[0]), item[1], dict(sides, mirror=True)))
