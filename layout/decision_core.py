@@ -471,8 +471,8 @@ def draw(layout, rows):
             channel_pins[row.channels[side == "top"]].append((net, row.x + x))
     block = {channel for row in rows if row.mirrored for channel in row.channels}
     block_range = (min(row.x for row in rows if row.mirrored), max(row.x + row.width for row in rows if row.mirrored))
-    fixed = {"ckc": [AXIS], "strobe": [AXIS - 2 * TRACK, AXIS + 2 * TRACK],
-             "osc.mux1_o": [AXIS - 4 * TRACK], "osc.mux3_o": [AXIS + 4 * TRACK]}
+    fixed = {"ckc": [AXIS], "strobe": [AXIS - 3 * TRACK, AXIS + 3 * TRACK],
+             "osc.mux1_o": [AXIS - 5 * TRACK], "osc.mux3_o": [AXIS + 5 * TRACK]}
     plates = [(row.x + row.plates[0], row.x + row.plates[1], row.channels[0]) for row in rows if row.plates]
     spines = choose_spines(channel_pins, fixed, block, block_range, plates)
 
@@ -737,8 +737,9 @@ def main():
         ring_p += tile_p
 
     # logic: trim, enable and select inverters, tap buffers, strobe mux
-    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "ckd", "cki1", "cki2",
-             "latea", "lateb", "early", "mux1a", "mux1b", "mux3a", "mux3b"])
+    # the ckc driver sits under the comparator's axis
+    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "cki1", "cki2",
+             "latea", "lateb", "early", "ckd", "mux1a", "mux1b", "mux3a", "mux3b"])
     logic_n = whole(*[f"osc.MN{name}" for name in logic])
     logic_p = whole(*[f"osc.MP{name}" for name in logic] + [f"osc.MPw{bit}" for bit in range(5)])
 
