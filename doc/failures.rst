@@ -404,3 +404,50 @@ Latch, clock and strobe nets spanning the comparator
    between the latch row and the reset row was tried and dropped, because
    the gate stubs of one row fall within the Metal2 spacing of the source
    stubs of the other.
+
+Comparator offset from unequal wiring of the two halves
+   With the extracted core in the trim bench the comparator showed an
+   offset of about 2.9 FS units and a period-2 memory near the band edge.
+   The two halves were drawn in one order and packed onto tracks from the
+   left, so outp and outn extracted to 25.6 and 18.8 fF, xp and xn to 18.7
+   and 16.0 fF, dip and din to 16.2 and 12.7 fF, and outp coupled 2.0 fF
+   into dip against 0.2 fF from outn into din. The comparator and the time
+   comparators now have rows of their own, centred on one axis, with the
+   right half drawn as flipped PCells of the left half's partners. The
+   input pair runs ABBA on the left and BAAB on the right. A net and its
+   partner share a track at mirrored spans, their spines sit at mirrored x,
+   the clock spine runs on the axis and the strobe and mux spines in
+   mirrored pairs beside it. Every pair now extracts within 2 % of its
+   partner (outp and outn 10.8 fF each, xp and xn 17.7 and 17.5 fF, dip and
+   din 13.9 fF each).
+
+Pairs whose pins lie on both sides of the axis
+   The common-centroid pair, the cross-coupled latch and the coupling caps
+   put pins of both nets on both sides of the axis, so the two nets of such
+   a pair took two tracks and the one nearer the row saw other neighbours
+   (inp coupled 2.0 fF to ibias and inn 0.1 fF). Such a pair now takes the
+   two tracks farthest from the row, with an empty track on each side, and
+   the nets swap tracks at the axis, one over on Metal5 and the other under
+   on Metal1. The coupling caps are stacked on the axis in two rows, the
+   second one reversed, so their landings need no swap, and spines keep
+   clear of their plates.
+
+Swap cutting off the latch gates (LVS)
+   The first swap point was chosen clear of pins by spacing alone, and in
+   the latch rows it fell outside the gates of the cross-coupled devices,
+   which sit 0.86 um from the axis. Their stubs landed where the trunk had
+   been cut, and xp and xn came out open. The latch rows now have a 1.8 um
+   gap at the axis, the swap stays inside the pair's innermost pins, and
+   the script stops when it cannot.
+
+Spine shorting a stacked cap landing (LVS)
+   With the tail-bias cap moved to a row low in the stack, the vss spine
+   passed 0.15 um from the Metal4 pad of its ibias landing and shorted the
+   two nets. The cap now sits in the top row, where no spine passes its
+   landings.
+
+Supply trunks reaching one side only
+   The vss and vdd trunks in the comparator channels were extended to their
+   spines, which stand outside the block on one side, so outp saw 3.4 fF
+   to vss and outn 3.1 fF. The supplies now run across the whole block in
+   every channel of it.

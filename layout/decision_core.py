@@ -736,8 +736,7 @@ def main():
         ring_n += tile_n
         ring_p += tile_p
 
-    # logic: trim, enable and select inverters, tap buffers, strobe mux
-    # the ckc driver sits under the comparator's axis
+    # logic: trim, enable and select inverters, tap buffers, strobe mux, ckc driver under the axis
     logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "cki1", "cki2",
              "latea", "lateb", "early", "ckd", "mux1a", "mux1b", "mux3a", "mux3b"])
     logic_n = whole(*[f"osc.MN{name}" for name in logic])
@@ -752,8 +751,9 @@ def main():
     mirror_rows = units(layout, ["osc.ref.MPref", "osc.MPcmp", "osc.ref.MPvgs"], 48)
     dac_rows = units(layout, ["osc.MPbase", "osc.MPu4", "osc.MPu3", "osc.MPu2", "osc.MPu1", "osc.MPu0"], 23)
 
-    # Keep the ring, its buffers, the comparator and the latch caps adjacent at the top, so ckc, strobe
-    # and the latch nodes stay short. The bias arrays feed only static nets.
+    # Keep the ring, its buffers, the time comparators, the comparator and the latch caps adjacent
+    # at the top, so ckc, strobe and the latch nodes stay short. The bias arrays feed only static
+    # nets. The mirrored rows take taps at their ends only, so each stays under 40 um.
     # The ring rows face each other across a channel of ring nodes only, with the bias gates and
     # the supplies turned to the outer channels. Their taps sit at the row ends only, to keep the
     # stage pitch uniform, and both rows stay under 40 um for LU.a and LU.b.
@@ -778,6 +778,7 @@ def main():
     rows.append(capacitor_row(layout, ["cmp.CC1"]))
     rows.append(capacitor_row(layout, ["cmp.CC2"], mirrored=["cmp.CC2"]))
     rows[-1].mirrored = rows[-2].mirrored = True
+    # tail-bias cap on top, where no spine passes its landings
     rows.append(capacitor_row(layout, ["cmp.CB"]))
     for row in rows:
         if row.mirrored:
