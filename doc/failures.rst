@@ -418,8 +418,8 @@ Comparator offset from unequal wiring of the two halves
    partner share a track at mirrored spans, their spines sit at mirrored x,
    the clock spine runs on the axis and the strobe and mux spines in
    mirrored pairs beside it. Every pair now extracts within 2 % of its
-   partner (outp and outn 10.8 fF each, xp and xn 17.7 and 17.5 fF, dip and
-   din 13.9 fF each).
+   partner (outp and outn 10.9 fF each, xp and xn 17.7 fF each, dip and din
+   13.7 and 13.8 fF).
 
 Pairs whose pins lie on both sides of the axis
    The common-centroid pair, the cross-coupled latch and the coupling caps
@@ -428,9 +428,11 @@ Pairs whose pins lie on both sides of the axis
    (inp coupled 2.0 fF to ibias and inn 0.1 fF). Such a pair now takes the
    two tracks farthest from the row, with an empty track on each side, and
    the nets swap tracks at the axis, one over on Metal5 and the other under
-   on Metal1. The coupling caps are stacked on the axis in two rows, the
-   second one reversed, so their landings need no swap, and spines keep
-   clear of their plates.
+   on Metal2. Metal1 was tried for the lower path and dropped, because it
+   gave that net 0.35 fF more to vss than its partner. Pair spines keep
+   1.8 um from the axis to leave room for the swap. The coupling caps are
+   stacked on the axis in two rows, the second one reversed, so their
+   landings need no swap, and spines keep clear of their plates.
 
 Swap cutting off the latch gates (LVS)
    The first swap point was chosen clear of pins by spacing alone, and in

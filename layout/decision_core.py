@@ -439,7 +439,8 @@ def choose_spines(channel_pins, fixed, block, block_range, plates):
         for step in range(2000):
             x = centre + (step + 1) // 2 * TRACK * (1 if step % 2 else -1)
             if mate != net:
-                if (x - AXIS) * (centre - AXIS) <= 0 or abs(x - AXIS) < TRACK / 2:
+                # leave room at the axis for the swap of crossing pairs
+                if (x - AXIS) * (centre - AXIS) <= 0 or abs(x - AXIS) < 3 * TRACK:
                     continue
                 if free(x, low, high) and free(2 * AXIS - x, *reach[mate][:2]):
                     break
@@ -598,8 +599,7 @@ def draw(layout, rows):
             trunks.setdefault(net, (x0 - 0.25, trunk))
 
     # Swap each crossing pair's tracks at the axis, one net over on Metal5 and its partner under
-    # on Metal1. The swap keeps clear of the pair's own pins and of every spine but the one on
-    # the axis, and as far from that one as the pins allow.
+    # on Metal2. The swap keeps clear of the pair's own pins and midway between the spines.
     for channel, pairs in enumerate(crossed):
         for net, (left, right) in pairs.items():
             if left > right:
@@ -609,12 +609,12 @@ def draw(layout, rows):
             pins = [x for other, x in channel_pins[channel] if other in (net, mate) + SUPPLIES]
             rails = [x for xs, low, high in spines.values() if low <= channel <= high for x in xs if x != AXIS]
             inner = min(abs(x - AXIS) for other, x in channel_pins[channel] if other in (net, mate))
-            gaps = [g / 20 for g in range(16, int((inner - 0.3) * 20) + 1)
+            gaps = [g / 20 for g in range(16, int((inner - 0.55) * 20) + 1)
                     if all(abs(abs(x - AXIS) - g / 20) >= 0.52 for x in pins)
                     and all(abs(abs(x - AXIS) - g / 20) >= 0.58 for x in rails)]
             if not gaps:
                 sys.exit(f"no room to swap {net} and {mate} at the axis")
-            gap = gaps[-1]
+            gap = max(gaps, key=lambda g: min(abs(g - abs(x - AXIS)) for x in rails + [AXIS]))
             x0, x1 = channels[channel][0][net]
             over = min(net, mate)
             for name, (y_left, y_right) in ((net, (lower, upper)), (mate, (upper, lower))):
@@ -623,11 +623,12 @@ def draw(layout, rows):
                 trunks.setdefault(name, (x0 - 0.25, y_left))
                 vias, pad, wire = (VIA3, METAL4, VIA4), 0.2, METAL5
                 if name != over:
-                    vias, pad, wire = (VIA2, METAL2, VIA1), 0.195, METAL1
+                    vias, pad, wire = (VIA2,), 0.0, METAL2
                 for x, y in ((AXIS - gap, y_left), (AXIS + gap, y_right)):
                     via(layout, vias[0], x, y)
-                    layout.box(vias[1], x - pad, y - pad, x + pad, y + pad)
-                    via(layout, vias[2], x, y)
+                    if pad:
+                        layout.box(vias[1], x - pad, y - pad, x + pad, y + pad)
+                        via(layout, vias[2], x, y)
                 rise = AXIS + gap if y_right == upper else AXIS - gap
                 layout.box(wire, AXIS - gap - 0.15, lower - 0.15, AXIS + gap + 0.15, lower + 0.15)
                 layout.box(wire, rise - 0.15, lower - 0.15, rise + 0.15, upper + 0.15)
