@@ -98,7 +98,7 @@ meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
 let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6
 print analog_power_uw
 * one core device's mismatch, the same chip as the trim decks of this seed
-let core_delvto_mv = @n.xdut.xcore.xcmp.xm1.nsg13_lv_nmos[delvto]*1e3
+let core_delvto_mv = @n.xdut.xcore.xinp_xcmp_dip_xcmp_tail.nsg13_lv_nmos[delvto]*1e3
 print core_delvto_mv
 wrdata codes.txt {vectors}
 .endc

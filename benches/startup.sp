@@ -21,7 +21,7 @@ XMLdiode ibias_d ibias_d 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.
 XWibias ibias 0 cparasitic c=3f
 
 * ring base current into a copy of its starving diode
-XMLbase nbias pref vddr vddr sg13_lv_pmos w=18u l=2.2u ng=36 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+XMLbase nbias pref vddr vddr sg13_lv_pmos w=16u l=2.2u ng=32 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMLnbias nbias nbias 0 0 sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim DAC units at code 0, where the open switches leave their drains at

@@ -30,7 +30,7 @@ RUN_LIMIT = "200u"
 WARM_UP = 4
 SETTLE_NS = 4.0
 PAUSES = ("interrupted", "pause requested", "condition met")
-MISMATCH_DEVICE = "n.xc.xcmp.xm1.nsg13_lv_nmos"
+MISMATCH_DEVICE = "n.xc.xinp_xcmp_dip_xcmp_tail.nsg13_lv_nmos"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Current tolerance of 100 pA, after the header's options. At ngspice's 1 pA

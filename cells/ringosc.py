@@ -33,7 +33,7 @@ BIAS_P = (2.0, 22.8)
 # trim DAC
 UNIT = (0.5, 1.0)
 REFERENCE_FINGERS = 106
-BASE_FINGERS = 36
+BASE_FINGERS = 32
 DAC_LENGTH = 2.2
 
 
@@ -140,7 +140,7 @@ def bias():
 
     lines += ["", "* base current"]
     lines.append(pmos("Pbase", "nbias", "pref", "vdd", (unit_width * BASE_FINGERS, DAC_LENGTH, BASE_FINGERS),
-                      "36 units against 1 to 31, a trim span of 1.86 in current"))
+                      "32 units against 1 to 31, a trim span of 1.97 in current"))
 
     lines += ["", "* binary trim DAC, trim4 is the MSB"]
     for bit in range(5):
