@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules
 
 all: rtl generated
 
@@ -38,6 +38,10 @@ $(BUILD)/gds/decision_core.gds: layout/decision_core.py cells/decision_core.spic
   cells/timecomp.spice cells/ringosc.spice cells/biasref.spice
 	$(PYTHON_EXE) layout/decision_core.py
 
+# space beside wide metal, which the kit's DRC deck does not hold
+rules: $(BUILD)/gds/decision_core.gds
+	$(PYTHON_EXE) layout/wide_metal.py $<
+
 # extracted decision core with its fingers merged, for the converter's benches
 extract: $(BUILD)/extracted/decision_core_merged.spice
 
@@ -56,7 +60,7 @@ signoff: rtl
 	signoff run signoff/siltrimsar.toml
 
 # decision-core timing at the four corners and ten samples, outside the sign-off
-blocks:
+blocks: extract
 	mkdir -p $(BUILD)/blocks
 	status=0; \
 	signoff sim benches/blocks.toml core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold \
@@ -69,7 +73,7 @@ blocks:
 
 # each block's shortest bench at the three crossings, outside the sign-off
 CROSSINGS := slow_cold_fast_passives,slow_hot_fast_passives,fast_hot_low_supply
-crossings:
+crossings: extract
 	signoff sim benches/blocks.toml sampler_track dac_settle comparator_delay timecomp ring_period startup \
 	  --corner $(CROSSINGS) --out $(BUILD)/signoff/blocks.sim.crossings
 

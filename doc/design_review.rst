@@ -146,10 +146,13 @@ the matching row stands in ``signoff/pending``.
        00 and the word over-ranged to 480 or 543.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
-       and G2 shares tap3. At code 31, its fastest, tap1 clears the
-       comparator's decision time at full scale by 0.81 ns at typ, 1.14 ns
-       at slow_cold, 0.94 ns at slow_hot and 0.23 ns at fast_cold
-       (``benches/core_timing.sp``, base current of 36 units).
+       and G2 shares tap3. On the extracted core with the base current of
+       32 units, tap1 clears the comparator's decision time at full scale
+       at code 31, its fastest, by 0.47 ns at typ, 1.59 ns at slow_cold and
+       0.70 ns at slow_hot, but at fast_cold it comes 0.51 ns early. There
+       the trim bench chooses code 5, and tap1 at code 0 clears it by
+       2.7 ns. The fast_cold margin at code 31 is open
+       (``benches/core_timing.sp``, ``make blocks``).
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
        alpha VREF and the margin of each tap (``make blocks``, four corners
        and ten samples); codes bench inputs at plus and minus 15/16 of full
@@ -158,9 +161,12 @@ the matching row stands in ``signoff/pending``.
      - The codes bench took 54 to 89 minutes a corner and CI 105 of its 120
        minutes on 8 cores.
      - serious
-     - A largest step of 10 ns, ``xtrtol=3``, and a ring of 7 stages in
-       place of 21, with less than half the ring's transistors. The aim is
-       still missed (see the README's table of CI times). Looser truncation
+     - A largest step of 10 ns, ``xtrtol=3``, a ring of 7 stages in place
+       of 21 with less than half the ring's transistors, and a DAC decoder
+       and pin buffers cut from 236 to 90 transistors (22% less time a
+       conversion). The typical codes run takes 39.6 minutes alone on one
+       core, so the aim is still missed (see the README's table of CI
+       times). Looser truncation
        control was measured and refused where it moved a G3 decision time by
        more than 0.05 ns or stopped (``doc/failures.rst``).
      - README table of CI times, from the clean-clone run.
@@ -177,7 +183,8 @@ the matching row stands in ``signoff/pending``.
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
      - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 1.3%.
+       The ring period sigma at code 0 over ten samples is 1.5% on the
+       schematic core.
        Sample 2 was traced to a ring 30% fast (``doc/failures.rst``).
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
        fixed-seed samples (``make blocks``).
@@ -185,9 +192,10 @@ the matching row stands in ``signoff/pending``.
      - The trim span was 1.32 against 1.35 to 1.55 planned, and the corners
        alone chose codes 3 and 26.
      - moderate
-     - The base current is 36 units against 31, a span of 1.86 in current.
+     - The base current is 32 units against 31, a span of 1.97 in current.
        At 48 units fast_cold had no code with its threshold in range and
-       slow_hot chose code 0.
+       slow_hot chose code 0. At 36 units the extracted core chose code 1 at
+       fast_cold, because its comparator slowed more than its ring.
      - trim bench prints the chosen code at every corner and sample. The
        window sum is redone below the table.
    * - C6

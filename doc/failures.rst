@@ -354,7 +354,8 @@ Wire-load estimates refused by LVS
    decision_core_wires.spice and ringosc_wires.spice, which define the same
    subcircuits with the loads added and are listed by the schematic-level
    configurations (siltrimsar.toml and blocks.toml) in place of the plain
-   files.
+   files. Once the extracted core replaced the schematic core in every
+   bench that holds it, decision_core_wires.spice was dropped.
 
 Extracted wiring far above the estimates
    The first cut of the core puts each block in device rows with one trunk

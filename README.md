@@ -125,6 +125,39 @@ The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 doubled the sampler tracking bench gives the figures above, rerun at all
 seven corners on 2026-12-24.
 
+### Layout of the decision core
+
+![Decision core layout](doc/decision_core_layout.png)
+
+`layout/decision_core.py` places the kit's PCells one at a time and draws
+the wires of the decision core (`make layout`). The cell is 28,526 um² in
+the sign-off run named below. The ring is folded as stages 0, 6, 1, 5, 2, 4
+and 3 in two facing rows, so every stage, the return to stage 0 included,
+drives a wire of the same length, and every ring node carries the same
+sense or dummy inverter. The comparator's input pair is common-centroid with
+dummies, and the comparator and both time comparators are drawn as mirror
+images about one axis with their wiring mirrored too. The reference, base
+and trim DAC units sit in arrays with dummies at the ends. The kit's DRC
+deck (through signoff) finds no error, LVS matches, and `make rules`
+measures the space beside wide metal, which that deck does not hold.
+
+`make extract` takes signoff's C-only extraction and merges the parallel
+fingers of each transistor (`layout/merge_fingers.py`), so the converter's
+benches simulate 163 transistors in place of 493 fingers and draw one
+mismatch sample for each transistor, as the schematic does. With every
+wiring capacitance removed, the merged netlist chose the schematic's trim
+code within two codes at typ (19 against 21). Extracted wiring, summed by
+net over the extraction of the symmetric layout:
+
+| Net | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| ring0 to ring6 | 3.1 to 3.8 | 0.5 |
+| ckc | 16.4 | 5 |
+| strobe | 8.5 | 3 |
+| outp, outn | 10.9 each | 2 each |
+| latch nodes xp, xn | 17.7 each | none |
+| tap1, tap3 | 12.1, 13.0 | none |
+
 ### Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, with the
@@ -185,7 +218,7 @@ Run the sign-off as CI does:
 
 | Path | Contents |
 |---|---|
-| cells/ | One subcircuit a file. cdac.spice, ringosc.spice and ringosc_wires.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference. The drawn decision core's files hold devices only; decision_core_wires.spice and ringosc_wires.spice add the estimated wire loads for schematic benches |
+| cells/ | One subcircuit a file. cdac.spice, ringosc.spice and ringosc_wires.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference. The drawn decision core's files hold devices only, and ringosc_wires.spice adds the ring's estimated wire loads for the ring's own bench |
 | layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
 | benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
