@@ -183,8 +183,8 @@ the matching row stands in ``signoff/pending``.
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
      - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 1.5% on the
-       schematic core.
+       The ring period sigma at code 0 over ten samples is 2.0% on the
+       extracted core.
        Sample 2 was traced to a ring 30% fast (``doc/failures.rst``).
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
        fixed-seed samples (``make blocks``).
@@ -243,19 +243,20 @@ Trim window with the measured step
 ----------------------------------
 
 The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
-moves as exp(-t/tau) with the strobe time t. In the clean-clone run of commit
-07523ca (schematic core, base current of 36 units) the neighbouring
-thresholds were 0.2261, 0.2550 and 0.2886 of FS at typ (codes 20 to 22), a
-step of 0.12 tau; 0.2074, 0.2500 and 0.2788 at slow_cold (codes 13 to 15),
-0.11 to 0.19 tau; and 0.2006, 0.2505 and 0.3016 at fast_cold (codes 1 to 3),
-0.19 to 0.22 tau, the largest because fast_cold trims nearest code 0, where
-one unit is the largest share of the current. Each threshold is bisected to
-0.005 of FS, which is 0.02 tau of the step. Half a step of quantization and
-one step of procedure tolerance take 0.18 tau at typ and up to 0.33 tau at
-fast_cold, so the 0.1 tau step that R2 asks for is not met: at typ 0.11 tau
-is left for the model's error, at fast_cold nothing, and a procedure one code
-off at fast_cold can land below 3/16. The bisection on the transistors that
-chooses the code lands every corner and sample inside the window with both
-neighbours, which is what the threshold rows judge. A finer step at the same
-span needs more trim bits than the specification's five; a smaller unit would
-narrow the span that fast_cold needs.
+moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
+codes in tau is the logarithm of their thresholds' ratio. On the extracted
+core with the base current of 32 units (trim bench at commit 9a96730's
+layout, one run at each corner and ten samples at typ) the neighbours were
+0.2211, 0.2575 and 0.3358 of FS at typ (codes 18 to 20), steps of 0.15 and
+0.27 tau; 0.2048, 0.2500 and 0.2800 at slow_cold, 0.20 and 0.11 tau;
+0.2000, 0.2496 and 0.2830 at slow_hot, 0.22 and 0.13 tau; and 0.2108,
+0.2830 and 0.3353 at fast_cold (codes 4 to 6), 0.29 and 0.17 tau, the
+largest because fast_cold trims nearest code 0, where one unit is the
+largest share of the current. Each threshold is bisected to 0.005 of FS,
+0.02 tau of the step. Half a step of quantization and one step of procedure
+tolerance take up to 0.4 tau, so the 0.1 tau step that R2 asks for is not
+met, and the window has no room left for the model's error. In two of the
+ten mismatch samples the lower neighbour already falls below 3/16 (0.1798
+and 0.1843 of FS), which ``signoff/pending`` lists. A finer step at the same
+span needs more trim bits than the specification's five, and a smaller unit
+would narrow the span that fast_cold needs.

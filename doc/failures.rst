@@ -306,7 +306,8 @@ Decoder and pin buffers evaluated at every time point
    goes straight to the ring's own input inverters. Six conversions at typ,
    run side by side with the earlier netlist, took 161,196 against 162,807
    iterations and 581 s against 749 s, with the same words and every DRDY
-   edge within 0.02 ns.
+   edge within 0.02 ns. The whole typical codes run on the schematic core then took
+   39.6 minutes alone on one core, still over its 12-minute aim.
 
 Looser time-step control stopped the codes run
    With the 5-stage ring, gear at reltol 5e-4 or 1e-3, and gear with
@@ -477,3 +478,29 @@ Extracted core slower and offset in the trim bench
    comparator halves, a shield between the decision nets and the time
    comparators' outputs, and the comparator and ring recentred for the
    drawn loads.
+
+Trim code 1 at fast_cold on the extracted core
+   With the symmetric layout in the trim bench the offset fell to -0.26 of
+   the bench's FS units and the period-2 memory was gone, but fast_cold
+   chose code 1, outside 2 to 29, because the drawn loads slow the
+   comparator more than the ring. The base current went from 36 to 32
+   units, a span of 1.97, and the trim bench on the extracted core then
+   chose codes 19 (typ), 20 (slow_cold), 14 (slow_hot) and 5 (fast_cold),
+   and 15 to 24 in the ten samples.
+
+Ring period over its budget at the slow corners (open)
+   The drawn wiring adds 3.1 to 3.8 fF to each ring node against the
+   schematic's 0.5 fF estimate, and with the lower base current the period
+   at code 0 on the extracted core is 48.1 ns at slow_cold and 44.1 ns at
+   slow_hot, against the 40 ns budget. The codes in use run faster, and the
+   conversion still ends before the next rising CLK, but a conversion at
+   code 0 takes longer to simulate. Raising every ring current with the
+   comparator's tail current would restore both, and needs the threshold
+   recentred at every corner.
+
+Threshold neighbours under 3/16 in two mismatch samples (open)
+   On the extracted core a trim step is 0.05 of FS at typ, 0.15 to 0.29 tau
+   by the ratio of neighbouring thresholds. In samples 3 and 7 the chosen
+   code gave 0.2375 and 0.2317 of FS, and its lower neighbour 0.1843 and
+   0.1798, under the 3/16 limit. The schematic core, with a step of 0.11 to
+   0.22 tau, kept every neighbour in range.

@@ -53,16 +53,15 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 
 ## Results
 
-All figures are from schematic simulation: no block is drawn yet, so the
-threshold and start-up rows, which the specification sets on the extracted
-core, judge the schematic core for now. The sign-off figures come from the
-clean-clone run of `bash .ci/run` on 2026-12-24 (commit 07523ca; the codes
-bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
-other benches at vntol 10 uV),
-read from its run folders, and `signoff/pending` lists every row that is not
-met or not built, which CI prints. The codes rows run at the untrimmed code 0,
-and the trim code is chosen by a bisection on the transistors until the
-tester procedure exists.
+The decision core is drawn, and every bench that holds it simulates its
+extracted layout (C only, fingers merged). The sampler, the DAC and the
+buffers are schematic. The sign-off figures come from the clean-clone run of
+`bash .ci/run` on 2026-12-24 (commit 29704b2; the codes bench at gear,
+reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the other benches at
+vntol 10 uV), read from its run folders, and `signoff/pending` lists every
+row that is not met or not built, which CI prints. The codes rows run at the
+untrimmed code 0, and the trim code is chosen by a bisection on the
+transistors until the tester procedure exists.
 
 ### Sign-off rows
 
@@ -102,23 +101,27 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 26.8 / 21.1 / 18.1 | 33.9 / 25.8 / 21.8 | 32.2 / 25.3 / 21.8 | 23.0 / 18.0 / 15.5 | ring bench |
-| tap3 after ckc at code 0 / 31 (ns) | | 7.58 / 5.12 | 9.62 / 6.20 | 9.12 / 6.20 | 6.48 / 4.37 | core timing bench |
-| tap1 after ckc at code 0 / 31 (ns) | | 6.14 / 4.05 | 7.84 / 4.95 | 7.32 / 4.87 | 5.27 / 3.49 | core timing bench |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 3.24 / 5.50 | 3.80 / 7.62 | 3.93 / 7.75 | 3.27 / 6.04 | core timing bench |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.81 | 1.14 | 0.94 | 0.23 | core timing bench |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.52 | | | | core timing bench, seeds 1 to 10 |
-| Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench |
+| Ring period at code 0 / 31 (ns) | 40 or less | 37.3 / 23.1 | 48.1 / 27.9 | 44.1 / 27.4 | 32.7 / 19.9 | core timing bench, extracted core |
+| tap3 after ckc at code 0 / 31 (ns) | | 11.08 / 7.08 | 14.63 / 8.90 | 13.43 / 8.74 | 9.58 / 5.98 | core timing bench, extracted core |
+| tap1 after ckc at code 0 / 31 (ns) | | 9.23 / 5.62 | 12.34 / 7.05 | 11.03 / 6.80 | 7.98 / 4.81 | core timing bench, extracted core |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.16 / 10.12 | 5.46 / 11.72 | 6.09 / 11.11 | 5.32 / 9.42 | core timing bench, extracted core |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.47 | 1.59 | 0.70 | -0.51 (missed) | core timing bench, extracted core |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.98 | | | | core timing bench, extracted core, seeds 1 to 10 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.17 | | | | core timing bench, extracted core, seeds 1 to 10 |
+| Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench, schematic ring with the base of 36 units |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
-0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The ring
-and core timing figures are from `benches/blocks.toml` (`ring_period` and
-`core_timing`, schematic, one run at each corner, ten samples at typ with
-seeds 1 to 10, mean period 26.95 ns). In the decision core the comparator
-is slower than on the ideal bias (the core timing rows above), and at
-fast_cold it is slower than at typ while the ring is faster, which is why
-fast_cold trims nearest code 0.
+0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
+timing rows come from `make blocks` on 2026-12-24 (`core_timing` in
+`benches/blocks.toml`, one run at each corner) on the extracted core with the
+base current of 32 units, the layout of commit 9a96730. The ten samples at typ
+(seeds 1 to 10) have a mean period of 37.44 ns at code 0. The drawn wiring slows the ring by about a third at
+code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
+The codes in use are faster: the trim bench chooses code 20 at slow_cold.
+At fast_cold the comparator is slower than at typ while the ring is faster,
+so tap1 at code 31 comes before the full-scale decision there. The trim bench
+chooses code 5 at fast_cold, and the codes bench runs at code 0.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -206,9 +209,11 @@ Run each block's shortest bench at the three crossings (about 15 minutes):
 
     make crossings
 
-Draw the decision core with the Python that has KLayout's module (`PYTHON_EXE`, /opt/eda/bin/python unless you set it):
+Draw the decision core with the Python that has KLayout's module
+(`PYTHON_EXE`, /opt/eda/bin/python unless you set it), measure the space
+beside its wide metal, and extract it for the converter's benches:
 
-    make layout
+    make layout rules extract
 
 Run the sign-off as CI does:
 
@@ -219,13 +224,13 @@ Run the sign-off as CI does:
 | Path | Contents |
 |---|---|
 | cells/ | One subcircuit a file. cdac.spice, ringosc.spice and ringosc_wires.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference. The drawn decision core's files hold devices only, and ringosc_wires.spice adds the ring's estimated wire loads for the ring's own bench |
-| layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds |
+| layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds, the wide-metal space measurement, the finger merge of the extraction and the layout plot |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
 | benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
 | siltrimsar/ | Measurement code of the benches |
 | signoff/ | The sign-off configurations of the converter and of the decision core, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code |
-| doc/ | The design review table and the failure log |
+| tests/ | pytest tests of the measurement code, and the planted faults |
+| doc/ | The design review table, the failure log and the layout plot (written by layout/render.py) |
 
 ## CI times
 
