@@ -142,7 +142,12 @@ dummies, and the comparator and both time comparators are drawn as mirror
 images about one axis with their wiring mirrored too. The reference, base
 and trim DAC units sit in arrays with dummies at the ends. The kit's DRC
 deck (through signoff) finds no error, LVS matches, and `make rules`
-measures the space beside wide metal, which that deck does not hold.
+measures the space beside wide metal, which that deck does not hold. The
+20 um distance from N+ outside a well to a substrate tie (LU.b) is held by
+the kit's deck in signoff's DRC, so the project has no script of its own for
+it, although the specification asks for one. The layout places a tie every
+24 um along each row, and the planted tie-pitch fault (40 um) is caught by
+that DRC.
 
 `make extract` takes signoff's C-only extraction and merges the parallel
 fingers of each transistor (`layout/merge_fingers.py`), so the converter's
