@@ -42,6 +42,7 @@ module siltrimsar_ctrl_tb;
     bit result_valid = 0;
     bit result_known = 0;
     int result_word, result_flag;
+    string result_name = "power_up";
 
     // tallies
     int checks = 0;
@@ -157,8 +158,8 @@ module siltrimsar_ctrl_tb;
         compare("dacn in acquisition", dacn, 0);
         compare("drdy in acquisition", drdy, result_valid);
         if (result_known) begin
-            compare("dout in acquisition", dout, result_word);
-            compare("tflag in acquisition", tflag, result_flag);
+            compare({"dout in acquisition, word of ", result_name}, dout, result_word);
+            compare({"tflag in acquisition, flag of ", result_name}, tflag, result_flag);
         end
     endtask
 
@@ -218,6 +219,7 @@ module siltrimsar_ctrl_tb;
             result_known = 1;
             result_word = word;
             result_flag = flag;
+            result_name = name;
         end
 
         if (kind == "reset_low") begin
