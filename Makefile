@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules flow
 
 all: rtl generated
 
@@ -76,6 +76,19 @@ CROSSINGS := slow_cold_fast_passives,slow_hot_fast_passives,fast_hot_low_supply
 crossings: extract
 	signoff sim benches/blocks.toml sampler_track dac_settle comparator_delay timecomp ring_period startup \
 	  --corner $(CROSSINGS) --out $(BUILD)/signoff/blocks.sim.crossings
+
+# logic through the stock OpenROAD flow, fresh each time
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/$(BUILD)/flow
+FLOW_DESIGN := ihp-sg13g2/siltrimsar/base
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish
+	RESULTS_DIR=$(FLOW_WORK)/results/$(FLOW_DESIGN) REPORTS_DIR=$(FLOW_WORK)/reports/$(FLOW_DESIGN) \
+	  FLOW_HOME=$(FLOW_HOME) openroad -threads 2 -no_init -exit flow/power.tcl
+	cat $(FLOW_WORK)/clock_to_output.txt
 
 pending:
 	cat signoff/pending

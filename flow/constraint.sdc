@@ -1,0 +1,72 @@
+# SILTRIMSAR logic constraints
+
+# Time everything at the ring's fastest period (fast_cold, trim code 31). The
+# ring has seven stages, so a stage delay is a fourteenth of the period.
+set period 19.9
+set stage [expr {$period / 14.0}]
+
+# slowest time comparator clock to output, at the crossings
+set comparator 0.4
+
+# sg13g2_buf_1 between the logic and an analog block, slow corner
+set buffer 0.2
+
+# clocks
+create_clock -name ck_int -period $period [get_ports ck_int]
+
+# CLK is the 1 MHz master clock, high for the 250 ns of acquisition. It clocks
+# no register here, but it clears the conversion state, gates the output
+# register and passes to smp, en and drdy, so its paths are bounded below.
+create_clock -name clk -period 1000 -waveform {0 250} [get_ports clk]
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {clk rst_n}]
+set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {ck_int tcp tcn}]
+set_load 0.007 [get_ports {smp en sel[*] dacp[*] dacn[*]}]
+set_load 0.020 [get_ports {dout[*] drdy tflag}]
+
+# time comparator outputs
+# They are strobed at tap3 (G2, G3) one stage delay, or at tap1 (G1) two
+# stage delays, before the ck_int edge that captures them.
+set_input_delay -clock ck_int -max [expr {$period - $stage + $comparator}] [get_ports {tcp tcn}]
+set_input_delay -clock ck_int -min [expr {$period - 2 * $stage}] [get_ports {tcp tcn}]
+
+# DAC groups and strobe select
+# A DAC group settles within half a period and must be done by the next ckc,
+# nine stage delays after ck_int, so each bit reaches its driver within two
+# stage delays. sel keeps the same budget, well before tap1 falls five stage
+# delays after ck_int, so the strobe mux switches only while both taps are high.
+set_output_delay -clock ck_int -max [expr {$period - 2 * $stage + $buffer}] [get_ports {sel[*] dacp[*] dacn[*]}]
+set_output_delay -clock ck_int -min 0 [get_ports {sel[*] dacp[*] dacn[*]}]
+
+# ring enable
+# en falls after the last decision and must stop the ring before its next ckc.
+set_output_delay -clock ck_int -max [expr {$period - 9 * $stage + $buffer}] [get_ports en]
+set_output_delay -clock ck_int -min 0 [get_ports en]
+
+# result pins
+# DOUT, TFLAG and DRDY leave the macro and are read on CLK, hundreds of
+# nanoseconds later, so they only have to settle within the ck_int period.
+set_output_delay -clock ck_int -max 0 [get_ports {dout[*] drdy tflag}]
+set_output_delay -clock ck_int -min 0 [get_ports {dout[*] drdy tflag}]
+
+# CLK and RST_N
+# Everything that they reach settles within five stage delays, the least time
+# from en rising to the ring's first ck_int edge, so the ring never clocks a
+# register that is still clearing. CLK and the ring share no edges, so the
+# bound is a plain delay with no hold check across.
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_output_delay -clock clk 0 [get_ports smp]
+set_output_delay -clock clk 0 -add_delay [get_ports {en drdy}]
+set_max_delay [expr {5 * $stage}] -ignore_clock_latency -from [get_clocks clk] -to [all_registers]
+set_max_delay [expr {5 * $stage}] -from [get_clocks clk] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks ck_int]
+
+# en and drdy are timed from CLK by the bound above and from ck_int by their
+# own budgets, never from one clock to the other.
+set_false_path -from [get_clocks clk] -through [get_ports {en drdy}] -to [get_clocks ck_int]
+set_false_path -from [get_clocks ck_int] -to [get_clocks clk]
