@@ -97,6 +97,7 @@ meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
 meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
 let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6
 print analog_power_uw
+print analog_power_uw > power.txt
 * one core device's mismatch, the same chip as the trim decks of this seed
 let core_delvto_mv = @n.xdut.xcore.xinp_xcmp_dip_xcmp_tail.nsg13_lv_nmos[delvto]*1e3
 print core_delvto_mv

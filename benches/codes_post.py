@@ -6,7 +6,12 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from siltrimsar import codes_plan, measure  # noqa: E402
+import flow  # noqa: E402
+
+# the specification states power at the typical corner alone
+POWER_CORNER = "typ"
 
 COLUMNS = ["clk", "drdy", "tflag", "ckc"] + [f"dout{i}" for i in reversed(range(10))]
 
@@ -30,6 +35,15 @@ def read_waveforms(path):
         raise ValueError(f"{path}: no samples")
     time = [r[0] * 1e9 for r in rows]
     return time, {name: [r[2 * i + 1] for r in rows] for i, name in enumerate(COLUMNS)}
+
+
+def read_power(path):
+    """Analog supply plus reference power (uW) that the deck printed."""
+    text = path.read_text() if path.exists() else ""
+    fields = text.split("=")
+    if len(fields) != 2 or fields[0].strip() != "analog_power_uw":
+        raise ValueError(f"{path}: no analog_power_uw line")
+    return float(fields[1])
 
 
 def main():
@@ -88,6 +102,15 @@ def main():
     print(f"end_margin_ns = {min(r['margin'] for r in measured):.2f}")
     print(f"comparisons = {sum(r['cycles'] for r in measured) / len(measured):.3f}")
     print(f"static_comparisons = {sum(r['cycles'] for r in static_rows) / len(static_rows):.3f}")
+
+    # add the routed logic's share at typ
+    if os.environ.get("SIGNOFF_CORNER") == POWER_CORNER:
+        analog = read_power(run / "power.txt")
+        report = flow.ROOT / "build" / "flow" / "reports" / flow.DESIGN / "6_power_typ.rpt"
+        logic, activity = flow.logic_power(report)
+        print(f"logic share from {report}, at the flow's stated activity: {activity}")
+        print(f"logic_power_uw = {logic:.2f}")
+        print(f"power_uw = {analog + logic:.2f}")
 
 
 if __name__ == "__main__":

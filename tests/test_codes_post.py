@@ -34,3 +34,22 @@ def test_a_garbled_or_empty_record_is_refused(tmp_path):
         codes_post.read_waveforms(write(tmp_path, [good, good.replace("0", "x", 1)]))
     with pytest.raises(ValueError):
         codes_post.read_waveforms(write(tmp_path, []))
+
+
+def test_power_line_is_read(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text("analog_power_uw = 1.801234e+01\n")
+    assert codes_post.read_power(path) == pytest.approx(18.01234)
+
+
+@pytest.mark.parametrize("text", ["", "analog_power_uw\n", "idd = 1.0e-6\n", "analog_power_uw = n/a\n"])
+def test_missing_or_garbled_power_fails(tmp_path, text):
+    path = tmp_path / "power.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        codes_post.read_power(path)
+
+
+def test_absent_power_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        codes_post.read_power(tmp_path / "power.txt")
