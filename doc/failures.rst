@@ -504,3 +504,23 @@ Threshold neighbours under 3/16 in two mismatch samples (open)
    code gave 0.2375 and 0.2317 of FS, and its lower neighbour 0.1843 and
    0.1798, under the 3/16 limit. The schematic core, with a step of 0.11 to
    0.22 tau, kept every neighbour in range.
+
+Routed logic misses setup at the slow corner (open)
+   With ck_int five stage delays after ckc and tap3 at four, tcp and tcn
+   reach the logic one stage delay (1.42 ns at the fastest period of 19.9 ns)
+   before the edge that captures them, and the paths through the stage logic
+   and the word's adders take up to 2.1 ns at the slow corner. The stock
+   flow left -0.818 ns. An ABC delay target of 1000 or 400 ps gave the same
+   netlist, and the hierarchical flow with arithmetic swapping gave
+   -0.683 ns. Timing the same routed logic with ck_int one stage later gives
+   0.195 ns, so the fix is in the ring's ck_int tap.
+
+Clock tree repair stopped after CTS
+   repair_timing after the clock tree stopped with ODB-0445. The tree is
+   built with -apply_ndr none.
+
+Register budget reached the output ports
+   A set_max_delay to the clock pin also reached the output ports and
+   subtracted their output delays, leaving budgets of 0 ns. It is applied to
+   the registers alone, and CLK's paths to the outputs are false paths.
+

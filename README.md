@@ -166,6 +166,54 @@ net over the extraction of the symmetric layout:
 | latch nodes xp, xn | 17.7 each | none |
 | tap1, tap3 | 12.1, 13.0 | none |
 
+### Logic
+
+The logic bench (`benches/logic_bench.py`, Icarus) checks
+`rtl/siltrimsar_ctrl.sv` against the model's ternary logic
+(`siltrimsar/logic.py`) at every comparison and every conversion: 443
+conversions (43 named cases and 400 seeded random inputs with ring periods of
+20 to 40 ns), 31,240 checks, and a reset test that names any output bit left
+X or Z. The named cases hold the inputs 0.1 and 2.1 LSB, a 00 and an 11 at
+every group, both ends of full scale, and conversions cut by a rising CLK.
+Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-24, it
+gave 0 failures and 0 unknown outputs. The planted logic fault (each time
+comparator decoded on its own, so 11 counts as a decided digit) gave 858
+failures.
+
+`make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
+ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
+the extracted core, with the slow and fast Liberty and a 5% derate. The port
+budgets count ring stage delays of 1.42 ns: tcp and tcn arrive one stage
+(tap3) or two stages (tap1) before the ck_int edge that captures them, and
+dacp, dacn and sel must settle within two stages after it. From `make flow`
+on 2026-12-24 (476 cells, 47 flip-flops):
+
+| Figure | slow | fast |
+|---|---|---|
+| Setup slack (ns) | -0.818 (missed) | 0.299 |
+| Hold slack (ns) | 0.268 | 0.104 |
+| Routing and antenna violations | 0 | |
+| Power at typ, 11 ck_int edges a microsecond (uW) | 50.8 at typ_1p20V_25C | |
+
+The setup miss is on the paths from tcp and tcn through the stage logic and
+the word's adders (up to 2.1 ns at the slow corner against one stage delay).
+With ck_int moved one stage later in the ring, the same routed logic has
+0.195 ns of setup slack, which is the planned fix. The clocking alone takes
+about 35 uW, so the logic misses its 25 uW share of the power budget. Routed
+clock-to-output delays (ns, minimum to maximum, clock tree included):
+
+| Output | From | slow | fast |
+|---|---|---|---|
+| smp | CLK | 0.254 to 0.282 | 0.099 to 0.110 |
+| en | ck_int | 1.214 to 1.245 | 0.487 to 0.495 |
+| sel | ck_int | 0.936 to 1.168 | 0.378 to 0.468 |
+| dacp, dacn | ck_int | 0.936 to 0.985 | 0.378 to 0.394 |
+| dout, tflag | ck_int | 0.980 to 1.015 | 0.396 to 0.408 |
+| drdy | ck_int | 1.112 to 1.664 | 0.450 to 0.667 |
+
+The cosimulated logic in the codes bench runs with zero delay, so these
+delays are not yet applied there.
+
 ### Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, with the
