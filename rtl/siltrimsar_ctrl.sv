@@ -37,26 +37,29 @@ module siltrimsar_ctrl (
     assign zero = ~(up | down);
 
     logic [3:0] next_stage;
-    logic       next_finished;
     always_comb begin
         next_stage = stage + 4'd1;
-        next_finished = 1'b0;
-        if (stage != 4'd0) begin
-            if (zero) begin
-                if (stage < FIRST_G2) next_stage = FIRST_G2;
-                else if (stage < FIRST_G3) next_stage = FIRST_G3;
-                else next_finished = 1'b1;
-            end else if (stage == LAST) begin
-                next_finished = 1'b1;
-            end
+        if (stage != 4'd0 && zero) begin
+            if (stage < FIRST_G2) next_stage = FIRST_G2;
+            else if (stage < FIRST_G3) next_stage = FIRST_G3;
         end
     end
+
+    logic next_finished;
+    assign next_finished = (stage == LAST) | ((stage >= FIRST_G3) & zero);
 
     logic signed [10:0] weight;
     assign weight = (stage >= 4'd1 && stage <= 4'd9) ? (11'sd1 <<< (4'd9 - stage)) : 11'sd0;
 
+    // Both sums and all three words are formed from registered state before
+    // tcp and tcn arrive, one stage delay ahead of ck_int, so the time
+    // comparators only select among them.
+    // keep stops synthesis from sharing one adder behind a late operand mux
+    (* keep *) logic signed [10:0] sum_up, sum_down;
     logic signed [10:0] next_sum;
-    assign next_sum = up ? sum + weight : (down ? sum - weight : sum);
+    assign sum_up = sum + weight;
+    assign sum_down = sum - weight;
+    assign next_sum = up ? sum_up : (down ? sum_down : sum);
 
     // Stage digits and DAC groups
     always_ff @(posedge ck_int or posedge clear) begin
@@ -89,17 +92,24 @@ module siltrimsar_ctrl (
     // A G3 stage that returned 00 makes d10 zero, and the word then takes the
     // upper code of the transition it sits on.
     logic ready;
+    (* keep *) logic signed [11:0] code_up, code_down, code_zero;
     logic signed [11:0] code;
-    assign code = 12'sd512 + next_sum - ((stage == LAST && down) ? 12'sd1 : 12'sd0);
+    assign code_up = 12'sd512 + sum_up;
+    assign code_down = 12'sd512 + sum_down - ((stage == LAST) ? 12'sd1 : 12'sd0);
+    assign code_zero = 12'sd512 + sum;
+    assign code = up ? code_up : (down ? code_down : code_zero);
 
     always_ff @(posedge ck_int or negedge rst_n) begin
         if (!rst_n) begin
             dout <= 10'd0;
             tflag <= 1'b0;
             ready <= 1'b0;
-        end else if (!clk && !finished) begin
+        end else if (!finished) begin
+            // CLK gates only the clear of ready. While CLK is high the stage
+            // is held at 0, and keeping CLK out of the word's load enable
+            // keeps the clock tree off the paths from tcp and tcn.
             if (stage == 4'd0) begin
-                ready <= 1'b0;
+                if (!clk) ready <= 1'b0;
             end else if (next_finished) begin
                 dout <= code[9:0];
                 tflag <= g3_zero | (stage >= FIRST_G3 && zero);

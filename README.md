@@ -56,7 +56,7 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 The decision core is drawn, and every bench that holds it simulates its
 extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic. The sign-off figures come from the clean-clone run of
-`bash .ci/run` on 2026-12-24 (commit 29704b2; the codes bench at gear,
+`bash .ci/run` on 2026-12-24 (commit f0acb14, SIGNOFF PASS for the decision core and SIGNOFF OPEN for the converter; the codes bench at gear,
 reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the other benches at
 vntol 10 uV), read from its run folders, and `signoff/pending` lists every
 row that is not met or not built, which CI prints. The codes rows run at the
@@ -67,28 +67,32 @@ transistors until the tester procedure exists.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0 | | | | | met |
-| static_corners (LSB) | 2 | 0 | 0 | 0 | 0 | | met |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.25 | | | | | met |
+| static_corners (LSB) | 2 | 0.25 | 0.25 | 0.25 | 0.25 | | met |
 | static_mismatch (LSB) | 2 | | | | | 0.25, 0.25, 0.5 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 466.8 | 391.9 | 411.4 | 508.1 | 464.6, 468.2, 467.0 | met |
-| offset, printed only (LSB) | | 0 | 0 | 0 | 0 | -0.25, 3.75, 0.5 | |
-| comparisons per conversion, 16 code inputs | | 10.0 | 10.0 | 10.0 | 10.0 | 10.0, 10.0, 10.0 | |
-| analog power over the code inputs (uW) | 60 with the logic | 14.5 | 11.6 | 12.0 | 18.4 | 14.5, 14.6, 14.6 | logic share not built |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.50 | 0.63 | 0.57 | 0.42 | | met on the schematic |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 358.0 | 247.1 | 288.2 | 407.4 | 353.5, 341.2, 365.7 | met |
+| offset, printed only (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.75, 0.75, -0.5 | |
+| comparisons per conversion, all 24 inputs | | 10.0 | 10.0 | 9.9 | 9.5 | 10.0, 10.0, 10.0 | |
+| analog power over the code inputs (uW) | 60 with the logic | 18.0 | 14.4 | 14.7 | 22.9 | 18.0, 18.0, 18.1 | logic share not added in this run |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.78 | 0.77 | 0.77 | 0.78 | | met on the extracted core |
 | reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.19 | | met |
-| reference_stability, phase margin (degrees) | 45 | 83.4 | 77.1 | 83.4 | 83.8 | | met |
-| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | 0.226, 0.255, 0.289 | 0.207, 0.250, 0.279 | 0.212, 0.255, 0.294 | 0.201, 0.251, 0.302 | ten samples 0.202 to 0.309 | met on the schematic |
-| trim code chosen by bisection | 2 to 29 | 21 | 14 | 12 | 2 | 16 to 24 | met |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.005 | 0.011 | 0.020 | 0.165 | 0 to 0.010 | |
-| alpha | | 0.975 | 0.976 | 0.976 | 0.974 | 0.975 to 0.976 | |
+| reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
+| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | 0.221, 0.258, 0.336 | 0.205, 0.250, 0.280 | 0.200, 0.250, 0.283 | 0.211, 0.283, 0.335 | ten samples 0.180 to 0.327 | met at the corners, missed in samples 3 and 7 |
+| trim code chosen by bisection | 2 to 29 | 19 | 20 | 14 | 5 | 15 to 24 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0 | 0 | 0.005 | 0.057 | 0 to 0.005 | |
+| alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
 
-The reference settles before the supply reaches 90% on the 100 us ramp, so
-reference_delay_us is 0 there at every corner. The planted fault (the ring's
-enable gating of the wrong polarity) fails oscillator_startup, as it must. The
-decision core's own configuration ran the same start-up deck with the same
-figures, and stays open because the core is not drawn. The codes and trim
-benches print the same threshold shift of the comparator's input device for
-each seed (for example -0.212 mV in sample 1), so both judge the same chips.
+In samples 3 and 7 the chosen code gives 0.238 and 0.232 of FS, but its
+lower neighbour gives 0.184 and 0.180, under 3/16. The reference settles
+before the supply reaches 90% on the 100 us ramp, so reference_delay_us is 0
+there at every corner. The planted fault (the ring's enable gating of the
+wrong polarity) fails oscillator_startup in both configurations, and the
+tie-pitch fault of the layout fails the decision core's DRC. The decision
+core's own configuration gave SIGNOFF PASS: no DRC error, an LVS match of the
+drawn core, and start-up on its extracted netlist within 0.78 periods. The
+codes and trim benches draw the same chips for each seed (the trim decks
+check one comparator device's threshold shift against each other and stop
+if it differs).
 
 ### Block figures
 
@@ -287,26 +291,29 @@ Run the sign-off as CI does:
 
 ## CI times
 
-Times of the clean-clone CI run of commit 07523ca on 8 cores, each run from
-its deck to its log, with the runs of each configuration side by side. Block
-benches of two cores ran beside it for its first 25 minutes.
+Times of the clean-clone CI run of commit f0acb14 on 8 cores, each run from
+its deck to its last file, with the runs of each configuration side by side.
+Three block and flow jobs of one or two cores each ran beside it, so the
+times are inflated.
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold | 49.9 / 47.2 / 42.2 / 49.5 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 47.2 / 49.3 / 48.2 minutes |
-| trim, each corner and sample | 2.8 to 4.4 minutes, 48 in all |
-| start-up, each corner, in each configuration | 1.5 to 2.9 minutes, 17 in all |
-| planted fault (start-up at typ) | 0.4 minutes |
-| whole .ci/run | 53 minutes, 371 core-minutes of CPU time |
+| codes, typ / slow_cold / slow_hot / fast_cold | 53.5 / 53.9 / 50.5 / 52.9 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 53.1 / 53.5 / 52.7 minutes |
+| trim, each corner and sample | 4.3 to 7.0 minutes, 78 in all |
+| start-up, each corner, in each configuration | 1.6 to 2.5 minutes, 16 in all |
+| planted faults (start-up at every corner, DRC) | 0.7 minutes |
+| whole .ci/run | 64.5 minutes, 387 core-minutes of CPU time |
+| codes at typ alone on one core, schematic core | 39.6 minutes |
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core; the typical codes run was not timed
-alone, and its 50 minutes above were measured with seven others. A
-3-conversion codes run at typ, with the ring's earlier base of 48 units, took
+its aim of 12 minutes alone on one core. The codes runs are 372 of the 387
+core-minutes. A 3-conversion codes run at typ, with the ring's earlier base
+of 48 units, took
 110,000 Newton iterations at trtol 1 and 81,000 at xtrtol 3, about 27,000 a
 conversion. A conversion runs 11 ring
-periods (a start-up period and 10 comparisons), now of 27 ns at code 0, and its
+periods (a start-up period and 10 comparisons), now of 37 ns at code 0 on the
+extracted core, and its
 time points follow the ring's edges and the comparator's, logic's and DAC's
 events at about 17 accepted points a nanosecond, a third more rejected. The
 failure log records what was measured and refused, among it ``xtrtol=5``,
