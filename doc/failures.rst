@@ -505,15 +505,18 @@ Threshold neighbours under 3/16 in two mismatch samples (open)
    0.1798, under the 3/16 limit. The schematic core, with a step of 0.11 to
    0.22 tau, kept every neighbour in range.
 
-Routed logic misses setup at the slow corner (open)
+Routed logic missed setup at the slow corner
    With ck_int five stage delays after ckc and tap3 at four, tcp and tcn
    reach the logic one stage delay (1.42 ns at the fastest period of 19.9 ns)
    before the edge that captures them, and the paths through the stage logic
-   and the word's adders take up to 2.1 ns at the slow corner. The stock
+   and the word's adders took up to 2.1 ns at the slow corner. The stock
    flow left -0.818 ns. An ABC delay target of 1000 or 400 ps gave the same
    netlist, and the hierarchical flow with arithmetic swapping gave
-   -0.683 ns. Timing the same routed logic with ck_int one stage later gives
-   0.195 ns, so the fix is in the ring's ck_int tap.
+   -0.683 ns. Forming both sums and the three candidate words ahead of tcp
+   and tcn gave -0.289 ns, and with keep on those nets -0.429 ns, because
+   CLK, which was part of the word's load enable, made the clock tree
+   builder buffer the enable as a clock net in the path. With CLK kept to
+   the clear of ready alone, setup at the slow corner is 0.032 ns.
 
 Clock tree repair stopped after CTS
    repair_timing after the clock tree stopped with ODB-0445. The tree is

@@ -189,31 +189,30 @@ ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
 the extracted core, with the slow and fast Liberty and a 5% derate. The port
 budgets count ring stage delays of 1.42 ns: tcp and tcn arrive one stage
 (tap3) or two stages (tap1) before the ck_int edge that captures them, and
-dacp, dacn and sel must settle within two stages after it. From `make flow`
-on 2026-12-24 (476 cells, 47 flip-flops):
+dacp, dacn and sel must settle within two stages after it. The logic forms
+both candidate sums and all three candidate words from registered state, so
+tcp and tcn only select among them. From `make flow` on 2026-12-24 at commit
+7025d33 (435 cells after synthesis):
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack (ns) | -0.818 (missed) | 0.299 |
-| Hold slack (ns) | 0.268 | 0.104 |
+| Setup slack (ns) | 0.032 | 0.623 |
+| Hold slack (ns) | 0.309 | 0.121 |
 | Routing and antenna violations | 0 | |
-| Power at typ, 11 ck_int edges a microsecond (uW) | 50.8 at typ_1p20V_25C | |
+| Power at typ, 11 ck_int edges a microsecond (uW) | 53.2 at typ_1p20V_25C | |
 
-The setup miss is on the paths from tcp and tcn through the stage logic and
-the word's adders (up to 2.1 ns at the slow corner against one stage delay).
-With ck_int moved one stage later in the ring, the same routed logic has
-0.195 ns of setup slack, which is the planned fix. The clocking alone takes
-about 35 uW, so the logic misses its 25 uW share of the power budget. Routed
-clock-to-output delays (ns, minimum to maximum, clock tree included):
+The clocking alone takes about 35 uW, so the logic misses its 25 uW share of
+the power budget. Routed clock-to-output delays (ns, minimum to maximum,
+clock tree included):
 
 | Output | From | slow | fast |
 |---|---|---|---|
-| smp | CLK | 0.254 to 0.282 | 0.099 to 0.110 |
-| en | ck_int | 1.214 to 1.245 | 0.487 to 0.495 |
-| sel | ck_int | 0.936 to 1.168 | 0.378 to 0.468 |
-| dacp, dacn | ck_int | 0.936 to 0.985 | 0.378 to 0.394 |
-| dout, tflag | ck_int | 0.980 to 1.015 | 0.396 to 0.408 |
-| drdy | ck_int | 1.112 to 1.664 | 0.450 to 0.667 |
+| smp | CLK | 0.292 to 0.325 | 0.113 to 0.127 |
+| en | ck_int | 1.122 to 1.159 | 0.450 to 0.461 |
+| sel | ck_int | 0.964 to 1.140 | 0.389 to 0.455 |
+| dacp, dacn | ck_int | 0.943 to 0.984 | 0.381 to 0.394 |
+| dout, tflag | ck_int | 0.978 to 1.072 | 0.396 to 0.429 |
+| drdy | ck_int | 1.105 to 1.324 | 0.448 to 0.531 |
 
 The cosimulated logic in the codes bench runs with zero delay, so these
 delays are not yet applied there.
