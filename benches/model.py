@@ -32,6 +32,7 @@ WARM_LEVEL = 1 / 1024
 WARM_UP = 8
 NEAREST = 1 / 4096
 EDGE_WIDEN = 4
+CONDITION = 1 / 64
 EDGE_STEPS = 5
 # A transient that stops with a timestep too small starts its code again
 # with the next largest step. The trim bench met such stops at 0.1 ns in a
@@ -392,6 +393,7 @@ class Core:
         self.code = None
         self.mark = 0
         self.restarts = 0
+        self.reads = []
         deck = env["run"] / "core.sp"
         deck.write_text(core_deck(env))
         self.spice = Ngspice(env["run"], env["run"] / "core.log")
@@ -452,7 +454,9 @@ class Core:
         times = [t * 1e9 for t in self.spice.vector("time", start)]
         waves = {name: self.spice.vector(node, start) for name, node in WAVES.items()}
         self.mark = self.spice.length()
-        return characterise.read_period(times, waves, self.half)
+        read = characterise.read_period(times, waves, self.half)
+        self.reads.append(read)
+        return read
 
 
 def sweep(core, scale):
@@ -475,8 +479,9 @@ def sweep(core, scale):
 
 def show(level, read, label="level"):
     shown = "unresolved" if read.decided is None else f"{read.decided:.3f} ns"
+    crossed = ", read on the losing side" if read.crossed else ""
     say(f"{label} {level * 1e3:+10.5f} mV: side {read.side:+d}, digit {read.digit:+d}, decided {shown}, "
-        f"strobe {read.strobe:.3f} ns")
+        f"strobe {read.strobe:.3f} ns{crossed}")
 
 
 def fit(reads, scale):
@@ -488,45 +493,45 @@ def fit(reads, scale):
     return characterise.fit_decision_time([level for level, _ in decided], [t for _, t in decided], max(full))
 
 
-def edges(core, reads, law, offset):
+def edges(core, scale, law, offset, strobe):
     """Both edges of the G3 band at SWEEP_CODE, as the time after the strobe that each side is still read.
 
-    The sweep's reads bracket each edge where they can, in the level seen by
-    the comparator, and a bisection closes the bracket.
+    Every level tried follows a period decided plainly on the other side, so
+    that a time comparator still holding its last value reads as missed.
+    The bracket starts an octave either side of where the law meets the
+    strobe, widens by octaves until it holds the edge, and is bisected.
     """
     apertures = []
     for side in (1, -1):
-        mine = [(abs(level + offset), read) for level, read in reads if read.side == side]
-        missed = [size for size, read in mine if not read.digit]
-        taken = [size for size, read in mine if read.digit]
-        low = max(missed) if missed else None
-        high = min(taken) if taken else None
-        if low is not None and high is not None and low >= high:
-            raise RuntimeError(f"the {'outp' if side > 0 else 'outn'} decisions are read at "
-                               f"{high * 1e3:.4f} mV and missed at {low * 1e3:.4f} mV")
-        strobes = []
+        name = "outp" if side > 0 else "outn"
 
         def probe(size):
+            core.next(-side * CONDITION * scale - offset, late=True)
             level = side * size - offset
             read = core.next(level, late=True)
             show(level, read, "edge level")
-            if read.digit and read.side != side:
-                raise RuntimeError(f"the level {level * 1e3:+.5f} mV was decided on the wrong side")
-            strobes.append(read.strobe)
-            return bool(read.digit)
+            if read.side != side:
+                raise RuntimeError(f"the level {level * 1e3:+.5f} mV was decided on the other side, "
+                                   "so the offset fit is off")
+            return read.digit == side
 
-        # widen a one-sided bracket by octaves, then bisect it
-        for _ in range(EDGE_WIDEN):
-            if low is not None and high is not None:
-                break
-            size = high / 2 if low is None else low * 2
-            if probe(size):
-                high = size
-            else:
-                low = size
-        if low is None or high is None:
-            raise RuntimeError(f"no bracket of the {'outp' if side > 0 else 'outn'} edge within "
-                               f"{EDGE_WIDEN} octaves")
+        # bracket the edge, then bisect it
+        guess = min(law.level_at(strobe), scale / 2)
+        low, high = guess / 2, guess * 2
+        widenings = 0
+        while not probe(high):
+            if high >= scale:
+                raise RuntimeError(f"the {name} decisions are missed even at full scale")
+            low, high = high, min(high * 4, scale)
+            widenings += 1
+            if widenings > EDGE_WIDEN:
+                raise RuntimeError(f"the {name} decisions are still missed at {low * 1e3:.4f} mV")
+        if widenings == 0:
+            while probe(low):
+                low, high = low / 4, low
+                widenings += 1
+                if widenings > EDGE_WIDEN:
+                    raise RuntimeError(f"the {name} decisions are still read at {high * 1e3:.4f} mV")
         for _ in range(EDGE_STEPS):
             middle = math.sqrt(low * high)
             if probe(middle):
@@ -534,9 +539,8 @@ def edges(core, reads, law, offset):
             else:
                 low = middle
         edge = math.sqrt(low * high)
-        strobe = sum(strobes) / len(strobes)
         apertures.append(law(edge) - strobe)
-        say(f"{'outp' if side > 0 else 'outn'} edge {edge * 1e3:.4f} mV within {100 * (high / low - 1):.1f}%, "
+        say(f"{name} edge {edge * 1e3:.4f} mV within {100 * (high / low - 1):.1f}%, "
             f"read until {apertures[-1] * 1e3:+.1f} ps after the strobe")
     return tuple(apertures)
 
@@ -572,9 +576,11 @@ def taps(core, scale, law, offset, apertures):
             read = core.next(level, late=period >= 6)
             (early if period <= 5 else late).append((level, read))
         found[code] = (early, late)
+        crossed = sum(1 for _, read in early + late if read.crossed)
         say(f"code {code:2d}: strobes " + " ".join(f"{read.strobe:.3f}" for _, read in early + late)
             + ", decisions " + " ".join("unresolved" if read.decided is None else f"{read.decided:.3f}"
-                                        for _, read in early + late))
+                                        for _, read in early + late)
+            + (f", {crossed} read on the losing side" if crossed else ""))
     return found
 
 
@@ -622,7 +628,8 @@ def main():
     law, offset, rms = fit(reads, scale)
     say(f"fit at code {SWEEP_CODE}: floor {law.floor:.3f} ns, tau {law.tau:.3f} ns, knee {law.knee * 1e3:.2f} mV, "
         f"offset {offset * 1e6:+.1f} uV, residual {rms * 1e3:.1f} ps rms")
-    apertures = edges(core, reads, law, offset)
+    strobe = sum(read.strobe for _, read in reads) / len(reads)
+    apertures = edges(core, scale, law, offset, strobe)
     found = taps(core, scale, law, offset, apertures)
     base = characterise.ringosc_base(ROOT / "cells" / "ringosc.py")
     corner = model.Corner(vref=env["vref"], temp=env["temp"], units=units, parasitic=extra, noise=noise_rms,
@@ -664,7 +671,9 @@ def main():
     print(f"lag3_ps = {lag3 * 1e3:.1f}")
     print(f"threshold_fs = {converter.threshold(code):.4f}")
     print(f"tflag_fraction = {search.fractions[code]:.4f}")
-    say(f"done, {core.restarts} restarts")
+    crossed = sum(1 for read in core.reads if read.crossed)
+    print(f"crossed_reads = {crossed}")
+    say(f"done, {len(core.reads)} periods read, {crossed} of them on the losing side, {core.restarts} restarts")
 
 
 if __name__ == "__main__":

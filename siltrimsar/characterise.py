@@ -126,7 +126,7 @@ def dac_units(netlist):
     """
     units = {side: [[] for _ in range(len(GROUP_UNITS) + 1)] for side in SIDES}
     for line in subcircuit(netlist, "cdac"):
-        words = line.split(";")[0].split()
+        words = re.split(r"[;$]", line)[0].split()
         if not words or words[0].startswith("*") or "cap_cmim" not in [word.lower() for word in words]:
             continue
         nodes = [word.lower() for word in words[1:3]]
@@ -161,6 +161,11 @@ class Read:
     side: int
     digit: int
 
+    @property
+    def crossed(self):
+        """The time comparators read the side that lost."""
+        return self.digit != 0 and self.digit != self.side
+
 
 def read_period(time, waves, half):
     """The decision of the last comparator period in a record that ends after ckc falls.
@@ -168,7 +173,8 @@ def read_period(time, waves, half):
     Times are in ns after the period's ckc edge. decided is the first rising
     buffer output while ckc is high, None when neither rose, and side is +1
     for outp, -1 for outn and 0 for neither. digit is what the time
-    comparators held at the rising ck_int edge, the logic's read.
+    comparators held at the rising ck_int edge, the logic's read, which can
+    disagree with the side when the comparator resolves at the strobe.
     """
     for name in ("ckc", "strobe", "ck_int", "tcp", "tcn", "outp", "outn"):
         if len(waves[name]) != len(time):
@@ -197,8 +203,6 @@ def read_period(time, waves, half):
             first[side] = edges[0]
     side = min(first, key=first.get) if first else 0
     digit = trim.digit(value_at(time, waves["tcp"], read) > half, value_at(time, waves["tcn"], read) > half)
-    if digit and digit != side:
-        raise ReadError(f"the time comparators read {digit:+d} while the comparator's side was {side:+d}")
     decided = first[side] - start if first else None
     return Read(start, strobes[0] - start, decided, side, digit)
 
@@ -274,20 +278,6 @@ def fit_decision_time(levels, times, floor, margin=0.3, widest=0.01):
         raise ReadError(f"the decision time does not rise as the input falls (tau {tau:.3f} ns)")
     knee = math.exp((intercept - floor) / tau)
     return DecisionTime(floor=floor, tau=tau, knee=knee), offset, rms
-
-
-def aperture(reads):
-    """Decision time after the strobe that separates captured from missed decisions (ns).
-
-    Reads with a decision time count; a captured one has a digit. The value
-    is the middle of the gap between the latest captured and the earliest
-    missed decision.
-    """
-    captured = [read.decided - read.strobe for read in reads if read.decided is not None and read.digit]
-    missed = [read.decided - read.strobe for read in reads if read.decided is not None and not read.digit]
-    if not captured or not missed:
-        raise ReadError("the reads need captured and missed decisions to place the aperture")
-    return (max(captured) + min(missed)) / 2, min(missed) - max(captured)
 
 
 def parasitic(step, vref, first, arrays):

@@ -30,8 +30,11 @@ def score(flags):
 class Trim:
     """Search for the code at which half of the decisions are redundant.
 
-    read(code) returns the flags read over a ramp at that code. The flag
-    fraction must rise with the code, as a faster ring strobes earlier.
+    read(code) returns the flags read over a ramp at that code. The codes
+    are read upwards from the lowest, the slowest ring, and the search stops
+    at the first that reaches one half. A faster ring can strobe G1 before
+    the integration floor, and the flags then collapse at the top codes, so
+    a search that starts from the top code could miss a crossing below it.
     """
 
     read: object
@@ -46,30 +49,21 @@ class Trim:
         return self.fractions[code]
 
     def choose(self):
-        # read both ends first, so a range that never crosses one half stops here
-        bottom, top = self.fraction(self.low), self.fraction(self.high)
+        bottom = self.fraction(self.low)
         if bottom > 0.5:
             raise TrimError(f"the flag fraction is already {bottom:.3f} at code {self.low}, "
                             "so it never crosses one half over the codes")
-        if top < 0.5:
-            raise TrimError(f"the flag fraction reaches only {top:.3f} at code {self.high}, "
-                            "so it never crosses one half over the codes")
-        if bottom == 0.5:
-            return self.low
 
-        # bisect for the lowest code at or above one half
-        below, above = self.low, self.high
-        while above - below > 1:
-            middle = (below + above) // 2
-            if self.fraction(middle) >= 0.5:
-                above = middle
-            else:
-                below = middle
-
-        # take the nearer of the two, the lower on a tie
-        if abs(self.fraction(above) - 0.5) < abs(self.fraction(below) - 0.5):
-            return above
-        return below
+        # take the first code at or above one half, or the one below if nearer
+        for code in range(self.low, self.high + 1):
+            fraction = self.fraction(code)
+            if fraction >= 0.5:
+                if code > self.low and 0.5 - self.fraction(code - 1) <= fraction - 0.5:
+                    return code - 1
+                return code
+        top = max(self.fractions.values())
+        raise TrimError(f"the flag fraction reaches only {top:.3f} up to code {self.high}, "
+                        "so it never crosses one half over the codes")
 
 
 def choose(read, low=LOWEST, high=HIGHEST):

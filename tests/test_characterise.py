@@ -158,9 +158,11 @@ def test_the_first_output_to_rise_sets_the_side():
     assert read.side == -1
 
 
-def test_a_digit_against_the_side_is_an_error():
-    with pytest.raises(ReadError):
-        characterise.read_period(TIMES, waves(TIMES, outn_at=13.0, tcp=1), 0.6)
+def test_a_digit_against_the_side_is_kept_and_marked():
+    read = characterise.read_period(TIMES, waves(TIMES, outn_at=13.0, tcp=1), 0.6)
+    assert (read.side, read.digit, read.crossed) == (-1, 1, True)
+    assert not characterise.read_period(TIMES, waves(TIMES, outn_at=13.0, tcn=1), 0.6).crossed
+    assert not characterise.read_period(TIMES, waves(TIMES, outn_at=14.6), 0.6).crossed
 
 
 @pytest.mark.parametrize("name, change", [
@@ -176,19 +178,6 @@ def test_a_garbled_period_is_an_error(name, change):
     garbled[name] = change(garbled[name])
     with pytest.raises(ValueError):
         characterise.read_period(TIMES, garbled, 0.6)
-
-
-def test_aperture_lies_between_captured_and_missed_decisions():
-    reads = [characterise.Read(0.0, 8.0, 7.9, 1, 1), characterise.Read(0.0, 8.0, 8.05, 1, 1),
-             characterise.Read(0.0, 8.0, 8.15, -1, 0), characterise.Read(0.0, 8.0, 9.0, 1, 0),
-             characterise.Read(0.0, 8.0, None, 0, 0)]
-    window, gap = characterise.aperture(reads)
-    assert window == pytest.approx(0.1)
-    assert gap == pytest.approx(0.1)
-    with pytest.raises(ReadError):
-        characterise.aperture(reads[:2])
-    with pytest.raises(ReadError):
-        characterise.aperture(reads[2:])
 
 
 # decision-time fit

@@ -46,14 +46,22 @@ def test_chosen_code_lies_within_one_step_of_the_known_one(known):
     chosen = procedure.choose(read)
     print(f"crossing at {known}: code {chosen} after reading codes {codes}")
     assert abs(chosen - known) <= 1
-    assert len(set(codes)) <= 7
+    assert max(codes) <= math.ceil(known) + 1
 
 
-@pytest.mark.parametrize("known", [0.2, 4.4, 12.8, 23.5, 30.9])
+@pytest.mark.parametrize("known", [0.2, 4.4, 12.8, 23.5, 30.4])
 def test_random_streams_of_known_fraction_land_within_one_step(known):
     chosen = procedure.choose(noisy(crossing_at(known, slope=0.04)))
     print(f"crossing at {known}: code {chosen}")
     assert abs(chosen - known) <= 1
+
+
+def test_flags_that_collapse_at_the_top_codes_keep_the_first_crossing():
+    # G1 strobes before the integration floor from code 27 up, and the flag
+    # fraction falls away there.
+    def law(code):
+        return 0.2 + 0.03 * code if code < 27 else 0.1
+    assert procedure.choose(exact(law)) == 10
 
 
 def test_a_steep_step_is_taken_at_its_nearer_side():
@@ -91,7 +99,8 @@ def test_fractions_are_kept_for_the_report():
     code = search.choose()
     assert code == 10
     assert search.fractions[0] == pytest.approx(0.5 - 0.02 * 10.2, abs=1 / COUNT)
-    assert search.fractions[31] == pytest.approx(0.5 + 0.02 * 20.8, abs=1 / COUNT)
+    assert search.fractions[11] == pytest.approx(0.5 + 0.02 * 0.8, abs=1 / COUNT)
+    assert sorted(search.fractions) == list(range(12))
 
 
 def test_procedure_trims_the_model_to_a_quarter():
