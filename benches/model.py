@@ -219,9 +219,12 @@ def noise_deck(env, latch):
 .include {env['netlist']}
 .include {env['stdcells']}
 
-* decision core first; ring off, comparator held in evaluation
+* decision core first, ring off
 Xc inp inn 0 0 0 0 0 0 0 0 tcp tcn ck_int vdd 0 decision_core
 Vdd vdd 0 {{vdd}}
+
+* Hold ckc high against the ring's ckc driver, which pulls low while en
+* is low, so the comparator sits in evaluation.
 Vck xc.ckc 0 {{vdd}}
 
 * inputs at the top-plate level, no source resistance
@@ -640,10 +643,11 @@ def main():
     converter = model.Converter(corner)
     search = procedure.Trim(lambda code: converter.flags(code, TRIM_COUNT))
     code = search.choose()
-    for other in sorted(search.fractions):
-        say(f"trim code {other:2d}: flag fraction {search.fractions[other]:.4f}, "
-            f"threshold {converter.threshold(other):.4f} of FS")
-    say(f"procedure chose code {code}")
+    say("flag fractions by code: " + ", ".join(f"{other} {fraction:.3f}"
+                                               for other, fraction in sorted(search.fractions.items())))
+    say(f"procedure chose code {code}; thresholds " + ", ".join(
+        f"{other} {converter.threshold(other):.4f}" for other in (code - 1, code, code + 1) if 0 <= other <= 31)
+        + " of FS")
 
     dnl, missing = converter.linearity(code, RAMP_HITS)
     sndr = converter.sndr_db(code, SINE_SAMPLES)
