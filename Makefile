@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules flow
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules flow plots
 
 all: rtl generated
 
@@ -89,6 +89,10 @@ flow:
 	RESULTS_DIR=$(FLOW_WORK)/results/$(FLOW_DESIGN) REPORTS_DIR=$(FLOW_WORK)/reports/$(FLOW_DESIGN) \
 	  FLOW_HOME=$(FLOW_HOME) openroad -threads 2 -no_init -exit flow/power.tcl
 	cat $(FLOW_WORK)/clock_to_output.txt
+
+# datasheet curves from the model bench's fits of the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/siltrimsar/spec/model
 
 pending:
 	cat signoff/pending

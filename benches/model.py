@@ -2,6 +2,8 @@
 """Model bench on the converter's blocks."""
 
 import ctypes
+import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -28,6 +30,7 @@ PAUSES = ("interrupted", "pause requested", "condition met")
 TAP_CODES = (0, 8, 16, 24, 31)
 SWEEP_CODE = 16
 SWEEP_OCTAVES = 14
+RECENTRE = 8
 WARM_LEVEL = 1 / 1024
 WARM_UP = 8
 NEAREST = 1 / 4096
@@ -462,22 +465,41 @@ class Core:
         return read
 
 
-def sweep(core, scale):
-    """Decision times at SWEEP_CODE over log-spaced levels of both signs, G3 select.
+def sweep(core, scale, centre=0.0):
+    """Decision times at SWEEP_CODE over log-spaced levels of both signs about centre, G3 select.
 
     The ring runs WARM_UP periods first, so that the slow drift of the
-    decision time after enable has settled before the law is read.
+    decision time after enable has settled before the law is read. Levels
+    are returned relative to centre.
     """
     levels = [sign * scale * 2.0 ** -octave for octave in range(SWEEP_OCTAVES + 1) for sign in (1, -1)]
-    core.start(SWEEP_CODE, WARM_LEVEL * scale, late=True)
+    core.start(SWEEP_CODE, centre + WARM_LEVEL * scale, late=True)
     for period in range(WARM_UP):
-        core.next((-1) ** period * WARM_LEVEL * scale, late=True)
+        core.next(centre + (-1) ** period * WARM_LEVEL * scale, late=True)
     reads = []
     for level in levels:
-        read = core.next(level, late=True)
+        read = core.next(centre + level, late=True)
         reads.append((level, read))
-        show(level, read)
+        show(centre + level, read)
     return reads
+
+
+def fit_centred(core, scale):
+    """Fit the law, and sweep again about the offset where it exceeds a few of the smallest levels.
+
+    A sample's own offset can reach several mV, and then every small level
+    of a sweep about zero decides on one side, which leaves the offset to a
+    long extrapolation.
+    """
+    reads = sweep(core, scale)
+    law, offset, rms = fit(reads, scale)
+    if abs(offset) > RECENTRE * scale * 2.0 ** -SWEEP_OCTAVES:
+        say(f"offset {offset * 1e6:+.1f} uV, sweeping again about it")
+        centre = -offset
+        reads = sweep(core, scale, centre)
+        law, residual, rms = fit(reads, scale)
+        offset += residual
+    return law, offset, rms, reads
 
 
 def show(level, read, label="level"):
@@ -627,8 +649,7 @@ def main():
     # taps and decision times on the core
     scale = model.attenuation(units, extra) * env["vref"]
     core = Core(env)
-    reads = sweep(core, scale)
-    law, offset, rms = fit(reads, scale)
+    law, offset, rms, reads = fit_centred(core, scale)
     say(f"fit at code {SWEEP_CODE}: floor {law.floor:.3f} ns, tau {law.tau:.3f} ns, knee {law.knee * 1e3:.2f} mV, "
         f"offset {offset * 1e6:+.1f} uV, residual {rms * 1e3:.1f} ps rms")
     strobe = sum(read.strobe for _, read in reads) / len(reads)
@@ -648,6 +669,20 @@ def main():
     say(f"procedure chose code {code}; thresholds " + ", ".join(
         f"{other} {converter.threshold(other):.4f}" for other in (code - 1, code, code + 1) if 0 <= other <= 31)
         + " of FS")
+
+    # fitted figures for the trim bench and the datasheet's plots
+    fitted = {"corner": env["corner"], "seed": env["seed"], "code": code, "alpha": converter.alpha,
+           "tau_ns": law.tau, "floor_ns": law.floor, "knee_v": law.knee, "offset_v": offset,
+           "noise_v": noise_rms, "fractions": {str(other): value for other, value in sorted(search.fractions.items())},
+           "thresholds": [converter.threshold(other) for other in range(32)],
+           "taps_ns": [list(corner.taps.at(other)) for other in range(32)],
+           "model": dataclasses.asdict(corner)}
+    (env["run"] / "fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
+    say(f"wrote {env['run'] / 'fit.json'}")
+    if "--fit-only" in sys.argv[1:]:
+        print(f"code = {code}")
+        print(f"threshold_fs = {converter.threshold(code):.4f}")
+        return
 
     dnl, missing = converter.linearity(code, RAMP_HITS)
     sndr = converter.sndr_db(code, SINE_SAMPLES)

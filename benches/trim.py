@@ -2,6 +2,7 @@
 """Trim bench on the decision core."""
 
 import ctypes
+import json
 import os
 import pathlib
 import re
@@ -97,8 +98,6 @@ def alpha_deck(env):
 {OPTIONS}
 .include {env['netlist']}
 .include {env['stdcells']}
-.include {ROOT}/cells/sampler.spice
-.include {ROOT}/cells/cdac.spice
 
 * decision core first, so that its mismatch draw matches the core deck
 Xc top_n top_p 0 0 0 0 0 0 0 0 tcp tcn ck_int vdd 0 decision_core
@@ -471,6 +470,24 @@ class Core:
         return trim.predict_edge(points, centre, side, deadline)
 
 
+def model_fit(env):
+    """Fit the model to this run's blocks and run the procedure on it, in a folder of its own."""
+    folder = env["run"] / "model"
+    folder.mkdir(exist_ok=True)
+    say(f"fitting the model in {folder}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--fit-only"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "model.log").write_text(done.stdout)
+    if done.returncode != 0:
+        tail = done.stdout.strip().splitlines()[-1:] or ["no output"]
+        raise RuntimeError(f"the model fit failed: {tail[0]}")
+    fitted = json.loads((folder / "fit.json").read_text())
+    if len(fitted.get("thresholds", [])) != 32 or not 0 <= fitted.get("code", -1) <= 31:
+        raise RuntimeError(f"{folder / 'fit.json'} holds no code and thresholds")
+    return fitted
+
+
 def quarter_times(core, procedure, code):
     """Strobe delay, which is tap3 through the G3 select, and the decision time at 1/4 of FS.
 
@@ -503,6 +520,9 @@ def main():
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V")
 
+    fitted = model_fit(env)
+    say(f"the model's procedure chose code {fitted['code']}, threshold {fitted['thresholds'][fitted['code']]:.4f} FS")
+
     attenuation, delvto_alpha = alpha(env)
     full_scale = attenuation * env["vref"] / 512
     say(f"alpha {attenuation:.4f}, last-stage full scale at the comparator {full_scale * 1e3:.4f} mV")
@@ -521,8 +541,11 @@ def main():
     say(f"code {UNTRIMMED}: band {untrimmed.lower_edge:+.4f} to {untrimmed.upper_edge:+.4f} FS, "
         f"half-width {untrimmed.half_width:.4f}")
 
-    print("trim: no behavioural model yet, so the code is chosen by bisection on the transistor core")
-    code = procedure.choose()
+    code = fitted["code"]
+    modelled = fitted["thresholds"]
+    for other in (code, code - 1, code + 1):
+        if 0 <= other <= 31:
+            procedure.measure(other, half_width=modelled[other])
     strobe, decision = quarter_times(core, procedure, code)
 
     shown = [other for other in (code - 1, code, code + 1) if other in procedure.bands]
@@ -531,8 +554,13 @@ def main():
         band = procedure.bands[other]
         say(f"code {other:2d}: band {band.lower_edge:+.4f} to {band.upper_edge:+.4f} FS, "
             f"half-width {band.half_width:.4f}")
+    error = 100 * (modelled[code] - procedure.bands[code].half_width) / procedure.bands[code].half_width
     print(f"alpha = {attenuation:.4f}")
     print(f"trim_code = {code}")
+    print(f"model_threshold_fs = {modelled[code]:.4f}")
+    print(f"core_threshold_fs = {procedure.bands[code].half_width:.4f}")
+    print(f"model_error_pct = {abs(error):.2f}")
+    print(f"signed_model_error_pct = {error:.2f}")
     for other in shown:
         print(f"threshold_fs = {procedure.bands[other].half_width:.4f}")
     print(f"threshold_resolution_fs = {resolution:.4f}")

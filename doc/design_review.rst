@@ -28,8 +28,9 @@ the matching row stands in ``signoff/pending``.
      - d10 is zero when any G3 stage returned 00, decided or skipped. TFLAG
        and the upper code both follow d10 (``rtl/siltrimsar_ctrl.sv``).
      - codes bench inputs at 0.1 and 2.1 LSB (``flag_input_error_lsb``).
-       The model's flag fractions at 3/16, 1/4 and 3/8 and the logic bench
-       vectors are not covered yet.
+       The logic bench checks the inputs 0.1 and 2.1 LSB against the model's
+       logic (``benches/logic_bench.py``), and a model test holds the flag
+       fraction to twice the threshold (``tests/test_model.py``).
    * - R2
      - With a trim step of 0.19 tau, half a step of quantization plus one
        step of procedure tolerance fills the 0.29 tau window below 1/4, and a
@@ -64,8 +65,8 @@ the matching row stands in ``signoff/pending``.
      - serious
      - The removed offset is corrected by h16 - h from the procedure's flag
        fractions, and h16 stays below 1/2 at every corner.
-     - trim bench prints ``untrimmed_fs``. The offset correction needs the
-       model and is not covered yet.
+     - trim bench prints ``untrimmed_fs``. The offset correction is not
+       applied in the codes bench yet and is listed in ``signoff/pending``.
    * - R6
      - At slow_cold the sampling gates see 0.54 V of drive at mid-rail, so
        tracking distortion takes SNDR to 50 to 52.5 dB.
@@ -85,15 +86,18 @@ the matching row stands in ``signoff/pending``.
        metastable level.
      - ``rtl/siltrimsar_ctrl.sv`` decodes 11 as 00; comparator metastability
        bench (``benches/comparator_meta.sp``) at slow_cold and fast_cold.
-       The logic bench vector for 11 is not covered yet.
+       The logic bench puts an 11 at stages of every group
+       (``benches/logic_bench.py``), and the planted logic fault, which
+       decodes 11 as a decided digit, fails it.
    * - R8
      - A conversion ending after CLK rose passes a margin measured to the
        falling edge while the gates reconnect during stage 10.
      - moderate
      - The end margin is measured to the next rising CLK edge, and a rising
        CLK stops the ring and returns the DAC to sampling.
-     - codes bench ``end_margin_ns`` over every conversion. The slowed-ring
-       fault is not planted yet.
+     - codes bench ``end_margin_ns`` over every conversion. The logic bench
+       stops conversions with a rising CLK during stages 4 and 10 and checks
+       that en falls and the DAC words clear at once.
    * - R9
      - Without a sampling gate on the dummy unit, full scale is 511 units
        against steps of 1/512, 0.94 LSB of gain error at 15/16 of full scale.
@@ -107,8 +111,10 @@ the matching row stands in ``signoff/pending``.
      - moderate
      - Power over the full-scale code inputs, and the logic's share from the
        routed design with the activity of the same run.
-     - codes bench prints ``analog_power_uw`` and comparisons per conversion
-       over the code inputs. The logic's routed share is not covered yet.
+     - codes bench prints ``analog_power_uw`` over the code inputs and adds
+       the routed logic's share from ``make flow`` at typ as ``power_uw``.
+       The flow's power report takes 11 ck_int edges a microsecond, not yet
+       the activity written by the codes run itself.
    * - R11
      - Seven whole-macro runs plus trim runs and the flow overrun a
        30-minute CI.
@@ -138,7 +144,10 @@ the matching row stands in ``signoff/pending``.
      - The flow must constrain every logic port from the analog budgets, and
        the routed worst-case clock-to-output delays are to be applied to the
        cosimulated logic at each corner.
-     - Not covered yet. The flow is not built, and the case is listed in
+     - The flow (``make flow``) constrains every logic port from the ring's
+       stage delays and meets setup and hold at the slow and fast corners,
+       and writes the routed clock-to-output delays. Applying them to the
+       cosimulated logic is not covered yet and is listed in
        ``signoff/pending``.
    * - C1
      - A full-scale input at typ: tap1 came no later than the comparator's

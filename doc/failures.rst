@@ -527,3 +527,45 @@ Register budget reached the output ports
    subtracted their output delays, leaving budgets of 0 ns. It is applied to
    the registers alone, and CLK's paths to the outputs are false paths.
 
+Decision-time fit off by half a nanosecond
+   A single knee fit of the decision time against input left 518 ps rms
+   and an offset of 30 uV, because full scale decides later than half scale
+   (5.3 against 4.8 ns at typ) and the extracted core has about 0.55 mV of
+   offset without mismatch. The floor is now the full-scale decision, the
+   log law is fitted only to decisions 0.3 ns or more above it, and the
+   offset is searched on a log grid. The residual is 35 ps at typ.
+
+Uniform model input read one flag fraction for two thresholds
+   With four levels a code, every level sat at one of four places in its
+   code, and the flag fraction read 0.49 for thresholds of both 3/16 and
+   1/4. The uniform inputs are now in golden-ratio order.
+
+Decision time moves with the trim code and after enable
+   In continuous running the comparator decides about one tau later at code
+   31 than at code 0, and its decision time drifts over the first 10 to 20
+   periods after enable. The model bench reads the taps and each code's
+   lag over the fitted law in conversion-like runs (4 G1 and 6 G3 periods
+   after a fresh start), after 8 warm-up periods for the law.
+
+Late decisions lost at ck_int
+   Reading the comparator at ck_int lost decisions that came after it. The
+   model bench pauses at the fall of ckc.
+
+Unequal time comparators
+   The two time comparators differ by up to 150 ps in aperture. The model
+   carries one aperture a side, from the G3 band edges bisected on each side.
+
+Slow time comparator at the slow corners (open)
+   At slow_hot outp rises to about 0.6 V by the strobe, and the time
+   comparator then resolves about 2 ns after it, racing ck_int one stage
+   delay after tap3, so the logic can take the previous period's digit. The
+   model bench counts such reads (crossed_reads, 4 at slow_cold and 6 at
+   slow_hot in its first runs) and places a plainly decided period of the
+   other sign before each edge level.
+
+Flag fraction collapses at fast_cold at high codes
+   At fast_cold tap1 comes before the comparator's floor at high codes, so
+   G1 returns 00 for large inputs and the flag fraction falls to 0.085 at
+   code 31. The procedure steps up from code 0 and stops at the first code
+   that reaches one half.
+

@@ -1,0 +1,269 @@
+SILTRIMSAR datasheet
+====================
+
+SILTRIMSAR is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2
+sg13_lv devices, for the multiplexed ECG and PPG channels of a wearable
+monitor. It samples on the bottom plates of a merged-capacitor-switching DAC
+of cap_cmim units and decides each stage with a StrongARM comparator. When
+the comparator is still undecided at a delayed strobe, the stage returns the
+third level 00, the DAC stays where it is and the logic skips the rest of
+that stage's group. A current-starved ring oscillator gives the internal
+clock and the strobes, and a 5-bit trim from pins sets the last group's
+threshold.
+
+.. image:: decision_core_layout.png
+   :width: 60%
+
+The decision core (comparator, time comparators, ring oscillator with its
+trim DAC and bias reference) is drawn and its extracted netlist is used in
+every bench that holds it. The sampler, the DAC and the logic are schematic
+and RTL.
+
+Pins
+----
+
+========== ========= ===========================================================
+Pin        Direction Description
+========== ========= ===========================================================
+VDD, VSS   supply    1.08 to 1.32 V
+VREF       supply    Reference, equal to VDD, a separate pin for its power
+VINP, VINN analog in Differential input, common mode VDD/2, 200 ohm source,
+                     full scale plus or minus VREF
+CLK        in        1 MHz master clock. High is acquisition, the falling edge
+                     samples
+RST_N      in        Asynchronous reset, active low
+TRIM[4:0]  in        Oscillator trim. 0 is the slowest ring and the untrimmed
+                     code
+DOUT[9:0]  out       Offset binary word, valid while DRDY is high
+DRDY       out       Conversion done. It falls at the next sample edge
+TFLAG      out       High when the last-stage digit of the previous conversion
+                     was zero
+========== ========= ===========================================================
+
+Operating conditions
+--------------------
+
+====================== =============================================
+Supply and reference   1.08 to 1.32 V, VREF equal to VDD
+Temperature            0 to 85 C
+Clock                  1 MHz, high for 250 ns or more (acquisition)
+Input source           200 ohm, common mode VDD/2
+====================== =============================================
+
+Conversion
+----------
+
+The falling edge of CLK samples. The ring oscillator then runs one start-up
+period and up to ten comparison periods, and DOUT, TFLAG and DRDY are
+registered when the last stage is decided or skipped. The stages form three
+groups (1 to 4, 5 to 7 and 8 to 10), each with its own strobe. When a stage
+of the last group returns 00, the word takes the upper code of the
+transition that it sits on and TFLAG is set. A rising CLK always stops the
+ring and returns the DAC to sampling, so a conversion must end before it.
+Read DOUT while DRDY is high.
+
+Trim and test procedure
+-----------------------
+
+The threshold of the last group is trimmed on the tester, once for each
+chip. Apply a uniform ramp across full scale, read TFLAG of every
+conversion, add +1 for each TFLAG set and -1 for each TFLAG clear, and step
+TRIM from 0 upwards to the first code at which the sum is zero or positive.
+At that code half of the last-stage decisions are redundant, which is a
+threshold of 1/4 of the last stage's full scale. The flag fraction is twice
+the threshold only below 1/2. If the fraction never reaches one half, the
+chip fails. The procedure is ``siltrimsar/procedure.py``, and it runs on the
+model at each corner in the model and trim benches.
+
+The common offset is taken at the untrimmed code 0 and removed from the
+code rows. It contains the threshold at code 0, so it must be corrected by
+the difference of the thresholds at code 0 and at the trimmed code, both
+read from the flag fractions. The codes bench does not apply this
+correction yet.
+
+Results
+-------
+
+Figures come from the runs named in the last column. "Extracted" means the
+extracted decision core with the schematic sampler and DAC, "model" means
+the Python model fitted by the model bench on the extracted core at that
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - Source and run
+   * - Code error, 16 inputs after the offset (LSB)
+     - 1 at typ, 2 at corners
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25
+     - extracted, CI of f0acb14
+   * - Code error, three mismatch samples (LSB)
+     - 2
+     - 0.25, 0.25, 0.5
+     -
+     -
+     -
+     - extracted, CI of f0acb14
+   * - End margin to the next CLK rise (ns)
+     - 0 or more
+     - 358.0
+     - 247.1
+     - 288.2
+     - 407.4
+     - extracted, CI of f0acb14
+   * - Offset at code 0 (LSB)
+     - printed
+     - -0.25
+     - -0.25
+     - -0.25
+     - -0.25
+     - extracted, CI of f0acb14
+   * - Analog power over the code inputs (uW)
+     -
+     - 18.0
+     - 14.4
+     - 14.7
+     - 22.9
+     - extracted, CI of f0acb14
+   * - Logic power, routed (uW)
+     -
+     - 53.2
+     -
+     -
+     -
+     - ``make flow`` at 7025d33
+   * - Power, analog plus logic (uW)
+     - 60 at typ
+     - 71.2 (missed)
+     -
+     -
+     -
+     - sum of the two rows above
+   * - Oscillator start-up (periods)
+     - 1
+     - 0.78
+     - 0.77
+     - 0.77
+     - 0.78
+     - extracted, CI of f0acb14
+   * - Reference start-up, 1 us ramp (us)
+     - 20
+     - 0.19
+     - 0.15
+     - 0.20
+     - 0.19
+     - schematic reference, CI of f0acb14
+   * - Reference loop phase margin (degrees)
+     - 45
+     - 83.2
+     - 76.9
+     - 83.2
+     - 83.6
+     - schematic reference, CI of f0acb14
+   * - G3 threshold at the chosen code and neighbours (of FS)
+     - 3/16 to 3/8
+     - 0.221, 0.258, 0.336
+     - 0.205, 0.250, 0.280
+     - 0.200, 0.250, 0.283
+     - 0.211, 0.283, 0.335
+     - extracted, code by bisection, CI of f0acb14
+   * - G3 threshold, ten mismatch samples (of FS)
+     - 3/16 to 3/8
+     - 0.180 to 0.327 (missed)
+     -
+     -
+     -
+     - extracted, code by bisection, CI of f0acb14
+   * - Untrimmed threshold, code 0 (of FS)
+     - printed
+     - 0
+     - 0
+     - 0.005
+     - 0.057
+     - extracted, CI of f0acb14
+   * - DNL (LSB)
+     - 0.7
+     - 0.19
+     - 0.22
+     - 0.25
+     - 0.19
+     - model, model bench at 1dacce1
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, model bench at 1dacce1
+   * - SNDR at Nyquist, noise an estimate (dB)
+     - 55, 57 at typ
+     - 61.2
+     - 61.2
+     - 60.9
+     - 61.3
+     - model, model bench at 1dacce1
+   * - Comparisons a conversion, uniform input
+     - 8.5 (stretch)
+     - 9.50
+     - 9.55
+     - 9.54
+     - 9.53
+     - model, model bench at 1dacce1
+   * - Trim code from the procedure
+     - 2 to 29
+     - 19
+     - 18
+     - 12
+     - 6
+     - model, model bench at 1dacce1
+
+Curves
+------
+
+.. image:: dnl.png
+   :width: 70%
+
+.. image:: spectrum.png
+   :width: 70%
+
+.. image:: decision_time.png
+   :width: 70%
+
+.. image:: threshold_trim.png
+   :width: 70%
+
+``doc/plots.py`` draws these from the model bench's fits of a sign-off run
+(``make plots``). The comparator noise in the model is an estimate from
+.noise and kT/C, because ngspice has no periodic noise analysis.
+
+Known limits
+------------
+
+Every row that is not met, and every part not yet built, stands in
+``signoff/pending`` with its reason and best figure. At the time of the runs
+above these were:
+
+- Power is about 71 uW at typ against 60, because the routed logic takes
+  53 uW, of which its clocking alone is about 35 uW.
+- In two of ten mismatch samples the lower neighbour of the chosen trim
+  code gives a threshold under 3/16, because one trim step moves the
+  threshold by 0.15 to 0.29 tau against the 0.1 tau that the trim window
+  needs.
+- The ring period at code 0 is 48 ns at slow_cold and 44 ns at slow_hot
+  against its 40 ns budget, and tap1 at code 31 comes before the
+  comparator's full-scale decision at fast_cold.
+- The codes bench runs at the untrimmed code 0, and the offset correction
+  by the thresholds is not applied.
+- The routed logic's delays are not applied in the cosimulation.
+- The model misses the 8.5-comparison stretch figure by about one
+  comparison, because the first two groups' thresholds are kept small to
+  clear the comparator's integration floor.

@@ -170,6 +170,42 @@ net over the extraction of the symmetric layout:
 | latch nodes xp, xn | 17.7 each | none |
 | tap1, tap3 | 12.1, 13.0 | none |
 
+### Model
+
+`siltrimsar/model.py` converts with the same ternary logic as the RTL
+(`siltrimsar/logic.py`), every cap_cmim unit of both sides with its own
+mismatch draw (1% over the square root of the unit area in um², the kit's
+mismatch model, capacitor seed 1), kT/C at the corner's temperature, the
+comparator's noise from .noise and its offset, the fitted decision time (an
+integration floor and tau ln(V0/|v|) below it), tap1 and tap3 against the
+trim code, and alpha from the DAC netlist. The model bench
+(`benches/model.py`) fits all of these on the extracted core at each corner,
+runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
+code, and prints the model rows at that code. From `signoff sim
+signoff/siltrimsar.toml model` at commit 1dacce1, one run at each corner:
+
+| Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| dnl_lsb | 0.7 | 0.19 | 0.22 | 0.25 | 0.19 |
+| missing_codes | 0 | 0 | 0 | 0 | 0 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.22 | 61.21 | 60.91 | 61.31 |
+| mean_cycles | 8.5 (stretch) | 9.50 | 9.55 | 9.54 | 9.53 |
+| procedure's code | 2 to 29 | 19 | 18 | 12 | 6 |
+| model threshold at that code (of FS) | | 0.265 | 0.255 | 0.248 | 0.266 |
+| tau / floor (ns) | | 0.590 / 5.32 | 0.824 / 5.51 | 0.838 / 6.21 | 0.752 / 5.36 |
+| comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
+
+The trim bench fits the model in its own run folder, takes the procedure's
+code, and bisects the extracted core's 00 band at that code and both
+neighbours. In `signoff sim signoff/siltrimsar.toml trim` runs on
+2026-12-24 the model's threshold at typ was 0.2649 of FS at code 19 against
+the core's 0.2662 (model_error_pct 0.47), and in nine mismatch samples the
+error was 1.4 to 18%. At slow_cold the procedure chose code 18, where the
+model gives 0.2551 and the core 0.1738, 47% apart. The model is fitted in
+conversion-like runs, a few periods after a fresh start of the ring, while
+the trim bench bisects with the ring running on, and at the slow corners
+the time comparators resolve late enough to race ck_int (doc/failures.rst).
+
 ### Logic
 
 The logic bench (`benches/logic_bench.py`, Icarus) checks
