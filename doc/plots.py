@@ -49,6 +49,7 @@ def load(folder):
 def figure():
     fig, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=100)
     axes.grid(True, alpha=0.3)
+    axes.title.set_fontsize(9)
     return fig, axes
 
 
@@ -69,7 +70,7 @@ def plot_dnl(fit):
     axes.plot(numpy.arange(1, model.CODES - 1), dnl, linewidth=0.6)
     axes.set_xlabel("code")
     axes.set_ylabel("DNL (LSB)")
-    axes.set_title(f"Model DNL at typ, code {fit['code']}, capacitor seed {model.CAPACITOR_SEED}")
+    axes.set_title(f"Model DNL at typ, trim code {fit['code']}")
     save(fig, "dnl.png")
 
 
@@ -87,7 +88,7 @@ def plot_spectrum(fit):
     axes.set_xlabel("frequency over the sample rate")
     axes.set_ylabel("dBFS")
     sndr = converter.sndr_db(fit["code"], SINE_SAMPLES)
-    axes.set_title(f"Model output spectrum at typ, {cycles} cycles in {SINE_SAMPLES}, SNDR {sndr:.1f} dB")
+    axes.set_title(f"Model spectrum at typ, {cycles} cycles in {SINE_SAMPLES}, SNDR {sndr:.1f} dB")
     save(fig, "spectrum.png")
 
 
@@ -102,7 +103,7 @@ def plot_decision(fits):
         axes.axhline(tap3, color=line.get_color(), linestyle="--", linewidth=0.8)
     axes.set_xlabel("comparator input (mV)")
     axes.set_ylabel("decision time after ckc (ns)")
-    axes.set_title("Fitted decision time, tap1 dotted and tap3 dashed at each code")
+    axes.set_title("Decision time fits, tap1 dotted and tap3 dashed at each corner's code")
     axes.legend(fontsize=7)
     save(fig, "decision_time.png")
 
@@ -117,7 +118,7 @@ def plot_threshold(fits):
     axes.set_ylim(0, 0.6)
     axes.set_xlabel("trim code")
     axes.set_ylabel("G3 threshold (of FS)")
-    axes.set_title("Model threshold against trim code, the procedure's code marked")
+    axes.set_title("Model G3 threshold against trim code, procedure's code marked")
     axes.legend(fontsize=7)
     save(fig, "threshold_trim.png")
 
