@@ -205,8 +205,9 @@ the matching row stands in ``signoff/pending``.
        At 48 units fast_cold had no code with its threshold in range and
        slow_hot chose code 0. At 36 units the extracted core chose code 1 at
        fast_cold, because its comparator slowed more than its ring.
-     - trim bench prints the chosen code at every corner and sample. The
-       window sum is redone below the table.
+     - trim bench prints the procedure's code at every corner and sample
+       (19, 18, 13 and 6 at the corners, 15 to 23 in the samples, all in 2
+       to 29). The window sum is redone below the table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -220,7 +221,9 @@ the matching row stands in ``signoff/pending``.
      - The decision core is the first instance in the top netlist and in
        every deck of the trim bench.
      - codes and trim benches print ``core_delvto_mv`` of the comparator's
-       input device, and the trim bench fails when its decks differ.
+       input device, and the trim bench fails when its decks differ. The
+       model fit that the trim bench runs in its own folder instantiates the
+       core first too, but does not print the shift.
    * - C8
      - The plan's text had the trimmed current feeding the comparator.
      - minor
