@@ -279,8 +279,10 @@ range at the crossings is not shown by them.
 The project needs these tools, which the machine image provides: ngspice 45
 with XSPICE and d_cosim and its shared library libngspice (the trim bench
 drives it), Icarus Verilog 13 (built with libvvp for d_cosim),
-the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, GNU make, and
-`signoff`, the project's sign-off command. Only a run of `signoff` whose last
+the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow unless
+you set it), Python 3 with pytest and NumPy (matplotlib for the datasheet
+plots), GNU make, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
@@ -307,6 +309,16 @@ beside its wide metal, and extract it for the converter's benches:
 
     make layout rules extract
 
+Put the logic through the stock OpenROAD flow (about 6 minutes), which the
+codes bench's power row and the flow bench read:
+
+    make flow
+
+Draw the datasheet's curves (`doc/datasheet.rst`) from the model bench's fits
+of the last sign-off run:
+
+    make plots
+
 Run the sign-off as CI does:
 
     bash .ci/run
@@ -318,11 +330,12 @@ Run the sign-off as CI does:
 | cells/ | One subcircuit a file. cdac.spice, ringosc.spice and ringosc_wires.spice are written by cdac.py and ringosc.py beside them. biasref.spice is the ring's bias reference. The drawn decision core's files hold devices only, and ringosc_wires.spice adds the ring's estimated wire loads for the ring's own bench |
 | layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds, the wide-metal space measurement, the finger merge of the extraction and the layout plot |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
+| flow/ | The stock OpenROAD flow's configuration and constraints for the logic |
 | benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
-| siltrimsar/ | Measurement code of the benches |
+| siltrimsar/ | The model, the tester procedure, the model's copy of the ternary logic, and the measurement code of the benches |
 | signoff/ | The sign-off configurations of the converter and of the decision core, the locked limits and the pending list |
-| tests/ | pytest tests of the measurement code, and the planted faults |
-| doc/ | The design review table, the failure log and the layout plot (written by layout/render.py) |
+| tests/ | pytest tests of the model, the procedure and the measurement code, the logic testbench (tests/logic/), and the planted faults |
+| doc/ | The datasheet with its plots (written by doc/plots.py and layout/render.py), the design review table and the failure log |
 
 ## CI times
 
