@@ -29,7 +29,6 @@ module siltrimsar_ctrl (
     logic [3:0] stage;
     logic       finished;
     logic       g3_zero;
-    logic signed [10:0] sum;
 
     logic up, down, zero;
     assign up = tcp & ~tcn;
@@ -51,15 +50,27 @@ module siltrimsar_ctrl (
     logic signed [10:0] weight;
     assign weight = (stage >= 4'd1 && stage <= 4'd9) ? (11'sd1 <<< (4'd9 - stage)) : 11'sd0;
 
+    // Read the signed sum so far off the DAC registers
+    // Bit stage-1 of dacp and dacn holds the stage's weight 2^(9-stage), so the
+    // sum needs no register of its own, which saves eleven clocked flops.
+    logic [8:0] plus_weights, minus_weights;
+    always_comb begin
+        for (int bit_index = 0; bit_index < 9; bit_index++) begin
+            plus_weights[8 - bit_index] = dacp[bit_index];
+            minus_weights[8 - bit_index] = dacn[bit_index];
+        end
+    end
+
+    logic signed [10:0] sum;
+    assign sum = $signed({2'b00, plus_weights}) - $signed({2'b00, minus_weights});
+
     // Both sums and all three words are formed from registered state before
     // tcp and tcn arrive, one stage delay ahead of ck_int, so the time
     // comparators only select among them.
     // keep stops synthesis from sharing one adder behind a late operand mux
     (* keep *) logic signed [10:0] sum_up, sum_down;
-    logic signed [10:0] next_sum;
     assign sum_up = sum + weight;
     assign sum_down = sum - weight;
-    assign next_sum = up ? sum_up : (down ? sum_down : sum);
 
     // Stage digits and DAC groups
     always_ff @(posedge ck_int or posedge clear) begin
@@ -67,7 +78,6 @@ module siltrimsar_ctrl (
             stage <= 4'd0;
             finished <= 1'b0;
             g3_zero <= 1'b0;
-            sum <= 11'sd0;
             dacp <= 9'd0;
             dacn <= 9'd0;
             sel <= 2'b00;
@@ -75,7 +85,6 @@ module siltrimsar_ctrl (
             stage <= next_stage;
             finished <= next_finished;
             if (stage != 4'd0) begin
-                sum <= next_sum;
                 if (stage <= 4'd9) begin
                     if (up) dacp[stage-1] <= 1'b1;
                     if (down) dacn[stage-1] <= 1'b1;
@@ -91,7 +100,6 @@ module siltrimsar_ctrl (
     // Output word, flag and ready
     // A G3 stage that returned 00 makes d10 zero, and the word then takes the
     // upper code of the transition it sits on.
-    logic ready;
     (* keep *) logic signed [11:0] code_up, code_down, code_zero;
     logic signed [11:0] code;
     assign code_up = 12'sd512 + sum_up;
@@ -99,22 +107,36 @@ module siltrimsar_ctrl (
     assign code_zero = 12'sd512 + sum;
     assign code = up ? code_up : (down ? code_down : code_zero);
 
-    always_ff @(posedge ck_int or negedge rst_n) begin
+    // Gate the word's clock open for the finishing edge alone
+    // The word and flag load once a conversion, so their eleven flops take one
+    // ck_int edge in eleven. The latch holds the enable while ck_int is high.
+    logic word_load, word_open, word_clock;
+    assign word_load = (stage != 4'd0) & ~finished & next_finished;
+    always_latch begin
+        if (!ck_int) word_open = word_load;
+    end
+    assign word_clock = ck_int & word_open;
+
+    always_ff @(posedge word_clock or negedge rst_n) begin
         if (!rst_n) begin
             dout <= 10'd0;
             tflag <= 1'b0;
-            ready <= 1'b0;
-        end else if (!finished) begin
-            // CLK gates only the clear of ready. While CLK is high the stage
-            // is held at 0, and keeping CLK out of the word's load enable
-            // keeps the clock tree off the paths from tcp and tcn.
+        end else begin
+            dout <= code[9:0];
+            tflag <= g3_zero | (stage >= FIRST_G3 && zero);
+        end
+    end
+
+    // CLK gates only the clear of ready. While CLK is high the stage is held
+    // at 0, and keeping CLK out of the word's load enable keeps the clock tree
+    // off the paths from tcp and tcn.
+    logic ready;
+    always_ff @(posedge ck_int or negedge rst_n) begin
+        if (!rst_n) ready <= 1'b0;
+        else if (!finished) begin
             if (stage == 4'd0) begin
                 if (!clk) ready <= 1'b0;
-            end else if (next_finished) begin
-                dout <= code[9:0];
-                tflag <= g3_zero | (stage >= FIRST_G3 && zero);
-                ready <= 1'b1;
-            end
+            end else if (next_finished) ready <= 1'b1;
         end
     end
 
