@@ -30,7 +30,7 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -distance_between_buffers $(CTS_BUF_DISTANCE) -apply_ndr none
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -apply_ndr none -buf_list sg13g2_buf_2
 
 # Place fillers without decaps before detailed routing, where they stay clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

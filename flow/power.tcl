@@ -21,15 +21,23 @@ set_power_activity -input_ports [get_ports {tcp tcn}] -activity 0.5 -clock [get_
 set_power_activity -input_ports [get_ports rst_n] -activity 0
 
 # Set register outputs to the transitions of a conversion
-# About 73 register transitions a conversion (9.3 comparisons, 7.8 DAC moves and
-# their clears, the stage count, the sum and the word) over 47 registers and 11
-# periods. OpenSTA's own propagation would toggle every register nearly each edge.
+# The logic bench's vectors give about 51 register transitions a conversion
+# (stage count, DAC bits and their clears, strobe select, the word and the
+# flags) over 37 registers and 11 periods. OpenSTA's own propagation would
+# toggle every register nearly each edge.
 set registers [get_pins -of_objects [all_registers] -filter "direction==output"]
-set_power_activity -pins $registers -activity 0.14 -clock [get_clocks ck_int]
+set_power_activity -pins $registers -activity 0.125 -clock [get_clocks ck_int]
+
+# Open the word's clock gate for one period in eleven
+# Its latch rises and falls once a conversion, so the gated clock reaches the
+# word and flag registers on the finishing edge alone.
+set gate [get_pins -of_objects [get_nets word_open] -filter "direction==output"]
+if {[llength $gate] != 1} { error "no single output pin on the word's clock-gate latch" }
+set_power_activity -pins $gate -activity [expr {2.0 / $edges}] -duty [expr {1.0 / $edges}] -clock [get_clocks ck_int]
 
 set activity "ck_int $edges rising edges per 1 us conversion, CLK 1 MHz with 250 ns high,\
-tcp and tcn 0.5 and register outputs 0.14 transitions per ck_int period, rst_n static,\
-other nets propagated by OpenSTA"
+tcp and tcn 0.5 and register outputs 0.125 transitions per ck_int period, the word's clock gate\
+open one period in eleven, rst_n static, other nets propagated by OpenSTA"
 
 # Write the report
 set report $::env(REPORTS_DIR)/6_power_typ.rpt
