@@ -518,6 +518,20 @@ Routed logic missed setup at the slow corner
    builder buffer the enable as a clock net in the path. With CLK kept to
    the clear of ready alone, setup at the slow corner is 0.032 ns.
 
+Routed logic over its power share
+   The routed logic took 53.2 uW at typ at 11 ck_int edges a microsecond,
+   against its 25 uW share, so the converter's total came to about 71 uW.
+   Flip-flop internal power was 28 uW of it, about 54 fJ a register for
+   each edge over 47 registers, and the clock tree of sg13g2_buf_4 another
+   9 uW. The signed sum is now read off the DAC registers (bit stage-1 of
+   dacp and dacn carries the stage's weight), the word and TFLAG registers
+   take a clock gated open for the finishing edge alone, and the tree is
+   built of sg13g2_buf_2. With the register activity counted in the logic
+   bench's vectors (51 transitions a conversion over 37 registers), the
+   routed logic takes 36.0 uW. The gate's latch borrows time, so the
+   flow's worst setup slack reads 0.000 ns at that latch, and the clock
+   gating check after it has 0.11 ns at the slow corner.
+
 Clock tree repair stopped after CTS
    repair_timing after the clock tree stopped with ODB-0445. The tree is
    built with -apply_ndr none.
