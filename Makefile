@@ -15,18 +15,17 @@ $(BUILD)/rtl/siltrimsar_ctrl.vvp: rtl/siltrimsar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
-# generated netlists and decks
+# generated netlists
 generated:
 	$(PYTHON) cells/cdac.py
 	$(PYTHON) cells/ringosc.py
-	$(PYTHON) benches/codes_deck.py
 
 # regenerate into a scratch copy and compare with the committed files
 check-generated:
 	rm -rf $(BUILD)/regen && mkdir -p $(BUILD)/regen
 	git ls-files -z | xargs -0 -I{} cp --parents {} $(BUILD)/regen
 	cd $(BUILD)/regen && $(MAKE) --no-print-directory generated
-	for f in cells/cdac.spice cells/ringosc.spice cells/ringosc_wires.spice benches/codes.sp; do \
+	for f in cells/cdac.spice cells/ringosc.spice cells/ringosc_wires.spice; do \
 	  cmp $$f $(BUILD)/regen/$$f || { echo "$$f differs from its generator"; exit 1; }; \
 	done
 	echo "generated files match their generators"

@@ -2,7 +2,6 @@
 """Trim bench on the decision core."""
 
 import ctypes
-import json
 import os
 import pathlib
 import re
@@ -12,7 +11,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from siltrimsar import trim  # noqa: E402
+from siltrimsar import fitting, trim  # noqa: E402
 
 UNTRIMMED = 0
 UNTRIMMED_HINT = 0.15
@@ -470,24 +469,6 @@ class Core:
         return trim.predict_edge(points, centre, side, deadline)
 
 
-def model_fit(env):
-    """Fit the model to this run's blocks and run the procedure on it, in a folder of its own."""
-    folder = env["run"] / "model"
-    folder.mkdir(exist_ok=True)
-    say(f"fitting the model in {folder}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--fit-only"],
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), cwd=ROOT,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "model.log").write_text(done.stdout)
-    if done.returncode != 0:
-        tail = done.stdout.strip().splitlines()[-1:] or ["no output"]
-        raise RuntimeError(f"the model fit failed: {tail[0]}")
-    fitted = json.loads((folder / "fit.json").read_text())
-    if len(fitted.get("thresholds", [])) != 32 or not 0 <= fitted.get("code", -1) <= 31:
-        raise RuntimeError(f"{folder / 'fit.json'} holds no code and thresholds")
-    return fitted
-
-
 def quarter_times(core, procedure, code):
     """Strobe delay, which is tap3 through the G3 select, and the decision time at 1/4 of FS.
 
@@ -520,7 +501,7 @@ def main():
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V")
 
-    fitted = model_fit(env)
+    fitted = fitting.model_fit(env["run"], say)
     say(f"the model's procedure chose code {fitted['code']}, threshold {fitted['thresholds'][fitted['code']]:.4f} FS")
 
     attenuation, delvto_alpha = alpha(env)

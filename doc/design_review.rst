@@ -65,8 +65,11 @@ the matching row stands in ``signoff/pending``.
      - serious
      - The removed offset is corrected by h16 - h from the procedure's flag
        fractions, and h16 stays below 1/2 at every corner.
-     - trim bench prints ``untrimmed_fs``. The offset correction is not
-       applied in the codes bench yet and is listed in ``signoff/pending``.
+     - ``tests/test_offset_correction.py``: on a slow_cold-like model with
+       h0 of 0.05 to 0.18, the offset at code 0 corrected by h0 - h agrees
+       with a transition search at the procedure's code within 0.1 LSB. The
+       codes bench applies the correction and prints ``h0_lsb``, ``h_lsb``
+       and ``offset_raw_lsb``. The trim bench prints ``untrimmed_fs``.
    * - R6
      - At slow_cold the sampling gates see 0.54 V of drive at mid-rail, so
        tracking distortion takes SNDR to 50 to 52.5 dB.
@@ -212,8 +215,10 @@ the matching row stands in ``signoff/pending``.
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
      - serious
-     - The untrimmed code is 0. The codes bench runs there and says so.
-     - codes bench ``offset_lsb`` at code 0; trim bench ``untrimmed_fs``.
+     - The untrimmed code is 0. The codes bench takes its offset there and
+       converts the rest at the procedure's code, corrected by h0 - h (R5).
+     - codes bench ``offset_raw_lsb`` and ``h0_lsb`` at code 0; trim bench
+       ``untrimmed_fs``.
    * - C7
      - Mismatch is drawn in instance order, so a seed in the codes deck and
        in the trim decks named different chips.
@@ -222,8 +227,8 @@ the matching row stands in ``signoff/pending``.
        every deck of the trim bench.
      - codes and trim benches print ``core_delvto_mv`` of the comparator's
        input device, and the trim bench fails when its decks differ. The
-       model fit that the trim bench runs in its own folder instantiates the
-       core first too, but does not print the shift.
+       model fit that the trim and codes benches run in their own folders
+       instantiates the core first too, but does not print the shift.
    * - C8
      - The plan's text had the trimmed current feeding the comparator.
      - minor

@@ -6,8 +6,11 @@ falling edge ACQUISITION_NS later.
 """
 
 PERIOD_NS = 1000.0
-TRIM_CODE = 0
 ACQUISITION_NS = 250.0
+
+# The offset conversions run at the untrimmed code, and every later one at
+# the code that the procedure chooses on the model.
+UNTRIMMED_CODE = 0
 
 # offset: one LSB period around mid-scale in 1/4 LSB steps, which resolves
 # the mean to 1/8 LSB

@@ -103,3 +103,26 @@ def flag_fraction(flags):
         if f not in (0, 1):
             raise ValueError(f"flag {f!r} is not 0 or 1")
     return sum(flags) / len(flags)
+
+
+def flag_threshold(fraction):
+    """G3 threshold (LSB) from the flag fraction over a uniform input.
+
+    Each transition flags the inputs within h of it, so the fraction is 2h
+    until the bands of neighbouring transitions meet at h = 1/2, where it
+    stays at 1.
+    """
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0 <= fraction < 1:
+        raise ValueError(f"a flag fraction of {fraction!r} gives no threshold: "
+                         "it must lie from 0 up to 1, where the threshold reaches 1/2 LSB")
+    return fraction / 2
+
+
+def offset_correction(untrimmed_fraction, trimmed_fraction):
+    """h0 - h, which the offset taken at the untrimmed code needs to hold at the trimmed code.
+
+    A G3 00 leaves the word on the upper code of its transition, so every
+    transition reads h below the comparator's own, and the offset measured
+    at a code is the true offset less h there.
+    """
+    return flag_threshold(untrimmed_fraction) - flag_threshold(trimmed_fraction)

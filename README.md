@@ -63,6 +63,17 @@ row that is not met or not built, which CI prints. The codes rows run at the
 untrimmed code 0, and the trim code is chosen by a bisection on the
 transistors until the tester procedure exists.
 
+The codes bench has since become a command (`benches/codes.py`) that fits
+the model in its own run folder, as the trim bench does, and converts at the
+procedure's code. Its four offset inputs still convert at code 0, and the
+TRIM pins switch to the procedure's code at the DRDY of the last of them,
+about 600 ns before the next sample edge. Because the offset taken at code 0
+contains the G3 threshold h0 there, it is corrected by h0 - h before it is
+removed from the code rows, each threshold being half of the procedure's flag
+fraction at its code. The bench prints trim_code, h0_lsb, h_lsb and
+offset_raw_lsb beside the corrected offset_lsb. The table below predates this
+change.
+
 ### Sign-off rows
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
@@ -125,7 +136,8 @@ code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
 The codes in use are faster: the trim bench chooses code 20 at slow_cold.
 At fast_cold the comparator is slower than at typ while the ring is faster,
 so tap1 at code 31 comes before the full-scale decision there. The trim bench
-chooses code 5 at fast_cold, and the codes bench runs at code 0.
+chooses code 5 at fast_cold, and the codes bench converts at the model
+procedure's code there.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -331,7 +343,7 @@ Run the sign-off as CI does:
 | layout/ | The decision core's layout script, which places the kit's PCells and writes build/gds/decision_core.gds, the wide-metal space measurement, the finger merge of the extraction and the layout plot |
 | rtl/siltrimsar_ctrl.sv | The conversion logic, cosimulated in ngspice through d_cosim on Icarus |
 | flow/ | The stock OpenROAD flow's configuration and constraints for the logic |
-| benches/ | ngspice decks and the trim command. codes.sp is written by codes_deck.py. blocks.toml runs the block benches, which are not signed off |
+| benches/ | ngspice decks and the codes, trim and model commands. The codes command writes its deck with codes_deck.py in its run folder. blocks.toml runs the block benches, which are not signed off |
 | siltrimsar/ | The model, the tester procedure, the model's copy of the ternary logic, and the measurement code of the benches |
 | signoff/ | The sign-off configurations of the converter and of the decision core, the locked limits and the pending list |
 | tests/ | pytest tests of the model, the procedure and the measurement code, the logic testbench (tests/logic/), and the planted faults |
