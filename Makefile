@@ -87,8 +87,11 @@ flow:
 	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  WORK_HOME=$(FLOW_WORK) NUM_CORES=2 finish
 	RESULTS_DIR=$(FLOW_WORK)/results/$(FLOW_DESIGN) REPORTS_DIR=$(FLOW_WORK)/reports/$(FLOW_DESIGN) \
+	  CLOCK_TO_OUTPUT_TABLE=$(FLOW_WORK)/clock_to_output_typ.txt \
 	  FLOW_HOME=$(FLOW_HOME) openroad -threads 2 -no_init -exit flow/power.tcl
-	cat $(FLOW_WORK)/clock_to_output.txt
+	cat $(FLOW_WORK)/clock_to_output.txt $(FLOW_WORK)/clock_to_output_typ.txt
+	$(PYTHON) flow/routed_delays.py $(FLOW_WORK)/clock_to_output.txt $(FLOW_WORK)/clock_to_output_typ.txt \
+	  --out $(FLOW_WORK)/routed_delays.spice
 
 # datasheet curves from the model bench's fits of the last sign-off run
 plots:

@@ -31,10 +31,51 @@ Xdac top_p top_n
 * The deck defines the model siltrimsar_logic, which names the compiled RTL.
 Ain [clk_b rst_b ck_int tcp tcn] [d_clk d_rst d_ck d_tcp d_tcn] siltrimsar_in
 Alogic [d_clk d_rst d_ck d_tcp d_tcn]
-+ [d_smp d_en d_sel1 d_sel0
-+  d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1
-+  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1
-+  d_do9 d_do8 d_do7 d_do6 d_do5 d_do4 d_do3 d_do2 d_do1 d_do0 d_rdy d_tf] siltrimsar_logic
++ [q_smp q_en q_sel1 q_sel0
++  q_dp9 q_dp8 q_dp7 q_dp6 q_dp5 q_dp4 q_dp3 q_dp2 q_dp1
++  q_dn9 q_dn8 q_dn7 q_dn6 q_dn5 q_dn4 q_dn3 q_dn2 q_dn1
++  q_do9 q_do8 q_do7 q_do6 q_do5 q_do4 q_do3 q_do2 q_do1 q_do0 q_rdy q_tf] siltrimsar_logic
+
+* routed clock-to-output delays
+* The models, one a group, come from build/flow/routed_delays.spice, which
+* make flow writes and the deck includes. Each holds its group's routed delay
+* less the share that d_cosim applies itself.
+ARsmp q_smp d_smp routed_smp
+ARen q_en d_en routed_en
+ARsel1 q_sel1 d_sel1 routed_sel
+ARsel0 q_sel0 d_sel0 routed_sel
+ARdp9 q_dp9 d_dp9 routed_dacp
+ARdp8 q_dp8 d_dp8 routed_dacp
+ARdp7 q_dp7 d_dp7 routed_dacp
+ARdp6 q_dp6 d_dp6 routed_dacp
+ARdp5 q_dp5 d_dp5 routed_dacp
+ARdp4 q_dp4 d_dp4 routed_dacp
+ARdp3 q_dp3 d_dp3 routed_dacp
+ARdp2 q_dp2 d_dp2 routed_dacp
+ARdp1 q_dp1 d_dp1 routed_dacp
+ARdn9 q_dn9 d_dn9 routed_dacn
+ARdn8 q_dn8 d_dn8 routed_dacn
+ARdn7 q_dn7 d_dn7 routed_dacn
+ARdn6 q_dn6 d_dn6 routed_dacn
+ARdn5 q_dn5 d_dn5 routed_dacn
+ARdn4 q_dn4 d_dn4 routed_dacn
+ARdn3 q_dn3 d_dn3 routed_dacn
+ARdn2 q_dn2 d_dn2 routed_dacn
+ARdn1 q_dn1 d_dn1 routed_dacn
+ARdo9 q_do9 d_do9 routed_dout
+ARdo8 q_do8 d_do8 routed_dout
+ARdo7 q_do7 d_do7 routed_dout
+ARdo6 q_do6 d_do6 routed_dout
+ARdo5 q_do5 d_do5 routed_dout
+ARdo4 q_do4 d_do4 routed_dout
+ARdo3 q_do3 d_do3 routed_dout
+ARdo2 q_do2 d_do2 routed_dout
+ARdo1 q_do1 d_do1 routed_dout
+ARdo0 q_do0 d_do0 routed_dout
+ARrdy q_rdy d_rdy routed_drdy
+ARtf q_tf d_tf routed_tflag
+
+* bridges back to the analog nets
 Aout [d_smp d_en d_sel1 d_sel0
 +  d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1
 +  d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1

@@ -263,7 +263,8 @@ above these were:
   comparator's full-scale decision at fast_cold.
 - The codes bench runs at the untrimmed code 0, and the offset correction
   by the thresholds is not applied.
-- The routed logic's delays are not applied in the cosimulation.
+- The codes runs above were made with d_cosim's default delay of 1 ns on
+  every logic output, before the routed delays were applied.
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first two groups' thresholds are kept small to
   clear the comparator's integration floor.

@@ -146,9 +146,9 @@ the matching row stands in ``signoff/pending``.
        cosimulated logic at each corner.
      - The flow (``make flow``) constrains every logic port from the ring's
        stage delays and meets setup and hold at the slow and fast corners,
-       and writes the routed clock-to-output delays. Applying them to the
-       cosimulated logic is not covered yet and is listed in
-       ``signoff/pending``.
+       and writes the routed clock-to-output delays at slow, typ and fast.
+       The codes bench delays each logic output by its group's latest
+       figure at the corner's supply (``build/flow/routed_delays.spice``).
    * - C1
      - A full-scale input at typ: tap1 came no later than the comparator's
        large-signal decision time (5.2 ns at 50 mV), every G1 stage returned

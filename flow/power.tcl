@@ -39,3 +39,7 @@ puts $file "activity: $activity"
 close $file
 report_power -digits 4 >> $report
 puts "wrote $report"
+
+# Write the clock-to-output table at typ
+source [file join [file dirname [info script]] clock_to_output.tcl]
+write_clock_to_output $::env(CLOCK_TO_OUTPUT_TABLE) {typ default}

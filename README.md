@@ -241,17 +241,25 @@ The clocking alone takes about 35 uW, so the logic misses its 25 uW share of
 the power budget. Routed clock-to-output delays (ns, minimum to maximum,
 clock tree included):
 
-| Output | From | slow | fast |
-|---|---|---|---|
-| smp | CLK | 0.292 to 0.325 | 0.113 to 0.127 |
-| en | ck_int | 1.122 to 1.159 | 0.450 to 0.461 |
-| sel | ck_int | 0.964 to 1.140 | 0.389 to 0.455 |
-| dacp, dacn | ck_int | 0.943 to 0.984 | 0.381 to 0.394 |
-| dout, tflag | ck_int | 0.978 to 1.072 | 0.396 to 0.429 |
-| drdy | ck_int | 1.105 to 1.324 | 0.448 to 0.531 |
+| Output | From | slow | typ | fast |
+|---|---|---|---|---|
+| smp | CLK | 0.292 to 0.325 | 0.179 to 0.205 | 0.113 to 0.127 |
+| en | ck_int | 1.122 to 1.159 | 0.710 to 0.726 | 0.450 to 0.461 |
+| en | CLK | 0.809 to 1.288 | 0.512 to 0.816 | 0.327 to 0.511 |
+| sel | ck_int | 0.964 to 1.140 | 0.605 to 0.720 | 0.389 to 0.455 |
+| dacp, dacn | ck_int | 0.943 to 0.984 | 0.592 to 0.620 | 0.381 to 0.394 |
+| dout, tflag | ck_int | 0.978 to 1.072 | 0.614 to 0.676 | 0.396 to 0.429 |
+| drdy | ck_int | 1.105 to 1.324 | 0.694 to 0.833 | 0.448 to 0.531 |
+| drdy | CLK | 0.511 to 0.543 | 0.321 to 0.340 | 0.204 to 0.217 |
 
-The cosimulated logic in the codes bench runs with zero delay, so these
-delays are not yet applied there.
+The typ column was timed at typ_1p20V_25C on the same routed design, in a
+later run that gave the same slow and fast figures. The codes bench delays
+every logic output by the latest figure of its group, over its bits and both
+clocks, and the corner's supply selects the column: slow at 1.08 V, fast at
+1.32 V and typ at 1.20 V. The slow Liberty is characterized at 125 C and the
+fast at -40 C, so slow_cold runs with a late bound and fast_cold with an
+early one. d_cosim applies the first 0.1 ns of each delay itself, in place of
+its default 1 ns, which the earlier codes runs carried on every output.
 
 ### Crossings
 
@@ -313,6 +321,12 @@ Put the logic through the stock OpenROAD flow (about 6 minutes), which the
 codes bench's power row and the flow bench read:
 
     make flow
+
+Besides its reports, `make flow` writes the routed clock-to-output delays at
+slow, typ and fast (build/flow/clock_to_output.txt and
+clock_to_output_typ.txt) and, from them, build/flow/routed_delays.spice, the
+delay models that the codes bench applies to the cosimulated logic. Run it
+before the codes bench.
 
 Draw the datasheet's curves (`doc/datasheet.rst`) from the model bench's fits
 of the last sign-off run:
