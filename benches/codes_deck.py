@@ -10,6 +10,7 @@ EDGE_NS = 5.0
 BITS = [f"DOUT{i}" for i in reversed(range(10))]
 TRIM_BITS = 5
 SAVED = ["v(clk)", "v(drdy)", "v(tflag)", "v(xdut.xcore.ckc)", "v(trim_on)"] + [f"v({b.lower()})" for b in BITS]
+ROUTED_GROUPS = ["smp", "en", "sel", "dacp", "dacn", "dout", "drdy", "tflag"]
 
 
 def pwl(plan, sign):
@@ -66,6 +67,7 @@ def deck(code, header, netlist, stdcells, logic, plan=None, untrimmed=codes_plan
     if not static:
         raise ValueError("the plan holds no static conversion, over which power is measured")
     window = (static[0] * codes_plan.PERIOD_NS, (static[-1] + 1) * codes_plan.PERIOD_NS)
+    routed = " ".join(f"{group} $&routed_{group}_ns" for group in ROUTED_GROUPS)
     vectors = " ".join(SAVED)
     return f"""SILTRIMSAR codes bench
 .include {header}
@@ -74,7 +76,12 @@ def deck(code, header, netlist, stdcells, logic, plan=None, untrimmed=codes_plan
 .include {stdcells}
 .csparam vdd_c = {{vdd}}
 .csparam vref_c = {{vref}}
-.model siltrimsar_logic d_cosim simulation="ivlng" sim_args=["{logic}"]
+
+* routed logic
+* d_cosim would add its default 1 ns to every output, so it takes its share of
+* the routed delays from make flow, which the macro's buffers complete.
+.include $ROOT/build/flow/routed_delays.spice
+.model siltrimsar_logic d_cosim simulation="ivlng" delay={{routed_cosim_delay}} sim_args=["{logic}"]
 
 * supplies
 Vdd VDD 0 {{vdd}}
@@ -128,6 +135,7 @@ set num_threads=1
 * quarter fewer iterations
 set xtrtol=3
 echo "codes: offset conversions at trim code {untrimmed}, the rest at {code}"
+echo "codes: routed logic delays (ns) {routed}"
 save {vectors} i(vdd) i(vref)
 tran 0.5n {stop:.0f}n 0 10n
 meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
