@@ -583,18 +583,21 @@ Flag fraction collapses at fast_cold at high codes
    code 31. The procedure steps up from code 0 and stops at the first code
    that reaches one half.
 
-Procedure's code misses the threshold at three corners (open)
+Procedure's code misses the threshold at two corners (open)
    With the code chosen by the tester procedure on the model, the trim bench
    found the extracted core's threshold inside 3/16 to 3/8 with both
    neighbours at typ (0.2092, 0.2662 and 0.3224 of FS at code 19, model
-   0.2649), but not at slow_cold (0.1738 at code 18, model 0.2551),
-   slow_hot (0.1988 at code 13, model 0.2707) or fast_cold (0.3460 at code
-   6, model 0.2664). The model bench fits the decision time and the taps in
-   runs of a few periods after a fresh start of the ring, as in a
-   conversion, while the trim bench bisects the band with the ring running
+   0.2649) and at slow_cold (0.2052, 0.2438 and 0.2843 at code 20, model
+   0.2600), but not at slow_hot (lower neighbour 0.1594 at code 13, model
+   0.2707) or fast_cold (upper neighbour 0.4415 at code 6, model 0.2664),
+   in the clean-clone CI of 160c542. In an earlier run, before the model's
+   sweep was recentred on a large offset, slow_cold chose code 18 and gave
+   0.1738 against a model 0.2551. The model bench fits the decision time and
+   the taps in runs of a few periods after a fresh start of the ring, as in
+   a conversion, while the trim bench bisects the band with the ring running
    on. At typ both agree within 0.5%. At the slow corners the time
    comparators resolve close to ck_int, and the decision time drifts over
-   the first 10 to 20 periods after enable, so the two regimes differ. Which
-   of them the converter sees must be settled by the codes bench at the
-   procedure's code, which does not yet run there.
+   the first 10 to 20 periods after enable, so the two regimes differ. In
+   the mismatch samples the model's threshold is 5.6 to 30% under the
+   core's, and the upper neighbour passes 3/8 in five of ten samples.
 

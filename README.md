@@ -193,30 +193,31 @@ integration floor and tau ln(V0/|v|) below it), tap1 and tap3 against the
 trim code, and alpha from the DAC netlist. The model bench
 (`benches/model.py`) fits all of these on the extracted core at each corner,
 runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
-code, and prints the model rows at that code. From `signoff sim
-signoff/siltrimsar.toml model` at commit 1dacce1, one run at each corner:
+code, and prints the model rows at that code. From the model bench of the
+clean-clone `bash .ci/run` of commit 160c542 on 2026-12-25, one run at each
+corner:
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| dnl_lsb | 0.7 | 0.19 | 0.22 | 0.25 | 0.19 |
+| dnl_lsb | 0.7 | 0.19 | 0.25 | 0.25 | 0.19 |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| sndr_db, noise an estimate | 55, 57 at typ | 61.22 | 61.21 | 60.91 | 61.31 |
-| mean_cycles | 8.5 (stretch) | 9.50 | 9.55 | 9.54 | 9.53 |
-| procedure's code | 2 to 29 | 19 | 18 | 12 | 6 |
-| model threshold at that code (of FS) | | 0.265 | 0.255 | 0.248 | 0.266 |
-| tau / floor (ns) | | 0.590 / 5.32 | 0.824 / 5.51 | 0.838 / 6.21 | 0.752 / 5.36 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.22 | 61.14 | 60.82 | 61.31 |
+| mean_cycles | 8.5 (stretch) | 9.50 | 9.54 | 9.50 | 9.53 |
+| procedure's code | 2 to 29 | 19 | 20 | 13 | 6 |
+| model threshold at that code (of FS) | | 0.265 | 0.260 | 0.271 | 0.266 |
+| tau / floor (ns) | | 0.590 / 5.32 | 0.897 / 5.51 | 0.880 / 6.20 | 0.752 / 5.36 |
 | comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
 
 The trim bench fits the model in its own run folder, takes the procedure's
 code, and bisects the extracted core's 00 band at that code and both
-neighbours. In `signoff sim signoff/siltrimsar.toml trim` runs on
-2026-12-24 the model's threshold at typ was 0.2649 of FS at code 19 against
-the core's 0.2662 (model_error_pct 0.47), and in nine mismatch samples the
-error was 1.4 to 18%. At slow_cold the procedure chose code 18, where the
-model gives 0.2551 and the core 0.1738, 47% apart. The model is fitted in
-conversion-like runs, a few periods after a fresh start of the ring, while
-the trim bench bisects with the ring running on, and at the slow corners
-the time comparators resolve late enough to race ck_int (doc/failures.rst).
+neighbours. In the same CI run the core's threshold at the procedure's code
+was within 0.47% of the model's at typ and 6.7% at slow_cold, but 36% below
+it at slow_hot and 23% above it at fast_cold, and 5.6 to 30% above it in
+nine of the ten mismatch samples. The model reads the taps and decisions in
+the periods of a conversion after a fresh start of the ring, while the trim
+bench bisects the band with the ring running on after its warm-up, and at
+the slow corners the time comparators resolve late enough to race ck_int
+(doc/failures.rst).
 
 ### Logic
 
