@@ -532,6 +532,15 @@ Routed logic over its power share
    flow's worst setup slack reads 0.000 ns at that latch, and the clock
    gating check after it has 0.11 ns at the slow corner.
 
+Logic outputs carried d_cosim's own delay
+   d_cosim delays every output by its parameter delay, 1 ns by default, so
+   every codes run before the routed delays were applied moved the DAC,
+   the strobe select and the ring enable 1 ns after each ck_int edge at
+   every corner. With the least delay of 1 ps the short typical run stopped
+   with time reversal errors in the Icarus interface and then a timestep
+   too small at 1456 ns. d_cosim now takes 0.1 ns, and a d_buffer on each
+   output adds the rest of that output's routed delay at the corner.
+
 Clock tree repair stopped after CTS
    repair_timing after the clock tree stopped with ODB-0445. The tree is
    built with -apply_ndr none.

@@ -230,8 +230,8 @@ X or Z. The named cases hold the inputs 0.1 and 2.1 LSB, a 00 and an 11 at
 every group, both ends of full scale, and conversions cut by a rising CLK.
 Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-24, it
 gave 0 failures and 0 unknown outputs. The planted logic fault (each time
-comparator decoded on its own, so 11 counts as a decided digit) gave 858
-failures.
+comparator decoded on its own, so 11 counts as a decided digit) gave 627
+failures in `benches/logic_bench.py` on a patched copy of commit 22baa8e.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
 ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
@@ -240,33 +240,43 @@ budgets count ring stage delays of 1.42 ns: tcp and tcn arrive one stage
 (tap3) or two stages (tap1) before the ck_int edge that captures them, and
 dacp, dacn and sel must settle within two stages after it. The logic forms
 both candidate sums and all three candidate words from registered state, so
-tcp and tcn only select among them. From `make flow` on 2026-12-24 at commit
-7025d33 (435 cells after synthesis):
+tcp and tcn only select among them. The sum is read off the DAC registers
+rather than held in its own, the word and TFLAG registers take a clock gated
+open for the finishing edge alone, and the clock tree is built of
+sg13g2_buf_2. From `make flow` on 2026-12-25 at commit 2a0da18 (418 cells
+after synthesis, 37 flip-flops and the gate's latch):
 
 | Figure | slow | fast |
 |---|---|---|
-| Setup slack (ns) | 0.032 | 0.623 |
-| Hold slack (ns) | 0.309 | 0.121 |
+| Setup slack (ns) | 0.000, latch borrowing | 0.000, latch borrowing |
+| Clock gating setup check after the latch (ns) | 0.11 | 0.25 |
+| Hold slack (ns) | 0.378 | 0.151 |
 | Routing and antenna violations | 0 | |
-| Power at typ, 11 ck_int edges a microsecond (uW) | 53.2 at typ_1p20V_25C | |
+| Power at typ, 11 ck_int edges a microsecond (uW) | 36.0 at typ_1p20V_25C | |
 
-The clocking alone takes about 35 uW, so the logic misses its 25 uW share of
-the power budget. Routed clock-to-output delays (ns, minimum to maximum,
-clock tree included):
+The word gate's latch is transparent while ck_int is low and takes its
+enable from tcp and tcn late in the period, so STA lets it borrow time and
+reports its path with 0.000 ns. The clock gating check at the AND gate
+after it is the check that bounds that path. The power report takes the
+register activity counted in the logic bench's vectors (51 register
+transitions a conversion) and the gate open for one ck_int period in
+eleven. The logic takes 36.0 uW against its 25 uW share of the budget,
+which the converter's total still meets. Routed clock-to-output delays (ns,
+minimum to maximum, clock tree included):
 
 | Output | From | slow | typ | fast |
 |---|---|---|---|---|
-| smp | CLK | 0.292 to 0.325 | 0.179 to 0.205 | 0.113 to 0.127 |
-| en | ck_int | 1.122 to 1.159 | 0.710 to 0.726 | 0.450 to 0.461 |
-| en | CLK | 0.809 to 1.288 | 0.512 to 0.816 | 0.327 to 0.511 |
-| sel | ck_int | 0.964 to 1.140 | 0.605 to 0.720 | 0.389 to 0.455 |
-| dacp, dacn | ck_int | 0.943 to 0.984 | 0.592 to 0.620 | 0.381 to 0.394 |
-| dout, tflag | ck_int | 0.978 to 1.072 | 0.614 to 0.676 | 0.396 to 0.429 |
-| drdy | ck_int | 1.105 to 1.324 | 0.694 to 0.833 | 0.448 to 0.531 |
-| drdy | CLK | 0.511 to 0.543 | 0.321 to 0.340 | 0.204 to 0.217 |
+| smp | CLK | 0.442 to 0.461 | 0.276 to 0.288 | 0.180 to 0.186 |
+| en | ck_int | 1.516 to 1.558 | 0.951 to 0.980 | 0.602 to 0.620 |
+| en | CLK | 1.054 to 1.184 | 0.660 to 0.754 | 0.423 to 0.471 |
+| sel | ck_int | 1.237 to 1.270 | 0.774 to 0.797 | 0.493 to 0.505 |
+| dacp, dacn | ck_int | 1.233 to 1.412 | 0.769 to 0.888 | 0.490 to 0.558 |
+| dout | ck_int | 1.243 to 1.276 | 0.776 to 0.800 | 0.504 to 0.516 |
+| tflag | ck_int | 1.267 to 1.281 | 0.790 to 0.803 | 0.512 to 0.517 |
+| drdy | ck_int | 1.772 to 2.208 | 1.110 to 1.389 | 0.715 to 0.889 |
+| drdy | CLK | 1.081 to 1.129 | 0.678 to 0.710 | 0.439 to 0.463 |
 
-The typ column was timed at typ_1p20V_25C on the same routed design, in a
-later run that gave the same slow and fast figures. The codes bench delays
+The typ column is timed at typ_1p20V_25C on the same routed design. The codes bench delays
 every logic output by the latest figure of its group, over its bits and both
 clocks, and the corner's supply selects the column: slow at 1.08 V, fast at
 1.32 V and typ at 1.20 V. The slow Liberty is characterized at 125 C and the
