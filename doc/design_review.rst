@@ -116,8 +116,9 @@ the matching row stands in ``signoff/pending``.
        routed design with the activity of the same run.
      - codes bench prints ``analog_power_uw`` over the code inputs and adds
        the routed logic's share from ``make flow`` at typ as ``power_uw``.
-       The flow's power report takes 11 ck_int edges a microsecond, not yet
-       the activity written by the codes run itself.
+       The flow's power report takes 11 ck_int edges a microsecond and the
+       register activity counted in the logic bench's vectors, not yet the
+       activity written by the codes run itself.
    * - R11
      - Seven whole-macro runs plus trim runs and the flow overrun a
        30-minute CI.
