@@ -55,55 +55,64 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 
 The decision core is drawn, and every bench that holds it simulates its
 extracted layout (C only, fingers merged). The sampler, the DAC and the
-buffers are schematic. The sign-off figures come from the clean-clone run of
-`bash .ci/run` on 2026-12-24 (commit f0acb14, SIGNOFF PASS for the decision core and SIGNOFF OPEN for the converter; the codes bench at gear,
-reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the other benches at
-vntol 10 uV), read from its run folders, and `signoff/pending` lists every
-row that is not met or not built, which CI prints. The codes rows run at the
-untrimmed code 0, and the trim code is chosen by a bisection on the
-transistors until the tester procedure exists.
+buffers are schematic, and the logic is the RTL, cosimulated with the routed
+clock-to-output delays of its corner. The sign-off figures come from the
+clean-clone run of `bash .ci/run` on 2026-12-25 (commit 9e66fdc, SIGNOFF
+PASS for the decision core and SIGNOFF OPEN for the converter; the codes
+bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
+other benches at vntol 10 uV), read from its run folders, and
+`signoff/pending` lists every row that is not met, which CI prints.
 
-The codes bench has since become a command (`benches/codes.py`) that fits
-the model in its own run folder, as the trim bench does, and converts at the
-procedure's code. Its four offset inputs still convert at code 0, and the
-TRIM pins switch to the procedure's code at the DRDY of the last of them,
-about 600 ns before the next sample edge. Because the offset taken at code 0
-contains the G3 threshold h0 there, it is corrected by h0 - h before it is
-removed from the code rows, each threshold being half of the procedure's flag
-fraction at its code. The bench prints trim_code, h0_lsb, h_lsb and
-offset_raw_lsb beside the corrected offset_lsb. The table below predates this
-change.
+The codes and trim benches each fit the model in their own run folder and
+take the code that the tester procedure chooses on it. The codes bench
+converts its four offset inputs at code 0, switches the TRIM pins to the
+procedure's code at the DRDY of the last of them, about 600 ns before the
+next sample edge, and converts the rest there. Because the offset taken at
+code 0 contains the G3 threshold h0, it is corrected by h0 - h before it is
+removed from the code rows, each threshold being half of the procedure's
+flag fraction at its code. The trim bench bisects the core's 00 band at the
+procedure's code and both neighbours.
 
 ### Sign-off rows
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.25 | | | | | met |
-| static_corners (LSB) | 2 | 0.25 | 0.25 | 0.25 | 0.25 | | met |
-| static_mismatch (LSB) | 2 | | | | | 0.25, 0.25, 0.5 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 358.0 | 247.1 | 288.2 | 407.4 | 353.5, 341.2, 365.7 | met |
-| offset, printed only (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.75, 0.75, -0.5 | |
-| comparisons per conversion, all 24 inputs | | 10.0 | 10.0 | 9.9 | 9.5 | 10.0, 10.0, 10.0 | |
-| analog power over the code inputs (uW) | 60 with the logic | 18.0 | 14.4 | 14.7 | 22.9 | 18.0, 18.0, 18.1 | logic share not added in this run |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.504 | | | | | met |
+| static_corners (LSB) | 2 | 0.504 | 0.502 | 0.503 | 0.533 | | met |
+| static_mismatch (LSB) | 2 | | | | | 0.521, 0.516, 0.748 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 357.7 | 245.3 | 286.4 | 407.9 | 353.2, 340.8, 365.4 | met |
+| power, analog plus routed logic at typ (uW) | 60 | 53.95 (17.93 + 36.02) | | | | 53.96, 53.46, 54.09 | met |
+| analog power over the code inputs (uW) | | 17.93 | 14.48 | 14.68 | 22.28 | 17.94, 17.44, 18.07 | |
+| offset after the h0 - h correction, printed only (LSB) | | -0.504 | -0.502 | -0.503 | -0.467 | 1.479, 0.484, -0.748 | |
+| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.75, 0.75, -0.5 | |
+| codes bench trim code, from the procedure | | 19 | 20 | 13 | 6 | 19, 22, 21 | |
+| comparisons per conversion, all 24 inputs | | 9.75 | 9.88 | 9.75 | 9.50 | 9.75, 9.33, 9.75 | |
 | oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.78 | 0.77 | 0.77 | 0.78 | | met on the extracted core |
 | reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.19 | | met |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the chosen code and both neighbours (of FS) | 3/16 to 3/8 | 0.221, 0.258, 0.336 | 0.205, 0.250, 0.280 | 0.200, 0.250, 0.283 | 0.211, 0.283, 0.335 | ten samples 0.180 to 0.327 | met at the corners, missed in samples 3 and 7 |
-| trim code chosen by bisection | 2 to 29 | 19 | 20 | 14 | 5 | 15 to 24 | met |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.209, 0.266, 0.322 | 0.205, 0.244, 0.284 | 0.159, 0.199, 0.234 | 0.283, 0.346, 0.442 | ten samples 0.208 to 0.434 | missed at slow_hot and fast_cold, and in samples 1, 2, 7, 8 and 10 |
+| trim code from the procedure | 2 to 29 | 19 | 20 | 13 | 6 | 16 to 24 | met |
+| model_agreement, model against core at that code (%) | 15 at typ | 0.47 | 6.67 | 36.19 | 23.03 | 5.6 to 29.7 | met |
 | threshold_untrimmed, code 0 (of FS) | printed only | 0 | 0 | 0.005 | 0.057 | 0 to 0.005 | |
 | alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
+| logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | met |
+| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.151 | | | | | met |
 
-In samples 3 and 7 the chosen code gives 0.238 and 0.232 of FS, but its
-lower neighbour gives 0.184 and 0.180, under 3/16. The reference settles
-before the supply reaches 90% on the 100 us ramp, so reference_delay_us is 0
-there at every corner. The planted fault (the ring's enable gating of the
-wrong polarity) fails oscillator_startup in both configurations, and the
-tie-pitch fault of the layout fails the decision core's DRC. The decision
-core's own configuration gave SIGNOFF PASS: no DRC error, an LVS match of the
-drawn core, and start-up on its extracted netlist within 0.78 periods. The
-codes and trim benches draw the same chips for each seed (the trim decks
-check one comparator device's threshold shift against each other and stop
-if it differs).
+An input at a code centre sits about half an LSB from a transition once the
+offset is removed, so an ideal quantizer's code error there is 0.5 LSB, and
+the rows at the procedure's code read 0.50 to 0.75. The threshold rows fail
+where the model and the core disagree (the Model section below). The
+reference settles before the supply reaches 90% on the 100 us ramp, so
+reference_delay_us is 0 there at every corner. The planted faults are all
+caught: the ring's enable gating of the wrong polarity fails
+oscillator_startup in both configurations, the time comparators decoded on
+their own fail logic_bench, one DAC unit too many in every group fails dnl,
+and the tie-pitch fault of the layout fails the decision core's DRC. The
+decision core's own configuration gave SIGNOFF PASS: no DRC error, an LVS
+match of the drawn core, and start-up on its extracted netlist within 0.78
+periods. The codes and trim benches draw the same chips for each seed (both
+print one comparator device's threshold shift, core_delvto_mv, which is
+5.73, -0.05 and -2.27 mV in codes samples 1 to 3).
 
 ### Block figures
 
@@ -194,8 +203,8 @@ trim code, and alpha from the DAC netlist. The model bench
 (`benches/model.py`) fits all of these on the extracted core at each corner,
 runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. From the model bench of the
-clean-clone `bash .ci/run` of commit 160c542 on 2026-12-25, one run at each
-corner:
+clean-clone `bash .ci/run` of commit 9e66fdc on 2026-12-25, one run at each
+corner (the run of 160c542 before it gave the same figures):
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -376,23 +385,24 @@ Run the sign-off as CI does:
 
 ## CI times
 
-Times of the clean-clone CI run of commit f0acb14 on 8 cores, each run from
-its deck to its last file, with the runs of each configuration side by side.
-Three block and flow jobs of one or two cores each ran beside it, so the
-times are inflated.
+Times of the clean-clone CI run of commit 9e66fdc on 8 cores, each run from
+its first file to its last, with the runs of each configuration side by
+side. A one-core codes run at typ ran beside it for its first 20 minutes.
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold | 53.5 / 53.9 / 50.5 / 52.9 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 53.1 / 53.5 / 52.7 minutes |
-| trim, each corner and sample | 4.3 to 7.0 minutes, 78 in all |
-| start-up, each corner, in each configuration | 1.6 to 2.5 minutes, 16 in all |
-| planted faults (start-up at every corner, DRC) | 0.7 minutes |
-| whole .ci/run | 64.5 minutes, 387 core-minutes of CPU time |
-| codes at typ alone on one core, schematic core | 39.6 minutes |
+| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 48.3 / 50.2 / 48.1 / 49.7 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 49.5 / 47.6 / 48.8 minutes |
+| model fit inside each codes run | 4.0 to 5.3 minutes |
+| trim, each corner and sample, with its model fit | 6.5 to 9.8 minutes, 121 in all |
+| model, each corner | 3.8 to 5.0 minutes, 17.6 in all |
+| start-up, each corner, in each configuration | 1.3 to 5.2 minutes, 23.5 in all |
+| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 8.3 minutes |
+| whole .ci/run | 74.0 minutes, 461 core-minutes of CPU time |
+| codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core. The codes runs are 372 of the 387
+its aim of 12 minutes alone on one core. The codes runs are 342 of the 461
 core-minutes. A 3-conversion codes run at typ, with the ring's earlier base
 of 48 units, took
 110,000 Newton iterations at trtol 1 and 81,000 at xtrtol 3, about 27,000 a
