@@ -47,9 +47,9 @@ def load(folder):
 
 
 def figure():
+    pyplot.rcParams["axes.titlesize"] = 9
     fig, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=100)
     axes.grid(True, alpha=0.3)
-    axes.title.set_fontsize(9)
     return fig, axes
 
 
