@@ -16,8 +16,9 @@ threshold.
 
 The decision core (comparator, time comparators, ring oscillator with its
 trim DAC and bias reference) is drawn and its extracted netlist is used in
-every bench that holds it. The sampler, the DAC and the logic are schematic
-and RTL.
+every bench that holds it. The sampler and the DAC are schematic, and the
+logic is the RTL, cosimulated with the routed clock-to-output delays of each
+corner.
 
 Pins
 ----
@@ -78,8 +79,7 @@ model at each corner in the model and trim benches.
 The common offset is taken at the untrimmed code 0 and removed from the
 code rows. It contains the threshold at code 0, so it must be corrected by
 the difference of the thresholds at code 0 and at the trimmed code, both
-read from the flag fractions. The codes bench does not apply this
-correction yet.
+read from the flag fractions.
 
 Results
 -------
@@ -101,130 +101,144 @@ corner.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.25
-     - 0.25
-     - 0.25
-     - 0.25
-     - extracted, CI of f0acb14
+     - 0.504
+     - 0.502
+     - 0.503
+     - 0.533
+     - extracted, CI of 9e66fdc
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.25, 0.25, 0.5
+     - 0.521, 0.516, 0.748
      -
      -
      -
-     - extracted, CI of f0acb14
-   * - End margin to the next CLK rise (ns)
+     - extracted, CI of 9e66fdc
+   * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 358.0
-     - 247.1
-     - 288.2
-     - 407.4
-     - extracted, CI of f0acb14
-   * - Offset at code 0 (LSB)
+     - 357.7
+     - 245.3
+     - 286.4
+     - 407.9
+     - extracted, CI of 9e66fdc
+   * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.25
-     - -0.25
-     - -0.25
-     - -0.25
-     - extracted, CI of f0acb14
+     - -0.504
+     - -0.502
+     - -0.503
+     - -0.467
+     - extracted, CI of 9e66fdc
+   * - Trim code of the codes bench, from the procedure
+     -
+     - 19
+     - 20
+     - 13
+     - 6
+     - model on the extracted core, CI of 9e66fdc
    * - Analog power over the code inputs (uW)
      -
-     - 18.0
-     - 14.4
+     - 17.9
+     - 14.5
      - 14.7
-     - 22.9
-     - extracted, CI of f0acb14
+     - 22.3
+     - extracted, CI of 9e66fdc
    * - Logic power, routed (uW)
      -
-     - 53.2
+     - 36.0
      -
      -
      -
-     - ``make flow`` at 7025d33
+     - ``make flow`` at 2a0da18, in the same CI run
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 71.2 (missed)
+     - 54.0
      -
      -
      -
-     - sum of the two rows above
+     - sum of the two rows above, CI of 9e66fdc
    * - Oscillator start-up (periods)
      - 1
      - 0.78
      - 0.77
      - 0.77
      - 0.78
-     - extracted, CI of f0acb14
+     - extracted, CI of 9e66fdc
    * - Reference start-up, 1 us ramp (us)
      - 20
      - 0.19
      - 0.15
      - 0.20
      - 0.19
-     - schematic reference, CI of f0acb14
+     - schematic reference, CI of 9e66fdc
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
      - 76.9
      - 83.2
      - 83.6
-     - schematic reference, CI of f0acb14
-   * - G3 threshold at the chosen code and neighbours (of FS)
+     - schematic reference, CI of 9e66fdc
+   * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.221, 0.258, 0.336
-     - 0.205, 0.250, 0.280
-     - 0.200, 0.250, 0.283
-     - 0.211, 0.283, 0.335
-     - extracted, code by bisection, CI of f0acb14
+     - 0.209, 0.266, 0.322
+     - 0.205, 0.244, 0.284
+     - 0.159, 0.199, 0.234 (missed)
+     - 0.283, 0.346, 0.442 (missed)
+     - extracted, code from the model, CI of 9e66fdc
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.180 to 0.327 (missed)
+     - 0.208 to 0.434 (missed in five)
      -
      -
      -
-     - extracted, code by bisection, CI of f0acb14
+     - extracted, code from the model, CI of 9e66fdc
+   * - Model against core threshold at that code (%)
+     - 15 at typ
+     - 0.47
+     - 6.67
+     - 36.2
+     - 23.0
+     - model and extracted, CI of 9e66fdc
    * - Untrimmed threshold, code 0 (of FS)
      - printed
      - 0
      - 0
      - 0.005
      - 0.057
-     - extracted, CI of f0acb14
+     - extracted, CI of 9e66fdc
    * - DNL (LSB)
      - 0.7
      - 0.19
-     - 0.22
+     - 0.25
      - 0.25
      - 0.19
-     - model, model bench at 1dacce1
+     - model, CI of 9e66fdc
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
      - 0
-     - model, model bench at 1dacce1
+     - model, CI of 9e66fdc
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
      - 61.2
-     - 61.2
-     - 60.9
+     - 61.1
+     - 60.8
      - 61.3
-     - model, model bench at 1dacce1
+     - model, CI of 9e66fdc
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
      - 9.50
-     - 9.55
      - 9.54
+     - 9.50
      - 9.53
-     - model, model bench at 1dacce1
+     - model, CI of 9e66fdc
    * - Trim code from the procedure
      - 2 to 29
      - 19
-     - 18
-     - 12
+     - 20
+     - 13
      - 6
-     - model, model bench at 1dacce1
+     - model, CI of 9e66fdc
 
 Curves
 ------
@@ -241,30 +255,30 @@ Curves
 .. image:: threshold_trim.png
    :width: 70%
 
-``doc/plots.py`` draws these from the model bench's fits of a sign-off run
-(``make plots``). The comparator noise in the model is an estimate from
+``doc/plots.py`` draws these from the model bench's fits in the clean-clone
+CI of 9e66fdc (``make plots``). The comparator noise in the model is an estimate from
 .noise and kT/C, because ngspice has no periodic noise analysis.
 
 Known limits
 ------------
 
-Every row that is not met, and every part not yet built, stands in
-``signoff/pending`` with its reason and best figure. At the time of the runs
-above these were:
+Every row that is not met stands in ``signoff/pending`` with its reason and
+best figure. At the time of the runs above these were:
 
-- Power is about 71 uW at typ against 60, because the routed logic takes
-  53 uW, of which its clocking alone is about 35 uW.
-- In two of ten mismatch samples the lower neighbour of the chosen trim
-  code gives a threshold under 3/16, because one trim step moves the
+- With the procedure's code, the G3 threshold's lower neighbour falls to
+  0.159 of FS at slow_hot and the upper one rises to 0.442 at fast_cold,
+  and in five of ten mismatch samples the upper neighbour passes 3/8. The
+  model, fitted in a conversion's periods after a fresh ring start, differs
+  there from the core bisected with the ring running on by 23 to 36% at
+  those corners and 5.6 to 30% in the samples. One trim step moves the
   threshold by 0.15 to 0.29 tau against the 0.1 tau that the trim window
   needs.
 - The ring period at code 0 is 48 ns at slow_cold and 44 ns at slow_hot
   against its 40 ns budget, and tap1 at code 31 comes before the
-  comparator's full-scale decision at fast_cold.
-- The codes bench runs at the untrimmed code 0, and the offset correction
-  by the thresholds is not applied.
-- The codes runs above were made with d_cosim's default delay of 1 ns on
-  every logic output, before the routed delays were applied.
+  comparator's full-scale decision at fast_cold. The codes in use run
+  faster.
+- The routed logic takes 36 uW against its 25 uW share of the budget,
+  which the converter's total still meets.
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first two groups' thresholds are kept small to
   clear the comparator's integration floor.
