@@ -142,11 +142,11 @@ timing rows come from `make blocks` on 2026-12-24 (`core_timing` in
 base current of 32 units, the layout of commit 9a96730. The ten samples at typ
 (seeds 1 to 10) have a mean period of 37.44 ns at code 0. The drawn wiring slows the ring by about a third at
 code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
-The codes in use are faster: the trim bench chooses code 20 at slow_cold.
-At fast_cold the comparator is slower than at typ while the ring is faster,
-so tap1 at code 31 comes before the full-scale decision there. The trim bench
-chooses code 5 at fast_cold, and the codes bench converts at the model
-procedure's code there.
+The codes in use are faster: the procedure chooses code 20 at slow_cold and
+13 at slow_hot. At fast_cold the comparator is slower than at typ while the
+ring is faster, so tap1 at code 31 comes before the full-scale decision
+there. The procedure chooses code 6 at fast_cold, where the codes rows are
+met.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
