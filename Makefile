@@ -52,10 +52,10 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # the whole converter at the typical corner
-typ: rtl
+typ: rtl extract $(BUILD)/flow/routed_delays.spice
 	signoff sim signoff/siltrimsar.toml codes --corner typ
 
-signoff: rtl
+signoff: rtl extract $(BUILD)/flow/routed_delays.spice
 	signoff run signoff/siltrimsar.toml
 
 # decision-core timing at the four corners and ten samples, outside the sign-off
@@ -91,6 +91,10 @@ flow:
 	cat $(FLOW_WORK)/clock_to_output.txt $(FLOW_WORK)/clock_to_output_typ.txt
 	$(PYTHON) flow/routed_delays.py $(FLOW_WORK)/clock_to_output.txt $(FLOW_WORK)/clock_to_output_typ.txt \
 	  --out $(FLOW_WORK)/routed_delays.spice
+
+# the routed delays and power that the codes bench reads, made once
+$(BUILD)/flow/routed_delays.spice: rtl/siltrimsar_ctrl.sv flow/config.mk flow/constraint.sdc
+	$(MAKE) --no-print-directory flow
 
 # datasheet curves from the model bench's fits of the last sign-off run
 plots:

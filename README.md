@@ -330,7 +330,9 @@ Pass the tests (the project's own measurement code and the RTL build):
 
     make test
 
-Run the whole converter at the typical corner:
+Run the whole converter at the typical corner (it builds the extracted core
+and the routed logic first if they are missing, and takes about 50 minutes
+on one core):
 
     make typ
 
