@@ -403,6 +403,9 @@ side. A one-core codes run at typ ran beside it for its first 20 minutes.
 | whole .ci/run | 74.0 minutes, 461 core-minutes of CPU time |
 | codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
 
+A later clean-clone run of commit 0d5cedb, which changed documents only,
+took 71.6 minutes and 455 core-minutes and gave the same figures.
+
 The whole run is over its aim of 240 core-minutes, and the codes bench over
 its aim of 12 minutes alone on one core. The codes runs are 342 of the 461
 core-minutes. A 3-conversion codes run at typ, with the ring's earlier base
