@@ -11,7 +11,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from siltrimsar import codes_plan, fitting, measure  # noqa: E402
+from siltrimsar import codes_plan, command, fitting, measure  # noqa: E402
 import codes_deck  # noqa: E402
 import flow  # noqa: E402
 
@@ -19,13 +19,9 @@ import flow  # noqa: E402
 POWER_CORNER = "typ"
 
 COLUMNS = ["clk", "drdy", "tflag", "ckc", "trim"] + [f"dout{i}" for i in reversed(range(10))]
-STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 LOGIC = ROOT / "build" / "rtl" / "siltrimsar_ctrl.vvp"
-# gmin or source stepping that fails on the way to an operating point is
-# only a warning; the lines below mean the run itself failed
-FAILURES = ("too small", "error", "op failed", "failed!", "could not", "aborted", "singular", "no such vector",
-            "unable to open", "undefined parameter")
+# a missing include or parameter also voids a codes run
+FAILURES = command.FAILURES + ("unable to open", "undefined parameter")
 START = time.monotonic()
 
 
@@ -33,37 +29,15 @@ def say(text):
     print(f"codes {time.monotonic() - START:7.1f} s: {text}", flush=True)
 
 
-def environment():
-    try:
-        env = dict(
-            header=os.environ["SIGNOFF_HEADER"],
-            netlist=os.environ["SIGNOFF_NETLIST"],
-            run=pathlib.Path(os.environ["SIGNOFF_DIR"]),
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vref=float(os.environ["SIGNOFF_VREF"]),
-            corner=os.environ.get("SIGNOFF_CORNER", ""),
-            seed=os.environ.get("SIGNOFF_SEED", ""),
-            pdk=os.environ.get("PDK_ROOT", "/opt/pdk"),
-        )
-    except KeyError as missing:
-        sys.exit(f"codes: {missing} is not set; run this bench through signoff")
-    env["stdcells"] = STDCELLS.format(pdk=env["pdk"])
-    return env
-
-
 def spiceinit(env):
     # Under signoff, ngspice starts from the same file as the configuration's
     # decks, and a file in the run folder would be read in its place.
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return
-    models = f"{env['pdk']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models}/{name}" for name in OSDI]
-    (env["run"] / ".spiceinit").write_text("\n".join(lines) + "\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        command.spiceinit(env)
 
 
 def failed(line):
-    lowered = line.lower()
-    return any(word in lowered for word in FAILURES)
+    return command.failed(line, FAILURES)
 
 
 # transistor run
@@ -223,7 +197,7 @@ def figures(results, correction):
 
 
 def main():
-    env = environment()
+    env = command.environment("codes")
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V")
 

@@ -16,14 +16,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import characterise, model, procedure, trim  # noqa: E402
 from siltrimsar.characterise import ReadError  # noqa: E402
+from siltrimsar.command import environment, failed, spiceinit  # noqa: E402
 
-STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Current tolerance of 100 pA after the header's options, as the trim bench
 # found: at 1 pA the tail source at zero drain-source voltage between
 # decisions stopped transients with a timestep too small at ibias.
 OPTIONS = ".option abstol=1e-10"
-FAILURES = ("too small", "error", "op failed", "failed!", "could not", "aborted", "singular", "no such vector")
 PAUSES = ("interrupted", "pause requested", "condition met")
 
 # core runs
@@ -63,36 +61,6 @@ START = time.monotonic()
 
 def say(text):
     print(f"model {time.monotonic() - START:6.1f} s: {text}", flush=True)
-
-
-def environment():
-    try:
-        env = dict(
-            header=os.environ["SIGNOFF_HEADER"],
-            netlist=os.environ["SIGNOFF_NETLIST"],
-            run=pathlib.Path(os.environ["SIGNOFF_DIR"]),
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vref=float(os.environ["SIGNOFF_VREF"]),
-            temp=float(os.environ["SIGNOFF_TEMP"]),
-            corner=os.environ.get("SIGNOFF_CORNER", ""),
-            seed=os.environ.get("SIGNOFF_SEED", ""),
-            pdk=os.environ.get("PDK_ROOT", "/opt/pdk"),
-        )
-    except KeyError as missing:
-        sys.exit(f"model: {missing} is not set; run this bench through signoff")
-    env["stdcells"] = STDCELLS.format(pdk=env["pdk"])
-    return env
-
-
-def spiceinit(env):
-    models = f"{env['pdk']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models}/{name}" for name in OSDI]
-    (env["run"] / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def failed(text):
-    lowered = text.lower()
-    return any(word in lowered for word in FAILURES)
 
 
 def latch_nodes(netlist):
@@ -628,7 +596,7 @@ def timing(found, law, offset, base):
 
 
 def main():
-    env = environment()
+    env = environment("model", temperature=True)
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V, "
         f"{env['temp']} C")

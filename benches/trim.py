@@ -12,6 +12,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import fitting, trim  # noqa: E402
+from siltrimsar.command import environment, failed, spiceinit  # noqa: E402
 
 UNTRIMMED = 0
 UNTRIMMED_HINT = 0.15
@@ -31,8 +32,6 @@ WARM_UP = 4
 SETTLE_NS = 4.0
 PAUSES = ("interrupted", "pause requested", "condition met")
 MISMATCH_DEVICE = "n.xc.xinp_xcmp_dip_xcmp_tail.nsg13_lv_nmos"
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Current tolerance of 100 pA, after the header's options. At ngspice's 1 pA
 # two mismatch samples stopped with a timestep too small at xc.ibias, where
 # the tail source rests at zero drain-source voltage between decisions.
@@ -47,43 +46,11 @@ WAVES = {
     "outp": "xc.outp",
     "outn": "xc.outn",
 }
-# gmin or source stepping that fails on the way to an operating point is
-# only a warning; the lines below mean the run itself failed
-FAILURES = ("too small", "error", "op failed", "failed!", "could not", "aborted", "singular", "no such vector")
 START = time.monotonic()
 
 
 def say(text):
     print(f"trim {time.monotonic() - START:6.1f} s: {text}", flush=True)
-
-
-def environment():
-    try:
-        env = dict(
-            header=os.environ["SIGNOFF_HEADER"],
-            netlist=os.environ["SIGNOFF_NETLIST"],
-            run=pathlib.Path(os.environ["SIGNOFF_DIR"]),
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            vref=float(os.environ["SIGNOFF_VREF"]),
-            corner=os.environ.get("SIGNOFF_CORNER", ""),
-            seed=os.environ.get("SIGNOFF_SEED", ""),
-            pdk=os.environ.get("PDK_ROOT", "/opt/pdk"),
-        )
-    except KeyError as missing:
-        sys.exit(f"trim: {missing} is not set; run this bench through signoff")
-    env["stdcells"] = STDCELLS.replace("$PDK_ROOT", env["pdk"])
-    return env
-
-
-def spiceinit(env):
-    models = f"{env['pdk']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {models}/{name}" for name in OSDI]
-    (env["run"] / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def failed(text):
-    lowered = text.lower()
-    return any(word in lowered for word in FAILURES)
 
 
 # alpha from one MSB step of the DAC
@@ -497,7 +464,7 @@ def quarter_times(core, procedure, code):
 
 
 def main():
-    env = environment()
+    env = environment("trim")
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V")
 
