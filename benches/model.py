@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Model bench on the converter's blocks."""
 
-import ctypes
 import dataclasses
 import json
-import math
-import os
 import pathlib
 import re
 import subprocess
@@ -14,15 +11,10 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from siltrimsar import characterise, model, procedure, trim  # noqa: E402
+from siltrimsar import characterise, conversion, model, procedure, trim  # noqa: E402
 from siltrimsar.characterise import ReadError  # noqa: E402
 from siltrimsar.command import environment, failed, spiceinit  # noqa: E402
-
-# Current tolerance of 100 pA after the header's options, as the trim bench
-# found: at 1 pA the tail source at zero drain-source voltage between
-# decisions stopped transients with a timestep too small at ibias.
-OPTIONS = ".option abstol=1e-10"
-PAUSES = ("interrupted", "pause requested", "condition met")
+from siltrimsar.conversion import OPTIONS  # noqa: E402
 
 # core runs
 TAP_CODES = (0, 8, 16, 24, 31)
@@ -32,24 +24,9 @@ RECENTRE = 8
 WARM_LEVEL = 1 / 1024
 WARM_UP = 8
 NEAREST = 1 / 4096
-EDGE_WIDEN = 4
-CONDITION = 1 / 64
-EDGE_STEPS = 5
-# A transient that stops with a timestep too small starts its code again
-# with the next largest step. The trim bench met such stops at 0.1 ns in a
-# mismatch sample.
-LARGEST_STEPS = ("0.1n", "0.08n", "0.06n")
-RUN_LIMIT = "100u"
-SOURCE = ("200", "2p")
-WAVES = {
-    "ckc": "xc.ckc",
-    "strobe": "xc.strobe",
-    "ck_int": "ck_int",
-    "tcp": "tcp",
-    "tcn": "tcn",
-    "outp": "xc.outp",
-    "outn": "xc.outn",
-}
+# the aperture's edges are bisected to 2% of the edge level, about 0.02 tau
+# of decision time
+EDGE_RESOLUTION = 0.02
 
 # model runs
 RAMP_HITS = 32
@@ -234,220 +211,27 @@ def noise(env, latch):
     return found["noise_uv"] * 1e-6, found["tail_ua"]
 
 
-# decision core through the shared library
-
-
-class VectorInfo(ctypes.Structure):
-    _fields_ = [
-        ("v_name", ctypes.c_char_p),
-        ("v_type", ctypes.c_int),
-        ("v_flags", ctypes.c_short),
-        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
-        ("v_compdata", ctypes.c_void_p),
-        ("v_length", ctypes.c_int),
-    ]
-
-
-OUTPUT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-
-
-class Ngspice:
-    def __init__(self, folder, log):
-        os.chdir(folder)
-        self.log = open(log, "w")
-        self.lines = []
-        self.exited = None
-        try:
-            self.library = ctypes.CDLL("libngspice.so.0")
-        except OSError as missing:
-            raise RuntimeError(f"the ngspice shared library is missing: {missing}")
-        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
-        self.output = OUTPUT(self.receive)
-        self.status = OUTPUT(lambda text, ident, user: 0)
-        self.exit = EXIT(self.quit)
-        self.library.ngSpice_Init(self.output, self.status, self.exit, None, None, None, None)
-
-    def receive(self, text, ident, user):
-        line = text.decode(errors="replace")
-        self.lines.append(line)
-        self.log.write(line + "\n")
-        return 0
-
-    def quit(self, status, unload, leave, ident, user):
-        self.exited = status
-        return 0
-
-    def command(self, text, benign=()):
-        first = len(self.lines)
-        self.log.write(f"> {text}\n")
-        code = self.library.ngSpice_Command(text.encode())
-        said = self.lines[first:]
-        problems = [line for line in said if failed(line) and not any(word in line for word in benign)]
-        if code != 0 or self.exited is not None or problems:
-            self.log.flush()
-            raise RuntimeError(f"ngspice failed on '{text}': {'; '.join(problems[:3]) or f'status {code}'}")
-        return said
-
-    def vector(self, name, start=0):
-        info = self.library.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise RuntimeError(f"ngspice has no vector {name}")
-        data = info.contents.v_realdata
-        return [data[i] for i in range(start, info.contents.v_length)]
-
-    def length(self):
-        info = self.library.ngGet_Vec_Info(b"time")
-        return info.contents.v_length if info else 0
-
-
-def core_deck(env):
-    resistor, capacitor = SOURCE
-    return f"""Decision core with its input stepped between periods
-.include {env['header']}
-{OPTIONS}
-.include {env['netlist']}
-.include {env['stdcells']}
-
-* decision core first, so that a seed draws the same core as in the DAC deck
-Xc inp inn en trim0 trim1 trim2 trim3 trim4 sel0 sel1 tcp tcn ck_int vdd 0 decision_core
-
-.param code=0
-.param b0={{code-2*floor(code/2)}} b1={{floor(code/2)-2*floor(code/4)}} b2={{floor(code/4)-2*floor(code/8)}}
-.param b3={{floor(code/8)-2*floor(code/16)}} b4={{floor(code/16)}}
-
-Vdd vdd 0 {{vdd}}
-
-* residue around the top-plate level through 200 ohm and a top-plate sized 2 pF
-Vp sp 0 {{0.5*vref}}
-Vn sn 0 {{0.5*vref}}
-Rp sp inp {resistor}
-Rn sn inn {resistor}
-Cp inp 0 {capacitor}
-Cn inn 0 {capacitor}
-
-* enable through a standard cell, select and trim code through 1 kohm
-Ven en_s 0 PWL(0 0 2n 0 2.2n {{vdd}})
-XBen en en_s vdd 0 sg13g2_buf_1
-Vsel1 sel1_s 0 0
-Rsel1 sel1_s sel1 1k
-Vsel0 sel0_s 0 0
-Rsel0 sel0_s sel0 1k
-Vt0 t0_s 0 {{vdd*b0}}
-Rt0 t0_s trim0 1k
-Vt1 t1_s 0 {{vdd*b1}}
-Rt1 t1_s trim1 1k
-Vt2 t2_s 0 {{vdd*b2}}
-Rt2 t2_s trim2 1k
-Vt3 t3_s 0 {{vdd*b3}}
-Rt3 t3_s trim3 1k
-Vt4 t4_s 0 {{vdd*b4}}
-Rt4 t4_s trim4 1k
-
-* logic inputs as loads
-XLp tcp_o tcp vdd 0 sg13g2_buf_1
-XLn tcn_o tcn vdd 0 sg13g2_buf_1
-XLk ck_o ck_int vdd 0 sg13g2_buf_1
-.end
-"""
-
-
-class Core:
-    """The decision core read one period at a time.
-
-    The input level and the strobe select change at each read, just after
-    ck_int rises, which is where the logic moves the DAC and sel.
-    """
-
-    def __init__(self, env):
-        self.env = env
-        self.half = env["vdd"] / 2
-        self.code = None
-        self.mark = 0
-        self.restarts = 0
-        self.reads = []
-        deck = env["run"] / "core.sp"
-        deck.write_text(core_deck(env))
-        self.spice = Ngspice(env["run"], env["run"] / "core.log")
-        self.spice.command(f"source {deck.name}")
-
-    def start(self, code, level, late):
-        """Fresh operating point and transient at a code, paused at the first read."""
-        for step in LARGEST_STEPS:
-            try:
-                self.launch(code, level, late, step)
-                return self.next(level, late)
-            except RuntimeError as problem:
-                if "too small" not in str(problem) or step == LARGEST_STEPS[-1]:
-                    raise
-                self.restarts += 1
-                say(f"code {code}: {problem}; starting the code again with a largest step after {step}")
-                self.code = None
-
-    def launch(self, code, level, late, step):
-        if self.code is not None or self.mark:
-            self.spice.command("destroy all")
-        self.spice.command(f"alterparam code = {code}")
-        self.spice.command("reset")
-        self.code = code
-
-        # Source stepping alone finds the core's operating point quickly;
-        # Newton and gmin stepping both fail on the bias reference.
-        self.spice.command("option noopiter gminsteps=0")
-        self.apply(level, late)
-        self.spice.command("delete all")
-        self.spice.command(f"stop when v(xc.ckc) > {self.half}")
-        self.spice.command("save " + " ".join(f"v({node})" for node in WAVES.values()))
-        self.spice.command(f"tran 0.1n {RUN_LIMIT} 0 {step}", benign=PAUSES)
-        self.mark = 0
-        self.pause(rising=False)
-
-    def pause(self, rising):
-        self.spice.command("delete all")
-        self.spice.command(f"stop when v(xc.ckc) {'>' if rising else '<'} {self.half}")
-        self.spice.command("resume", benign=PAUSES)
-
-    def apply(self, level, late):
-        common = 0.5 * self.env["vref"]
-        self.spice.command(f"alter vp dc = {common + level / 2:.12g}")
-        self.spice.command(f"alter vn dc = {common - level / 2:.12g}")
-        self.spice.command(f"alter vsel1 dc = {self.env['vdd'] if late else 0}")
-
-    def next(self, level, late):
-        """Set the level and select of the next period, run it to its ckc fall and read it.
-
-        The level and select change at ckc's fall, a little after the logic
-        would move them at ck_int, so a decision can be timed until ckc falls.
-        """
-        self.apply(level, late)
-        self.pause(rising=True)
-        self.pause(rising=False)
-        start = max(0, self.mark - 2)
-        times = [t * 1e9 for t in self.spice.vector("time", start)]
-        waves = {name: self.spice.vector(node, start) for name, node in WAVES.items()}
-        self.mark = self.spice.length()
-        read = characterise.read_period(times, waves, self.half)
-        self.reads.append(read)
-        return read
+# decision core in a conversion's periods
 
 
 def sweep(core, scale, centre=0.0):
-    """Decision times at SWEEP_CODE over log-spaced levels of both signs about centre, G3 select.
+    """Decision times at SWEEP_CODE over log-spaced levels of both signs about centre.
 
-    The ring runs WARM_UP periods first, so that the slow drift of the
-    decision time after enable has settled before the law is read. Levels
-    are returned relative to centre.
+    The ring runs WARM_UP periods in G3 after one conversion's G1 and G2
+    periods, so that the slow drift of the decision time after enable has
+    settled before the law is read. Levels are returned relative to centre.
     """
     levels = [sign * scale * 2.0 ** -octave for octave in range(SWEEP_OCTAVES + 1) for sign in (1, -1)]
-    core.start(SWEEP_CODE, centre + WARM_LEVEL * scale, late=True)
-    for period in range(WARM_UP):
-        core.next(centre + (-1) ** period * WARM_LEVEL * scale, late=True)
-    reads = []
-    for level in levels:
-        read = core.next(centre + level, late=True)
-        reads.append((level, read))
+    first = trim.G3_PERIODS[0] + WARM_UP
+
+    def level_of(period):
+        if period < first:
+            return centre + (-1) ** period * WARM_LEVEL * scale
+        return centre + levels[period - first]
+
+    found = core.convert(SWEEP_CODE, level_of, periods=first + len(levels) - 1)
+    reads = [(level - centre, read) for period, level, read in found if period >= first]
+    for level, read in reads:
         show(centre + level, read)
     return reads
 
@@ -486,68 +270,53 @@ def fit(reads, scale):
     return characterise.fit_decision_time([level for level, _ in decided], [t for _, t in decided], max(full))
 
 
-def edges(core, scale, law, offset, strobe):
-    """Both edges of the G3 band at SWEEP_CODE, as the time after the strobe that each side is still read.
+def edges(core, code, scale, law, offset, guess):
+    """Apertures of both time comparators from the G3 band's edges at a code, with that code's reads.
 
-    Every level tried follows a period decided plainly on the other side, so
-    that a time comparator still holding its last value reads as missed.
-    The bracket starts an octave either side of where the law meets the
-    strobe, widens by octaves until it holds the edge, and is bisected.
+    The band, expected guess (V) either side of the offset, is bisected in
+    conversion runs whose G3 periods read the two sides in turn, as the
+    trim bench reads it. Each side's aperture lies midway between the
+    latest decision, after its strobe, that was still read and the earliest
+    that was not. The runs' G1 and G3 reads also give the code's taps and lags.
     """
-    apertures = []
-    for side in (1, -1):
-        name = "outp" if side > 0 else "outn"
+    lags = {side: ([], []) for side in (1, -1)}
+    early, late = [], []
 
-        def probe(size):
-            core.next(-side * CONDITION * scale - offset, late=True)
-            level = side * size - offset
-            read = core.next(level, late=True)
+    def run(level_of, take):
+        def taken(period, level, read):
+            if period in trim.G1_PERIODS:
+                early.append((level, read))
+            if period not in trim.G3_PERIODS:
+                return
+            late.append((level, read))
+            side = 1 if level > -offset else -1
             show(level, read, "edge level")
             if read.side != side:
                 raise RuntimeError(f"the level {level * 1e3:+.5f} mV was decided on the other side, "
                                    "so the offset fit is off")
-            return read.digit == side
+            lags[side][0 if read.digit == side else 1].append(read.decided - read.strobe)
+            take(period, level, read.digit)
+        core.convert(code, level_of, taken)
 
-        # bracket the edge, then bisect it
-        guess = min(law.level_at(strobe), scale / 2)
-        low, high = guess / 2, guess * 2
-        widenings = 0
-        while not probe(high):
-            if high >= scale:
-                raise RuntimeError(f"the {name} decisions are missed even at full scale")
-            low, high = high, min(high * 4, scale)
-            widenings += 1
-            if widenings > EDGE_WIDEN:
-                raise RuntimeError(f"the {name} decisions are still missed at {low * 1e3:.4f} mV")
-        if widenings == 0:
-            while probe(low):
-                low, high = low / 4, low
-                widenings += 1
-                if widenings > EDGE_WIDEN:
-                    raise RuntimeError(f"the {name} decisions are still read at {high * 1e3:.4f} mV")
-        for _ in range(EDGE_STEPS):
-            middle = math.sqrt(low * high)
-            if probe(middle):
-                high = middle
-            else:
-                low = middle
-        edge = math.sqrt(low * high)
-        apertures.append(law(edge) - strobe)
-        say(f"{name} edge {edge * 1e3:.4f} mV within {100 * (high / low - 1):.1f}%, "
+    band = trim.search(run, -offset, guess, resolution=EDGE_RESOLUTION * guess, span=scale)
+    apertures = []
+    for side, name in ((1, "outp"), (-1, "outn")):
+        apertures.append(trim.aperture(*lags[side]))
+        edge = band.edges[side]
+        say(f"code {code}: {name} edge {abs(edge.edge + offset) * 1e3:.4f} mV within {edge.width * 1e6:.1f} uV, "
             f"read until {apertures[-1] * 1e3:+.1f} ps after the strobe")
-    return tuple(apertures)
+    return tuple(apertures), (early, late)
 
 
 def taps(core, scale, law, offset, apertures):
-    """Strobe delays and decisions at each code, read as a conversion would use them.
+    """Strobe delays and decisions at each code, read in one conversion's periods.
 
-    Each code starts the ring afresh and runs one conversion's periods: the
-    start-up period, four with the G1 select (periods 2 to 5) and six with
-    the G3 select. tap1 and the G1 decisions come from periods 2 to 5, tap3
-    and the G3 decisions from periods 8 to 11, where G3 decides, because
-    strobes and decisions drift by tens of ps over the first periods after
-    enable. The levels are chosen to decide near the strobe, as at a band
-    edge.
+    Each code starts the ring afresh and runs one conversion: the start-up
+    period, G1 in periods 2 to 5, G2 in 6 to 8 and G3 in 9 to 11. tap1 and the
+    G1 decisions come from periods 2 to 5, tap3 and the G3 decisions from
+    periods 9 to 11, because strobes and decisions drift by tens of ps over
+    the first periods after enable. Each level alternates in side and is
+    chosen to decide near its strobe, as at a band edge.
     """
     # Levels stay NEAREST of full scale or more from the offset, where an
     # offset error of tens of uV moves both sides' decision times by little.
@@ -557,17 +326,22 @@ def taps(core, scale, law, offset, apertures):
 
     found = {}
     for code in TAP_CODES:
-        first = core.start(code, WARM_LEVEL * scale, late=False)
-        early, late = [], []
-        guess = first.strobe
-        for period in range(2, 12):
+        strobes = {}
+
+        def level_of(period):
             side = 1 if period % 2 else -1
-            if period == 8:
-                guess = sum(read.strobe for _, read in late) / len(late)
-                late = []
-            level = near(guess, side)
-            read = core.next(level, late=period >= 6)
-            (early if period <= 5 else late).append((level, read))
+            if period in trim.G3_PERIODS and strobes.get("late"):
+                guess = sum(strobes["late"]) / len(strobes["late"])
+            else:
+                guess = sum(strobes["early"]) / len(strobes["early"]) if strobes.get("early") else None
+            return near(guess, side) if guess is not None else side * WARM_LEVEL * scale - offset
+
+        def take(period, level, read):
+            strobes.setdefault("early" if period in trim.G1_PERIODS else "late", []).append(read.strobe)
+
+        runs = core.convert(code, level_of, take)
+        early = [(level, read) for period, level, read in runs if period in trim.G1_PERIODS]
+        late = [(level, read) for period, level, read in runs if period in trim.G3_PERIODS]
         found[code] = (early, late)
         crossed = sum(1 for _, read in early + late if read.crossed)
         say(f"code {code:2d}: strobes " + " ".join(f"{read.strobe:.3f}" for _, read in early + late)
@@ -616,17 +390,28 @@ def main():
 
     # taps and decision times on the core
     scale = model.attenuation(units, extra) * env["vref"]
-    core = Core(env)
+    core = conversion.Core(env, say)
     law, offset, rms, reads = fit_centred(core, scale)
     say(f"fit at code {SWEEP_CODE}: floor {law.floor:.3f} ns, tau {law.tau:.3f} ns, knee {law.knee * 1e3:.2f} mV, "
         f"offset {offset * 1e6:+.1f} uV, residual {rms * 1e3:.1f} ps rms")
-    strobe = sum(read.strobe for _, read in reads) / len(reads)
-    apertures = edges(core, scale, law, offset, strobe)
-    found = taps(core, scale, law, offset, apertures)
+    # Taps and lags at the tap codes, from levels aimed at their strobes;
+    # then the apertures from the band edges at the code that a first model
+    # chooses, whose runs add that code's taps and lags, and the model again.
+    found = taps(core, scale, law, offset, (0.0, 0.0))
     base = characterise.ringosc_base(ROOT / "cells" / "ringosc.py")
-    corner = model.Corner(vref=env["vref"], temp=env["temp"], units=units, parasitic=extra, noise=noise_rms,
-                          offset=offset, decision=law, aperture=apertures,
-                          taps=timing(found, law, offset, base))
+
+    def corner_with(apertures):
+        return model.Corner(vref=env["vref"], temp=env["temp"], units=units, parasitic=extra, noise=noise_rms,
+                            offset=offset, decision=law, aperture=apertures,
+                            taps=timing(found, law, offset, base))
+
+    first = model.Converter(corner_with((0.0, 0.0)))
+    guess_code = procedure.Trim(lambda other: first.flags(other, TRIM_COUNT)).choose()
+    guess = first.threshold(guess_code) * first.last_scale
+    say(f"first model, with no aperture, chose code {guess_code}; band edges expected "
+        f"{guess * 1e3:.4f} mV from the offset")
+    apertures, found[guess_code] = edges(core, guess_code, scale, law, offset, min(guess, scale / 2))
+    corner = corner_with(apertures)
 
     # model: trim, then the rows at the chosen code
     converter = model.Converter(corner)

@@ -567,8 +567,27 @@ Decision time moves with the trim code and after enable
    In continuous running the comparator decides about one tau later at code
    31 than at code 0, and its decision time drifts over the first 10 to 20
    periods after enable. The model bench reads the taps and each code's
-   lag over the fitted law in conversion-like runs (4 G1 and 6 G3 periods
-   after a fresh start), after 8 warm-up periods for the law.
+   lag over the fitted law in runs of one conversion's periods after a
+   fresh start (G1 in periods 2 to 5, G2 in 6 to 8, G3 in 9 to 11), and the
+   law after 8 warm-up periods in G3.
+
+Trim steps uneven in a conversion's G3 periods (open)
+   Read in a conversion's G3 periods, the extracted core's band grows
+   unevenly with the code: at typ 0.2163, 0.2658 and 0.3648 of FS at codes
+   18, 19 and 20 (steps of 1.23 and 1.37 in ratio, where the model's smooth
+   taps give 1.23 and 1.19), and at slow_hot 0.1827, 0.2553 and 0.3229 at
+   codes 11, 12 and 13 (1.40 and 1.26). tap3 moves by 0.17 ns from code 19
+   to 20 at typ against about 0.10 ns a code on average. The DAC's DC
+   current is even (5.28 to 5.31 nA a code at typ from code 4 to 31, read
+   in the diode at ``xosc_nbias`` on the extracted core), and the running-ring
+   bisection of earlier runs gave even steps (0.2092, 0.2662 and 0.3224 at
+   typ). By an estimate from the device sizes, the starving mirror's node
+   nbias carries about 1 pF of long-device gates on a diode of about 140
+   kohm, a time constant near the conversion's length, and the extraction
+   couples ibias into the DAC's drain node dac1 by 37 fF, so the bias in the
+   first periods after enable could depend on which bits are on; this was
+   not traced. Not fixed: a bypass capacitor on nbias, with the layout
+   redrawn, would be the next step.
 
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The
@@ -576,7 +595,8 @@ Late decisions lost at ck_int
 
 Unequal time comparators
    The two time comparators differ by up to 150 ps in aperture. The model
-   carries one aperture a side, from the G3 band edges bisected on each side.
+   carries one aperture a side, from the G3 band edges bisected on each side
+   in conversion runs at the code that its first fit chooses.
 
 Slow time comparator at the slow corners (open)
    At slow_hot outp rises to about 0.6 V by the strobe, and the time
@@ -592,7 +612,7 @@ Flag fraction collapses at fast_cold at high codes
    code 31. The procedure steps up from code 0 and stops at the first code
    that reaches one half.
 
-Procedure's code misses the threshold at two corners (open)
+Procedure's code misses the threshold at two corners (fixed)
    With the code chosen by the tester procedure on the model, the trim bench
    found the extracted core's threshold inside 3/16 to 3/8 with both
    neighbours at typ (0.2092, 0.2662 and 0.3224 of FS at code 19, model
@@ -609,4 +629,27 @@ Procedure's code misses the threshold at two corners (open)
    the first 10 to 20 periods after enable, so the two regimes differ. In
    the mismatch samples the model's threshold is 5.6 to 30% under the
    core's, and the upper neighbour passes 3/8 in five of ten samples.
+
+   The cause was the two benches' reading of the band, not the taps. The
+   trim bench read each level twice in a row with the ring running on and
+   took it when both reads agreed; a time comparator that resolved after
+   ck_int then showed the previous period's digit, which was the same
+   side, so late decisions counted as read and the band came out narrow
+   (at slow_hot code 13 a decision 7 ps before the strobe read as 00 and
+   one 30 ps before it as read, an aperture of about -0.02 ns). The model
+   bench bisected its aperture at code 16 after a period decided plainly on
+   the other side by 1/64 of full scale, and measured it through the fitted
+   law, which is 110 to 170 ps rms off at the slow corners and at code 16
+   sat at a band several times wider than 1/4 at fast_cold. Both benches now
+   read the band in the same way, through ``siltrimsar/conversion.py``:
+   each run starts the ring afresh and runs one conversion's periods with
+   the select that the logic sets (G1 in periods 2 to 5, G2 in 6 to 8, G3 in
+   9 to 11), and the G3 periods read the two edges in turn, so a held digit
+   shows the other side and reads as inside. The model takes its apertures
+   from decision times less strobe times at the band edges of the code that
+   a first model (no aperture) chooses, and adds that code's taps and lags
+   from the same runs. In ``signoff sim`` runs of the trim bench on the
+   working tree of 2026-12-25 the model's threshold lay within 0.24% of the
+   core's at typ, 1.2% at slow_hot, 1.5% at fast_cold and 14.6% at
+   slow_cold, and 0.2 to 9.6% in the samples.
 

@@ -218,15 +218,15 @@ corner (the run of 160c542 before it gave the same figures):
 | comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
 
 The trim bench fits the model in its own run folder, takes the procedure's
-code, and bisects the extracted core's 00 band at that code and both
-neighbours. In the same CI run the core's threshold at the procedure's code
-was within 0.47% of the model's at typ and 6.7% at slow_cold, but 36% below
-it at slow_hot and 23% above it at fast_cold, and 5.6 to 30% above it in
-nine of the ten mismatch samples. The model reads the taps and decisions in
-the periods of a conversion after a fresh start of the ring, while the trim
-bench bisects the band with the ring running on after its warm-up, and at
-the slow corners the time comparators resolve late enough to race ck_int
-(doc/failures.rst).
+code, and bisects the extracted core's 00 band at code 0, at that code and at
+both neighbours. The model and trim benches read the core in the same way
+(`siltrimsar/conversion.py`): every run starts the ring afresh and runs one
+conversion's periods with the select that the logic sets (G1 in periods 2 to
+5, G2 in 6 to 8, G3 in 9 to 11), and the band is read in the G3 periods, the
+two edges in turn. In the CI run of 9e66fdc, before this, the trim bench read
+the band with the ring running on and the model took its apertures from a
+bisection through the fitted law; the two then differed by 23 to 36% at
+slow_hot and fast_cold (doc/failures.rst).
 
 ### Logic
 
