@@ -29,6 +29,8 @@ RING_WIRE = "0.5f"
 BIAS_N = (1.0, 30.0)
 FEED_N = (1.0, 30.0)
 BIAS_P = (2.0, 22.8)
+# decoupling cap on the starving mirror's gate line
+NBIAS_CAP = (30.0, 30.0)
 
 # trim DAC
 UNIT = (0.5, 1.0)
@@ -155,6 +157,10 @@ def bias():
     lines += ["", "* starving mirrors for the ring"]
     lines.append(nmos("Nbias", "nbias", "nbias", "vss", BIAS_N, "long, for matching at a low current density"))
     lines.append(nmos("Nfeed", "pbias", "nbias", "vss", FEED_N, "copy of the diode"))
+    for half in ("a", "b"):
+        lines.append(f"XCnb{half} nbias vss cap_cmim w={NBIAS_CAP[0]:g}u l={NBIAS_CAP[1]:g}u"
+                     + (" ; two of about 1.4 pF: hold nbias through the ring's kicks after enable, "
+                        "which moved the trim steps" if half == "a" else ""))
     lines.append(pmos("Pbias", "pbias", "pbias", "vdd", BIAS_P, "long for matching"))
     return lines
 

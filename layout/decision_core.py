@@ -774,6 +774,8 @@ def main():
         build_row(layout, row)
         rows.append(row)
     rows.insert(0, resistor_row(layout, [f"osc.ref.Rref{k}" for k in range(4)], 8))
+    # the starving mirror's decoupling cap at the bottom, below the bias arrays
+    rows.insert(1, capacitor_row(layout, ["osc.Cnba", "osc.Cnbb"]))
     # Stack the coupling caps on the axis, the second one reversed, so every xp landing sits
     # left of the axis and every xn landing right of it.
     rows.append(capacitor_row(layout, ["cmp.CC1"]))
