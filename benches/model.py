@@ -27,6 +27,8 @@ NEAREST = 1 / 4096
 # the aperture's edges are bisected to 2% of the edge level, about 0.02 tau
 # of decision time
 EDGE_RESOLUTION = 0.02
+# rounds of reading the apertures at the model's chosen code
+EDGE_ROUNDS = 3
 
 # model runs
 RAMP_HITS = 32
@@ -395,8 +397,8 @@ def main():
     say(f"fit at code {SWEEP_CODE}: floor {law.floor:.3f} ns, tau {law.tau:.3f} ns, knee {law.knee * 1e3:.2f} mV, "
         f"offset {offset * 1e6:+.1f} uV, residual {rms * 1e3:.1f} ps rms")
     # Taps and lags at the tap codes, from levels aimed at their strobes;
-    # then the apertures from the band edges at the code that a first model
-    # chooses, whose runs add that code's taps and lags, and the model again.
+    # then the apertures from the band edges at the code that the model
+    # chooses, whose runs add that code's taps and lags.
     found = taps(core, scale, law, offset, (0.0, 0.0))
     base = characterise.ringosc_base(ROOT / "cells" / "ringosc.py")
 
@@ -405,18 +407,27 @@ def main():
                             offset=offset, decision=law, aperture=apertures,
                             taps=timing(found, law, offset, base))
 
-    first = model.Converter(corner_with((0.0, 0.0)))
-    guess_code = procedure.Trim(lambda other: first.flags(other, TRIM_COUNT)).choose()
-    guess = first.threshold(guess_code) * first.last_scale
-    say(f"first model, with no aperture, chose code {guess_code}; band edges expected "
-        f"{guess * 1e3:.4f} mV from the offset")
-    apertures, found[guess_code] = edges(core, guess_code, scale, law, offset, min(guess, scale / 2))
-    corner = corner_with(apertures)
-
-    # model: trim, then the rows at the chosen code
-    converter = model.Converter(corner)
-    search = procedure.Trim(lambda code: converter.flags(code, TRIM_COUNT))
-    code = search.choose()
+    # The aperture is read at the band edges of the code that the model
+    # chooses, and the code chosen again, until the model chooses a code
+    # whose edges it has read; the first model has no aperture.
+    apertures, measured = (0.0, 0.0), []
+    for _ in range(EDGE_ROUNDS):
+        converter = model.Converter(corner_with(apertures))
+        search = procedure.Trim(lambda other: converter.flags(other, TRIM_COUNT))
+        code = search.choose()
+        if code in measured:
+            break
+        guess = converter.threshold(code) * converter.last_scale
+        say(f"model with apertures {apertures[0] * 1e3:+.1f} and {apertures[1] * 1e3:+.1f} ps chose code {code}; "
+            f"band edges expected {guess * 1e3:.4f} mV from the offset")
+        apertures, found[code] = edges(core, code, scale, law, offset, min(guess, scale / 2))
+        measured.append(code)
+    else:
+        converter = model.Converter(corner_with(apertures))
+        search = procedure.Trim(lambda other: converter.flags(other, TRIM_COUNT))
+        code = search.choose()
+    corner = converter.corner
+    say(f"band edges read at codes {', '.join(map(str, measured))}")
     say("flag fractions by code: " + ", ".join(f"{other} {fraction:.3f}"
                                                for other, fraction in sorted(search.fractions.items())))
     say(f"procedure chose code {code}; thresholds " + ", ".join(

@@ -187,10 +187,15 @@ the matching row stands in ``signoff/pending``.
      - The trim bench stopped on its input ramp and resolved the band to
        only 0.02 or 0.03 of FS.
      - serious
-     - Both band edges are bisected on DC inputs to 0.005 of FS, each search
-       centred on the run's own offset, with the resolution printed.
+     - Both band edges are bisected on DC levels of the core's input to
+       0.005 of FS, read in the G3 periods of runs of one conversion's
+       periods after a fresh ring start, the two edges in turn so that a
+       late time comparator's held digit reads as inside; the search is
+       centred on the model's offset at code 0 and on code 0's band after
+       it, with the resolution printed.
      - trim bench at every corner and sample; ``tests/test_trim.py``
-       recovers a band of known width centred off zero.
+       recovers a band of known width centred off zero, also from a core
+       that holds its last digit inside the band.
    * - C4
      - Single-finger bias diodes gave the ring a delay sigma of 16 to 28%,
        and mismatch sample 2 had every G1 and G2 stage at 00.

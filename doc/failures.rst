@@ -571,23 +571,27 @@ Decision time moves with the trim code and after enable
    fresh start (G1 in periods 2 to 5, G2 in 6 to 8, G3 in 9 to 11), and the
    law after 8 warm-up periods in G3.
 
-Trim steps uneven in a conversion's G3 periods (open)
-   Read in a conversion's G3 periods, the extracted core's band grows
+Trim steps uneven in a conversion's G3 periods (fixed)
+   Read in a conversion's G3 periods, the extracted core's band grew
    unevenly with the code: at typ 0.2163, 0.2658 and 0.3648 of FS at codes
    18, 19 and 20 (steps of 1.23 and 1.37 in ratio, where the model's smooth
    taps give 1.23 and 1.19), and at slow_hot 0.1827, 0.2553 and 0.3229 at
-   codes 11, 12 and 13 (1.40 and 1.26). tap3 moves by 0.17 ns from code 19
-   to 20 at typ against about 0.10 ns a code on average. The DAC's DC
-   current is even (5.28 to 5.31 nA a code at typ from code 4 to 31, read
-   in the diode at ``xosc_nbias`` on the extracted core), and the running-ring
-   bisection of earlier runs gave even steps (0.2092, 0.2662 and 0.3224 at
-   typ). By an estimate from the device sizes, the starving mirror's node
-   nbias carries about 1 pF of long-device gates on a diode of about 140
-   kohm, a time constant near the conversion's length, and the extraction
-   couples ibias into the DAC's drain node dac1 by 37 fF, so the bias in the
-   first periods after enable could depend on which bits are on; this was
-   not traced. Not fixed: a bypass capacitor on nbias, with the layout
-   redrawn, would be the next step.
+   codes 11, 12 and 13 (1.40 and 1.26), which put a neighbour of the
+   procedure's code under 3/16 at slow_hot and in mismatch sample 8. The
+   DAC's DC current is even (5.28 to 5.31 nA a code at typ from code 4 to
+   31, read in the diode at ``xosc_nbias`` on the extracted core), and the
+   running-ring bisection of earlier runs gave even steps (0.2092, 0.2662
+   and 0.3224 at typ). In one conversion run a code, tap3 in the G3 periods
+   at typ moved by 0.217 ns from code 11 to 12 and by 0.111 and 0.167 ns
+   from 18 to 19 to 20, and the taps drifted later over the periods at odd
+   codes and earlier at even ones: the ring's edges kick the starving
+   mirror's gate line nbias after enable, and how far it has recovered by
+   G3 depends on which DAC bits are on. With an ideal capacitor added on
+   nbias in a copy of the extracted netlist the same steps were 0.175,
+   0.110 and 0.131 ns at 1 pF and 0.145, 0.103 and 0.107 ns at 5 pF. The
+   core now has two 30 by 30 um cap_cmim on nbias, about 2.8 pF, drawn in a
+   row of their own below the bias arrays (cell 32,684 um2 against
+   28,526), and on its extraction the steps are 0.146, 0.107 and 0.108 ns.
 
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The

@@ -158,8 +158,9 @@ seven corners on 2026-12-24.
 ![Decision core layout](doc/decision_core_layout.png)
 
 `layout/decision_core.py` places the kit's PCells one at a time and draws
-the wires of the decision core (`make layout`). The cell is 28,526 um² in
-the sign-off run named below. The ring is folded as stages 0, 6, 1, 5, 2, 4
+the wires of the decision core (`make layout`). The cell is 32,684 um² in
+the sign-off run named below, 2.8 pF of it the two MIM caps on the ring's
+bias line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
 and 3 in two facing rows, so every stage, the return to stage 0 included,
 drives a wire of the same length, and every ring node carries the same
 sense or dummy inverter. The comparator's input pair is common-centroid with
