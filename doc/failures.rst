@@ -593,6 +593,19 @@ Trim steps uneven in a conversion's G3 periods (fixed)
    row of their own below the bias arrays (cell 32,684 um2 against
    28,526), and on its extraction the steps are 0.146, 0.107 and 0.108 ns.
 
+Model's aperture read far from the code it chose (fixed)
+   The model first read its apertures at the band edges of the code that a
+   model with no aperture chooses. At the slow corners the aperture is
+   about -0.5 ns, so that first choice lay three to four codes from the
+   final one (15 against 11 at slow_hot, 21 against 17 at slow_cold, with
+   the nbias caps drawn), where the band is twice as wide, and the model
+   came out 23% and 16% above the core. The model bench now reads the band
+   edges at each code that the model chooses, with the apertures and the
+   taps of the codes read so far, until it chooses a code it has read, at
+   most three times. In ``signoff sim`` runs of the trim bench on
+   2026-12-25 it read codes 15, 11 and 12 at slow_hot and 21, 17 and 18 at
+   slow_cold, and agreed with the core within 1.2% and 0.25% there.
+
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The
    model bench pauses at the fall of ckc.

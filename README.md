@@ -224,7 +224,9 @@ both neighbours. The model and trim benches read the core in the same way
 (`siltrimsar/conversion.py`): every run starts the ring afresh and runs one
 conversion's periods with the select that the logic sets (G1 in periods 2 to
 5, G2 in 6 to 8, G3 in 9 to 11), and the band is read in the G3 periods, the
-two edges in turn. In the CI run of 9e66fdc, before this, the trim bench read
+two edges in turn. The model reads its apertures, and that code's taps,
+at the band edges of each code that it chooses until it chooses one it has
+read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (doc/failures.rst).
