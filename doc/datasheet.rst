@@ -101,144 +101,144 @@ corner.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.504
-     - 0.502
-     - 0.503
-     - 0.533
-     - extracted, CI of 9e66fdc
+     - 0.481
+     - 0.490
+     - 0.505
+     - 0.490
+     - extracted, CI of 0942c5b
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.521, 0.516, 0.748
+     - 0.011, 0.508, 0.733
      -
      -
      -
-     - extracted, CI of 9e66fdc
+     - extracted, CI of 0942c5b
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 357.7
-     - 245.3
-     - 286.4
-     - 407.9
-     - extracted, CI of 9e66fdc
+     - 362.2
+     - 252.2
+     - 289.7
+     - 411.8
+     - extracted, CI of 0942c5b
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.504
-     - -0.502
-     - -0.503
-     - -0.467
-     - extracted, CI of 9e66fdc
+     - -0.481
+     - -0.490
+     - -0.495
+     - -0.490
+     - extracted, CI of 0942c5b
    * - Trim code of the codes bench, from the procedure
      -
-     - 19
-     - 20
-     - 13
-     - 6
-     - model on the extracted core, CI of 9e66fdc
+     - 18
+     - 18
+     - 12
+     - 5
+     - model on the extracted core, CI of 0942c5b
    * - Analog power over the code inputs (uW)
      -
      - 17.9
      - 14.5
      - 14.7
      - 22.3
-     - extracted, CI of 9e66fdc
+     - extracted, CI of 0942c5b
    * - Logic power, routed (uW)
      -
      - 36.0
      -
      -
      -
-     - ``make flow`` at 2a0da18, in the same CI run
+     - ``make flow`` inside the CI of 0942c5b
    * - Power, analog plus logic (uW)
      - 60 at typ
      - 54.0
      -
      -
      -
-     - sum of the two rows above, CI of 9e66fdc
+     - sum of the two rows above, CI of 0942c5b
    * - Oscillator start-up (periods)
      - 1
+     - 0.79
      - 0.78
-     - 0.77
-     - 0.77
      - 0.78
-     - extracted, CI of 9e66fdc
+     - 0.78
+     - extracted, CI of 0942c5b
    * - Reference start-up, 1 us ramp (us)
      - 20
      - 0.19
      - 0.15
-     - 0.20
      - 0.19
-     - schematic reference, CI of 9e66fdc
+     - 0.18
+     - schematic reference, CI of 0942c5b
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
      - 76.9
      - 83.2
      - 83.6
-     - schematic reference, CI of 9e66fdc
+     - schematic reference, CI of 0942c5b
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.209, 0.266, 0.322
-     - 0.205, 0.244, 0.284
-     - 0.159, 0.199, 0.234 (missed)
-     - 0.283, 0.346, 0.442 (missed)
-     - extracted, code from the model, CI of 9e66fdc
+     - 0.202, 0.239, 0.293
+     - 0.208, 0.248, 0.303
+     - 0.204, 0.265, 0.340
+     - 0.220, 0.291, 0.357
+     - extracted, code from the model, CI of 0942c5b
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.208 to 0.434 (missed in five)
+     - 0.198 to 0.353
      -
      -
      -
-     - extracted, code from the model, CI of 9e66fdc
+     - extracted, code from the model, CI of 0942c5b
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 0.47
-     - 6.67
-     - 36.2
-     - 23.0
-     - model and extracted, CI of 9e66fdc
+     - 1.83
+     - 0.25
+     - 1.18
+     - 1.94
+     - model and extracted, CI of 0942c5b
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0
-     - 0
-     - 0.005
-     - 0.057
-     - extracted, CI of 9e66fdc
+     - 0.001
+     - 0.002
+     - 0.007
+     - 0.062
+     - extracted, CI of 0942c5b
    * - DNL (LSB)
      - 0.7
-     - 0.19
-     - 0.25
-     - 0.25
-     - 0.19
-     - model, CI of 9e66fdc
+     - 0.28
+     - 0.22
+     - 0.28
+     - 0.22
+     - model, CI of 0942c5b
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
      - 0
-     - model, CI of 9e66fdc
+     - model, CI of 0942c5b
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
      - 61.2
-     - 61.1
-     - 60.8
+     - 61.2
+     - 60.9
      - 61.3
-     - model, CI of 9e66fdc
+     - model, CI of 0942c5b
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
-     - 9.50
-     - 9.54
-     - 9.50
+     - 9.51
      - 9.53
-     - model, CI of 9e66fdc
+     - 9.47
+     - 9.51
+     - model, CI of 0942c5b
    * - Trim code from the procedure
      - 2 to 29
-     - 19
-     - 20
-     - 13
-     - 6
-     - model, CI of 9e66fdc
+     - 18
+     - 18
+     - 12
+     - 5
+     - model, CI of 0942c5b
 
 Curves
 ------
@@ -256,7 +256,7 @@ Curves
    :width: 70%
 
 ``doc/plots.py`` draws these from the model bench's fits in the clean-clone
-CI of 9e66fdc (``make plots``). The comparator noise in the model is an estimate from
+CI of 0942c5b (``make plots``). The comparator noise in the model is an estimate from
 .noise and kT/C, because ngspice has no periodic noise analysis.
 
 Known limits
@@ -265,15 +265,12 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- With the procedure's code, the G3 threshold's lower neighbour falls to
-  0.159 of FS at slow_hot and the upper one rises to 0.442 at fast_cold,
-  and in five of ten mismatch samples the upper neighbour passes 3/8. The
-  model, fitted in a conversion's periods after a fresh ring start, differs
-  there from the core bisected with the ring running on by 23 to 36% at
-  those corners and 5.6 to 30% in the samples. One trim step moves the
-  threshold by 0.15 to 0.29 tau against the 0.1 tau that the trim window
-  needs.
-- The ring period at code 0 is 48 ns at slow_cold and 44 ns at slow_hot
+- The threshold at the procedure's code and both neighbours lies in 3/16
+  to 3/8 at every corner and sample, but one trim step moves it by 0.17 to
+  0.28 tau against the 0.1 tau that the trim window asks for; it holds
+  because the model agrees with the core within 2.6% at the procedure's
+  code. A model 10% off would put a neighbour outside again.
+- The ring period at code 0 is 47 ns at slow_cold and 44 ns at slow_hot
   against its 40 ns budget, and tap1 at code 31 comes before the
   comparator's full-scale decision at fast_cold. The codes in use run
   faster.

@@ -160,11 +160,11 @@ the matching row stands in ``signoff/pending``.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
        and G2 shares tap3. On the extracted core with the base current of
-       32 units, tap1 clears the comparator's decision time at full scale
-       at code 31, its fastest, by 0.47 ns at typ, 1.59 ns at slow_cold and
-       0.70 ns at slow_hot, but at fast_cold it comes 0.51 ns early. There
-       the trim bench chooses code 5, and tap1 at code 0 clears it by
-       2.7 ns. The fast_cold margin at code 31 is open
+       32 units and its two nbias caps, tap1 clears the comparator's
+       decision time at full scale at code 31, its fastest, by 0.42 ns at
+       typ, 1.50 ns at slow_cold and 0.64 ns at slow_hot, but at fast_cold
+       it comes 0.56 ns early. There the procedure chooses code 5, and tap1
+       at code 0 clears it by 2.4 ns. The fast_cold margin at code 31 is open
        (``benches/core_timing.sp``, ``make blocks``).
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
        alpha VREF and the margin of each tap (``make blocks``, four corners
@@ -215,8 +215,9 @@ the matching row stands in ``signoff/pending``.
        slow_hot chose code 0. At 36 units the extracted core chose code 1 at
        fast_cold, because its comparator slowed more than its ring.
      - trim bench prints the procedure's code at every corner and sample
-       (19, 18, 13 and 6 at the corners, 15 to 23 in the samples, all in 2
-       to 29). The window sum is redone below the table.
+       (18, 18, 12 and 5 at the corners, 16 to 23 in the samples, all in 2
+       to 29, clean-clone CI of 0942c5b). The window sum is redone below the
+       table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -268,18 +269,17 @@ Trim window with the measured step
 The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
 codes in tau is the logarithm of their thresholds' ratio. On the extracted
-core with the base current of 32 units (trim bench at commit 9a96730's
-layout, one run at each corner and ten samples at typ) the neighbours were
-0.2211, 0.2575 and 0.3358 of FS at typ (codes 18 to 20), steps of 0.15 and
-0.27 tau; 0.2048, 0.2500 and 0.2800 at slow_cold, 0.20 and 0.11 tau;
-0.2000, 0.2496 and 0.2830 at slow_hot, 0.22 and 0.13 tau; and 0.2108,
-0.2830 and 0.3353 at fast_cold (codes 4 to 6), 0.29 and 0.17 tau, the
-largest because fast_cold trims nearest code 0, where one unit is the
-largest share of the current. Each threshold is bisected to 0.005 of FS,
-0.02 tau of the step. Half a step of quantization and one step of procedure
-tolerance take up to 0.4 tau, so the 0.1 tau step that R2 asks for is not
-met, and the window has no room left for the model's error. In two of the
-ten mismatch samples the lower neighbour already falls below 3/16 (0.1798
-and 0.1843 of FS), which ``signoff/pending`` lists. A finer step at the same
-span needs more trim bits than the specification's five, and a smaller unit
-would narrow the span that fast_cold needs.
+core with its two nbias caps (trim bench, ``signoff sim`` on 2026-12-25, one
+run at each corner and ten samples at typ, the band read in conversion runs)
+the neighbours were 0.2024, 0.2393 and 0.2925 of FS at typ (codes 17 to 19),
+steps of 0.17 and 0.20 tau; 0.2084, 0.2481 and 0.3030 at slow_cold, 0.17 and
+0.20 tau; 0.2044, 0.2650 and 0.3403 at slow_hot, 0.26 and 0.25 tau; and
+0.2203, 0.2905 and 0.3565 at fast_cold (codes 4 to 6), 0.28 and 0.20 tau.
+Each threshold is bisected to 0.005 of FS, 0.02 tau of the step. The 0.1 tau
+step that R2 asks for is not met. All three values lie in 3/16 to 3/8 at
+every corner and in every sample (0.1981 to 0.3527 of FS) only because the
+model now agrees with the core within 0 to 2.6% at the procedure's code,
+so the chosen code lies within about half a step of 1/4 and one step either side still fits the window.
+A model error of 10% would again put a neighbour outside. A finer step at
+the same span needs more trim bits than the specification's five, and a
+smaller unit would narrow the span that fast_cold needs.

@@ -668,5 +668,10 @@ Procedure's code misses the threshold at two corners (fixed)
    from the same runs. In ``signoff sim`` runs of the trim bench on the
    working tree of 2026-12-25 the model's threshold lay within 0.24% of the
    core's at typ, 1.2% at slow_hot, 1.5% at fast_cold and 14.6% at
-   slow_cold, and 0.2 to 9.6% in the samples.
+   slow_cold, and 0.2 to 9.6% in the samples, and a neighbour still fell
+   under 3/16 at slow_hot and in sample 8, where the core's trim steps were
+   uneven. With the nbias caps and the model's repeated edge reads (the
+   two entries above) the same runs gave the model within 0.25 to 1.94% at
+   the corners and 0 to 2.55% in the samples, and the threshold and both
+   neighbours inside 3/16 to 3/8 everywhere.
 

@@ -57,8 +57,8 @@ The decision core is drawn, and every bench that holds it simulates its
 extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic, and the logic is the RTL, cosimulated with the routed
 clock-to-output delays of its corner. The sign-off figures come from the
-clean-clone run of `bash .ci/run` on 2026-12-25 (commit 9e66fdc, SIGNOFF
-PASS for the decision core and SIGNOFF OPEN for the converter; the codes
+clean-clone run of `bash .ci/run` on 2026-12-25 (commit 0942c5b, SIGNOFF
+PASS for both the decision core and the converter; the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
 `signoff/pending` lists every row that is not met, which CI prints.
@@ -77,31 +77,31 @@ procedure's code and both neighbours.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.504 | | | | | met |
-| static_corners (LSB) | 2 | 0.504 | 0.502 | 0.503 | 0.533 | | met |
-| static_mismatch (LSB) | 2 | | | | | 0.521, 0.516, 0.748 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 357.7 | 245.3 | 286.4 | 407.9 | 353.2, 340.8, 365.4 | met |
-| power, analog plus routed logic at typ (uW) | 60 | 53.95 (17.93 + 36.02) | | | | 53.96, 53.46, 54.09 | met |
-| analog power over the code inputs (uW) | | 17.93 | 14.48 | 14.68 | 22.28 | 17.94, 17.44, 18.07 | |
-| offset after the h0 - h correction, printed only (LSB) | | -0.504 | -0.502 | -0.503 | -0.467 | 1.479, 0.484, -0.748 | |
-| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.75, 0.75, -0.5 | |
-| codes bench trim code, from the procedure | | 19 | 20 | 13 | 6 | 19, 22, 21 | |
-| comparisons per conversion, all 24 inputs | | 9.75 | 9.88 | 9.75 | 9.50 | 9.75, 9.33, 9.75 | |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.78 | 0.77 | 0.77 | 0.78 | | met on the extracted core |
-| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.19 | | met |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.481 | | | | | met |
+| static_corners (LSB) | 2 | 0.481 | 0.490 | 0.505 | 0.490 | | met |
+| static_mismatch (LSB) | 2 | | | | | 0.011, 0.508, 0.733 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 362.2 | 252.2 | 289.7 | 411.8 | 350.7, 349.1, 363.3 | met |
+| power, analog plus routed logic at typ (uW) | 60 | 53.96 (17.94 + 36.02) | | | | 53.89, 53.91, 54.00 | met |
+| analog power over the code inputs (uW) | | 17.94 | 14.46 | 14.68 | 22.33 | 17.87, 17.89, 17.98 | |
+| offset after the h0 - h correction, printed only (LSB) | | -0.481 | -0.490 | -0.495 | -0.490 | -1.011, 1.492, -1.267 | |
+| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | -0.75, 1.75, -1.0 | |
+| codes bench trim code, from the procedure | | 18 | 18 | 12 | 5 | 19, 18, 20 | |
+| comparisons per conversion, all 24 inputs | | 9.88 | 9.88 | 9.75 | 9.50 | 9.88, 9.75, 9.83 | |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.79 | 0.78 | 0.78 | 0.78 | | met on the extracted core |
+| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.19 | 0.18 | | met |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.209, 0.266, 0.322 | 0.205, 0.244, 0.284 | 0.159, 0.199, 0.234 | 0.283, 0.346, 0.442 | ten samples 0.208 to 0.434 | missed at slow_hot and fast_cold, and in samples 1, 2, 7, 8 and 10 |
-| trim code from the procedure | 2 to 29 | 19 | 20 | 13 | 6 | 16 to 24 | met |
-| model_agreement, model against core at that code (%) | 15 at typ | 0.47 | 6.67 | 36.19 | 23.03 | 5.6 to 29.7 | met |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0 | 0 | 0.005 | 0.057 | 0 to 0.005 | |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.202, 0.239, 0.293 | 0.208, 0.248, 0.303 | 0.204, 0.265, 0.340 | 0.220, 0.291, 0.357 | ten samples 0.198 to 0.353 | met |
+| trim code from the procedure | 2 to 29 | 18 | 18 | 12 | 5 | 16 to 23 | met |
+| model_agreement, model against core at that code (%) | 15 at typ | 1.83 | 0.25 | 1.18 | 1.94 | 0 to 2.55 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.001 | 0.002 | 0.007 | 0.062 | 0 to 0.004 | |
 | alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
 | logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | met |
 | flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.151 | | | | | met |
 
 An input at a code centre sits about half an LSB from a transition once the
 offset is removed, so an ideal quantizer's code error there is 0.5 LSB, and
-the rows at the procedure's code read 0.50 to 0.75. The threshold rows fail
-where the model and the core disagree (the Model section below). The
+the rows at the procedure's code read 0.48 to 0.73 (0.011 in sample 1,
+whose corrected offset lands near a whole LSB). The
 reference settles before the supply reaches 90% on the 100 us ramp, so
 reference_delay_us is 0 there at every corner. The planted faults are all
 caught: the ring's enable gating of the wrong polarity fails
@@ -112,7 +112,7 @@ decision core's own configuration gave SIGNOFF PASS: no DRC error, an LVS
 match of the drawn core, and start-up on its extracted netlist within 0.78
 periods. The codes and trim benches draw the same chips for each seed (both
 print one comparator device's threshold shift, core_delvto_mv, which is
-5.73, -0.05 and -2.27 mV in codes samples 1 to 3).
+-0.456, -0.761 and 0.122 mV in samples 1 to 3 in both benches).
 
 ### Block figures
 
@@ -125,28 +125,29 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 37.3 / 23.1 | 48.1 / 27.9 | 44.1 / 27.4 | 32.7 / 19.9 | core timing bench, extracted core |
-| tap3 after ckc at code 0 / 31 (ns) | | 11.08 / 7.08 | 14.63 / 8.90 | 13.43 / 8.74 | 9.58 / 5.98 | core timing bench, extracted core |
-| tap1 after ckc at code 0 / 31 (ns) | | 9.23 / 5.62 | 12.34 / 7.05 | 11.03 / 6.80 | 7.98 / 4.81 | core timing bench, extracted core |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.16 / 10.12 | 5.46 / 11.72 | 6.09 / 11.11 | 5.32 / 9.42 | core timing bench, extracted core |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.47 | 1.59 | 0.70 | -0.51 (missed) | core timing bench, extracted core |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.98 | | | | core timing bench, extracted core, seeds 1 to 10 |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.17 | | | | core timing bench, extracted core, seeds 1 to 10 |
+| Ring period at code 0 / 31 (ns) | 40 or less | 36.8 / 23.1 | 47.1 / 27.9 | 43.6 / 27.5 | 32.2 / 19.9 | core timing bench, extracted core with the nbias caps |
+| tap3 after ckc at code 0 / 31 (ns) | | 10.96 / 7.11 | 14.35 / 8.93 | 13.34 / 8.81 | 9.45 / 6.00 | core timing bench, extracted core with the nbias caps |
+| tap1 after ckc at code 0 / 31 (ns) | | 8.96 / 5.58 | 11.87 / 6.96 | 10.75 / 6.73 | 7.74 / 4.77 | core timing bench, extracted core with the nbias caps |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.16 / 10.11 | 5.47 / 11.72 | 6.09 / 11.46 | 5.33 / 9.35 | core timing bench, extracted core with the nbias caps |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.42 | 1.50 | 0.64 | -0.56 (missed) | core timing bench, extracted core with the nbias caps |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.98 | | | | core timing bench, extracted core before the nbias caps, seeds 1 to 10 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.17 | | | | core timing bench, extracted core before the nbias caps, seeds 1 to 10 |
 | Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench, schematic ring with the base of 36 units |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
-timing rows come from `make blocks` on 2026-12-24 (`core_timing` in
-`benches/blocks.toml`, one run at each corner) on the extracted core with the
-base current of 32 units, the layout of commit 9a96730. The ten samples at typ
-(seeds 1 to 10) have a mean period of 37.44 ns at code 0. The drawn wiring slows the ring by about a third at
+timing rows at the four corners come from `signoff sim benches/blocks.toml
+core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold` on 2026-12-25, on
+the extracted core with its two nbias caps (commit 9a97d20's layout); the two
+sample rows come from `make blocks` on 2026-12-24 on the layout of commit
+9a96730, before the caps, and were not rerun. The ten samples at typ
+(seeds 1 to 10) had a mean period of 37.44 ns at code 0 then. The drawn wiring slows the ring by about a third at
 code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
-The codes in use are faster: the procedure chooses code 20 at slow_cold and
-13 at slow_hot. At fast_cold the comparator is slower than at typ while the
+The codes in use are faster: the procedure chooses code 18 at slow_cold and
+12 at slow_hot. At fast_cold the comparator is slower than at typ while the
 ring is faster, so tap1 at code 31 comes before the full-scale decision
-there. The procedure chooses code 6 at fast_cold, where the codes rows are
-met.
+there. The procedure chooses code 5 at fast_cold.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -204,18 +205,19 @@ trim code, and alpha from the DAC netlist. The model bench
 (`benches/model.py`) fits all of these on the extracted core at each corner,
 runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. From the model bench of the
-clean-clone `bash .ci/run` of commit 9e66fdc on 2026-12-25, one run at each
-corner (the run of 160c542 before it gave the same figures):
+clean-clone `bash .ci/run` of commit 0942c5b on 2026-12-25, one run at each
+corner:
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| dnl_lsb | 0.7 | 0.19 | 0.25 | 0.25 | 0.19 |
+| dnl_lsb | 0.7 | 0.28 | 0.22 | 0.28 | 0.22 |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| sndr_db, noise an estimate | 55, 57 at typ | 61.22 | 61.14 | 60.82 | 61.31 |
-| mean_cycles | 8.5 (stretch) | 9.50 | 9.54 | 9.50 | 9.53 |
-| procedure's code | 2 to 29 | 19 | 20 | 13 | 6 |
-| model threshold at that code (of FS) | | 0.265 | 0.260 | 0.271 | 0.266 |
-| tau / floor (ns) | | 0.590 / 5.32 | 0.897 / 5.51 | 0.880 / 6.20 | 0.752 / 5.36 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.24 | 61.20 | 60.91 | 61.31 |
+| mean_cycles | 8.5 (stretch) | 9.51 | 9.53 | 9.47 | 9.51 |
+| procedure's code | 2 to 29 | 18 | 18 | 12 | 5 |
+| model threshold at that code (of FS) | | 0.244 | 0.248 | 0.262 | 0.285 |
+| tau / floor (ns) | | 0.589 / 5.32 | 0.896 / 5.52 | 0.880 / 6.21 | 0.750 / 5.36 |
+| apertures of outp / outn after the strobe (ps) | | +10 / -7 | -353 / -343 | -366 / -343 | +207 / +171 |
 | comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
 
 The trim bench fits the model in its own run folder, takes the procedure's
@@ -229,7 +231,10 @@ at the band edges of each code that it chooses until it chooses one it has
 read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
-slow_hot and fast_cold (doc/failures.rst).
+slow_hot and fast_cold (doc/failures.rst). In the CI run of 0942c5b, with the
+core's two nbias caps drawn, they agree within 0.25 to 1.94% at the corners
+and 0 to 2.55% in the ten samples, and the threshold and both neighbours lie
+in 3/16 to 3/8 everywhere (0.198 to 0.357 of FS).
 
 ### Logic
 
@@ -390,27 +395,30 @@ Run the sign-off as CI does:
 
 ## CI times
 
-Times of the clean-clone CI run of commit 9e66fdc on 8 cores, each run from
+Times of the clean-clone CI run of commit 0942c5b on 8 cores, each run from
 its first file to its last, with the runs of each configuration side by
-side. A one-core codes run at typ ran beside it for its first 20 minutes.
+side.
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 48.3 / 50.2 / 48.1 / 49.7 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 49.5 / 47.6 / 48.8 minutes |
-| model fit inside each codes run | 4.0 to 5.3 minutes |
-| trim, each corner and sample, with its model fit | 6.5 to 9.8 minutes, 121 in all |
-| model, each corner | 3.8 to 5.0 minutes, 17.6 in all |
-| start-up, each corner, in each configuration | 1.3 to 5.2 minutes, 23.5 in all |
-| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 8.3 minutes |
-| whole .ci/run | 74.0 minutes, 461 core-minutes of CPU time |
+| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 47.0 / 49.6 / 47.4 / 46.8 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 47.1 / 46.0 / 45.6 minutes |
+| model fit inside each codes run | 4.3 to 8.9 minutes |
+| trim, each corner and sample, with its model fit | 8.8 to 13.6 minutes, 146 in all |
+| model, each corner | 4.7 to 9.6 minutes, 29.8 in all |
+| start-up, each corner, in each configuration | 1.3 to 4.2 minutes, 19.5 in all |
+| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 16.4 minutes |
+| whole .ci/run | 83.4 minutes, 515 core-minutes of CPU time |
 | codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
 
-A later clean-clone run of commit 0d5cedb, which changed documents only,
-took 71.6 minutes and 455 core-minutes and gave the same figures.
+The clean-clone run of commit 9e66fdc, before the band was read in
+conversion runs, took 74.0 minutes and 461 core-minutes: the model fit took
+4.0 to 5.3 minutes and a trim run 6.5 to 9.8. The fit now reads the band
+edges at up to three codes, which takes it to 8.5 to 8.9 minutes at the
+slow corners.
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core. The codes runs are 342 of the 461
+its aim of 12 minutes alone on one core. The codes runs are 330 of the 515
 core-minutes. A 3-conversion codes run at typ, with the ring's earlier base
 of 48 units, took
 110,000 Newton iterations at trtol 1 and 81,000 at xtrtol 3, about 27,000 a
