@@ -606,6 +606,17 @@ Model's aperture read far from the code it chose (fixed)
    2026-12-25 it read codes 15, 11 and 12 at slow_hot and 21, 17 and 18 at
    slow_cold, and agreed with the core within 1.2% and 0.25% there.
 
+Held digit in the untrimmed band (open)
+   Reading the two edges in turn shows a held digit as the other side only
+   when the two levels lie on either side of the band. At code 0 the band
+   is narrower than the bisection's resolution, so both levels can sit on
+   one side: in the slow_hot trim run of the clean-clone CI of 0942c5b,
+   period 10 read -1 at -0.3553 FS and period 11 then read -1 at -0.3525 FS
+   with its decision 85 ps after the strobe, where the aperture is about
+   -0.35 ns. The untrimmed threshold, printed only, can therefore come out
+   narrow by up to the resolution; the bands at the procedure's code and
+   its neighbours, 0.2 to 0.36 of FS wide on each side, are not affected.
+
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The
    model bench pauses at the fall of ckc.
