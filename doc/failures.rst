@@ -615,7 +615,8 @@ Held digit in the untrimmed band (open)
    with its decision 85 ps after the strobe, where the aperture is about
    -0.35 ns. The untrimmed threshold, printed only, can therefore come out
    narrow by up to the resolution; the bands at the procedure's code and
-   its neighbours, 0.2 to 0.36 of FS wide on each side, are not affected.
+   its neighbours, 0.2 to 0.36 of FS wide on each side, are not, as each
+   level there follows one read on the other side of the band.
 
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The
