@@ -272,7 +272,7 @@ def fit(reads, scale):
     return characterise.fit_decision_time([level for level, _ in decided], [t for _, t in decided], max(full))
 
 
-def edges(core, code, scale, law, offset, guess):
+def edges(core, code, scale, offset, guess):
     """Apertures of both time comparators from the G3 band's edges at a code, with that code's reads.
 
     The band, expected guess (V) either side of the offset, is bisected in
@@ -420,7 +420,7 @@ def main():
         guess = converter.threshold(code) * converter.last_scale
         say(f"model with apertures {apertures[0] * 1e3:+.1f} and {apertures[1] * 1e3:+.1f} ps chose code {code}; "
             f"band edges expected {guess * 1e3:.4f} mV from the offset")
-        apertures, found[code] = edges(core, code, scale, law, offset, min(guess, scale / 2))
+        apertures, found[code] = edges(core, code, scale, offset, min(guess, scale / 2))
         measured.append(code)
     else:
         converter = model.Converter(corner_with(apertures))

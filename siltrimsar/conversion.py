@@ -170,9 +170,8 @@ class Ngspice:
 class Core:
     """The decision core read one period at a time; levels are differential volts at the comparator."""
 
-    def __init__(self, env, say=print, steps=LARGEST_STEPS):
+    def __init__(self, env, say=print):
         self.env = env
-        self.steps = steps
         self.say = say
         self.half = env["vdd"] / 2
         self.mark = 0
@@ -269,7 +268,7 @@ class Core:
         timestep too small starts again with the next largest step; the reads
         already taken stand, as each is a whole period.
         """
-        for step in self.steps:
+        for step in LARGEST_STEPS:
             try:
                 self.launch(code, level_of(1), step)
                 found = []
@@ -282,7 +281,7 @@ class Core:
                 self.runs += 1
                 return found
             except RuntimeError as problem:
-                if "too small" not in str(problem) or step == self.steps[-1]:
+                if "too small" not in str(problem) or step == LARGEST_STEPS[-1]:
                     raise
                 self.restarts += 1
                 self.say(f"code {code}: {problem}; starting the run again with a largest step after {step}")
