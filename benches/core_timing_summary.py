@@ -95,7 +95,7 @@ def cell(figures, name):
 
 
 def table(results, corner_runs, sample_runs, failures):
-    lines = ["Decision core timing, schematic, in ns", ""]
+    lines = ["Decision core timing, extracted core, in ns", ""]
     width = max(len(name) for name in FIGURES) + 2
     lines.append("".join(["figure".ljust(width)] + [run.rjust(11) for run in corner_runs]))
     for name in FIGURES:

@@ -181,7 +181,7 @@ the matching row stands in ``signoff/pending``.
        core, so the aim is still missed (see the README's table of CI
        times). Looser truncation
        control was measured and refused where it moved a G3 decision time by
-       more than 0.05 ns or stopped (``doc/failures.rst``).
+       more than 0.05 ns or stopped (Design failures, "Codes run over its time aims").
      - README table of CI times, from the clean-clone run.
    * - C3
      - The trim bench stopped on its input ramp and resolved the band to
@@ -201,9 +201,10 @@ the matching row stands in ``signoff/pending``.
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
      - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 2.0% on the
-       extracted core.
-       Sample 2 was traced to a ring 30% fast (``doc/failures.rst``).
+       The ring period sigma at code 0 over ten samples is 2.44% on the
+       extracted core with its nbias caps (``make blocks`` on 2026-12-25).
+       Sample 2 was traced to a ring 30% fast (Design failures, "One
+       mismatch sample with every G1 and G2 stage at 00").
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
        fixed-seed samples (``make blocks``).
    * - C5

@@ -296,6 +296,34 @@ Codes run over its time aims
    ran through. A conversion costs about 26,000 iterations there, so the
    aim is still missed.
 
+   A third round, on the codes deck of the clean-clone CI of 0942c5b at typ
+   cut to its first three conversions (the offset inputs at code 0, on the
+   extracted core), alone with two other runs on 8 cores: 77,951
+   iterations, 14,273 accepted and 6,849 rejected time points, 261 s, so
+   26,000 iterations and 3.3 ms an iteration. The active part of a
+   conversion, about 400 ns at code 0, takes 10.5 accepted points a
+   nanosecond; the 600 ns between conversions take about 60. A profile of
+   the same run (perf) put 57% of the time in the PSP model's evaluation
+   and 12% more in the mathematical library's power, logarithm and
+   exponential that it calls, 27% in ngspice itself (matrix factor 9%, solve
+   3%). ``.options maxord=3`` and ``itl4=30`` gave the same 77,951
+   iterations and the same points, so the rejected points are truncation
+   rejections and not Newton failures. The macro holds 525 PSP transistors
+   (core 163 after merging fingers, DAC drivers and decoder 186, sampler 80,
+   logic pin buffers 96), each a part of the circuit that the plan names.
+   With 24 conversions a run, 24 x 26,000 iterations at 3.3 ms take 34
+   minutes on one core before the model fit of 4 to 9 minutes, so the seven
+   codes runs need about 270 core-minutes on their own. Meeting 12 minutes
+   would need about 7,000 iterations a conversion, fewer than the 9,000
+   accepted and rejected points it takes now; the points follow the ring,
+   which passes an edge every stage delay (about 2 ns) through the whole
+   conversion, and the comparator's, time comparators', logic's and DAC's
+   events, under a truncation control that must hold the G3 decision times
+   within 0.05 ns, and the conversion's length follows the ring period that the
+   threshold and the DAC's settling set (up to 40 ns in the plan, 11
+   periods). The aim is out of reach with this bench content on this
+   simulator; ci_time stays pending with its measured figure.
+
 Decoder and pin buffers evaluated at every time point
    Every transistor is evaluated at every Newton iteration, and the DAC
    decoder (216 transistors of AND, NOR and inverter cells) and the five
@@ -498,12 +526,17 @@ Ring period over its budget at the slow corners (open)
    comparator's tail current would restore both, and needs the threshold
    recentred at every corner.
 
-Threshold neighbours under 3/16 in two mismatch samples (open)
+Threshold neighbours under 3/16 in two mismatch samples (fixed)
    On the extracted core a trim step is 0.05 of FS at typ, 0.15 to 0.29 tau
    by the ratio of neighbouring thresholds. In samples 3 and 7 the chosen
    code gave 0.2375 and 0.2317 of FS, and its lower neighbour 0.1843 and
    0.1798, under the 3/16 limit. The schematic core, with a step of 0.11 to
-   0.22 tau, kept every neighbour in range.
+   0.22 tau, kept every neighbour in range. With the band read in a
+   conversion's G3 periods, the nbias caps that even out the trim steps and
+   the model's apertures read at the code it chooses (the entries "Trim
+   steps uneven in a conversion's G3 periods" and "Model's aperture read far
+   from the code it chose"), the clean-clone CI of 0942c5b gave every
+   sample's threshold and both neighbours in 0.198 to 0.353 of FS.
 
 Routed logic missed setup at the slow corner
    With ck_int five stage delays after ckc and tap3 at four, tcp and tcn

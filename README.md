@@ -130,8 +130,8 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | tap1 after ckc at code 0 / 31 (ns) | | 8.96 / 5.58 | 11.87 / 6.96 | 10.75 / 6.73 | 7.74 / 4.77 | core timing bench, extracted core with the nbias caps |
 | Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.16 / 10.11 | 5.47 / 11.72 | 6.09 / 11.46 | 5.33 / 9.35 | core timing bench, extracted core with the nbias caps |
 | tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.42 | 1.50 | 0.64 | -0.56 (missed) | core timing bench, extracted core with the nbias caps |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.98 | | | | core timing bench, extracted core before the nbias caps, seeds 1 to 10 |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.17 | | | | core timing bench, extracted core before the nbias caps, seeds 1 to 10 |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
 | Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench, schematic ring with the base of 36 units |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
@@ -139,10 +139,12 @@ The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
 timing rows at the four corners come from `signoff sim benches/blocks.toml
 core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold` on 2026-12-25, on
-the extracted core with its two nbias caps (commit 9a97d20's layout); the two
-sample rows come from `make blocks` on 2026-12-24 on the layout of commit
-9a96730, before the caps, and were not rerun. The ten samples at typ
-(seeds 1 to 10) had a mean period of 37.44 ns at code 0 then. The drawn wiring slows the ring by about a third at
+the extracted core with its two nbias caps (commit 9a97d20's layout), and
+`make blocks` on a clean clone of 5148977 on 2026-12-25 gave the same
+figures at the four corners and the two sample rows. The ten samples at typ
+(seeds 1 to 10) have a mean period of 36.88 ns at code 0, and their least
+tap1 margin at code 31 is 0.31 ns (sample 2); before the caps the same
+samples gave a sigma of 1.98% and a least margin of 0.17 ns. The drawn wiring slows the ring by about a third at
 code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
 The codes in use are faster: the procedure chooses code 18 at slow_cold and
 12 at slow_hot. At fast_cold the comparator is slower than at typ while the
@@ -231,7 +233,7 @@ at the band edges of each code that it chooses until it chooses one it has
 read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
-slow_hot and fast_cold (doc/failures.rst). In the CI run of 0942c5b, with the
+slow_hot and fast_cold (Design failures, "Procedure's code misses the threshold at two corners"). In the CI run of 0942c5b, with the
 core's two nbias caps drawn, they agree within 0.25 to 1.94% at the corners
 and 0 to 2.55% in the ten samples, and the threshold and both neighbours lie
 in 3/16 to 3/8 everywhere (0.198 to 0.357 of FS).
