@@ -181,7 +181,13 @@ the matching row stands in ``signoff/pending``.
        core, so the aim is still missed (see the README's table of CI
        times). Looser truncation
        control was measured and refused where it moved a G3 decision time by
-       more than 0.05 ns or stopped (Design failures, "Codes run over its time aims").
+       more than 0.05 ns or stopped (Design failures, "Codes run over its
+       time aims"). A profile of three conversions at typ puts 69% of the
+       time in the PSP model of the 525 transistors, at 26,000 iterations
+       and 3.3 ms an iteration a conversion, so the 24 conversions of a
+       codes run take about 34 minutes on one core and the seven runs about
+       270 core-minutes before their model fits: the 240 core-minute aim is
+       out of reach with this bench content, and ci_time stays pending.
      - README table of CI times, from the clean-clone run.
    * - C3
      - The trim bench stopped on its input ramp and resolved the band to

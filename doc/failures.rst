@@ -349,6 +349,14 @@ Looser time-step control stopped the codes run
    step of 10 ns. With the 9-stage ring, ``xtrtol=7`` had run through but
    moved a G3 decision time by 0.077 ns, outside the 0.05 ns agreement.
 
+Start-up bench stopped at the crossings (fixed)
+   ``make crossings`` stopped in each of its three start-up runs with an
+   unknown subcircuit biasref. The start-up deck has carried its own copy
+   of the bias reference since the reference start-up and phase margin
+   were added, and the block benches' configuration, unlike the
+   converter's, did not list that cell. It does now, and the start-up runs
+   of ``make crossings`` on 2026-12-25 ran at all three crossings.
+
 Last word of the codes bench never read
    The codes deck stopped at the rising CLK edge after the last conversion,
    before the acquisition in which its word is read, so the measurement

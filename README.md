@@ -58,7 +58,8 @@ extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic, and the logic is the RTL, cosimulated with the routed
 clock-to-output delays of its corner. The sign-off figures come from the
 clean-clone run of `bash .ci/run` on 2026-12-25 (commit 0942c5b, SIGNOFF
-PASS for both the decision core and the converter; the codes
+PASS for both the decision core and the converter, and a second one of
+6d0e372 later that day, SIGNOFF PASS with every figure the same; the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
 `signoff/pending` lists every row that is not met, which CI prints.
@@ -307,22 +308,27 @@ its default 1 ns, which the earlier codes runs carried on every output.
 
 `make crossings` runs each block's shortest bench once, outside CI, with the
 transistors at one extreme and the passives at the other. The figures below
-are from that run on the schematic at commit 07523ca, one run a bench and
-corner, except the sampler and DAC rows, which were rerun after the top-plate
-gate was doubled and the DAC decoder cut. The ring and comparator figures here are block figures, so the trim
-range at the crossings is not shown by them.
+are from that run on a clean clone of 6d0e372 on 2026-12-25 (with the block
+configuration's missing reference cell added, see the failure log's "Start-up
+bench stopped at the crossings"), one run a bench and crossing. The sampler,
+DAC, comparator, time comparator and ring rows simulate the schematic blocks,
+the ring with its estimated wire loads; the start-up row simulates the
+extracted decision core. The ring and comparator figures here are block
+figures, so the trim range at the crossings is not shown by them. Nothing
+here missed its budget.
 
 | Figure | Budget | slow, 0 C, fast passives | slow, 85 C, fast passives | fast, 85 C, 1.08 V, slow passives |
 |---|---|---|---|---|
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -80.2 | -79.3 | -85.8 |
-| DAC MSB settling (ns) | | 7.3 | 5.3 | 4.7 |
-| alpha | | 0.975 | 0.975 | 0.976 |
+| DAC MSB settling (ns) | | 7.3 | 5.2 | 4.7 |
+| alpha | | 0.972 | 0.972 | 0.973 |
 | Comparator decision time at 0.5 mV / tau (ns) | | 6.38 / 0.66 | 6.40 / 0.60 | 7.09 / 0.73 |
 | Time comparator clock to output (ns) | | 0.38 | 0.39 | 0.24 |
-| Ring period at code 0 / 16 / 31 (ns) | 40 or less | 27.6 / 21.5 / 18.5 | 26.4 / 21.2 / 18.5 | 29.3 / 23.7 / 20.9 |
-| tap1 / tap3 after ckc at code 16 (ns) | | 4.87 / 6.11 | 4.70 / 5.99 | 5.34 / 6.66 |
-| Start-up, worst of codes 0 and 31 (periods) | 1 | 0.66 | 0.61 | 0.43 |
-| Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.3 | 0.17 / 82.1 | 0.32 / 90.0 |
+| Ring period at code 0 / 16 / 31, schematic ring (ns) | 40 or less | 30.2 / 22.7 / 19.2 | 28.6 / 22.3 / 19.2 | 31.7 / 25.0 / 21.7 |
+| tap1 / tap3 after ckc at code 16, schematic ring (ns) | | 5.15 / 6.40 | 4.95 / 6.26 | 5.66 / 6.97 |
+| Ring and bias reference while running, code 16 (uW) | | 6.08 | 6.16 | 4.19 |
+| Start-up on the extracted core, worst of codes 0 and 31 (periods) | 1 | 0.80 | 0.80 | 0.77 |
+| Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.1 | 0.17 / 81.9 | 0.32 / 89.8 |
 
 ## Building and testing
 
@@ -397,37 +403,46 @@ Run the sign-off as CI does:
 
 ## CI times
 
-Times of the clean-clone CI run of commit 0942c5b on 8 cores, each run from
-its first file to its last, with the runs of each configuration side by
-side.
+Times of the clean-clone CI run of commit 6d0e372 on 8 cores on
+2026-12-25, each run from its first file to its last, with the runs of each
+configuration side by side. Its figures are those of the run of 0942c5b,
+value for value.
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 47.0 / 49.6 / 47.4 / 46.8 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 47.1 / 46.0 / 45.6 minutes |
-| model fit inside each codes run | 4.3 to 8.9 minutes |
-| trim, each corner and sample, with its model fit | 8.8 to 13.6 minutes, 146 in all |
-| model, each corner | 4.7 to 9.6 minutes, 29.8 in all |
-| start-up, each corner, in each configuration | 1.3 to 4.2 minutes, 19.5 in all |
-| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 16.4 minutes |
-| whole .ci/run | 83.4 minutes, 515 core-minutes of CPU time |
+| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 47.5 / 50.8 / 48.3 / 48.7 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 47.1 / 46.7 / 48.2 minutes |
+| model fit inside each codes run | 5.0 to 10.8 minutes |
+| trim, each corner and sample, with its model fit | 8.8 to 14.4 minutes, 152 in all |
+| model fit inside each trim run | 4.0 to 9.7 minutes |
+| model, each corner | 4.5 to 9.0 minutes, 27.3 in all |
+| start-up, each corner, in each configuration | 1.6 to 4.2 minutes, 20.5 in all |
+| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 14.5 minutes |
+| whole .ci/run | 89.0 minutes, 570 core-minutes of CPU time |
+| the same run of commit 0942c5b | 83.4 minutes, 515 core-minutes |
 | codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
 
 The clean-clone run of commit 9e66fdc, before the band was read in
 conversion runs, took 74.0 minutes and 461 core-minutes: the model fit took
 4.0 to 5.3 minutes and a trim run 6.5 to 9.8. The fit now reads the band
-edges at up to three codes, which takes it to 8.5 to 8.9 minutes at the
-slow corners.
+edges at up to three codes, which takes it to 8.5 to 10.8 minutes at the
+slow corners. The two runs of the same work, 0942c5b and 6d0e372, differ by
+55 core-minutes; runs side by side share the machine's memory bus, so the
+time an iteration takes varies from run to run.
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core. The codes runs are 330 of the 515
-core-minutes. A 3-conversion codes run at typ, with the ring's earlier base
-of 48 units, took
-110,000 Newton iterations at trtol 1 and 81,000 at xtrtol 3, about 27,000 a
-conversion. A conversion runs 11 ring
-periods (a start-up period and 10 comparisons), now of 37 ns at code 0 on the
-extracted core, and its
-time points follow the ring's edges and the comparator's, logic's and DAC's
-events at about 17 accepted points a nanosecond, a third more rejected. The
-failure log records what was measured and refused, among it ``xtrtol=5``,
-which saved 13% but stopped every codes run of one clean-clone run.
+its aim of 12 minutes alone on one core. The codes runs are 337 of the 570
+core-minutes, and their conversions, after the fits, about 280. The first
+three conversions of the typical codes deck of the run of 0942c5b (the
+offset inputs at code 0), rerun alone with two other runs on 8 cores on
+2026-12-25, took 77,951 Newton iterations, 26,000 a conversion, at 3.3 ms an
+iteration: 14,273 accepted and 6,849 rejected time points, 10.5 accepted
+points a nanosecond while the ring runs and about 60 points in all over the
+600 ns between conversions. A profile of the same run puts 69% of the time in the PSP
+model of the macro's 525 transistors and its calls to the mathematical
+library. At that cost the 24 conversions of a codes run take about 34
+minutes on one core before the model fit of 4 to 11 minutes, so the seven
+codes runs alone need more than the whole aim. The failure log ("Codes run over its time
+aims") records what was measured and refused, among it ``xtrtol=5``,
+which saved 13% but stopped every codes run of one clean-clone run, and
+``maxord=3`` and ``itl4=30``, which changed no iteration.
