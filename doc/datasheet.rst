@@ -47,7 +47,8 @@ Operating conditions
 ====================== =============================================
 Supply and reference   1.08 to 1.32 V, VREF equal to VDD
 Temperature            0 to 85 C
-Clock                  1 MHz, high for 250 ns or more (acquisition)
+Clock                  1 MHz, high for 250 ns or more (acquisition),
+                       low for 500 ns or more (conversion)
 Input source           200 ohm, common mode VDD/2
 ====================== =============================================
 
@@ -62,6 +63,16 @@ of the last group returns 00, the word takes the upper code of the
 transition that it sits on and TFLAG is set. A rising CLK always stops the
 ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
+
+From the falling edge of CLK to the rise of DRDY a conversion takes up to
+317 ns at typ, 405 ns at slow_cold, 409 ns at slow_hot and 311 ns at
+fast_cold at the procedure's code, and up to 388, 498, 460 and 338 ns at
+the untrimmed code 0, the slowest ring (extracted core, the codes bench of
+the CIs of 0942c5b and 6d0e372, 24 conversions at each corner with a 750 ns
+low clock; the three mismatch samples at typ took up to 326 ns and 401 ns).
+A clock low for 500 ns, a 50% duty cycle at 1 MHz, therefore holds at the
+four corners and in those samples, with only 2 ns to spare at code 0 at
+slow_cold, where the ring period exceeds its budget (see the known limits).
 
 Trim and test procedure
 -----------------------

@@ -31,7 +31,7 @@ group's 00 band lies.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | supply | Reference, equal to VDD, a separate pin so that its power can be measured |
 | VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
-| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples |
+| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; up to 409 ns at the trimmed code and 498 ns at code 0 in the codes bench) |
 | RST_N | in | Asynchronous reset, active low |
 | TRIM[4:0] | in | Oscillator trim. 0 (00000), the slowest ring and the smallest threshold, is the untrimmed code |
 | DOUT[9:0] | out | Offset binary output word, valid while DRDY is high |
