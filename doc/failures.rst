@@ -298,11 +298,11 @@ Codes run over its time aims
 
    A third round, on the codes deck of the clean-clone CI of 0942c5b at typ
    cut to its first three conversions (the offset inputs at code 0, on the
-   extracted core), alone with two other runs on 8 cores: 77,951
+   extracted core), beside one other run on 8 cores: 77,951
    iterations, 14,273 accepted and 6,849 rejected time points, 261 s, so
    26,000 iterations and 3.3 ms an iteration. The active part of a
    conversion, about 400 ns at code 0, takes 10.5 accepted points a
-   nanosecond; the 600 ns between conversions take about 60. A profile of
+   nanosecond; the 600 ns between conversions take about 60 in all. A profile of
    the same run (perf) put 57% of the time in the PSP model's evaluation
    and 12% more in the mathematical library's power, logarithm and
    exponential that it calls, 27% in ngspice itself (matrix factor 9%, solve
@@ -312,8 +312,8 @@ Codes run over its time aims
    (core 163 after merging fingers, DAC drivers and decoder 186, sampler 80,
    logic pin buffers 96), each a part of the circuit that the plan names.
    With 24 conversions a run, 24 x 26,000 iterations at 3.3 ms take 34
-   minutes on one core before the model fit of 4 to 9 minutes, so the seven
-   codes runs need about 270 core-minutes on their own. Meeting 12 minutes
+   minutes on one core before the model fit of 4 to 11 minutes, so the seven
+   codes runs need 270 core-minutes or more on their own. Meeting 12 minutes
    would need about 7,000 iterations a conversion, fewer than the 9,000
    accepted and rejected points it takes now; the points follow the ring,
    which passes an edge every stage delay (about 2 ns) through the whole

@@ -434,7 +434,7 @@ The whole run is over its aim of 240 core-minutes, and the codes bench over
 its aim of 12 minutes alone on one core. The codes runs are 337 of the 570
 core-minutes, and their conversions, after the fits, about 280. The first
 three conversions of the typical codes deck of the run of 0942c5b (the
-offset inputs at code 0), rerun alone with two other runs on 8 cores on
+offset inputs at code 0), rerun beside one other run on 8 cores on
 2026-12-25, took 77,951 Newton iterations, 26,000 a conversion, at 3.3 ms an
 iteration: 14,273 accepted and 6,849 rejected time points, 10.5 accepted
 points a nanosecond while the ring runs and about 60 points in all over the
