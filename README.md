@@ -133,7 +133,7 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.42 | 1.50 | 0.64 | -0.56 (missed) | core timing bench, extracted core with the nbias caps |
 | Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
 | tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
-| Ring and bias reference while running, code 16 (uW) | | 14.1 | 10.1 | 10.5 | 20.2 | ring bench, schematic ring with the base of 36 units |
+| Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
@@ -326,7 +326,7 @@ here missed its budget.
 | Time comparator clock to output (ns) | | 0.38 | 0.39 | 0.24 |
 | Ring period at code 0 / 16 / 31, schematic ring (ns) | 40 or less | 30.2 / 22.7 / 19.2 | 28.6 / 22.3 / 19.2 | 31.7 / 25.0 / 21.7 |
 | tap1 / tap3 after ckc at code 16, schematic ring (ns) | | 5.15 / 6.40 | 4.95 / 6.26 | 5.66 / 6.97 |
-| Ring and bias reference while running, code 16 (uW) | | 6.08 | 6.16 | 4.19 |
+| Ring and bias reference while running, code 16 (uW) | | 11.9 | 12.6 | 10.4 |
 | Start-up on the extracted core, worst of codes 0 and 31 (periods) | 1 | 0.80 | 0.80 | 0.77 |
 | Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.1 | 0.17 / 81.9 | 0.32 / 89.8 |
 
