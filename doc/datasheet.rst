@@ -95,9 +95,9 @@ read from the flag fractions.
 Results
 -------
 
-Figures come from the runs named in the last column. The clean-clone CI of
-6d0e372 on 2026-12-25 printed every figure of the CI of 0942c5b again, value
-for value. "Extracted" means the
+Figures come from the runs named in the last column. The clean-clone CIs of
+6d0e372 and 89f60c3 on 2026-12-25 printed every figure of the CI of 0942c5b
+again, value for value. "Extracted" means the
 extracted decision core with the schematic sampler and DAC, "model" means
 the Python model fitted by the model bench on the extracted core at that
 corner.

@@ -58,8 +58,9 @@ extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic, and the logic is the RTL, cosimulated with the routed
 clock-to-output delays of its corner. The sign-off figures come from the
 clean-clone run of `bash .ci/run` on 2026-12-25 (commit 0942c5b, SIGNOFF
-PASS for both the decision core and the converter, and a second one of
-6d0e372 later that day, SIGNOFF PASS with every figure the same; the codes
+PASS for both the decision core and the converter, and two more of
+6d0e372 and 89f60c3 later that day, SIGNOFF PASS with every figure the
+same; the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
 `signoff/pending` lists every row that is not met, which CI prints.
@@ -420,15 +421,18 @@ value for value.
 | planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 14.5 minutes |
 | whole .ci/run | 89.0 minutes, 570 core-minutes of CPU time |
 | the same run of commit 0942c5b | 83.4 minutes, 515 core-minutes |
+| the same run of commit 89f60c3, later that day (codes 290, trim 140 core-minutes) | 78.9 minutes, 503 core-minutes |
 | codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
 
 The clean-clone run of commit 9e66fdc, before the band was read in
 conversion runs, took 74.0 minutes and 461 core-minutes: the model fit took
 4.0 to 5.3 minutes and a trim run 6.5 to 9.8. The fit now reads the band
 edges at up to three codes, which takes it to 8.5 to 10.8 minutes at the
-slow corners. The two runs of the same work, 0942c5b and 6d0e372, differ by
-55 core-minutes; runs side by side share the machine's memory bus, so the
-time an iteration takes varies from run to run.
+slow corners. The three runs of the same work, 0942c5b, 6d0e372 and
+89f60c3 (the commits between them change documents and one file that CI
+does not read), printed the same figures and took 503 to 570 core-minutes;
+runs side by side share the machine's memory bus, so the time an iteration
+takes varies from run to run.
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
 its aim of 12 minutes alone on one core. The codes runs are 337 of the 570
