@@ -185,8 +185,9 @@ the matching row stands in ``signoff/pending``.
        time aims"). A profile of three conversions at typ puts 69% of the
        time in the PSP model of the 525 transistors, at 26,000 iterations
        and 3.3 ms an iteration a conversion, so the 24 conversions of a
-       codes run take about 34 minutes on one core and the seven runs about
-       270 core-minutes before their model fits: the 240 core-minute aim is
+       codes run take about 34 minutes on one core, the seven runs about
+       240 core-minutes before their model fits and 270 or more with them:
+       the 240 core-minute aim is
        out of reach with this bench content, and ci_time stays pending.
      - README table of CI times, from the clean-clone run.
    * - C3

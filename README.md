@@ -429,7 +429,8 @@ conversion runs, took 74.0 minutes and 461 core-minutes: the model fit took
 4.0 to 5.3 minutes and a trim run 6.5 to 9.8. The fit now reads the band
 edges at up to three codes, which takes it to 8.5 to 10.8 minutes at the
 slow corners. The three runs of the same work, 0942c5b, 6d0e372 and
-89f60c3 (the commits between them change documents and one file that CI
+89f60c3 (the commits between them drop two unused arguments in the model
+bench and the conversion core, and change documents and one file that CI
 does not read), printed the same figures and took 503 to 570 core-minutes;
 runs side by side share the machine's memory bus, so the time an iteration
 takes varies from run to run.
