@@ -30,6 +30,9 @@ EDGE_RESOLUTION = 0.02
 # rounds of reading the apertures at the model's chosen code
 EDGE_ROUNDS = 3
 
+# conversion periods of G1, G2 and G3
+GROUP_PERIODS = (trim.G1_PERIODS, trim.G2_PERIODS, trim.G3_PERIODS)
+
 # model runs
 RAMP_HITS = 32
 SINE_SAMPLES = 4096
@@ -40,6 +43,14 @@ START = time.monotonic()
 
 def say(text):
     print(f"model {time.monotonic() - START:6.1f} s: {text}", flush=True)
+
+
+def group_of(period):
+    """Group whose stage a conversion period decides, None for the start-up period."""
+    for group, periods in enumerate(GROUP_PERIODS, start=1):
+        if period in periods:
+            return group
+    return None
 
 
 def latch_nodes(netlist):
@@ -279,18 +290,17 @@ def edges(core, code, scale, offset, guess):
     conversion runs whose G3 periods read the two sides in turn, as the
     trim bench reads it. Each side's aperture lies midway between the
     latest decision, after its strobe, that was still read and the earliest
-    that was not. The runs' G1 and G3 reads also give the code's taps and lags.
+    that was not. The runs' reads in each group's periods also give the
+    code's taps and lags.
     """
     lags = {side: ([], []) for side in (1, -1)}
-    early, late = [], []
+    grouped = ([], [], [])
 
     def run(level_of, take):
         def taken(period, level, read):
-            if period in trim.G1_PERIODS:
-                early.append((level, read))
+            grouped[group_of(period) - 1].append((level, read))
             if period not in trim.G3_PERIODS:
                 return
-            late.append((level, read))
             side = 1 if level > -offset else -1
             show(level, read, "edge level")
             if read.side != side:
@@ -307,18 +317,18 @@ def edges(core, code, scale, offset, guess):
         edge = band.edges[side]
         say(f"code {code}: {name} edge {abs(edge.edge + offset) * 1e3:.4f} mV within {edge.width * 1e6:.1f} uV, "
             f"read until {apertures[-1] * 1e3:+.1f} ps after the strobe")
-    return tuple(apertures), (early, late)
+    return tuple(apertures), grouped
 
 
 def taps(core, scale, law, offset, apertures):
     """Strobe delays and decisions at each code, read in one conversion's periods.
 
     Each code starts the ring afresh and runs one conversion: the start-up
-    period, G1 in periods 2 to 5, G2 in 6 to 8 and G3 in 9 to 11. tap1 and the
-    G1 decisions come from periods 2 to 5, tap3 and the G3 decisions from
-    periods 9 to 11, because strobes and decisions drift by tens of ps over
-    the first periods after enable. Each level alternates in side and is
-    chosen to decide near its strobe, as at a band edge.
+    period, G1 in periods 2 to 5, G2 in 6 to 8 and G3 in 9 to 11. Each tap
+    and its group's decisions come from that group's own periods, because
+    strobes and decisions drift by tens of ps over the first periods after
+    enable. Each level alternates in side and is chosen to decide near its
+    strobe, as at a band edge.
     """
     # Levels stay NEAREST of full scale or more from the offset, where an
     # offset error of tens of uV moves both sides' decision times by little.
@@ -330,25 +340,27 @@ def taps(core, scale, law, offset, apertures):
     for code in TAP_CODES:
         strobes = {}
 
+        # aim at the group's own strobe, or at the latest earlier group's
+        # before the group's first period
         def level_of(period):
             side = 1 if period % 2 else -1
-            if period in trim.G3_PERIODS and strobes.get("late"):
-                guess = sum(strobes["late"]) / len(strobes["late"])
-            else:
-                guess = sum(strobes["early"]) / len(strobes["early"]) if strobes.get("early") else None
-            return near(guess, side) if guess is not None else side * WARM_LEVEL * scale - offset
+            group = group_of(period)
+            known = [strobes[other] for other in range(group or 0, 0, -1) if other in strobes]
+            if not known:
+                return side * WARM_LEVEL * scale - offset
+            return near(sum(known[0]) / len(known[0]), side)
 
         def take(period, level, read):
-            strobes.setdefault("early" if period in trim.G1_PERIODS else "late", []).append(read.strobe)
+            strobes.setdefault(group_of(period), []).append(read.strobe)
 
         runs = core.convert(code, level_of, take)
-        early = [(level, read) for period, level, read in runs if period in trim.G1_PERIODS]
-        late = [(level, read) for period, level, read in runs if period in trim.G3_PERIODS]
-        found[code] = (early, late)
-        crossed = sum(1 for _, read in early + late if read.crossed)
-        say(f"code {code:2d}: strobes " + " ".join(f"{read.strobe:.3f}" for _, read in early + late)
+        found[code] = tuple([(level, read) for period, level, read in runs if period in periods]
+                            for periods in GROUP_PERIODS)
+        reads = [read for group in found[code] for _, read in group]
+        crossed = sum(1 for read in reads if read.crossed)
+        say(f"code {code:2d}: strobes " + " ".join(f"{read.strobe:.3f}" for read in reads)
             + ", decisions " + " ".join("unresolved" if read.decided is None else f"{read.decided:.3f}"
-                                        for _, read in early + late)
+                                        for read in reads)
             + (f", {crossed} read on the losing side" if crossed else ""))
     return found
 
@@ -356,19 +368,20 @@ def taps(core, scale, law, offset, apertures):
 def timing(found, law, offset, base):
     """Taps and the comparator's lag over the law at each code."""
     codes = tuple(sorted(found))
-    columns = {name: [] for name in ("tap1", "tap3", "lag1", "lag3")}
+    columns = {f"{name}{group}": [] for name in ("tap", "lag") for group in (1, 2, 3)}
     for code in codes:
-        for group, reads in zip((1, 3), found[code]):
+        for group, reads in enumerate(found[code], start=1):
             decided = [(level, read) for level, read in reads if read.decided is not None]
             if {read.side for _, read in decided} != {1, -1}:
                 raise RuntimeError(f"the G{group} periods at code {code} decided on one side only")
             lag = sum(read.decided - law(level + offset) for level, read in decided) / len(decided)
             columns[f"tap{group}"].append(sum(read.strobe for _, read in reads) / len(reads))
             columns[f"lag{group}"].append(lag)
-        say(f"code {code:2d}: tap1 {columns['tap1'][-1]:.3f} ns, tap3 {columns['tap3'][-1]:.3f} ns, "
-            f"decisions {columns['lag1'][-1] * 1e3:+.0f} ps and {columns['lag3'][-1] * 1e3:+.0f} ps from the law "
-            "in the G1 and G3 periods")
-    return model.Taps(codes, *(tuple(columns[name]) for name in ("tap1", "tap3", "lag1", "lag3")), base=base)
+        say(f"code {code:2d}: tap1 {columns['tap1'][-1]:.3f} ns, tap2 {columns['tap2'][-1]:.3f} ns, "
+            f"tap3 {columns['tap3'][-1]:.3f} ns, decisions " + ", ".join(
+                f"{columns[f'lag{group}'][-1] * 1e3:+.0f} ps" for group in (1, 2, 3))
+            + " from the law in the G1, G2 and G3 periods")
+    return model.Taps(codes, base=base, **{name: tuple(values) for name, values in columns.items()})
 
 
 def main():
@@ -439,6 +452,7 @@ def main():
            "tau_ns": law.tau, "floor_ns": law.floor, "knee_v": law.knee, "offset_v": offset,
            "noise_v": noise_rms, "fractions": {str(other): value for other, value in sorted(search.fractions.items())},
            "thresholds": [converter.threshold(other) for other in range(32)],
+           "group_thresholds": [list(converter.thresholds(other)) for other in range(32)],
            "taps_ns": [list(corner.taps.at(other)) for other in range(32)],
            "model": dataclasses.asdict(corner)}
     (env["run"] / "fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
@@ -451,8 +465,10 @@ def main():
     dnl, missing = converter.linearity(code, RAMP_HITS)
     sndr = converter.sndr_db(code, SINE_SAMPLES)
     cycles = converter.mean_cycles(code, UNIFORM_COUNT)
-    tap1, tap3 = corner.taps.at(code)
-    lag1, lag3 = corner.taps.lags(code)
+    tap1, tap2, tap3 = corner.taps.at(code)
+    lag1, lag2, lag3 = corner.taps.lags(code)
+    thresholds = converter.thresholds(code)
+    margins = converter.margins(code)
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"missing_codes = {missing}")
     print(f"sndr_db = {sndr:.3f}")
@@ -469,10 +485,16 @@ def main():
     print(f"ktc_uv = {converter.ktc * 1e6:.2f}")
     print(f"alpha = {converter.alpha:.5f}")
     print(f"tap1_ns = {tap1:.4f}")
+    print(f"tap2_ns = {tap2:.4f}")
     print(f"tap3_ns = {tap3:.4f}")
     print(f"lag1_ps = {lag1 * 1e3:.1f}")
+    print(f"lag2_ps = {lag2 * 1e3:.1f}")
     print(f"lag3_ps = {lag3 * 1e3:.1f}")
+    for group, value in enumerate(thresholds, start=1):
+        print(f"threshold_g{group}_fs = {value:.4f}")
     print(f"threshold_fs = {converter.threshold(code):.4f}")
+    print(f"tap1_margin_ns = {margins[0]:.4f}")
+    print(f"tap2_margin_ns = {margins[1]:.4f}")
     print(f"tflag_fraction = {search.fractions[code]:.4f}")
     crossed = sum(1 for read in core.reads if read.crossed)
     print(f"crossed_reads = {crossed}")

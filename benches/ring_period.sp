@@ -78,6 +78,7 @@ foreach c 0 1 15 16 17 30 31
     meas tran t_k1 when v(ckc)=$hv rise=4
     meas tran t_s1 when v(strobe)=$hv rise=1 td=t_k1
     meas tran t_ci when v(ck_int)=$hv rise=1 td=t_k1
+    meas tran t_cf when v(ck_int)=$hv fall=1 td=t_k1
     meas tran t_k2 when v(ckc)=$hv rise=1 td=300n
     meas tran t_s2 when v(strobe)=$hv rise=1 td=t_k2
     meas tran t_k3 when v(ckc)=$hv rise=1 td=370n
@@ -86,10 +87,12 @@ foreach c 0 1 15 16 17 30 31
     let d2 = (t_s2 - t_k2)*1e9
     let d3 = (t_s3 - t_k3)*1e9
     let dci = (t_ci - t_k1)*1e9
+    let dcf = (t_cf - t_k1)*1e9
     echo "tap1_ns = $&d1"
     echo "tap2_ns = $&d2"
     echo "tap3_ns = $&d3"
     echo "ckint_ns = $&dci"
+    echo "ckint_fall_ns = $&dcf"
   end
 end
 

@@ -50,7 +50,7 @@ echo "period 1: outp leads strobe by $&lead_p1_ns ns, outn lags by $&lag_n1_ns n
 echo "period 2: outn leads strobe by $&lead_n2_ns ns, outp lags by $&lag_p2_ns ns"
 echo "period 3: neither output rises"
 
-* outputs at strobe + 4 ns, + 12 ns and just before the next strobe
+* outputs at strobe + 4 ns and + 12 ns, and cleared just before the next strobe
 let nfail = 0
 let k = 0
 foreach tstr 19n 49n 79n
@@ -67,7 +67,9 @@ foreach tstr 19n 49n 79n
     let wantp = 0
     let wantn = 0
   end
+  let j = 0
   foreach dly 4.1n 12.1n 29.8n
+    let j = j + 1
     meas tran qp find v(tcp) at=$tstr+$dly
     meas tran qn find v(tcn) at=$tstr+$dly
     let bp = 0
@@ -78,16 +80,22 @@ foreach tstr 19n 49n 79n
     if qn > vh
       let bn = 1
     end
-    if bp <> wantp
+    let heldp = wantp
+    let heldn = wantn
+    if j = 3
+      let heldp = 0
+      let heldn = 0
+    end
+    if bp <> heldp
       let nfail = nfail + 1
     end
-    if bn <> wantn
+    if bn <> heldn
       let nfail = nfail + 1
     end
-    if abs(qp - wantp*vdd_c) > 0.1*vdd_c
+    if abs(qp - heldp*vdd_c) > 0.1*vdd_c
       let nfail = nfail + 1
     end
-    if abs(qn - wantn*vdd_c) > 0.1*vdd_c
+    if abs(qn - heldn*vdd_c) > 0.1*vdd_c
       let nfail = nfail + 1
     end
     echo "period $&k, strobe + $dly: tcp = $&bp, tcn = $&bn"

@@ -36,10 +36,20 @@ XR3 dip ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 XR4 din ckc vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ clears decision memory
 
 * output buffers
-* Skew the inverters (strong NMOS, weak PMOS) so the trip point sits well
-* below the latch's metastable level and an undecided latch keeps both low.
-XBN1 outp xp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
-XBP1 outp xp vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
-XBN2 outn xn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
-XBP2 outn xn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
+* The first inverter is skewed (strong NMOS, weak PMOS) so its trip point
+* sits well below the latch's metastable level and an undecided latch keeps
+* both outputs low. It drives only the next gate, and two plain inverters
+* then give the time comparators a sharp edge at every corner.
+XBN1 op1 xp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
+XBP1 op1 xp vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
+XBN2 on1 xn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong pull-down, low trip
+XBP2 on1 xn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, low trip
+XBN3 op2 op1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XBP3 op2 op1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ trips near mid-supply, keeps the first inverter's low trip
+XBN4 on2 on1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XBP4 on2 on1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ trips near mid-supply, keeps the first inverter's low trip
+XBN5 outp op2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XBP5 outp op2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ rises within 0.1 ns into the wire and two latches
+XBN6 outn on2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
+XBP6 outn on2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ rises within 0.1 ns into the wire and two latches
 .ends comparator

@@ -24,6 +24,9 @@ LOGIC_P = (0.3, 0.13)
 DRIVE_N = (0.45, 0.13)
 DRIVE_P = (0.9, 0.13)
 RING_WIRE = "0.5f"
+# G2 strobe: a stage that tap1 pulls down through DELAY_SOURCES copies of the ring's
+# own starving source, so its delay follows the ring's current over trim and corners
+DELAY_SOURCES = 3
 
 # starving mirrors
 BIAS_N = (1.0, 30.0)
@@ -66,6 +69,15 @@ def nand2(name, output, a, b, note=""):
             nmos(f"N{name}b", f"{name}_x", b, "vss", LOGIC_N),
             pmos(f"P{name}a", output, a, "vdd", LOGIC_P),
             pmos(f"P{name}b", output, b, "vdd", LOGIC_P)]
+
+
+def nand3(name, output, a, b, c, n_size=LOGIC_N, p_size=LOGIC_P, note=""):
+    return [nmos(f"N{name}a", output, a, f"{name}_x", n_size, note),
+            nmos(f"N{name}b", f"{name}_x", b, f"{name}_y", n_size),
+            nmos(f"N{name}c", f"{name}_y", c, "vss", n_size),
+            pmos(f"P{name}a", output, a, "vdd", p_size),
+            pmos(f"P{name}b", output, b, "vdd", p_size),
+            pmos(f"P{name}c", output, c, "vdd", p_size)]
 
 
 def rising_source(k, stages):
@@ -198,18 +210,29 @@ def netlist(stages, taps, ckint, command, wires=False):
     lines += inverter("ckd", "ckc", "ckc_b", DRIVE_N, DRIVE_P, "drives the comparator clock, 3 fF of gates plus wire")
 
     lines += ["", "* ck_int driver"]
-    if ckint == stages:
-        lines += inverter("cki", "ck_int", "ckc", note="drives a standard-cell input plus wire")
-    else:
-        lines += inverter("cki1", "cki_b", "cki_t")
-        lines += inverter("cki2", "ck_int", "cki_b", note="drives a standard-cell input plus wire")
+    lines += ["* A pulse from the tap to the fall of ckc: the logic captures the digit at",
+              "* its rise and moves the DAC at its fall, half a period before the next ckc."]
+    if ckint >= stages:
+        sys.exit("ck_int must rise before ckc falls")
+    lines += nand2("ckg", "cki_b", "cki_t", "ckc", "gates the tap with ckc")
+    lines += inverter("cki", "ck_int", "cki_b", note="drives a standard-cell input plus wire")
 
-    lines += ["", "* strobe mux, tap1 for G1 and tap3 for G2 and G3"]
+    lines += ["", "* G2 strobe, a starved stage after tap1"]
+    lines.append(pmos("Pdlya", "tap2_b", "tap1", "vdd", SWITCH_P, "resets while tap1 is low"))
+    for copy in range(DELAY_SOURCES):
+        lines.append(nmos(f"Ndly{copy}", "tap2_b", "nbias", "tap2_n", SOURCE_N,
+                          "the ring's own source, repeated for a fraction of a stage delay" if copy == 0 else ""))
+    lines.append(nmos("Ndlya", "tap2_n", "tap1", "vss", SWITCH_N))
+    lines += inverter("t2o", "tap2", "tap2_b", DRIVE_N, DRIVE_P, "drives the mux across the logic row")
+
+    lines += ["", "* strobe mux, tap1 for G1, tap2 for G2 and tap3 for G3"]
     lines += nand2("late", "late", "sel1_b", "sel0_b", "sel is 01 or 10")
     lines += inverter("early", "early", "late")
     lines += nand2("mux1", "mux1_o", "tap1", "early")
-    lines += nand2("mux3", "mux3_o", "tap3", "late")
-    lines += nand2("muxo", "strobe", "mux1_o", "mux3_o", "drives two latch tails plus wire")
+    lines += nand2("mux2", "mux2_o", "tap2", "sel0")
+    lines += nand2("mux3", "mux3_o", "tap3", "sel1")
+    lines += nand3("muxo", "strobe", "mux1_o", "mux2_o", "mux3_o", DRIVE_N, DRIVE_P,
+                   "drives two latch tails and 11 fF of wire with a sharp rise")
 
     lines += ["", "* dummy sense gates, so every ring node carries the same load"]
     first = True
@@ -227,8 +250,8 @@ def netlist(stages, taps, ckint, command, wires=False):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stages", type=int, default=7)
-    parser.add_argument("--taps", default="3,4", help="stage delays of tap1 and of tap3, which G2 shares")
-    parser.add_argument("--ckint", type=int, default=5, help="stage delays of ck_int, at most half a period")
+    parser.add_argument("--taps", default="3,4", help="stage delays of tap1 and of tap3; G2 strobes between them")
+    parser.add_argument("--ckint", type=int, default=5, help="stage delays of ck_int, less than half a period")
     parser.add_argument("--output", default=str(Path(__file__).with_suffix(".spice")))
     parser.add_argument("--wires-output", default=str(Path(__file__).with_name("ringosc_wires.spice")),
                         help="the same subcircuit with the estimated ring wire loads")
@@ -238,8 +261,8 @@ def main():
     ckint = arguments.stages if arguments.ckint is None else arguments.ckint
     if arguments.stages % 2 == 0 or arguments.stages < 3:
         sys.exit("--stages must be odd and at least 3")
-    if len(taps) != 2 or not 0 < taps[0] < taps[1] < ckint <= arguments.stages:
-        sys.exit("--taps needs two stage counts, 0 < tap1 < tap3 < ck_int <= stages")
+    if len(taps) != 2 or not 0 < taps[0] < taps[1] < ckint < arguments.stages:
+        sys.exit("--taps needs two stage counts, 0 < tap1 < tap3 < ck_int < stages")
 
     command = (f"cells/ringosc.py --stages {arguments.stages} "
                f"--taps {','.join(map(str, taps))} --ckint {ckint}")

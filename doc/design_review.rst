@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and it was fixed before the first circuit. A
 second reading of the plan added cases S1 and S2. The first transistor cut was
 reviewed in turn (cases C1 to C9), and the top-plate level was changed after a
-finding of the corner work (case T1). The table keeps each failing case, its
+finding of the corner work (case T1). The signed-off macro was reviewed again
+as a release would be (cases D1 to D10). The table keeps each failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not covered yet" means that the part which would show it is not built, and
 the matching row stands in ``signoff/pending``.
@@ -270,6 +271,124 @@ the matching row stands in ``signoff/pending``.
        moves to VCM with them.
      - codes bench inputs at plus and minus 15/16 of full scale at every
        corner and sample.
+   * - D1
+     - The model-against-core figure cannot fail: at the code that it
+       chooses, the model reads its apertures, and that code's tap3 and
+       lag3, off the extracted core's own G3 band edges, and its threshold is
+       then that band passed through the fitted law and back. A synthetic
+       core with tau doubled, or the floor moved by 1 ns, still agrees within
+       0.4%.
+     - serious
+     - The model takes each parameter from a block run at the same corner:
+       the apertures from the time comparator bench, the taps and lags from
+       the fixed tap codes. The error is printed at the procedure's code and
+       both neighbours at every corner and sample.
+     - Not covered yet. The time comparator bench
+       (``benches/timecomp_aperture.py``) now prints each side's aperture at
+       every corner, but the model bench still reads its apertures at the
+       band edges of the code it chooses, so ``model_agreement`` still
+       cannot fail. The tests of a synthetic core with tau doubled are not
+       written yet.
+   * - D2
+     - A late time comparator hands the logic the previous period's digit.
+       The hold latch kept its state through the sense latch's reset, the
+       buffer's weak 0.15/0.5 um pull-up gave outp a rise of about 3 ns at
+       slow_hot, and ck_int came one stage after tap3, so the held output
+       was still falling and the new one at 0.41 to 0.63 V when ck_int rose.
+       tcp and tcn fed about 20 flip-flops and the word's clock-gate latch
+       directly.
+     - serious
+     - Each time comparator's hold latch is cleared while the strobe is
+       low, so an unresolved one reads 0 (``cells/timecomp.spice``). Each
+       comparator buffer is three inverters, the first still skewed for a
+       low trip point and the next two plain (``cells/comparator.spice``).
+       The logic captures tcp and tcn once at the rise of ck_int into one
+       2-bit register and moves every other flop at its fall, two stage
+       delays later, half a period before the next ckc
+       (``rtl/siltrimsar_ctrl.sv``, ck_int gated by ckc in
+       ``cells/ringosc.py``).
+     - Time comparator bench at the four corners, printing each side's
+       aperture, the latest resolution after the strobe, the margin to the
+       capture and the outputs' distance from a rail; comparator meta bench
+       for the trip margin; logic bench cases with the digit changing 3 ps
+       before, at and 3 ps after the capture edge.
+   * - D3
+     - One tester trim does not hold over temperature and supply. Held at the
+       code chosen at 27 C and 1.2 V, the model of each run puts the G3
+       threshold at 0.07 of FS at 0 C, 1.66 at 85 C (G3 over-ranges), 0.16
+       at 1.08 V and 0.72 at 1.32 V. Every sign-off row re-trims at its own
+       corner, so none sees it.
+     - serious
+     - A trim-hold bench, then either a time reference that tracks the
+       comparator or the background calibration of the time references.
+     - Not covered yet. Neither the trim-hold bench nor the calibration is
+       built; the datasheet states that the trim holds only at the
+       temperature and supply where it was taken.
+   * - D4
+     - A swap of any two of DOUT[4:0] passes every code row, because the 16
+       static inputs at 32(2i-15)+0.5 LSB leave bits 0 to 4 at 00000, and
+       at typ and fast_cold every code conversion takes 10 comparisons with
+       TFLAG low, so the ternary path is not exercised there.
+     - serious
+     - Code inputs that take every output bit to both values, some 0.25 LSB
+       from a G3 transition, some inside the G3 band and some whose
+       residues G1 and G2 return as 00.
+     - Not covered yet. The codes bench converts the inputs named in the
+       failing case.
+   * - D5
+     - The procedure as the datasheet states it mis-trims on a plain linear
+       ramp, landing anywhere from 0.137 to 0.373 of FS, while the model
+       feeds golden-ratio-ordered levels that the datasheet does not name.
+     - serious
+     - The datasheet states the ramp the procedure needs, and the model
+       bench runs the procedure on exactly that ramp.
+     - Not covered yet.
+   * - D6
+     - The measurement arithmetic of the model and trim benches has no
+       tests (unit capacitance from the AC run, taps and lags, apertures
+       with inverted bounds accepted, alpha, quarter times, model error).
+     - moderate
+     - The arithmetic moves into the ``siltrimsar`` package with a known
+       answer, a factor-of-2 or sign case and a garbled input each.
+     - Not covered yet. The new read of the time comparators' resolution
+       (``siltrimsar/characterise.py``, ``read_resolution``) and the model's
+       group thresholds have tests; the rest has not moved.
+   * - D7
+     - The logic's power rests on activities typed into the power script,
+       which a change in the RTL keeps, and the macro's power at 1.32 V is
+       not printed.
+     - moderate
+     - Activity read from a value-change dump of the logic bench, power
+       printed at every corner, the logic redesigned for a few uW.
+     - Not covered yet. The power script still takes the typed activity.
+   * - D8
+     - The codes bench starts the top plates at VREF/2 by an initial
+       condition, while the VCM and VTOP divider settles in 15 to 18 us from
+       power-up.
+     - moderate
+     - A wake-up run from a supply ramp, or a fast-start switch on VTOP.
+     - Not covered yet.
+   * - D9
+     - Sign-off takes 503 to 570 core-minutes, so a 2-core machine would
+       take over 4 hours.
+     - serious
+     - The codes bench at xtrtol 7 once its words agree with xtrtol 3, 20
+       conversions a run, fits without band reads, and trim neighbours at
+       the corners only.
+     - Not covered yet. ``ci_time`` stands in ``signoff/pending``.
+   * - D10
+     - The ring gave two time references, not three: G2 shared tap3 with
+       G3, so its threshold was G3's absolute level, about 1/32 of its last
+       stage's full scale.
+     - moderate
+     - G2 takes its own strobe, tap2, from a stage that tap1 pulls down
+       through a copy of the ring's own starving source, so it follows the
+       ring's current over trim and corners. It sits about halfway from
+       tap1 to tap3, where the model keeps G2 at least a factor of three
+       below its over-range limit at every corner.
+     - Model bench: ``tap2_ns``, ``threshold_g1_fs`` to ``threshold_g3_fs``
+       and ``mean_cycles`` at every corner; ``benches/tap2_placement.py``
+       for the placement; core timing bench's tap2 margin.
 
 Trim window with the measured step
 ----------------------------------

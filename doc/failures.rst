@@ -188,6 +188,19 @@ Ring node capacitance set by the devices
    about 10 fF on every node. The capacitors were removed, and the delay is
    set by the sources' current alone.
 
+G2 strobe from two blended taps
+   The first G2 strobe blended tap1 and tap3 in two inverters driving one
+   node, the usual phase interpolator. On the schematic ring at typ, code
+   16, it came 0.13 of the way from tap1 to tap3 with the tap1 side three
+   times the tap3 side, and 0.97 of the way with both sides equal (ring
+   bench). tap1 and tap3 are sharp edges a whole stage delay apart, so the
+   node settles at the fight's ratio after tap1 and either crosses the next
+   inverter's threshold then or waits for tap3, and the position would
+   have swung with the corner. tap2 now comes from a stage that tap1 pulls
+   down through one copy of the ring's own starving source, which puts it
+   0.47 to 0.56 of the way at code 16 at the four corners (time comparator
+   bench, schematic core).
+
 Whole converter
 ---------------
 
@@ -647,17 +660,16 @@ Model's aperture read far from the code it chose (fixed)
    2026-12-25 it read codes 15, 11 and 12 at slow_hot and 21, 17 and 18 at
    slow_cold, and agreed with the core within 1.2% and 0.25% there.
 
-Held digit in the untrimmed band (open)
+Held digit in the untrimmed band (fixed)
    Reading the two edges in turn shows a held digit as the other side only
    when the two levels lie on either side of the band. At code 0 the band
    is narrower than the bisection's resolution, so both levels can sit on
    one side: in the slow_hot trim run of the clean-clone CI of 0942c5b,
    period 10 read -1 at -0.3553 FS and period 11 then read -1 at -0.3525 FS
    with its decision 85 ps after the strobe, where the aperture is about
-   -0.35 ns. The untrimmed threshold, printed only, can therefore come out
-   narrow by up to the resolution; the bands at the procedure's code and
-   its neighbours, 0.2 to 0.36 of FS wide on each side, are not, as each
-   level there follows one read on the other side of the band.
+   -0.35 ns. The time comparators' hold latches are now cleared while the
+   strobe is low (see "Slow time comparator at the slow corners"), so no
+   period can read the digit of the one before it.
 
 Late decisions lost at ck_int
    Reading the comparator at ck_int lost decisions that came after it. The
@@ -668,13 +680,45 @@ Unequal time comparators
    carries one aperture a side, from the G3 band edges bisected on each side
    in conversion runs at the code that its first fit chooses.
 
-Slow time comparator at the slow corners (open)
-   At slow_hot outp rises to about 0.6 V by the strobe, and the time
-   comparator then resolves about 2 ns after it, racing ck_int one stage
-   delay after tap3, so the logic can take the previous period's digit. The
-   model bench counts such reads (crossed_reads, 4 at slow_cold and 6 at
-   slow_hot in its first runs) and places a plainly decided period of the
-   other sign before each edge level.
+Slow time comparator at the slow corners (fixed)
+   At slow_hot outp rose to about 0.6 V by the strobe, over about 3 ns
+   through the buffer's weak 0.15/0.5 um pull-up, and the time comparator
+   then resolved about 2 ns after the strobe, racing ck_int one stage delay
+   after tap3. Its NAND hold latch kept the previous period's digit through
+   the sense latch's reset, and tcp and tcn fed about 20 flops and the
+   word's clock gate directly, so the logic could take the previous digit,
+   or a DAC bit could move while the stage counter read 00. A run of the
+   extracted core at slow_hot, code 12, G3 select, with the input
+   alternating every two periods between the band edges, showed the held
+   output falling 1.3 ns after the strobe and the new one at 0.41 to 0.63 V
+   of 1.08 V when ck_int rose, in every period where the digit changed. The
+   benches could not see it, because the bridges and Icarus flops never go
+   metastable and the flow budgeted 0.4 ns for the time comparator from a
+   bench with standard-cell edges.
+
+   Three changes fix it. The hold latch's second NAND takes the strobe as a
+   third input, so the latch reads 0 while the strobe is low and an
+   unresolved time comparator reads 0 at the capture. Each comparator
+   buffer is now three inverters: the skewed first one, unchanged, keeps
+   the low trip point (106 mV below the metastable level at slow_cold,
+   comparator meta bench) and drives only the next gate, and two plain
+   inverters give outp and outn a 10 to 90% rise of 0.07 to 0.16 ns at
+   every corner. The logic captures tcp and tcn once into a 2-bit register
+   at the rise of ck_int, now a pulse that ends with ckc, and every other
+   flop moves at its fall. The time comparator bench
+   (``benches/timecomp_aperture.py``) steps each group's decisions across
+   its strobe in conversion runs of the schematic core at codes 16 and 31:
+   every read was at a rail at the capture at the four corners, the latest
+   resolution was 1.74 ns after the strobe (a metastable read at
+   slow_cold, code 16, G3), and the least margin to the capture 0.58 ns.
+
+Time comparator outputs slow on the drawn core
+   On the extracted core at slow_hot the time comparator's outputs reached
+   90% of the supply 1.9 ns after the strobe even for decisions 0.6 ns ahead
+   of it, where the schematic core took 0.5 ns: each output is the hold
+   latch's NAND, whose 0.15 um pull-up drove the logic's input and 8.4 fF
+   of drawn wire. At code 16 that left 0.52 ns before the capture in G3.
+   The NAND that drives tcp and tcn is now 0.45 um on both sides.
 
 Flag fraction collapses at fast_cold at high codes
    At fast_cold tap1 comes before the comparator's floor at high codes, so

@@ -25,16 +25,6 @@ def say(text):
     print(f"plots: {text}", flush=True)
 
 
-def rebuild(saved):
-    """Model corner from the dictionary that the model bench wrote."""
-    taps = {name: tuple(value) if isinstance(value, list) else value for name, value in saved["taps"].items()}
-    units = {side: [[tuple(unit) for unit in group] for group in groups] for side, groups in saved["units"].items()}
-    return model.Corner(vref=saved["vref"], temp=saved["temp"], units=units, parasitic=saved["parasitic"],
-                        noise=saved["noise"], offset=saved["offset"],
-                        decision=model.DecisionTime(**saved["decision"]), taps=model.Taps(**taps),
-                        aperture=tuple(saved["aperture"]))
-
-
 def load(folder):
     fits = {}
     for corner in CORNERS:
@@ -62,7 +52,7 @@ def save(fig, name):
 
 
 def plot_dnl(fit):
-    converter = model.Converter(rebuild(fit["model"]))
+    converter = model.Converter(model.corner_from_fit(fit["model"]))
     words = converter.run(model.ramp(converter.corner.vref, RAMP_HITS), fit["code"]).words
     counts = numpy.bincount(words, minlength=model.CODES)[1:model.CODES - 1]
     dnl = counts / counts.mean() - 1
@@ -75,7 +65,7 @@ def plot_dnl(fit):
 
 
 def plot_spectrum(fit):
-    converter = model.Converter(rebuild(fit["model"]))
+    converter = model.Converter(model.corner_from_fit(fit["model"]))
     levels, cycles = model.sine(converter.corner.vref, SINE_SAMPLES)
     words = numpy.array(converter.run(levels, fit["code"]).words, dtype=float)
     words -= words.mean()
@@ -98,7 +88,8 @@ def plot_decision(fits):
     for corner, fit in fits.items():
         law = model.DecisionTime(**fit["model"]["decision"])
         line, = axes.semilogx(levels * 1e3, [law(level) for level in levels], label=corner, linewidth=1)
-        tap1, tap3 = fit["taps_ns"][fit["code"]]
+        # a fit from before tap2 holds tap1 and tap3 alone
+        tap1, tap3 = fit["taps_ns"][fit["code"]][0], fit["taps_ns"][fit["code"]][-1]
         axes.axhline(tap1, color=line.get_color(), linestyle=":", linewidth=0.8)
         axes.axhline(tap3, color=line.get_color(), linestyle="--", linewidth=0.8)
     axes.set_xlabel("comparator input (mV)")

@@ -15,7 +15,7 @@ proc clock_to_output_groups {} {
     }
 }
 
-# Collect the earliest and latest arrival after each clock edge
+# Collect the earliest and latest arrival after each launching clock edge
 proc edge_delays {scene ports} {
     set delays {}
     foreach port [get_ports $ports] {
@@ -26,22 +26,23 @@ proc edge_delays {scene ports} {
             if {![regexp {^\((\S+) ([\^v])\)(.*)$} $line -> clock edge rest]} continue
             set clock_object [lindex [get_clocks $clock] 0]
             set edge_time [expr {[lindex [$clock_object waveform] [expr {$edge eq "v"}]] * 1e9}]
+            set key [list $clock [expr {$edge eq "v" ? "fall" : "rise"}]]
             foreach {pair minimum maximum} [regexp -all -inline {(-?[0-9.]+):(-?[0-9.]+)} $rest] {
                 set minimum [expr {$minimum - $edge_time}]
                 set maximum [expr {$maximum - $edge_time}]
-                if {[dict exists $delays $clock]} {
-                    lassign [dict get $delays $clock] low high
+                if {[dict exists $delays $key]} {
+                    lassign [dict get $delays $key] low high
                     set minimum [expr {min($minimum, $low)}]
                     set maximum [expr {max($maximum, $high)}]
                 }
-                dict set delays $clock [list $minimum $maximum]
+                dict set delays $key [list $minimum $maximum]
             }
         }
     }
     return $delays
 }
 
-# Write one row per output and launching clock
+# Write one row per output and launching clock edge
 # The analog benches apply these delays as they are, so the derate, the port
 # budgets and the RST_N input delay come off first. corners pairs each column
 # name with the scene that it is timed in.
@@ -51,21 +52,24 @@ proc write_clock_to_output {path corners} {
     unset_input_delay [get_ports rst_n]
 
     set table_file [open $path w]
-    puts $table_file "Routed clock-to-output delays from the clock pin's edge, no derate (ns)"
-    set header [format "%-6s %-7s" output clock]
+    puts $table_file "Routed clock-to-output delays from the launching edge at the clock pin, no derate (ns)"
+    set header [format "%-6s %-7s %-4s" output clock edge]
     foreach {name scene} $corners { append header [format " %9s %9s" "$name-min" "$name-max"] }
     puts $table_file $header
     foreach {group ports} [clock_to_output_groups] {
         set by_corner {}
         foreach {name scene} $corners { dict set by_corner $name [edge_delays $scene $ports] }
         foreach clock {ck_int clk} {
-            if {![dict exists [dict get $by_corner [lindex $corners 0]] $clock]} continue
-            set row [format "%-6s %-7s" $group $clock]
-            foreach {name scene} $corners {
-                lassign [dict get $by_corner $name $clock] minimum maximum
-                append row [format " %9.3f %9.3f" $minimum $maximum]
+            foreach edge {rise fall} {
+                set key [list $clock $edge]
+                if {![dict exists [dict get $by_corner [lindex $corners 0]] $key]} continue
+                set row [format "%-6s %-7s %-4s" $group $clock $edge]
+                foreach {name scene} $corners {
+                    lassign [dict get $by_corner $name $key] minimum maximum
+                    append row [format " %9.3f %9.3f" $minimum $maximum]
+                }
+                puts $table_file $row
             }
-            puts $table_file $row
         }
     }
     close $table_file

@@ -27,7 +27,7 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 # Keep every clock-tree leaf and the root within Liberty's fanout limit of 8.
 # The tree is built without its non-default rule, because repair_timing after
 # the tree stops on one (ODB-0445).
-# Only sg13g2_buf_2 builds the tree, because the 37 sinks need no more drive and
+# Only sg13g2_buf_2 builds the tree, because the 40 sinks need no more drive and
 # the default sg13g2_buf_4 costs about 2 uW more at 11 edges a microsecond.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

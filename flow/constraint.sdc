@@ -5,14 +5,21 @@
 set period 19.9
 set stage [expr {$period / 14.0}]
 
-# slowest time comparator clock to output, at the crossings
-set comparator 0.4
+# Least time from a time comparator output reaching its rail to the rise of
+# ck_int, for decisions 0.1 ns or more ahead of their strobe, over the four
+# corners at codes 16 and 31 (time comparator bench, extracted core). A
+# decision inside the aperture can resolve later, even after the rise; the
+# digit register then takes 00 or the digit, and has the pulse's two stage
+# delays to settle before any other flop reads it.
+set settled 0.79
 
 # sg13g2_buf_1 between the logic and an analog block, slow corner
 set buffer 0.2
 
 # clocks
-create_clock -name ck_int -period $period [get_ports ck_int]
+# ck_int is a pulse from one stage after tap3 to the fall of ckc, two stage
+# delays wide. Its rise captures the digit and its fall moves the state.
+create_clock -name ck_int -period $period -waveform [list 0 [expr {2 * $stage}]] [get_ports ck_int]
 
 # CLK is the 1 MHz master clock, high for the 250 ns of acquisition. It clocks
 # no register here, but it clears the conversion state, gates the output
@@ -30,29 +37,31 @@ set_load 0.007 [get_ports {smp en sel[*] dacp[*] dacn[*]}]
 set_load 0.020 [get_ports {dout[*] drdy tflag}]
 
 # time comparator outputs
-# They are strobed at tap3 (G2, G3) one stage delay, or at tap1 (G1) two
-# stage delays, before the ck_int edge that captures them.
-set_input_delay -clock ck_int -max [expr {$period - $stage + $comparator}] [get_ports {tcp tcn}]
-set_input_delay -clock ck_int -min [expr {$period - 2 * $stage}] [get_ports {tcp tcn}]
+# They settle at least that long before the rise of ck_int, and return to 0
+# when the strobe falls, five stage delays after the rise at the earliest (G1).
+set_input_delay -clock ck_int -max [expr {$period - $settled}] [get_ports {tcp tcn}]
+set_input_delay -clock ck_int -min [expr {5 * $stage}] [get_ports {tcp tcn}]
 
 # DAC groups and strobe select
-# A DAC group settles within half a period and must be done by the next ckc,
-# nine stage delays after ck_int, so each bit reaches its driver within two
-# stage delays. sel keeps the same budget, well before tap1 falls five stage
-# delays after ck_int, so the strobe mux switches only while both taps are high.
-set_output_delay -clock ck_int -max [expr {$period - 2 * $stage + $buffer}] [get_ports {sel[*] dacp[*] dacn[*]}]
-set_output_delay -clock ck_int -min 0 [get_ports {sel[*] dacp[*] dacn[*]}]
+# Every state output is launched by the fall of ck_int. A DAC group settles
+# within half a period and must be done by the next ckc, seven stage delays
+# after the fall, so each bit reaches its driver within two stage delays. sel
+# keeps the same budget, well before tap1 falls three stage delays after the
+# fall, so the strobe mux switches only while the taps are high.
+set_output_delay -clock ck_int -clock_fall -max [expr {$period - 2 * $stage + $buffer}] \
+    [get_ports {sel[*] dacp[*] dacn[*]}]
+set_output_delay -clock ck_int -clock_fall -min 0 [get_ports {sel[*] dacp[*] dacn[*]}]
 
 # ring enable
 # en falls after the last decision and must stop the ring before its next ckc.
-set_output_delay -clock ck_int -max [expr {$period - 9 * $stage + $buffer}] [get_ports en]
-set_output_delay -clock ck_int -min 0 [get_ports en]
+set_output_delay -clock ck_int -clock_fall -max [expr {$period - 7 * $stage + $buffer}] [get_ports en]
+set_output_delay -clock ck_int -clock_fall -min 0 [get_ports en]
 
 # result pins
 # DOUT, TFLAG and DRDY leave the macro and are read on CLK, hundreds of
 # nanoseconds later, so they only have to settle within the ck_int period.
-set_output_delay -clock ck_int -max 0 [get_ports {dout[*] drdy tflag}]
-set_output_delay -clock ck_int -min 0 [get_ports {dout[*] drdy tflag}]
+set_output_delay -clock ck_int -clock_fall -max 0 [get_ports {dout[*] drdy tflag}]
+set_output_delay -clock ck_int -clock_fall -min 0 [get_ports {dout[*] drdy tflag}]
 
 # CLK and RST_N
 # Everything that they reach settles within five stage delays, the least time

@@ -34,7 +34,8 @@ TIE_EVERY = 24.0     # LU.a and LU.b ask for a tie within 20 um
 AXIS = 18.0          # mirror axis of the comparator and the time comparators
 SUPPLIES = ("vdd", "vss")
 CENTRED = SUPPLIES + ("ckc", "strobe", "ibias", "cmp.tail", "cmp.src")
-PARTNERS = dict(outp="outn", inp="inn", tcp="tcn", **{"cmp.xp": "cmp.xn", "cmp.dip": "cmp.din"})
+PARTNERS = dict(outp="outn", inp="inn", tcp="tcn",
+                **{"cmp.xp": "cmp.xn", "cmp.dip": "cmp.din", "cmp.op1": "cmp.on1", "cmp.op2": "cmp.on2"})
 PARTNERS.update({b: a for a, b in PARTNERS.items()})
 
 
@@ -195,8 +196,7 @@ def mos_piece(row, model, w_finger, length, fingers, terminals, x, layout, sides
     row.pins.append((gate, middle, sum(span(0.44, 0.44)) / 2, sides["gate"], False))
     if below:
         row.bottom = min(row.bottom, -0.9)
-    else:
-        row.top = max(row.top, top + 0.6)
+    row.top = max(row.top, top if below else top + 0.6)
     return x + right - left
 
 
@@ -473,7 +473,7 @@ def draw(layout, rows):
     block = {channel for row in rows if row.mirrored for channel in row.channels}
     block_range = (min(row.x for row in rows if row.mirrored), max(row.x + row.width for row in rows if row.mirrored))
     fixed = {"ckc": [AXIS], "strobe": [AXIS - 3 * TRACK, AXIS + 3 * TRACK],
-             "osc.mux1_o": [AXIS - 5 * TRACK], "osc.mux3_o": [AXIS + 5 * TRACK]}
+             "osc.mux1_o": [AXIS - 5 * TRACK], "osc.mux2_o": [AXIS + 7 * TRACK], "osc.mux3_o": [AXIS + 5 * TRACK]}
     plates = [(row.x + row.plates[0], row.x + row.plates[1], row.channels[0]) for row in rows if row.plates]
     spines = choose_spines(channel_pins, fixed, block, block_range, plates)
 
@@ -697,24 +697,28 @@ def main():
     # one with each device renamed to its partner. The pair takes ABBA on the left and BAAB on
     # the right, which keeps both devices' centroids on the axis, with the clocked tail between.
     pair_w, pair_l = 2.0, 0.5
-    names = {"cmp.M1": "cmp.M2", "cmp.M2": "cmp.M1", "cmp.BN1": "cmp.BN2", "cmp.M3": "cmp.M4",
-             "cmp.BP1": "cmp.BP2", "cmp.R3": "cmp.R4", "cmp.R1": "cmp.R2", "cmp.M5": "cmp.M6"}
+    names = {"cmp.M1": "cmp.M2", "cmp.M2": "cmp.M1", "cmp.M3": "cmp.M4", "cmp.R3": "cmp.R4", "cmp.R1": "cmp.R2",
+             "cmp.M5": "cmp.M6", **{f"cmp.B{kind}{k}": f"cmp.B{kind}{k + 1}" for kind in "NP" for k in (1, 3, 5)}}
     half = ([("cmp.MS", 1), ("dummy", pair_w, pair_l)]
             + [("cmp.M1", 1) if c == "A" else ("cmp.M2", 1) for c in "ABBA"] + [("cmp.MT", 1)])
     comparator_pair = half + mirrored(half, names)
+    # output buffers run outwards from the latch, three inverters a side
     buffer = dict(gate="bottom", drain="top", source="top")
-    half = [("cmp.BN1", None, buffer)] + whole("cmp.M3")
+    half = [("cmp.BN5", None, buffer)] + whole("cmp.BN3") + [("cmp.BN1", None, buffer)] + whole("cmp.M3")
     comparator_n = half + [("gap", 1.8)] + mirrored(half, names)
-    half = [("cmp.BP1", None, buffer)] + whole("cmp.R3", "cmp.R1", "cmp.M5")
+    half = ([("cmp.BP5", None, buffer)] + whole("cmp.BP3") + [("cmp.BP1", None, buffer)]
+            + whole("cmp.R3", "cmp.R1", "cmp.M5"))
     comparator_p = half + [("gap", 1.8)] + mirrored(half, names)
 
     # time comparators mirror about the strobe driver, with the strobed devices next to it
-    names = {f"tc.p.{d}": f"tc.n.{d}" for d in "A1 A2 A3 A4 B1 B2 B3 B4 IN IP M1 M2 M3 M4 M5 M6 MT R1 R2".split()}
+    names = {f"tc.p.{d}": f"tc.n.{d}"
+             for d in "A1 A2 A3 A4 B1 B2 B3 B4 B5 B6 IN IP M1 M2 M3 M4 M5 M6 MT R1 R2".split()}
     driver = dict(gate="bottom", drain="top", source="top")
-    half = whole(*[f"tc.p.{d}" for d in ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "MT"]])
-    timecomp_n = half + [("osc.MNmuxoa", None, driver), ("osc.MNmuxob", None, driver)] + mirrored(half, names)
-    half = whole(*[f"tc.p.{d}" for d in ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "R1", "R2"]])
-    timecomp_p = (half + [("osc.MPmuxoa", None, driver), ("osc.MPmuxob", None, dict(driver, mirror=True))]
+    half = whole(*[f"tc.p.{d}" for d in ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "B6", "MT"]])
+    timecomp_n = half + [(f"osc.MNmuxo{k}", None, driver) for k in "abc"] + mirrored(half, names)
+    half = whole(*[f"tc.p.{d}" for d in ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "B5", "R1", "R2"]])
+    timecomp_p = (half + [("osc.MPmuxoa", None, driver), ("osc.MPmuxob", None, driver),
+                          ("osc.MPmuxoc", None, dict(driver, mirror=True))]
                   + mirrored(half, names))
 
     # Fold the ring as 0, 6, 1, 5, 2, 4, 3 so every stage drives a neighbour but one and the
@@ -737,11 +741,23 @@ def main():
         ring_n += tile_n
         ring_p += tile_p
 
-    # logic: trim, enable and select inverters, tap buffers, strobe mux, ckc driver under the axis
-    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "tap3o", "cki1", "cki2",
-             "latea", "lateb", "early", "ckd", "mux1a", "mux1b", "mux3a", "mux3b"])
-    logic_n = whole(*[f"osc.MN{name}" for name in logic])
-    logic_p = whole(*[f"osc.MP{name}" for name in logic] + [f"osc.MPw{bit}" for bit in range(5)])
+    # Logic: trim, enable and select inverters, ck_int gate, ckc driver under the axis, then the
+    # tap2 delay stage and the strobe mux beside the taps. The ck_int gate takes ckc from below,
+    # in the ckc driver's own channel. The delay stage's n devices turn their strips up and the
+    # p devices theirs down, so its slow node tap2_b stays in the two middle channels.
+    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "latea", "lateb", "early", "cki", "ckga", "ckgb",
+             "ckd", "mux2b", "mux2a", "t2o", "dlya", "mux1a", "mux1b", "tap3o", "mux3a", "mux3b"])
+    turned = dict(driver, mirror=True)
+    sides = dict(N=dict(ckga=driver, ckgb=driver, dlya=turned),
+                 P=dict(ckga=driver, ckgb=driver, t2o=driver, dlya=dict(mirror=True)))
+    sources = [(name, None, turned) for name in sorted(devices) if re.fullmatch(r"osc\.MNdly\d+", name)]
+
+    def logic_row(kind, names):
+        return [(f"osc.M{kind}{name}", None, sides[kind].get(name, {})) for name in names]
+
+    split = logic.index("dlya")
+    logic_n = logic_row("N", logic[:split]) + sources + logic_row("N", logic[split:])
+    logic_p = logic_row("P", logic) + whole(*[f"osc.MPw{bit}" for bit in range(5)])
 
     # long-channel bias devices
     bias_n = whole("osc.MNbias", "osc.MNfeed", "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick",

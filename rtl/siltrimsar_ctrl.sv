@@ -30,9 +30,18 @@ module siltrimsar_ctrl (
     logic       finished;
     logic       g3_zero;
 
+    // Capture the time comparators once, at the rise of ck_int
+    // A late comparator must reach every state flop as one digit, so nothing
+    // but this register sees tcp and tcn. The state moves at the fall, from it.
+    logic [1:0] digit;
+    always_ff @(posedge ck_int or posedge clear) begin
+        if (clear) digit <= 2'b00;
+        else digit <= {tcp, tcn};
+    end
+
     logic up, down, zero;
-    assign up = tcp & ~tcn;
-    assign down = tcn & ~tcp;
+    assign up = digit[1] & ~digit[0];
+    assign down = digit[0] & ~digit[1];
     assign zero = ~(up | down);
 
     logic [3:0] next_stage;
@@ -64,16 +73,16 @@ module siltrimsar_ctrl (
     logic signed [10:0] sum;
     assign sum = $signed({2'b00, plus_weights}) - $signed({2'b00, minus_weights});
 
-    // Both sums and all three words are formed from registered state before
-    // tcp and tcn arrive, one stage delay ahead of ck_int, so the time
-    // comparators only select among them.
+    // Both sums and all three words are formed from the state a period ahead,
+    // and the digit, which arrives two stage delays before the fall of ck_int,
+    // only selects among them.
     // keep stops synthesis from sharing one adder behind a late operand mux
     (* keep *) logic signed [10:0] sum_up, sum_down;
     assign sum_up = sum + weight;
     assign sum_down = sum - weight;
 
     // Stage digits and DAC groups
-    always_ff @(posedge ck_int or posedge clear) begin
+    always_ff @(negedge ck_int or posedge clear) begin
         if (clear) begin
             stage <= 4'd0;
             finished <= 1'b0;
@@ -109,13 +118,13 @@ module siltrimsar_ctrl (
 
     // Gate the word's clock open for the finishing edge alone
     // The word and flag load once a conversion, so their eleven flops take one
-    // ck_int edge in eleven. The latch holds the enable while ck_int is high.
+    // ck_int fall in eleven. The latch holds the enable while ck_int is low.
     logic word_load, word_open, word_clock;
     assign word_load = (stage != 4'd0) & ~finished & next_finished;
     always_latch begin
-        if (!ck_int) word_open = word_load;
+        if (ck_int) word_open = word_load;
     end
-    assign word_clock = ck_int & word_open;
+    assign word_clock = ~ck_int & word_open;
 
     always_ff @(posedge word_clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,9 +138,9 @@ module siltrimsar_ctrl (
 
     // CLK gates only the clear of ready. While CLK is high the stage is held
     // at 0, and keeping CLK out of the word's load enable keeps the clock tree
-    // off the paths from tcp and tcn.
+    // off the paths from the digit.
     logic ready;
-    always_ff @(posedge ck_int or negedge rst_n) begin
+    always_ff @(negedge ck_int or negedge rst_n) begin
         if (!rst_n) ready <= 1'b0;
         else if (!finished) begin
             if (stage == 4'd0) begin

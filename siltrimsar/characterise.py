@@ -167,6 +167,25 @@ class Read:
         return self.digit != 0 and self.digit != self.side
 
 
+def period_edges(time, waves, half):
+    """The last period's ckc rise and fall, the rising ck_int edge while ckc is high, and the strobe before it."""
+    starts = crossings(time, waves["ckc"], half)
+    if not starts:
+        raise ReadError("no rising ckc edge in the record")
+    start = starts[-1]
+    falls = [t for t in crossings(time, waves["ckc"], half, rising=False) if t > start]
+    if not falls:
+        raise ReadError(f"ckc has not fallen after its edge at {start:.3f} ns")
+    end = falls[0]
+    reads = [t for t in crossings(time, waves["ck_int"], half) if start < t < end]
+    if not reads:
+        raise ReadError(f"no rising ck_int edge while ckc was high from {start:.3f} ns")
+    strobes = [t for t in crossings(time, waves["strobe"], half) if start < t < reads[0]]
+    if not strobes:
+        raise ReadError(f"no strobe between ckc at {start:.3f} ns and the read at {reads[0]:.3f} ns")
+    return start, end, reads[0], strobes[0]
+
+
 def read_period(time, waves, half):
     """The decision of the last comparator period in a record that ends after ckc falls.
 
@@ -181,21 +200,7 @@ def read_period(time, waves, half):
             raise ReadError(f"{name} has {len(waves[name])} samples against {len(time)} times")
         if any(math.isnan(value) for value in waves[name]):
             raise ReadError(f"{name} holds a value that is not a number")
-    starts = crossings(time, waves["ckc"], half)
-    if not starts:
-        raise ReadError("no rising ckc edge in the record")
-    start = starts[-1]
-    falls = [t for t in crossings(time, waves["ckc"], half, rising=False) if t > start]
-    if not falls:
-        raise ReadError(f"ckc has not fallen after its edge at {start:.3f} ns")
-    end = falls[0]
-    reads = [t for t in crossings(time, waves["ck_int"], half) if start < t < end]
-    if not reads:
-        raise ReadError(f"no rising ck_int edge while ckc was high from {start:.3f} ns")
-    read = reads[0]
-    strobes = [t for t in crossings(time, waves["strobe"], half) if start < t < read]
-    if not strobes:
-        raise ReadError(f"no strobe between ckc at {start:.3f} ns and the read at {read:.3f} ns")
+    start, end, read, strobe = period_edges(time, waves, half)
     first = {}
     for side, name in ((1, "outp"), (-1, "outn")):
         edges = [t for t in crossings(time, waves[name], half) if start < t < end]
@@ -204,7 +209,70 @@ def read_period(time, waves, half):
     side = min(first, key=first.get) if first else 0
     digit = trim.digit(value_at(time, waves["tcp"], read) > half, value_at(time, waves["tcn"], read) > half)
     decided = first[side] - start if first else None
-    return Read(start, strobes[0] - start, decided, side, digit)
+    return Read(start, strobe - start, decided, side, digit)
+
+
+@dataclass
+class Resolution:
+    """The time comparators' outputs in one period, in ns after its ckc edge.
+
+    capture is the rising ck_int edge that the logic's digit register takes.
+    settled and midway are when the output that ends high last crossed 90%
+    and 50% of the supply, None when both end low. tcp and tcn are the
+    outputs at the capture over the supply. edge is the 10 to 90% rise time
+    of the comparator output that rose first, None when neither rose.
+    """
+
+    strobe: float
+    capture: float
+    settled: object
+    midway: object
+    tcp: float
+    tcn: float
+    edge: object = None
+
+    @property
+    def margin(self):
+        """Time from the winning output reaching its rail to the capture; inf where both stay low."""
+        return math.inf if self.settled is None else self.capture - self.settled
+
+    @property
+    def off_rail(self):
+        """Largest distance of either output from its nearest rail at the capture, over the supply."""
+        return max(min(value, 1 - value) for value in (self.tcp, self.tcn))
+
+
+def read_resolution(time, waves, supply):
+    """How the time comparators of the last period stand when ck_int captures them."""
+    half = supply / 2
+    start, _, capture, strobe = period_edges(time, waves, half)
+    levels = {name: value_at(time, waves[name], capture) / supply for name in ("tcp", "tcn")}
+    settled = midway = None
+    for name in ("tcp", "tcn"):
+        # An output still high when the period starts was held from the period before.
+        if value_at(time, waves[name], start) > 0.1 * supply:
+            raise ReadError(f"{name} is high when the period starts, held from the period before")
+        if levels[name] < 0.5:
+            continue
+        # An output still short of its rail at the capture settles after it, or never.
+        rises = [t for t in crossings(time, waves[name], 0.9 * supply) if t > start]
+        before = [t for t in rises if t <= capture]
+        rise = before[-1] if before else (rises[0] if rises else math.inf)
+        halves = [t for t in crossings(time, waves[name], half) if start < t <= capture]
+        if not halves:
+            raise ReadError(f"{name} ends high at the capture without rising in the period")
+        settled = rise if settled is None else max(settled, rise)
+        midway = halves[-1] if midway is None else max(midway, halves[-1])
+    edges = []
+    for name in ("outp", "outn"):
+        lows = [t for t in crossings(time, waves[name], 0.1 * supply) if t > start]
+        highs = [t for t in crossings(time, waves[name], 0.9 * supply) if lows and t > lows[0]]
+        if highs:
+            edges.append((lows[0], highs[0] - lows[0]))
+    edge = min(edges)[1] if edges else None
+    shift = lambda t: None if t is None else t - start  # noqa: E731
+    return Resolution(strobe - start, capture - start, shift(settled), shift(midway),
+                      levels["tcp"], levels["tcn"], edge)
 
 
 def fit_log_law(levels, times, offset=0.0):

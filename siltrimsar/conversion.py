@@ -179,6 +179,7 @@ class Core:
         self.restarts = 0
         self.runs = 0
         self.reads = []
+        self.resolutions = []
         self.settled = float("inf")
         self.applied = 0.0
         path = env["run"] / "core.sp"
@@ -259,6 +260,7 @@ class Core:
         if self.settled < SETTLE_NS:
             raise RuntimeError(f"a level settled for only {self.settled:.2f} ns before its decision")
         self.reads.append(read)
+        self.resolutions.append(characterise.read_resolution(times, waves, self.env["vdd"]))
         return read
 
     def convert(self, code, level_of, take=None, periods=trim.PERIODS):

@@ -2,7 +2,7 @@
 
 import math
 import random
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from siltrimsar import logic
 
@@ -52,13 +52,15 @@ class DecisionTime:
 
 @dataclass(frozen=True)
 class Taps:
-    """Strobe delays after ckc (ns) of tap1 and tap3 at the measured codes.
+    """Strobe delays after ckc (ns) of tap1, tap2 and tap3 at the measured codes.
 
-    lag1 and lag3 are how much later than the fitted law the comparator
-    decides at each code, in the G1 periods and in the G3 periods of a
+    lag1, lag2 and lag3 are how much later than the fitted law the
+    comparator decides at each code, in the G1, G2 and G3 periods of a
     conversion, because its decision time moves with the ring's code.
     The ring's current is the base plus code units, so a tap is taken linear
     in 1/(base + code) between measured codes, and a lag linear in the code.
+    tap2 and lag2 fall back to tap3 and lag3, the G2 strobe of a ring
+    without the interpolator.
     """
 
     codes: tuple
@@ -67,15 +69,21 @@ class Taps:
     lag1: tuple = None
     lag3: tuple = None
     base: float = 32.0
+    tap2: tuple = None
+    lag2: tuple = None
 
     def __post_init__(self):
         if self.lag1 is None:
             object.__setattr__(self, "lag1", (0.0,) * len(self.codes))
         if self.lag3 is None:
             object.__setattr__(self, "lag3", (0.0,) * len(self.codes))
-        if len(self.codes) < 2 or len({len(self.codes), len(self.tap1), len(self.tap3), len(self.lag1),
-                                        len(self.lag3)}) != 1:
-            raise ValueError("taps need two or more codes, with a tap1, tap3, lag1 and lag3 at each")
+        if self.tap2 is None:
+            object.__setattr__(self, "tap2", self.tap3)
+        if self.lag2 is None:
+            object.__setattr__(self, "lag2", self.lag3)
+        columns = (self.codes, self.tap1, self.tap2, self.tap3, self.lag1, self.lag2, self.lag3)
+        if len(self.codes) < 2 or len({len(column) for column in columns}) != 1:
+            raise ValueError("taps need two or more codes, with a tap1, tap2, tap3, lag1, lag2 and lag3 at each")
         if list(self.codes) != sorted(set(self.codes)):
             raise ValueError(f"tap codes {self.codes} must rise")
 
@@ -90,13 +98,19 @@ class Taps:
         raise AssertionError("unreachable")
 
     def at(self, code):
-        """tap1 and tap3 at a code."""
+        """tap1, tap2 and tap3 at a code."""
         conductance = lambda other: 1 / (self.base + other)  # noqa: E731
-        return self._between(self.tap1, code, conductance), self._between(self.tap3, code, conductance)
+        return tuple(self._between(values, code, conductance) for values in (self.tap1, self.tap2, self.tap3))
 
     def lags(self, code):
-        """lag1 and lag3 at a code."""
-        return self._between(self.lag1, code, float), self._between(self.lag3, code, float)
+        """lag1, lag2 and lag3 at a code."""
+        return tuple(self._between(values, code, float) for values in (self.lag1, self.lag2, self.lag3))
+
+    def placed(self, fraction):
+        """The same taps with tap2 and lag2 a fraction of the way from tap1 and lag1 to tap3 and lag3."""
+        def blend(early, late):
+            return tuple(first + fraction * (last - first) for first, last in zip(early, late))
+        return replace(self, tap2=blend(self.tap1, self.tap3), lag2=blend(self.lag1, self.lag3))
 
 
 def binary_units(capacitance=4.6e-15, area=2.89):
@@ -180,6 +194,15 @@ class Array:
         return self.array(side) + self.parasitic
 
 
+def corner_from_fit(saved):
+    """Model corner from the dictionary that the model bench writes into fit.json."""
+    taps = {name: tuple(value) if isinstance(value, list) else value for name, value in saved["taps"].items()}
+    units = {side: [[tuple(unit) for unit in group] for group in groups] for side, groups in saved["units"].items()}
+    return Corner(vref=saved["vref"], temp=saved["temp"], units=units, parasitic=saved["parasitic"],
+                  noise=saved["noise"], offset=saved["offset"], decision=DecisionTime(**saved["decision"]),
+                  taps=Taps(**taps), aperture=tuple(saved["aperture"]))
+
+
 class Converter:
     """One chip: a capacitor draw and a corner's comparator and ring."""
 
@@ -203,13 +226,16 @@ class Converter:
         """Full scale of the last stage at the comparator, alpha VREF/512."""
         return self.alpha * self.corner.vref / (CODES // 2)
 
+    def group_scale(self, group):
+        """Full scale of a group's last stage at the comparator, alpha VREF/8, /64 and /512 for G1 to G3."""
+        last = logic.GROUPS[group - 1][1]
+        return self.alpha * self.corner.vref / 2 ** (last - 1)
+
     def deadlines(self, code):
         """Latest fitted decision time that each group still reads, for outp and for outn."""
-        tap1, tap3 = self.corner.taps.at(code)
-        lag1, lag3 = self.corner.taps.lags(code)
-        early = tuple(tap1 + late - lag1 for late in self.corner.aperture)
-        middle = tuple(tap3 + late - lag3 for late in self.corner.aperture)
-        return early, middle, middle
+        taps = self.corner.taps.at(code)
+        lags = self.corner.taps.lags(code)
+        return tuple(tuple(tap + late - lag for late in self.corner.aperture) for tap, lag in zip(taps, lags))
 
     def convert(self, level, code, noise=None):
         """One conversion of a differential input level (V)."""
@@ -236,10 +262,30 @@ class Converter:
         noise = random.Random(seed) if noisy else None
         return Record([self.convert(level, code, noise) for level in levels])
 
+    def thresholds(self, code):
+        """Each group's threshold over its last stage's full scale, inf where no input decides in time.
+
+        A group's threshold is the mean of the outp and outn levels that
+        decide exactly at its deadlines.
+        """
+        found = []
+        for group, sides in enumerate(self.deadlines(code), start=1):
+            edges = [self.corner.decision.level_at(deadline) for deadline in sides]
+            found.append(sum(edges) / 2 / self.group_scale(group))
+        return tuple(found)
+
     def threshold(self, code):
         """G3 threshold, the half-width of the 00 band over alpha VREF/512."""
-        edges = [self.corner.decision.level_at(deadline) for deadline in self.deadlines(code)[2]]
-        return sum(edges) / 2 / self.last_scale
+        return self.thresholds(code)[2]
+
+    def margins(self, code):
+        """tap1, tap2 and tap3 less the fitted decision time at alpha VREF (ns).
+
+        The lags and apertures are left out, as in the core timing bench's
+        margins; the thresholds take them.
+        """
+        fastest = self.corner.decision(self.alpha * self.corner.vref)
+        return tuple(tap - fastest for tap in self.corner.taps.at(code))
 
     def tflag_fraction(self, code, count=4096, seed=NOISE_SEED):
         return self.run(uniform(self.corner.vref, count), code, seed).tflag_fraction

@@ -180,6 +180,66 @@ def test_a_garbled_period_is_an_error(name, change):
         characterise.read_period(TIMES, garbled, 0.6)
 
 
+# time comparator resolution
+
+
+def ramp(times, start, stop, high=1.2):
+    """A linear rise from 0 at start to high at stop."""
+    return [0.0 if t <= start else high if t >= stop else high * (t - start) / (stop - start) for t in times]
+
+
+def test_a_resolution_reads_its_margin_to_the_capture():
+    resolved = waves(TIMES, outp_at=13.0)
+    resolved["tcp"] = ramp(TIMES, 14.1, 14.5)
+    resolved["outp"] = ramp(TIMES, 12.9, 13.3)
+    found = characterise.read_resolution(TIMES, resolved, 1.2)
+    assert found.strobe == pytest.approx(4.0, abs=0.06)
+    assert found.capture == pytest.approx(5.0, abs=0.06)
+    assert found.settled == pytest.approx(4.46, abs=0.03)
+    assert found.midway == pytest.approx(4.3, abs=0.03)
+    assert found.margin == pytest.approx(0.54, abs=0.07)
+    assert found.edge == pytest.approx(0.32, abs=0.01)
+    assert found.off_rail == pytest.approx(0.0)
+
+
+def test_both_outputs_low_leave_no_resolution_to_wait_for():
+    found = characterise.read_resolution(TIMES, waves(TIMES, outn_at=14.6), 1.2)
+    assert (found.settled, found.midway) == (None, None)
+    assert found.margin == float("inf")
+    assert found.tcp == found.tcn == 0.0
+
+
+def test_an_output_caught_on_its_way_is_off_its_rail():
+    late = waves(TIMES)
+    late["tcn"] = ramp(TIMES, 14.5, 15.5)
+    found = characterise.read_resolution(TIMES, late, 1.2)
+    assert found.tcn == pytest.approx(0.5, abs=0.06)
+    assert found.off_rail == pytest.approx(0.5, abs=0.06)
+    rising = waves(TIMES)
+    rising["tcp"] = ramp(TIMES, 14.2, 15.4)
+    found = characterise.read_resolution(TIMES, rising, 1.2)
+    assert found.settled == pytest.approx(5.28, abs=0.03)
+    assert found.margin == pytest.approx(-0.28, abs=0.07)
+    twice = waves(TIMES)
+    twice["tcn"] = ramp(TIMES, 14.5, 16.5)
+    assert characterise.read_resolution(TIMES, twice, 1.2).off_rail == pytest.approx(0.25, abs=0.06)
+
+
+def test_a_held_output_from_before_the_strobe_is_an_error():
+    held = waves(TIMES)
+    held["tcp"] = [1.2] * len(TIMES)
+    with pytest.raises(ReadError):
+        characterise.read_resolution(TIMES, held, 1.2)
+
+
+@pytest.mark.parametrize("name", ["ck_int", "strobe", "ckc"])
+def test_a_resolution_without_its_edges_is_an_error(name):
+    garbled = waves(TIMES, outp_at=13.0, tcp=1)
+    garbled[name] = [0.0] * len(TIMES)
+    with pytest.raises(ReadError):
+        characterise.read_resolution(TIMES, garbled, 1.2)
+
+
 # decision-time fit
 
 

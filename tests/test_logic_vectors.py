@@ -49,3 +49,29 @@ def test_the_vector_file_lists_each_comparison(tmp_path):
     assert lines[2:5] == ["1 0 0 0 0 0", "5 0 0 1 0 0", "8 0 0 2 0 0"]
     assert lines[5] == "case top stop 72.000 10 10 1023 0 511 0"
     assert len(lines) == 16
+
+
+def test_a_late_digit_gives_two_conversions_within_reach(tmp_path):
+    print("a late tcn at stage 9 of the 5.75 LSB input")
+    late = vectors.late_case("late", 5.75, 9, vectors.LATE_PS)
+    stages = [row[0] for row in late["rows"]]
+    assert late["hold"] == stages.index(9)
+    assert late["rows"][late["hold"]][1:3] == (0, 1)
+    assert (late["word"], late["tflag"]) == (517, 0)
+    missed = late["alternate"]
+    assert (missed["word"], missed["tflag"]) == (518, 1)
+    assert [row[0] for row in missed["rows"]] == stages[:late["hold"] + 1]
+    assert missed["rows"][-1][1:3] == (0, 0)
+
+    path = tmp_path / "vectors.txt"
+    vectors.write(path, [late])
+    lines = path.read_text().splitlines()
+    assert lines[1] == f"case late late 25.000 {late['hold']} 7 517 0 {late['dacp']} {late['dacn']}"
+    assert lines[9] == f"late 3 5.750000 6 518 1 {missed['dacp']} {missed['dacn']}"
+    assert len(lines) == 16
+
+
+def test_a_late_digit_must_be_a_decided_one():
+    print("refusing an undecided late stage")
+    with pytest.raises(ValueError):
+        vectors.late_case("undecided", 0.1, 5, 0)

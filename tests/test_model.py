@@ -28,6 +28,20 @@ def nominal_array(chip_corner):
     return model.Array.drawn(chip_corner, mismatch=False)
 
 
+def g2_corner(tap2, aperture=(0.0, 0.0)):
+    """Corner at 1.2 V whose G1 and G3 never skip, so only tap2 sets a band."""
+    decision = model.DecisionTime(floor=5.0, tau=0.5, knee=0.1)
+    taps = model.Taps(codes=(0, 31), tap1=(1e9, 1e9), tap2=(tap2, tap2), tap3=(1e9, 1e9))
+    return model.Corner(vref=1.2, temp=27.0, units=model.binary_units(), parasitic=0.0, noise=0.0, offset=0.0,
+                        decision=decision, taps=taps, aperture=aperture)
+
+
+def stage5_digit(converter, residue):
+    """Stage 5 digit of an input that leaves the residue at stage 5, G1 deciding + - - -."""
+    level = 1.2 / 16 + residue
+    return converter.run([level], 0, noisy=False).conversions[0].digits[5]
+
+
 # ideal converter
 
 
@@ -255,17 +269,107 @@ def test_taps_follow_the_current_law_between_codes():
     taps = model.Taps(codes=(0, 8, 16, 24, 31), tap1=tuple(law[c] - 1 for c in (0, 8, 16, 24, 31)),
                       tap3=tuple(law[c] for c in (0, 8, 16, 24, 31)))
     for code in range(32):
-        tap1, tap3 = taps.at(code)
+        tap1, tap2, tap3 = taps.at(code)
         assert tap3 == pytest.approx(law[code], abs=1e-9)
         assert tap1 == pytest.approx(law[code] - 1, abs=1e-9)
+        assert tap2 == tap3
     with pytest.raises(ValueError):
         taps.at(32)
+
+
+def test_tap2_and_lag2_follow_their_laws_between_codes():
+    codes = (0, 8, 16, 24, 31)
+    law = [2.0 + 300.0 / (32 + code) for code in range(32)]
+    taps = model.Taps(codes=codes, tap1=tuple(law[c] - 1 for c in codes), tap3=tuple(law[c] + 1 for c in codes),
+                      tap2=tuple(law[c] for c in codes), lag2=tuple(0.01 * c for c in codes))
+    for code in (1, 5, 12, 20, 27, 30):
+        tap1, tap2, tap3 = taps.at(code)
+        lag1, lag2, lag3 = taps.lags(code)
+        print(f"code {code}: tap1 {tap1:.4f}, tap2 {tap2:.4f}, tap3 {tap3:.4f} ns, lag2 {lag2 * 1e3:.1f} ps")
+        assert tap2 == pytest.approx(law[code], abs=1e-9)
+        assert tap1 < tap2 < tap3
+        assert lag2 == pytest.approx(0.01 * code, abs=1e-12)
+        assert (lag1, lag3) == (0.0, 0.0)
+
+
+def test_tap2_is_placed_between_tap1_and_tap3():
+    taps = model.Taps(codes=(0, 31), tap1=(10.0, 9.0), tap3=(14.0, 12.0), lag1=(0.1, 0.2), lag3=(0.3, 0.6))
+    for fraction in (0.0, 0.25, 1.0):
+        placed = taps.placed(fraction)
+        assert placed.tap2 == pytest.approx((10.0 + 4.0 * fraction, 9.0 + 3.0 * fraction))
+        assert placed.lag2 == pytest.approx((0.1 + 0.2 * fraction, 0.2 + 0.4 * fraction))
+        assert (placed.tap1, placed.tap3) == (taps.tap1, taps.tap3)
 
 
 @pytest.mark.parametrize("codes, values", [((0,), (1.0,)), ((16, 0), (1.0, 2.0)), ((0, 31), (1.0,))])
 def test_garbled_taps_are_refused(codes, values):
     with pytest.raises(ValueError):
         model.Taps(codes=codes, tap1=values, tap3=values)
+
+
+@pytest.mark.parametrize("column", ["tap2", "lag2", "lag1"])
+def test_a_short_g2_column_is_refused(column):
+    with pytest.raises(ValueError):
+        model.Taps(codes=(0, 16, 31), tap1=(1.0, 1.0, 1.0), tap3=(2.0, 2.0, 2.0), **{column: (1.5, 1.5)})
+
+
+# G2 strobe
+
+
+def test_the_g2_deadline_sets_the_g2_threshold():
+    # One tau later, the level that decides at the deadline falls by e.
+    law = model.DecisionTime(floor=5.0, tau=0.5, knee=0.1)
+    for tap2 in (6.5, 7.0):
+        converter = model.Converter(g2_corner(tap2), mismatch=False)
+        known = law.knee * math.exp(-(tap2 - law.floor) / law.tau) / (1.2 / 64)
+        thresholds = converter.thresholds(0)
+        print(f"tap2 {tap2} ns: G2 threshold {thresholds[1]:.4f} of FS, known {known:.4f}")
+        assert thresholds[1] == pytest.approx(known, rel=1e-9)
+        assert thresholds[0] == pytest.approx(0.0, abs=1e-12)
+        assert thresholds[2] == pytest.approx(0.0, abs=1e-12)
+    later = model.Converter(g2_corner(7.0), mismatch=False).thresholds(0)[1]
+    earlier = model.Converter(g2_corner(6.5), mismatch=False).thresholds(0)[1]
+    assert earlier / later == pytest.approx(math.e)
+
+
+def test_the_g2_band_holds_its_level_and_not_twice_or_half_of_it():
+    converter = model.Converter(g2_corner(6.5), mismatch=False)
+    edge = converter.thresholds(0)[1] * converter.group_scale(2)
+    for sign in (1, -1):
+        assert stage5_digit(converter, sign * 0.9 * edge) == 0
+        assert stage5_digit(converter, sign * 1.1 * edge) == sign
+        assert stage5_digit(converter, sign * 0.55 * edge) == 0
+        assert stage5_digit(converter, sign * 1.9 * edge) == sign
+
+
+@pytest.mark.parametrize("aperture, decided", [((0.5, 0.0), 1), ((0.0, 0.5), -1)])
+def test_each_side_of_the_g2_band_follows_its_own_aperture(aperture, decided):
+    # The side read one tau longer has its edge e times nearer zero, so at
+    # 0.6 of the other edge only that side decides.
+    converter = model.Converter(g2_corner(6.5, aperture), mismatch=False)
+    edge = model.DecisionTime(floor=5.0, tau=0.5, knee=0.1).level_at(6.5)
+    assert converter.thresholds(0)[1] * converter.group_scale(2) == pytest.approx(edge * (1 + 1 / math.e) / 2)
+    digits = {sign: stage5_digit(converter, sign * 0.6 * edge) for sign in (1, -1)}
+    print(f"apertures {aperture}: stage 5 digits {digits}")
+    assert digits[decided] == decided
+    assert digits[-decided] == 0
+
+
+def test_a_deadline_before_the_floor_overranges():
+    converter = model.Converter(corner(threshold=0.25, tap1=4.9), mismatch=False)
+    thresholds = converter.thresholds(0)
+    margins = converter.margins(0)
+    print(f"tap1 before the floor: thresholds {thresholds}, margins {margins} ns")
+    assert thresholds[0] == math.inf
+    assert thresholds[2] == pytest.approx(0.25)
+    assert margins[0] == pytest.approx(-0.1)
+
+    # An outn deadline before the floor over-ranges G2 even though outp
+    # decisions are still read.
+    lopsided = model.Converter(g2_corner(4.8, aperture=(0.5, 0.0)), mismatch=False)
+    assert lopsided.thresholds(0)[1] == math.inf
+    assert stage5_digit(lopsided, 0.07) == 1
+    assert stage5_digit(lopsided, -0.07) == 0
 
 
 def test_mean_cycles_falls_with_skips():

@@ -115,12 +115,28 @@ def test_the_latest_row_is_taken_in_either_order(table):
             assert delays[group, corner] == pytest.approx(EXPECTED[group][corner])
 
 
+def test_both_edges_of_a_clock_count(tmp_path):
+    tables = []
+    for case, row in (("routed_slow_fast.txt", "sel ck_int rise 1.000 1.500 0.400 0.600"),
+                      ("routed_typ.txt", "sel ck_int rise 0.500 0.700")):
+        table = tmp_path / case
+        table.write_text((CASES / case).read_text() + row + "\n")
+        tables.append(table)
+    delays = routed_delays.latest_delays(tables)
+    print(f"sel from both edges of ck_int: {[delays['sel', corner] for corner in routed_delays.CORNERS]} ns")
+    assert [delays["sel", corner] for corner in routed_delays.CORNERS] == pytest.approx([1.500, 0.720, 0.600])
+    assert delays["dacp", "slow"] == pytest.approx(EXPECTED["dacp"]["slow"])
+
+
 @pytest.mark.parametrize("table, message", [
     ("routed_missing.txt", "is missing"),
     ("routed_no_fast.txt", "no fast-max column"),
     ("routed_no_dout.txt", "no row for dout"),
     ("routed_garbled.txt", "not a table row"),
     ("routed_too_short.txt", "within d_cosim's own"),
+    ("routed_no_edge.txt", "not a table header"),
+    ("routed_bad_edge.txt", "unknown edge"),
+    ("routed_twice.txt", "listed twice"),
 ])
 def test_a_bad_table_fails(tmp_path, capsys, monkeypatch, table, message):
     with pytest.raises(routed_delays.TableError, match=message):

@@ -16,8 +16,21 @@ module siltrimsar_ctrl_tb;
     localparam int MAX_STAGES = 10;
     localparam int OUTPUT_BITS = 34;
 
+    // ring timing in stage delays from ckc, fourteen to the period
+    localparam real RING_STAGES = 14.0;
+    localparam real RISE_STAGES = 5.0;
+    localparam real FALL_STAGES = 7.0;
+    localparam real DAC_SETTLE_STAGES = 2.0;
+    // The strobe falls seven stage delays after it rises.
+    localparam real STROBE_HIGH_STAGES = 7.0;
+
+    // expected conversions, two when a late digit may be taken or missed
+    localparam int SETS = 2;
+    localparam int DECIDED = 0;
+    localparam int MISSED = 1;
+
     logic clk, rst_n, tcp, tcn;
-    logic ring = 1'b0;
+    logic pulse = 1'b0;
     wire ck_int, smp, en, drdy, tflag, enable_ring;
     wire [1:0] sel;
     wire [8:0] dacp, dacn;
@@ -33,10 +46,20 @@ module siltrimsar_ctrl_tb;
     string name = "power_up";
     string kind = "normal";
     real period_ns = 25.0;
-    int hold, count, word, flag, end_dacp, end_dacn;
-    int stage_of[MAX_STAGES], tcp_of[MAX_STAGES], tcn_of[MAX_STAGES];
-    int sel_of[MAX_STAGES], dacp_of[MAX_STAGES], dacn_of[MAX_STAGES];
-    int fed, edges;
+    real level;
+    int hold, sets, late_ps;
+    int count_of[SETS], word_of[SETS], flag_of[SETS], end_dacp_of[SETS], end_dacn_of[SETS];
+    int stage_of[SETS][MAX_STAGES], tcp_of[SETS][MAX_STAGES], tcn_of[SETS][MAX_STAGES];
+    int sel_of[SETS][MAX_STAGES], dacp_of[SETS][MAX_STAGES], dacn_of[SETS][MAX_STAGES];
+    int fed, pulses, falls;
+    real strobe_stages = 3.0;
+    real ring_start;
+    int ring_period;
+
+    // expected conversions that the outputs still match
+    bit [SETS-1:0] alive;
+    bit matched;
+    int chosen;
 
     // result held on the outputs
     bit result_valid = 0;
@@ -76,6 +99,73 @@ module siltrimsar_ctrl_tb;
         #(when - $realtime);
     endtask
 
+    function automatic real stage_ns();
+        return period_ns / RING_STAGES;
+    endfunction
+
+    // Time of a ring event, in stage delays into one of its periods
+    function automatic real ring_time(int period_index, real stages);
+        return ring_start + (period_index * RING_STAGES + stages) * stage_ns();
+    endfunction
+
+    // Keep the expected conversions that the outputs still match
+    // When none matches, the sets stay as they were, so the checks that follow
+    // report the mismatch against the first of them.
+    function automatic bit state_fits(int set, int index);
+        logic [31:0] expected_sel, expected_dacp, expected_dacn;
+        if (index >= count_of[set]) return 0;
+        expected_sel = sel_of[set][index];
+        expected_dacp = dacp_of[set][index];
+        expected_dacn = dacn_of[set][index];
+        return sel === expected_sel[1:0] && dacp === expected_dacp[8:0] && dacn === expected_dacn[8:0];
+    endfunction
+
+    function automatic bit result_fits(int set);
+        logic [31:0] expected_word, expected_flag, expected_dacp, expected_dacn;
+        expected_word = word_of[set];
+        expected_flag = flag_of[set];
+        expected_dacp = end_dacp_of[set];
+        expected_dacn = end_dacn_of[set];
+        return fed == count_of[set] && dout === expected_word[9:0] && tflag === expected_flag[0]
+               && dacp === expected_dacp[8:0] && dacn === expected_dacn[8:0];
+    endfunction
+
+    task automatic narrow(bit [SETS-1:0] keep);
+        matched = keep != 0;
+        if (matched) alive = keep;
+        chosen = alive[DECIDED] ? DECIDED : MISSED;
+    endtask
+
+    task automatic narrow_by_state(int index);
+        bit [SETS-1:0] keep;
+        for (int set = 0; set < SETS; set++) keep[set] = alive[set] && state_fits(set, index);
+        narrow(keep);
+    endtask
+
+    task automatic narrow_by_result();
+        bit [SETS-1:0] keep;
+        for (int set = 0; set < SETS; set++) keep[set] = alive[set] && result_fits(set);
+        narrow(keep);
+    endtask
+
+    function automatic string late_timing();
+        if (late_ps < 0) return $sformatf("given %0d ps before the rise", -late_ps);
+        if (late_ps == 0) return "given at the rise";
+        return $sformatf("given %0d ps after the rise", late_ps);
+    endfunction
+
+    // Check that a word lies within reach of the input
+    task automatic check_error(string what, int received, real bound);
+        real error;
+        error = received - 512 - level;
+        checks++;
+        if (error > bound || error < -bound) begin
+            failures++;
+            $display("FAIL %s: %s %0d is %0.3f LSB from the input %0.3f LSB at %0.3f ns",
+                     name, what, received, error, level, $realtime);
+        end
+    endtask
+
     // Check outputs under reset
     task automatic check_reset(string where);
         logic [OUTPUT_BITS-1:0] outputs;
@@ -96,57 +186,111 @@ module siltrimsar_ctrl_tb;
     endtask
 
     // Run the ring while en is high
+    // A period starts at ckc, and ck_int is a pulse from its fifth to its
+    // seventh stage delay. Edges are scheduled from the ring's start, so a
+    // late time comparator can be placed on the rise to the picosecond.
     assign #(ENABLE_DELAY_NS) enable_ring = en;
-    assign ck_int = ring & enable_ring;
+    assign ck_int = pulse & enable_ring;
 
     always @(posedge enable_ring) begin
-        ring = 1'b0;
-        while (enable_ring === 1'b1) #(period_ns / 2.0) ring = ~ring;
-        ring = 1'b0;
+        pulse = 1'b0;
+        ring_start = $realtime;
+        ring_period = 0;
+        while (enable_ring === 1'b1) begin
+            wait_until(ring_time(ring_period, RISE_STAGES));
+            pulse = 1'b1;
+            wait_until(ring_time(ring_period, FALL_STAGES));
+            pulse = 1'b0;
+            wait_until(ring_time(ring_period + 1, 0.0));
+            ring_period++;
+        end
     end
 
-    // Reset the time comparators after each decision
-    always @(posedge ck_int) begin
-        edges++;
-        #(period_ns / 8.0);
+    always @(posedge ck_int) pulses++;
+
+    // Return the time comparators to 0 when the strobe falls
+    always @(negedge ck_int) begin
+        falls++;
+        #((strobe_stages + STROBE_HIGH_STAGES - FALL_STAGES) * stage_ns());
         tcp = 1'b0;
         tcn = 1'b0;
     end
 
-    // Give the outcome of the comparison in progress
+    // Give a comparison's outcome at its strobe, or late about the rise of ck_int
+    task automatic give(int index);
+        int stage;
+        stage = stage_of[chosen][index];
+        strobe_stages = stage >= 8 ? 4.0 : (stage >= 5 ? 3.5 : 3.0);
+        if (kind == "late" && index == hold)
+            wait_until(ring_time(ring_period + 1, RISE_STAGES) + late_ps * 0.001);
+        else
+            wait_until(ring_time(ring_period + 1, strobe_stages));
+        tcp = tcp_of[chosen][index][0];
+        tcn = tcn_of[chosen][index][0];
+    endtask
+
+    // Check the state once it has settled after each fall, then go on
     always @(negedge ck_int) begin
+        #(DAC_SETTLE_STAGES * stage_ns());
         if (en === 1'b1 && rst_n === 1'b1) begin
-            if (fed >= count) begin
-                compare("comparisons", fed + 1, count);
+            narrow_by_state(fed);
+            if (fed >= count_of[chosen]) begin
+                compare("comparisons", fed + 1, count_of[chosen]);
+                fed++;
             end else begin
-                compare($sformatf("sel in stage %0d", stage_of[fed]), sel, sel_of[fed]);
-                compare($sformatf("dacp in stage %0d", stage_of[fed]), dacp, dacp_of[fed]);
-                compare($sformatf("dacn in stage %0d", stage_of[fed]), dacn, dacn_of[fed]);
-                compare($sformatf("drdy in stage %0d", stage_of[fed]), drdy, 0);
-                compare($sformatf("smp in stage %0d", stage_of[fed]), smp, 0);
-                tcp = tcp_of[fed][0];
-                tcn = tcn_of[fed][0];
+                compare($sformatf("sel in stage %0d", stage_of[chosen][fed]), sel, sel_of[chosen][fed]);
+                compare($sformatf("dacp in stage %0d", stage_of[chosen][fed]), dacp, dacp_of[chosen][fed]);
+                compare($sformatf("dacn in stage %0d", stage_of[chosen][fed]), dacn, dacn_of[chosen][fed]);
+                compare($sformatf("drdy in stage %0d", stage_of[chosen][fed]), drdy, 0);
+                compare($sformatf("smp in stage %0d", stage_of[chosen][fed]), smp, 0);
+                fed++;
+                give(fed - 1);
             end
-            fed++;
         end
     end
 
     // Read one case
     int vectors, total;
 
+    task automatic read_rows(int set);
+        int items, stage, up, down, select, plus, minus;
+        if (count_of[set] < 1 || count_of[set] > MAX_STAGES)
+            $fatal(1, "vector file: case %s has %0d comparisons", name, count_of[set]);
+        for (int i = 0; i < count_of[set]; i++) begin
+            items = $fscanf(vectors, " %d %d %d %d %d %d", stage, up, down, select, plus, minus);
+            if (items != 6) $fatal(1, "vector file: case %s, comparison %0d unreadable", name, i + 1);
+            stage_of[set][i] = stage;
+            tcp_of[set][i] = up;
+            tcn_of[set][i] = down;
+            sel_of[set][i] = select;
+            dacp_of[set][i] = plus;
+            dacn_of[set][i] = minus;
+        end
+    endtask
+
     task automatic read_case();
         int items;
-        items = $fscanf(vectors, " case %s %s %f %d %d %d %d %d %d",
-                        name, kind, period_ns, hold, count, word, flag, end_dacp, end_dacn);
+        items = $fscanf(vectors, " case %s %s %f %d %d %d %d %d %d", name, kind, period_ns, hold,
+                        count_of[DECIDED], word_of[DECIDED], flag_of[DECIDED], end_dacp_of[DECIDED],
+                        end_dacn_of[DECIDED]);
         if (items != 9) $fatal(1, "vector file: case header %0d unreadable (%0d items)", conversions + 1, items);
-        if (kind != "normal" && kind != "stop" && kind != "reset_high" && kind != "reset_low" && kind != "reset_mid")
+        if (kind != "normal" && kind != "stop" && kind != "reset_high" && kind != "reset_low"
+            && kind != "reset_mid" && kind != "late")
             $fatal(1, "vector file: case %s has an unknown kind %s", name, kind);
-        if (count < 1 || count > MAX_STAGES || period_ns < 4.0)
-            $fatal(1, "vector file: case %s has %0d comparisons at %0.3f ns", name, count, period_ns);
-        for (int i = 0; i < count; i++) begin
-            items = $fscanf(vectors, " %d %d %d %d %d %d",
-                            stage_of[i], tcp_of[i], tcn_of[i], sel_of[i], dacp_of[i], dacn_of[i]);
-            if (items != 6) $fatal(1, "vector file: case %s, comparison %0d unreadable", name, i + 1);
+        if (period_ns < 4.0) $fatal(1, "vector file: case %s has a ring period of %0.3f ns", name, period_ns);
+        read_rows(DECIDED);
+        sets = 1;
+
+        // read the conversion in which the register misses the late digit
+        if (kind == "late") begin
+            items = $fscanf(vectors, " late %d %f %d %d %d %d %d", late_ps, level, count_of[MISSED],
+                            word_of[MISSED], flag_of[MISSED], end_dacp_of[MISSED], end_dacn_of[MISSED]);
+            if (items != 7) $fatal(1, "vector file: case %s, late line unreadable (%0d items)", name, items);
+            if (hold < 0 || hold >= count_of[DECIDED] || late_ps * 0.001 >= stage_ns()
+                || -late_ps * 0.001 >= stage_ns())
+                $fatal(1, "vector file: case %s has a late digit at comparison %0d, %0d ps", name, hold, late_ps);
+            read_rows(MISSED);
+            sets = 2;
         end
     endtask
 
@@ -188,7 +332,14 @@ module siltrimsar_ctrl_tb;
 
         // sample on the falling edge
         fed = 0;
-        edges = 0;
+        pulses = 0;
+        falls = 0;
+        alive[DECIDED] = 1;
+        alive[MISSED] = sets == 2;
+        chosen = DECIDED;
+        strobe_stages = 3.0;
+        tcp = 1'b0;
+        tcn = 1'b0;
         wait_until(start + HIGH_NS);
         clk = 1'b0;
         #(SETTLE_NS);
@@ -206,20 +357,37 @@ module siltrimsar_ctrl_tb;
             result_known = 0;
         end
 
-        if (kind == "normal" || kind == "reset_high" || kind == "reset_low") begin
+        if (kind == "normal" || kind == "reset_high" || kind == "reset_low" || kind == "late") begin
             wait_until(start + HIGH_NS + RESULT_NS);
-            compare("comparisons", fed, count);
+            narrow_by_result();
+            compare("comparisons", fed, count_of[chosen]);
             compare("en after the conversion", en, 0);
             compare("drdy after the conversion", drdy, 1);
-            compare("dout", dout, word);
-            compare("tflag", tflag, flag);
-            compare("dacp after the conversion", dacp, end_dacp);
-            compare("dacn after the conversion", dacn, end_dacn);
+            compare("dout", dout, word_of[chosen]);
+            compare("tflag", tflag, flag_of[chosen]);
+            compare("dacp after the conversion", dacp, end_dacp_of[chosen]);
+            compare("dacn after the conversion", dacn, end_dacn_of[chosen]);
             result_valid = 1;
             result_known = 1;
-            result_word = word;
-            result_flag = flag;
+            result_word = word_of[chosen];
+            result_flag = flag_of[chosen];
             result_name = name;
+        end
+
+        // Check that a late digit went to every flop alike, within reach
+        if (kind == "late") begin
+            check_error("word", dout, 1.0);
+            $display("late %s: input %0.3f LSB, word %0d (%0.3f LSB) with the digit, %0d (%0.3f LSB) without",
+                     name, level, word_of[DECIDED], word_of[DECIDED] - 512 - level,
+                     word_of[MISSED], word_of[MISSED] - 512 - level);
+            if (!matched)
+                $display("late %s: the outputs match neither conversion", name);
+            else if (chosen == DECIDED)
+                $display("late %s: the digit register took the digit of stage %0d, %s", name,
+                         stage_of[DECIDED][hold], late_timing());
+            else
+                $display("late %s: the digit register missed the digit of stage %0d, %s", name,
+                         stage_of[DECIDED][hold], late_timing());
         end
 
         if (kind == "reset_low") begin
@@ -236,11 +404,11 @@ module siltrimsar_ctrl_tb;
             wait_until(start + CLK_PERIOD_NS - 1.0);
             compare("en before the CLK rise", en, 1);
             compare("drdy before the CLK rise", drdy, 0);
-            if (edges >= 1 && edges <= count) begin
-                compare("dacp before the CLK rise", dacp, dacp_of[edges - 1]);
-                compare("dacn before the CLK rise", dacn, dacn_of[edges - 1]);
+            if (falls >= 1 && falls <= count_of[DECIDED]) begin
+                compare("dacp before the CLK rise", dacp, dacp_of[DECIDED][falls - 1]);
+                compare("dacn before the CLK rise", dacn, dacn_of[DECIDED][falls - 1]);
             end else begin
-                compare("ring edges before the CLK rise", edges, count);
+                compare("ck_int falls before the CLK rise", falls, count_of[DECIDED]);
             end
         end
 
@@ -258,10 +426,10 @@ module siltrimsar_ctrl_tb;
         end
         if (rst_n === 1'b0) check_reset("reset held through the CLK rise");
 
-        // count the ring edges of a stopped conversion
+        // count the ck_int pulses of a stopped conversion
         if (kind == "stop") begin
             wait_until(start + CLK_PERIOD_NS + 50.0);
-            compare("ring edges", edges, hold);
+            compare("ck_int pulses", pulses, hold);
         end
         conversions++;
     endtask
@@ -281,7 +449,8 @@ module siltrimsar_ctrl_tb;
         rst_n = 1'b1;
         tcp = 1'b0;
         tcn = 1'b0;
-        count = 0;
+        count_of[DECIDED] = 0;
+        sets = 1;
         #10.0;
         rst_n = 1'b0;
         #(SETTLE_NS);
@@ -296,12 +465,13 @@ module siltrimsar_ctrl_tb;
             read_case();
             run_case(start);
             if (kind == "stop")
-                $display("case %0d %s: stopped by CLK after %0d ring edges of %0.3f ns", n + 1, name, edges, period_ns);
+                $display("case %0d %s: stopped by CLK after %0d ck_int pulses of a %0.3f ns ring", n + 1, name,
+                         pulses, period_ns);
             else if (kind == "reset_mid")
                 $display("case %0d %s: reset after %0d comparisons", n + 1, name, hold);
             else
                 $display("case %0d %s: word %0d, tflag %0d, %0d comparisons, ring %0.3f ns",
-                         n + 1, name, word, flag, count, period_ns);
+                         n + 1, name, word_of[chosen], flag_of[chosen], count_of[chosen], period_ns);
         end
 
         // check the last acquisition

@@ -18,14 +18,16 @@ SEED = 1
 RANDOM_CASES = 400
 # Ring periods that stop a conversion with CLK, which rises 750 ns after the
 # sample edge. At 72 ns the ring has taken nine comparisons by then and at
-# 200 ns three. At 71.381 ns the edge that would end the conversion comes
-# about 0.5 ns after the CLK rise, before en has stopped the ring.
+# 200 ns three. At 71.381 ns the ck_int fall that would end the conversion
+# comes about 0.5 ns after the CLK rise, before en has stopped the ring.
 STOP_LATE_NS = 72.0
 STOP_EARLY_NS = 200.0
 LAST_EDGE_NS = 71.381
 # a slow ring that still finishes before the CLK rise
 SLOW_NS = 64.0
 SEL = (0b00, 0b01, 0b10)
+# A late time comparator rises this long before or after the rise of ck_int (ps).
+LATE_PS = 3
 
 
 def thresholds(fractions=NOMINAL):
@@ -33,12 +35,16 @@ def thresholds(fractions=NOMINAL):
     return tuple(f * scale for f, scale in zip(fractions, GROUP_FULL_SCALE))
 
 
-def comparator(level, limits=thresholds(), metastable=()):
+def comparator(level, limits=thresholds(), metastable=(), missed=()):
     """Ideal ternary comparator on the residue of an input given in LSB.
 
-    A stage listed in metastable returns 11 where the ideal outcome is 00.
+    A stage listed in metastable returns 11 where the ideal outcome is 00,
+    and a stage listed in missed returns 00, as a decision that reached the
+    digit register after ck_int rose.
     """
     def decide(stage, digits):
+        if stage in missed:
+            return 0, 0
         residue = level - sum(d * logic.weight(s) for s, d in digits.items())
         limit = limits[logic.group_of(stage) - 1]
         if residue >= limit:
@@ -65,15 +71,38 @@ def dac_words(digits, before):
     return up, down
 
 
-def case(name, level, kind="normal", period=PERIOD_NS, hold=0, limits=thresholds(), metastable=()):
-    result = logic.convert(comparator(level, limits, metastable))
+def expected(result):
+    """Word, flag, final DAC words and one row per comparison of a conversion."""
     rows = []
     for stage, tcp, tcn in result.outcomes:
         up, down = dac_words(result.digits, stage)
         rows.append((stage, tcp, tcn, SEL[logic.group_of(stage) - 1], up, down))
     up, down = dac_words(result.digits, logic.STAGES + 1)
-    return dict(name=name, kind=kind, period=period, hold=hold, word=result.word, tflag=result.tflag,
-                dacp=up, dacn=down, rows=rows, level=level)
+    return dict(word=result.word, tflag=result.tflag, dacp=up, dacn=down, rows=rows)
+
+
+def case(name, level, kind="normal", period=PERIOD_NS, hold=0, limits=thresholds(), metastable=()):
+    result = logic.convert(comparator(level, limits, metastable))
+    return dict(name=name, kind=kind, period=period, hold=hold, level=level, **expected(result))
+
+
+def late_case(name, level, stage, delay_ps, limits=thresholds()):
+    """A conversion in which one stage's time comparator rises late.
+
+    delay_ps counts from the rise of ck_int and is negative before it. The
+    digit register takes either the decided digit or 00, so the case holds
+    both conversions, and the hold field gives the late comparison's index.
+    """
+    decided = logic.convert(comparator(level, limits))
+    missed = logic.convert(comparator(level, limits, missed={stage}))
+    index = [s for s, _, _ in decided.outcomes].index(stage)
+    if logic.digit(*decided.outcomes[index][1:]) == 0:
+        raise ValueError(f"{name}: stage {stage} is not decided at {level} LSB")
+    for result in (decided, missed):
+        if abs(result.word - logic.MID_CODE - level) > 1.0:
+            raise ValueError(f"{name}: word {result.word} lies over 1 LSB from {level} LSB")
+    return dict(name=name, kind="late", period=PERIOD_NS, hold=index, level=level, late_ps=delay_ps,
+                alternate=expected(missed), **expected(decided))
 
 
 def first_level(test, start=-511.9375, step=0.375):
@@ -117,9 +146,9 @@ def named_cases():
         cases.append(case(f"full_scale_{name}", level))
 
     # Let a slow ring finish and stop three with CLK. The hold count of a
-    # stopped case is its number of ring edges, an edge in flight included.
+    # stopped case is its number of ck_int pulses, one in flight included.
     cases.append(case("slow_ring_finishes", -300.3, period=SLOW_NS))
-    cases.append(case("clk_rise_in_stage10", 511.9, kind="stop", period=STOP_LATE_NS, hold=10))
+    cases.append(case("clk_rise_in_stage10", 511.9, kind="stop", period=STOP_LATE_NS, hold=11))
     cases.append(case("after_stop_in_stage10", -200.7))
     cases.append(case("clk_rise_in_stage4", -300.3, kind="stop", period=STOP_EARLY_NS, hold=4))
     cases.append(case("after_stop_in_stage4", 37.3))
@@ -132,6 +161,15 @@ def named_cases():
     cases.append(case("after_reset_clk_low", 5.6))
     cases.append(case("reset_in_stage5", 300.3, kind="reset_mid", hold=5))
     cases.append(case("after_reset_in_stage5", -1.3))
+
+    # Let a time comparator rise just before ck_int, with it and just after
+    # it, at a band edge of G2 (tcp at stage 5) and of G3 (tcn at stage 9).
+    # The 5.75 LSB input leaves a residue of -1/4 LSB at stage 9.
+    g2_edge = thresholds()[1]
+    g3_edge = 5.75
+    for stage, output, level in ((5, "tcp", g2_edge), (9, "tcn", g3_edge)):
+        for timing, delay in (("before", -LATE_PS), ("at", 0), ("after", LATE_PS)):
+            cases.append(late_case(f"late_{output}_stage{stage}_{timing}_rise", level, stage, delay))
     return cases
 
 
@@ -155,6 +193,13 @@ def write(path, cases):
         lines.append(f"case {c['name']} {c['kind']} {c['period']:.3f} {c['hold']} {len(c['rows'])} "
                      f"{c['word']} {c['tflag']} {c['dacp']} {c['dacn']}")
         lines.extend(" ".join(str(v) for v in row) for row in c["rows"])
+
+        # the conversion of a late digit that the register missed
+        if c["kind"] == "late":
+            other = c["alternate"]
+            lines.append(f"late {c['late_ps']} {c['level']:.6f} {len(other['rows'])} "
+                         f"{other['word']} {other['tflag']} {other['dacp']} {other['dacn']}")
+            lines.extend(" ".join(str(v) for v in row) for row in other["rows"])
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -13,7 +13,7 @@ group's 00 band lies.
                  VREF VDD VSS                          TRIM[4:0]
                    |                                        |
  VINP --[sampler]--+--[cdac P]-- top_p --+          +--[ringosc + trim DAC]--+
- VINN --[sampler]--+--[cdac N]-- top_n --+          |   ckc, tap1, tap3,     |
+ VINN --[sampler]--+--[cdac N]-- top_n --+          |   ckc, tap1 to tap3,   |
             (top plates at VCM)           |          |   ck_int, ibias (fixed)|
                         ^ dp/dn[9:1]      |          +--[biasref]-------------+
                         |                 +-->[comparator]--outp/outn-->[timecomp]--tcp/tcn--+
@@ -42,10 +42,13 @@ A conversion starts at the falling edge of CLK. The top plates, which track at
 VCM, are released first, the bottom-plate gates follow, the bottom plates move
 to VCM and the ring oscillator starts. Its first period is a start-up period,
 and every later period decides one stage. The ring has seven stages. ckc rises
-at its first stage, G1 strobes three stage delays later (tap1), G2 and G3 four
-stage delays later (tap3), and the logic clock ck_int follows one stage delay
-after that, so the DAC settles for the rest of the period. A rising CLK always stops the ring and hands the
-plates back to the sampler, so a conversion must end before it. The groups are
+at its first stage, G1 strobes three stage delays later (tap1), G3 four stage
+delays later (tap3), and G2 at tap2, which a starved stage on the ring's own
+bias takes from tap1 and places between the two. The logic clock ck_int is a
+pulse from one stage delay after tap3 to the fall of ckc: the logic takes
+the stage's digit at its rise and moves the DAC at its fall, so the DAC
+settles for the half period before the next ckc. A rising CLK always stops
+the ring and hands the plates back to the sampler, so a conversion must end before it. The groups are
 stages 1 to 4, 5 to 7 and 8 to 10. When any stage of the last group returns 00,
 the word takes the upper code of the transition it sits on and TFLAG is set, so
 the fraction of conversions with TFLAG high is twice the last group's threshold
@@ -163,14 +166,16 @@ seven corners on 2026-12-24.
 ![Decision core layout](doc/decision_core_layout.png)
 
 `layout/decision_core.py` places the kit's PCells one at a time and draws
-the wires of the decision core (`make layout`). The cell is 32,684 um² in
-the sign-off run named below, 2.8 pF of it the two MIM caps on the ring's
-bias line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
+the wires of the decision core (`make layout`). The cell is 113.3 by
+290.15 um (32,874 um²), 2.8 pF of it the two MIM caps on the ring's bias
+line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
 and 3 in two facing rows, so every stage, the return to stage 0 included,
 drives a wire of the same length, and every ring node carries the same
 sense or dummy inverter. The comparator's input pair is common-centroid with
 dummies, and the comparator and both time comparators are drawn as mirror
-images about one axis with their wiring mirrored too. The reference, base
+images about one axis with their wiring mirrored too, the three inverters of
+each comparator buffer and the strobe's three-input driver included (the
+driver's middle device sits on the axis). The reference, base
 and trim DAC units sit in arrays with dummies at the ends. The kit's DRC
 deck (through signoff) finds no error, LVS matches, and `make rules`
 measures the space beside wide metal, which that deck does not hold. The
@@ -182,20 +187,25 @@ that DRC.
 
 `make extract` takes signoff's C-only extraction and merges the parallel
 fingers of each transistor (`layout/merge_fingers.py`), so the converter's
-benches simulate 163 transistors in place of 493 fingers and draw one
+benches simulate 188 transistors in place of 520 fingers and draw one
 mismatch sample for each transistor, as the schematic does. With every
 wiring capacitance removed, the merged netlist chose the schematic's trim
-code within two codes at typ (19 against 21). Extracted wiring, summed by
-net over the extraction of the symmetric layout:
+code within two codes at typ (19 against 21), on the layout before the
+three-inverter buffers. Extracted wiring of the drawn core, summed by net
+(`make extract` on 2026-12-25):
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
-| ring0 to ring6 | 3.1 to 3.8 | 0.5 |
-| ckc | 16.4 | 5 |
-| strobe | 8.5 | 3 |
-| outp, outn | 10.9 each | 2 each |
-| latch nodes xp, xn | 17.7 each | none |
-| tap1, tap3 | 12.1, 13.0 | none |
+| ring0 to ring6 | 3.2 to 3.9 | 0.5 |
+| ckc | 19.7 | 5 |
+| strobe | 11.4 | 3 |
+| outp, outn | 10.46, 10.45 | 2 each |
+| first buffer outputs op1, on1 | 5.54 each | none |
+| latch nodes xp, xn | 17.24, 17.28 | none |
+| tcp, tcn | 8.36, 8.46 | 5 each |
+| tap1, tap2, tap3 | 11.9, 6.4, 10.5 | none |
+| tap2's starved node | 6.4 | none |
+| ck_int | 5.0 | 3 |
 
 ### Model
 
@@ -244,58 +254,73 @@ in 3/16 to 3/8 everywhere (0.198 to 0.357 of FS).
 
 The logic bench (`benches/logic_bench.py`, Icarus) checks
 `rtl/siltrimsar_ctrl.sv` against the model's ternary logic
-(`siltrimsar/logic.py`) at every comparison and every conversion: 443
-conversions (43 named cases and 400 seeded random inputs with ring periods of
-20 to 40 ns), 31,240 checks, and a reset test that names any output bit left
+(`siltrimsar/logic.py`) at every comparison and every conversion: 449
+conversions (49 named cases and 400 seeded random inputs with ring periods of
+20 to 40 ns), 31,590 checks, and a reset test that names any output bit left
 X or Z. The named cases hold the inputs 0.1 and 2.1 LSB, a 00 and an 11 at
-every group, both ends of full scale, and conversions cut by a rising CLK.
-Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-24, it
+every group, both ends of full scale, conversions cut by a rising CLK, and
+six cases in which tcp or tcn rises 3 ps before, exactly at or 3 ps after
+the capture edge at a G2 or a G3 band edge. There the bench accepts either
+digit only if the DAC bits, the select, the stages that follow and the word
+all follow the same one, and each word must lie within 1 LSB of the input
+(513 either way at stage 5; 517 and 518, -0.75 and +0.25 LSB, at stage 9).
+Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-25, it
 gave 0 failures and 0 unknown outputs. The planted logic fault (each time
 comparator decoded on its own, so 11 counts as a decided digit) gave 627
-failures in `benches/logic_bench.py` on a patched copy of commit 22baa8e.
+failures on a patched copy.
+
+ck_int is a pulse from the ring: it rises five stage delays after ckc, one
+after tap3, and falls with ckc, two stage delays later. The logic captures
+tcp and tcn once, at its rise, into one 2-bit digit register, and every other
+flop (stage, DAC bits, select, the G3 flag, ready, and the word behind its
+clock gate) moves at its fall from that register alone. The DAC then has
+half a period to settle before the next ckc. A time comparator that has not
+resolved at the capture reads 0, because its hold latch is cleared while the
+strobe is low, so a late comparator can only turn a decided digit into 00,
+which the groups' redundancy absorbs.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
 ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
-the extracted core, with the slow and fast Liberty and a 5% derate. The port
-budgets count ring stage delays of 1.42 ns: tcp and tcn arrive one stage
-(tap3) or two stages (tap1) before the ck_int edge that captures them, and
-dacp, dacn and sel must settle within two stages after it. The logic forms
-both candidate sums and all three candidate words from registered state, so
-tcp and tcn only select among them. The sum is read off the DAC registers
-rather than held in its own, the word and TFLAG registers take a clock gated
-open for the finishing edge alone, and the clock tree is built of
-sg13g2_buf_2. From `make flow` on 2026-12-25 at commit 2a0da18 (418 cells
-after synthesis, 37 flip-flops and the gate's latch):
+the extracted core, with a pulse of two stage delays, the slow and fast
+Liberty and a 5% derate. The port budgets count ring stage delays of
+1.42 ns: tcp and tcn are at their rail at least 0.58 ns before the rise
+that captures them, the least margin of the time comparator bench below,
+and dacp, dacn and sel must settle within two stage delays after the fall. The sum is read off the
+DAC registers rather than held in its own, the word and TFLAG registers take
+a clock gated open for the finishing edge alone, and the clock tree is built
+of sg13g2_buf_2. The kit has rising-edge flops only, so the flops clocked at
+the fall each take an inverted clock. From `make flow` on 2026-12-25 (414
+cells after synthesis, 450 after routing with the clock tree, 39 flip-flops
+and the gate's latch):
 
 | Figure | slow | fast |
 |---|---|---|
 | Setup slack (ns) | 0.000, latch borrowing | 0.000, latch borrowing |
-| Clock gating setup check after the latch (ns) | 0.11 | 0.25 |
-| Hold slack (ns) | 0.378 | 0.151 |
+| Hold slack (ns) | 0.334 | 0.139 |
 | Routing and antenna violations | 0 | |
-| Power at typ, 11 ck_int edges a microsecond (uW) | 36.0 at typ_1p20V_25C | |
+| Power at typ, 11 ck_int pulses a microsecond (uW) | 37.34 at typ_1p20V_25C | |
 
-The word gate's latch is transparent while ck_int is low and takes its
-enable from tcp and tcn late in the period, so STA lets it borrow time and
-reports its path with 0.000 ns. The clock gating check at the AND gate
-after it is the check that bounds that path. The power report takes the
-register activity counted in the logic bench's vectors (51 register
-transitions a conversion) and the gate open for one ck_int period in
-eleven. The logic takes 36.0 uW against its 25 uW share of the budget,
-which the converter's total still meets. Routed clock-to-output delays (ns,
+The word gate's latch is transparent while ck_int is high and holds its
+enable while it is low, so STA lets it borrow time and reports its path with
+0.000 ns. The clock gating check at the AND gate after it is the check that
+bounds that path. The power report still takes the register activity
+typed into `flow/power.tcl` (0.125, counted for 37 registers) and the gate
+open for one ck_int period in eleven. Routed clock-to-output delays (ns,
 minimum to maximum, clock tree included):
 
 | Output | From | slow | typ | fast |
 |---|---|---|---|---|
-| smp | CLK | 0.442 to 0.461 | 0.276 to 0.288 | 0.180 to 0.186 |
-| en | ck_int | 1.516 to 1.558 | 0.951 to 0.980 | 0.602 to 0.620 |
-| en | CLK | 1.054 to 1.184 | 0.660 to 0.754 | 0.423 to 0.471 |
-| sel | ck_int | 1.237 to 1.270 | 0.774 to 0.797 | 0.493 to 0.505 |
-| dacp, dacn | ck_int | 1.233 to 1.412 | 0.769 to 0.888 | 0.490 to 0.558 |
-| dout | ck_int | 1.243 to 1.276 | 0.776 to 0.800 | 0.504 to 0.516 |
-| tflag | ck_int | 1.267 to 1.281 | 0.790 to 0.803 | 0.512 to 0.517 |
-| drdy | ck_int | 1.772 to 2.208 | 1.110 to 1.389 | 0.715 to 0.889 |
-| drdy | CLK | 1.081 to 1.129 | 0.678 to 0.710 | 0.439 to 0.463 |
+| smp | CLK rise / fall | 0.445 / 0.428 | 0.278 / 0.268 | 0.180 / 0.175 |
+| en | ck_int fall | 1.272 to 1.304 | 0.797 to 0.809 | 0.511 to 0.519 |
+| en | CLK rise | 1.041 to 1.282 | 0.652 to 0.815 | 0.420 to 0.507 |
+| en | CLK fall | 1.163 to 1.176 | 0.735 to 0.741 | 0.464 to 0.467 |
+| sel | ck_int fall | 1.049 to 1.247 | 0.653 to 0.783 | 0.424 to 0.499 |
+| dacp | ck_int fall | 1.088 to 1.165 | 0.678 to 0.732 | 0.438 to 0.466 |
+| dacn | ck_int fall | 1.085 to 1.198 | 0.675 to 0.753 | 0.436 to 0.480 |
+| dout | ck_int fall | 1.107 to 1.136 | 0.691 to 0.712 | 0.450 to 0.460 |
+| tflag | ck_int fall | 1.121 to 1.135 | 0.700 to 0.711 | 0.455 to 0.459 |
+| drdy | ck_int fall | 1.556 to 1.821 | 0.972 to 1.142 | 0.635 to 0.739 |
+| drdy | CLK rise / fall | 0.988 to 1.002 / 0.992 to 1.034 | 0.622 to 0.631 / 0.626 to 0.653 | 0.405 to 0.410 / 0.411 to 0.426 |
 
 The typ column is timed at typ_1p20V_25C on the same routed design. The codes bench delays
 every logic output by the latest figure of its group, over its bits and both
@@ -303,7 +328,7 @@ clocks, and the corner's supply selects the column: slow at 1.08 V, fast at
 1.32 V and typ at 1.20 V. The slow Liberty is characterized at 125 C and the
 fast at -40 C, so slow_cold runs with a late bound and fast_cold with an
 early one. d_cosim applies the first 0.1 ns of each delay itself, in place of
-its default 1 ns, which the earlier codes runs carried on every output.
+its default 1 ns.
 
 ### Crossings
 
