@@ -121,18 +121,21 @@ def report(code, group, reads):
         print(f"{name}_aperture_{label}_ps = {apertures[-1] * 1e3:.1f}")
     resolutions = [resolution for _, _, _, resolution in reads]
     decided = [resolution for resolution in resolutions if resolution.settled is not None]
-    latest = max((r.settled - r.strobe for r in decided), default=0.0)
-    output = max((r.midway - r.strobe for r in decided), default=0.0)
-    margin = min((r.margin for r in decided), default=float("inf"))
     off_rail = max(r.off_rail for r in resolutions)
     gap = min(r.capture - r.strobe for r in resolutions)
     edge = max((r.edge for r in resolutions if r.edge is not None), default=0.0)
     print(f"{name}_output_rise_ns = {edge:.4f}")
     print(f"{name}_strobe_to_capture_ns = {gap:.4f}")
+    print(f"{name}_off_rail = {off_rail:.4f}")
+    if not decided:
+        say(f"code {code} G{group}: no read set a time comparator, so nothing resolves")
+        return 0.0, 0.0, float("inf"), off_rail, edge
+    latest = max(r.settled - r.strobe for r in decided)
+    output = max(r.midway - r.strobe for r in decided)
+    margin = min(r.margin for r in decided)
     print(f"{name}_latest_resolution_ns = {latest:.4f}")
     print(f"{name}_clock_to_output_ns = {output:.4f}")
     print(f"{name}_margin_ns = {margin:.4f}")
-    print(f"{name}_off_rail = {off_rail:.4f}")
     say(f"code {code} G{group}: {len(decided)} of {len(reads)} reads decided, strobe to capture {gap:.3f} ns, "
         f"latest resolution {latest:.3f} ns after the strobe, least margin {margin:.3f} ns before the capture")
     return latest, output, margin, off_rail, edge

@@ -301,17 +301,23 @@ the matching row stands in ``signoff/pending``.
      - Each time comparator's hold latch is cleared while the strobe is
        low, so an unresolved one reads 0 (``cells/timecomp.spice``). Each
        comparator buffer is three inverters, the first still skewed for a
-       low trip point and the next two plain (``cells/comparator.spice``).
+       low trip point and the next two plain (``cells/comparator.spice``),
+       and the time comparator's output NAND, sense latch and strobe driver
+       are widened for the drawn wiring.
        The logic captures tcp and tcn once at the rise of ck_int into one
        2-bit register and moves every other flop at its fall, two stage
        delays later, half a period before the next ckc
        (``rtl/siltrimsar_ctrl.sv``, ck_int gated by ckc in
        ``cells/ringosc.py``).
-     - Time comparator bench at the four corners, printing each side's
-       aperture, the latest resolution after the strobe, the margin to the
-       capture and the outputs' distance from a rail; comparator meta bench
-       for the trip margin; logic bench cases with the digit changing 3 ps
-       before, at and 3 ps after the capture edge.
+     - Time comparator bench on the extracted core at the four corners,
+       printing each side's aperture, the latest resolution after the
+       strobe, the margin to the capture and the outputs' distance from a
+       rail: every decision 0.1 ns or more ahead of its strobe is at its
+       rail 0.79 ns or more before the capture, but reads within about
+       15 ps of the aperture resolved up to 0.09 ns after it
+       (``timecomp_margin`` in ``signoff/pending``). Comparator meta bench
+       for the trip margin (106 mV or more). Logic bench cases with the
+       digit changing 3 ps before, at and 3 ps after the capture edge.
    * - D3
      - One tester trim does not hold over temperature and supply. Held at the
        code chosen at 27 C and 1.2 V, the model of each run puts the G3

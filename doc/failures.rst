@@ -707,18 +707,38 @@ Slow time comparator at the slow corners (fixed)
    at the rise of ck_int, now a pulse that ends with ckc, and every other
    flop moves at its fall. The time comparator bench
    (``benches/timecomp_aperture.py``) steps each group's decisions across
-   its strobe in conversion runs of the schematic core at codes 16 and 31:
-   every read was at a rail at the capture at the four corners, the latest
-   resolution was 1.74 ns after the strobe (a metastable read at
-   slow_cold, code 16, G3), and the least margin to the capture 0.58 ns.
+   its strobe in conversion runs at codes 16 and 31. On the schematic core
+   every read was at a rail at the capture at the four corners, with 0.58
+   ns of margin at least. On the extracted core see the next entry.
 
-Time comparator outputs slow on the drawn core
+Time comparator outputs slow on the drawn core (open)
    On the extracted core at slow_hot the time comparator's outputs reached
    90% of the supply 1.9 ns after the strobe even for decisions 0.6 ns ahead
    of it, where the schematic core took 0.5 ns: each output is the hold
    latch's NAND, whose 0.15 um pull-up drove the logic's input and 8.4 fF
-   of drawn wire. At code 16 that left 0.52 ns before the capture in G3.
-   The NAND that drives tcp and tcn is now 0.45 um on both sides.
+   of drawn wire, and the strobe's two-input driver of minimum size took
+   11.4 fF of wire. At code 16 that left 0.52 ns before the capture in G3,
+   and a read near the aperture at slow_hot came 0.15 ns after it. Three
+   attempts, each a run of the time comparator bench at the four corners
+   on the extracted core of 2026-12-25:
+
+   1. The NAND that drives tcp and tcn widened to 0.45 um: clear decisions
+      at slow_hot resolved 1.5 ns after the strobe.
+   2. The strobe's three-input driver at 0.45/0.9 um and the sense latch's
+      cross-coupled pair and tail doubled: clear decisions resolve within
+      1.3 ns of the strobe and at least 0.79 ns before the capture at every
+      corner, and the comparator's edge into the time comparators rises in
+      0.13 to 0.27 ns.
+   3. The same run's reads within about 15 ps of the aperture: the latch
+      sits near its metastable point, and three of them resolved up to
+      0.09 ns after the capture (slow_cold and slow_hot, G3 at code 31, and
+      slow_hot, G2 at code 16), with the output up to 0.46 of the supply at
+      the capture in others.
+
+   Such a read gives 00 or the decided digit, and the clear keeps the
+   previous period's digit out. The repair left is time: a capture two
+   stage delays after tap3 (ck_int from the ring's sixth stage delay to its
+   eighth), which leaves the DAC six of the fourteen stage delays.
 
 Flag fraction collapses at fast_cold at high codes
    At fast_cold tap1 comes before the comparator's floor at high codes, so

@@ -201,13 +201,13 @@ class Core:
         Source stepping alone finds the core's operating point in a tenth of
         the time; ngspice's default path tries Newton and gmin stepping
         first, which both fail on the bias reference. Where source stepping
-        alone finds none, the default path is tried. The option lasts until
-        the next reset.
+        alone finds none, or meets a singular matrix on the way, the default
+        path is tried. The option lasts until the next reset.
         """
         try:
             self.operate(code, level, step, quick=True)
         except RuntimeError as problem:
-            if "operating point" not in str(problem):
+            if "operating point" not in str(problem) and "singular matrix" not in str(problem):
                 raise
             self.say(f"code {code}: source stepping alone found no operating point ({problem}), "
                      "trying ngspice's default path")
@@ -268,7 +268,10 @@ class Core:
 
         Returns (period, level, read) for periods 2 on. A run stopped by a
         timestep too small starts again with the next largest step; the reads
-        already taken stand, as each is a whole period.
+        already taken stand, as each is a whole period. So does a run whose
+        period cannot be read: after a transient interrupted without
+        convergence, ngspice can start the analysis again on resume, and the
+        period's record then holds no whole period.
         """
         for step in LARGEST_STEPS:
             try:
@@ -282,8 +285,9 @@ class Core:
                         take(period, level, read)
                 self.runs += 1
                 return found
-            except RuntimeError as problem:
-                if "too small" not in str(problem) or step == LARGEST_STEPS[-1]:
+            except (RuntimeError, characterise.ReadError) as problem:
+                again = isinstance(problem, characterise.ReadError) or "too small" in str(problem)
+                if not again or step == LARGEST_STEPS[-1]:
                     raise
                 self.restarts += 1
                 self.say(f"code {code}: {problem}; starting the run again with a largest step after {step}")

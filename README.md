@@ -161,6 +161,49 @@ The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 doubled the sampler tracking bench gives the figures above, rerun at all
 seven corners on 2026-12-24.
 
+### Time comparators and the capture
+
+`benches/timecomp_aperture.py` (`signoff sim benches/blocks.toml
+timecomp_aperture`) runs the extracted decision core as in a conversion: the
+comparator's own buffered outputs drive the time comparators, each group's
+strobe comes through its tap and the strobe mux, and the logic's inputs load
+tcp and tcn. At codes 16 and 31 each group's periods take levels whose
+decisions fall from 0.6 ns before to 0.6 ns after that group's strobe, 17
+steps a side, 15 ps apart near the strobe. A read is resolved when the output
+that ends high has crossed 90% of the supply, and the margin is the time from
+there to the rise of ck_int. From the runs of 2026-12-25 on the layout of
+this commit, one run a corner. At fast_cold, code 31, tap1 comes before the
+comparator's floor, so G1 reads nothing there (see `tap_margin`).
+
+| Figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| G3 aperture of outp / outn after the strobe, code 16 (ps) | 135 / 128 | 111 / 194 | 102 / 199 | 89 / 94 |
+| G2 aperture of outp / outn, code 16 (ps) | 100 / 107 | 134 / 198 | 137 / 212 | 76 / 58 |
+| G3 strobe to capture, code 16 / 31 (ns) | 2.35 / 1.84 | 2.88 / 2.16 | 2.59 / 1.99 | 2.08 / 1.66 |
+| Comparator output rise, 10 to 90% (ns) | 0.18 | 0.23 | 0.27 | 0.13 |
+| Latest resolution after the strobe, decisions 0.1 ns or more ahead of it (ns) | 0.74 | 1.30 | 1.26 | 0.48 |
+| Least margin to the capture, the same decisions (ns) | 1.13 | 0.91 | 0.79 | 1.20 |
+| Latest resolution after the strobe, every read (ns) | 2.27 | 3.75 | 4.13 | 1.44 |
+| Least margin to the capture, every read (ns) | 0.08 | -0.09 (missed) | -0.07 (missed) | 0.63 |
+| Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 |
+
+The trip margin comes from the comparator meta bench (schematic comparator,
+`signoff sim benches/blocks.toml comparator_meta`, 2026-12-25), where both
+outputs stay low at zero input until ckc falls at slow_cold and fast_cold.
+Before the hold-latch clear, a late time comparator showed the previous
+period's digit: its output fell 1.3 ns after the strobe at slow_hot while
+the new one stood at 0.41 to 0.63 V at the capture. Now an output is at 0 at
+the start of every period, and every decision 0.1 ns or more ahead of its
+strobe is at its rail at least 0.79 ns before the capture at every corner.
+Reads that land within about 15 ps of the aperture leave the latch near its
+metastable point and resolve late, three of them after the capture (G3 at
+slow_cold and slow_hot at code 31, by up to 0.09 ns, and G2 at slow_hot at
+code 16). Such a read can give 00
+or the decided digit, both within the redundancy, and the digit register
+has the pulse's two stage delays to settle. This is the `timecomp_margin`
+row of `signoff/pending`. The flow's input delay for tcp and tcn takes the
+0.79 ns.
+
 ### Layout of the decision core
 
 ![Decision core layout](doc/decision_core_layout.png)
