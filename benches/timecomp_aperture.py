@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Time comparator aperture and resolution on the decision core.
-
-The comparator's own buffered outputs drive the time comparators, which are
-strobed through the ring's taps and strobe mux and loaded by the logic's
-inputs, as in a conversion. Each group's periods take levels whose
-decisions fall at stepped times around that group's strobe, on both sides.
-"""
+"""Time comparator aperture and resolution on the decision core."""
 
 import importlib.util
 import pathlib

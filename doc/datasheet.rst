@@ -65,14 +65,15 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-317 ns at typ, 405 ns at slow_cold, 409 ns at slow_hot and 311 ns at
-fast_cold at the procedure's code, and up to 388, 498, 460 and 338 ns at
+335 ns at typ, 427 ns at slow_cold, 424 ns at slow_hot and 324 ns at
+fast_cold at the procedure's code, and up to 398, 512, 472 and 347 ns at
 the untrimmed code 0, the slowest ring (extracted core, the codes bench of
-the CIs of 0942c5b and 6d0e372, 24 conversions at each corner with a 750 ns
-low clock; the three mismatch samples at typ took up to 326 ns and 401 ns).
-A clock low for 500 ns, a 50% duty cycle at 1 MHz, therefore holds at the
-four corners and in those samples, with only 2 ns to spare at code 0 at
-slow_cold, where the ring period exceeds its budget (see the known limits).
+the CI of 94d7f25, 24 conversions at each corner with a 750 ns low clock;
+the three mismatch samples at typ took up to 347 ns and 415 ns). A clock
+low for 500 ns, a 50% duty cycle at 1 MHz, therefore holds at the
+procedure's code at the four corners, but not at code 0 at slow_cold, which
+takes 512 ns. Take the offset at code 0 with the clock low for 600 ns or
+more (see the known limits).
 
 Trim and test procedure
 -----------------------
@@ -95,12 +96,10 @@ read from the flag fractions.
 Results
 -------
 
-Figures come from the runs named in the last column. The clean-clone CIs of
-6d0e372 and 89f60c3 on 2026-12-25 printed every figure of the CI of 0942c5b
-again, value for value. "Extracted" means the
-extracted decision core with the schematic sampler and DAC, "model" means
-the Python model fitted by the model bench on the extracted core at that
-corner.
+Figures come from the runs named in the last column, the clean-clone CI of
+94d7f25 on 2026-12-25. "Extracted" means the extracted decision core with
+the schematic sampler and DAC, "model" means the Python model fitted by the
+model bench on the extracted core at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -115,143 +114,150 @@ corner.
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
      - 0.481
-     - 0.490
-     - 0.505
-     - 0.490
-     - extracted, CI of 0942c5b
+     - 0.508
+     - 0.513
+     - 0.431
+     - extracted, CI of 94d7f25
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.011, 0.508, 0.733
-     -
-     -
-     -
-     - extracted, CI of 0942c5b
+     - 0.720, 0.266, 0.280
+     - -
+     - -
+     - -
+     - extracted, CI of 94d7f25
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 362.2
-     - 252.2
-     - 289.7
-     - 411.8
-     - extracted, CI of 0942c5b
+     - 351.5
+     - 238.2
+     - 277.9
+     - 403.1
+     - extracted, CI of 94d7f25
    * - Offset after the h0 - h correction (LSB)
      - printed
      - -0.481
-     - -0.490
-     - -0.495
-     - -0.490
-     - extracted, CI of 0942c5b
+     - -0.492
+     - -0.513
+     - -0.431
+     - extracted, CI of 94d7f25
    * - Trim code of the codes bench, from the procedure
-     -
-     - 18
-     - 18
-     - 12
-     - 5
-     - model on the extracted core, CI of 0942c5b
+     - 
+     - 16
+     - 16
+     - 11
+     - 4
+     - model on the extracted core, CI of 94d7f25
    * - Analog power over the code inputs (uW)
-     -
-     - 17.9
-     - 14.5
-     - 14.7
-     - 22.3
-     - extracted, CI of 0942c5b
+     - 
+     - 19.2
+     - 15.4
+     - 15.7
+     - 24.1
+     - extracted, CI of 94d7f25
    * - Logic power, routed (uW)
-     -
-     - 36.0
-     -
-     -
-     -
-     - ``make flow`` inside the CI of 0942c5b
+     - 
+     - 37.3
+     - -
+     - -
+     - -
+     - ``make flow`` inside the CI, CI of 94d7f25
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 54.0
-     -
-     -
-     -
-     - sum of the two rows above, CI of 0942c5b
+     - 56.6
+     - -
+     - -
+     - -
+     - extracted plus routed, CI of 94d7f25
    * - Oscillator start-up (periods)
      - 1
-     - 0.79
-     - 0.78
-     - 0.78
-     - 0.78
-     - extracted, CI of 0942c5b
+     - 0.82
+     - 0.85
+     - 0.83
+     - 0.82
+     - extracted, CI of 94d7f25
    * - Reference start-up, 1 us ramp (us)
      - 20
      - 0.19
      - 0.15
      - 0.19
      - 0.18
-     - schematic reference, CI of 0942c5b
+     - schematic reference, CI of 94d7f25
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
      - 76.9
      - 83.2
      - 83.6
-     - schematic reference, CI of 0942c5b
+     - schematic reference, CI of 94d7f25
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.202, 0.239, 0.293
-     - 0.208, 0.248, 0.303
-     - 0.204, 0.265, 0.340
-     - 0.220, 0.291, 0.357
-     - extracted, code from the model, CI of 0942c5b
+     - 0.211, 0.231, 0.307
+     - 0.225, 0.249, 0.316
+     - 0.214, 0.280, 0.329
+     - 0.206, 0.253, 0.362
+     - extracted, code from the model, CI of 94d7f25
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.198 to 0.353
-     -
-     -
-     -
-     - extracted, code from the model, CI of 0942c5b
+     - 0.218 to 0.284 at the code
+     - -
+     - -
+     - -
+     - extracted, code from the model, CI of 94d7f25
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 1.83
+     - 0.27
      - 0.25
-     - 1.18
-     - 1.94
-     - model and extracted, CI of 0942c5b
+     - 1.12
+     - 0.74
+     - model and extracted, CI of 94d7f25
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0.001
+     - 0.003
      - 0.002
-     - 0.007
-     - 0.062
-     - extracted, CI of 0942c5b
+     - 0.013
+     - 0.072
+     - extracted, CI of 94d7f25
    * - DNL (LSB)
      - 0.7
-     - 0.28
+     - 0.19
+     - 0.19
      - 0.22
-     - 0.28
-     - 0.22
-     - model, CI of 0942c5b
+     - 0.16
+     - model, CI of 94d7f25
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
      - 0
-     - model, CI of 0942c5b
+     - model, CI of 94d7f25
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
      - 61.2
      - 61.2
-     - 60.9
-     - 61.3
-     - model, CI of 0942c5b
+     - 60.8
+     - 61.4
+     - model, CI of 94d7f25
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
-     - 9.51
-     - 9.53
-     - 9.47
-     - 9.51
-     - model, CI of 0942c5b
+     - 9.52
+     - 9.52
+     - 9.43
+     - 9.52
+     - model, CI of 94d7f25
+   * - G1 / G2 / G3 threshold (of its last stage's FS)
+     - 1/2 over-ranges
+     - 0.030 / 0.063 / 0.231
+     - 0.025 / 0.050 / 0.249
+     - 0.037 / 0.074 / 0.277
+     - 0.019 / 0.053 / 0.255
+     - model, CI of 94d7f25
    * - Trim code from the procedure
      - 2 to 29
-     - 18
-     - 18
-     - 12
-     - 5
-     - model, CI of 0942c5b
+     - 16
+     - 16
+     - 11
+     - 4
+     - model, CI of 94d7f25
 
 Curves
 ------
@@ -269,7 +275,8 @@ Curves
    :width: 70%
 
 ``doc/plots.py`` draws these from the model bench's fits in the clean-clone
-CI of 0942c5b (``make plots``). The comparator noise in the model is an estimate from
+CI of 0942c5b (``make plots``), before the time comparators and the G2
+strobe of the present core. The comparator noise in the model is an estimate from
 .noise and kT/C, because ngspice has no periodic noise analysis.
 
 Known limits
@@ -278,17 +285,24 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- The threshold at the procedure's code and both neighbours lies in 3/16
-  to 3/8 at every corner and sample, but one trim step moves it by 0.17 to
-  0.28 tau against the 0.1 tau that the trim window asks for; it holds
-  because the model agrees with the core within 2.6% at the procedure's
-  code. A model 10% off would put a neighbour outside again.
-- The ring period at code 0 is 47 ns at slow_cold and 44 ns at slow_hot
-  against its 40 ns budget, and tap1 at code 31 comes before the
-  comparator's full-scale decision at fast_cold. The codes in use run
-  faster.
-- The routed logic takes 36 uW against its 25 uW share of the budget,
-  which the converter's total still meets.
+- One trim step moves the threshold by 0.1 to 0.4 tau against the 0.1 tau
+  that the trim window asks for. The threshold at the procedure's code lies
+  in 3/16 to 3/8 because the model agrees with the core within about 1.4%
+  there, and a model 10% off would put it outside.
+- The trim holds only at the temperature and supply where it was taken. A
+  part trimmed at 27 C and 1.2 V can leave the window at 0 C, 85 C, 1.08 V
+  or 1.32 V, so trim at the conditions of use.
+- The ring period at code 0 exceeds its 40 ns budget at the slow corners,
+  and tap1 at code 31 comes before the comparator's full-scale decision at
+  fast_cold. The codes in use run faster. Code 0 at slow_cold takes 512 ns
+  to convert, so the offset taken there needs a clock low for 600 ns or
+  more.
+- A time comparator whose comparator decides within about 15 ps of its
+  aperture can resolve after the logic captures it, by up to 0.09 ns at the
+  slow corners. The logic then takes 00 or the decided digit, both within
+  the redundancy.
+- The routed logic takes 37.3 uW against its 25 uW share of the budget,
+  which the converter's total still meets at typ (56.6 uW).
 - The model misses the 8.5-comparison stretch figure by about one
-  comparison, because the first two groups' thresholds are kept small to
-  clear the comparator's integration floor.
+  comparison, because the first group's threshold is kept small to clear
+  the comparator's integration floor.

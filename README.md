@@ -60,13 +60,12 @@ The decision core is drawn, and every bench that holds it simulates its
 extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic, and the logic is the RTL, cosimulated with the routed
 clock-to-output delays of its corner. The sign-off figures come from the
-clean-clone run of `bash .ci/run` on 2026-12-25 (commit 0942c5b, SIGNOFF
-PASS for both the decision core and the converter, and two more of
-6d0e372 and 89f60c3 later that day, SIGNOFF PASS with every figure the
-same; the codes
+clean-clone run of `bash .ci/run` of commit 94d7f25 on 2026-12-25 (the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
-`signoff/pending` lists every row that is not met, which CI prints.
+`signoff/pending` lists every row that is not met, which CI prints. The
+verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF_CONVERTER
+for the converter.
 
 The codes and trim benches each fit the model in their own run folder and
 take the code that the tester procedure chooses on it. The codes bench
@@ -83,41 +82,43 @@ procedure's code and both neighbours.
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
 | static_typ, worst code error after the offset (LSB) | 1 at typ | 0.481 | | | | | met |
-| static_corners (LSB) | 2 | 0.481 | 0.490 | 0.505 | 0.490 | | met |
-| static_mismatch (LSB) | 2 | | | | | 0.011, 0.508, 0.733 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 362.2 | 252.2 | 289.7 | 411.8 | 350.7, 349.1, 363.3 | met |
-| power, analog plus routed logic at typ (uW) | 60 | 53.96 (17.94 + 36.02) | | | | 53.89, 53.91, 54.00 | met |
-| analog power over the code inputs (uW) | | 17.94 | 14.46 | 14.68 | 22.33 | 17.87, 17.89, 17.98 | |
-| offset after the h0 - h correction, printed only (LSB) | | -0.481 | -0.490 | -0.495 | -0.490 | -1.011, 1.492, -1.267 | |
-| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | -0.75, 1.75, -1.0 | |
-| codes bench trim code, from the procedure | | 18 | 18 | 12 | 5 | 19, 18, 20 | |
-| comparisons per conversion, all 24 inputs | | 9.88 | 9.88 | 9.75 | 9.50 | 9.88, 9.75, 9.83 | |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.79 | 0.78 | 0.78 | 0.78 | | met on the extracted core |
+| static_corners (LSB) | 2 | 0.481 | 0.508 | 0.513 | 0.431 | | met |
+| static_mismatch (LSB) | 2 | | | | | 0.720, 0.266, 0.280 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 351.5 | 238.2 | 277.9 | 403.1 | 334.9, 359.3, 349.5 | met |
+| power, analog plus routed logic at typ (uW) | 60 | 56.57 (19.23 + 37.34) | | | | 56.53, 55.94, 56.09 | met |
+| analog power over the code inputs (uW) | | 19.23 | 15.44 | 15.69 | 24.07 | 19.19, 18.60, 18.75 | |
+| offset after the h0 - h correction, printed only (LSB) | | -0.481 | -0.492 | -0.513 | -0.431 | 1.280, -1.734, -2.280 | |
+| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.5, -1.5, -2.0 | |
+| codes bench trim code, from the procedure | | 16 | 16 | 11 | 4 | 16, 18, 15 | |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.82 | 0.85 | 0.83 | 0.82 | | met on the extracted core |
 | reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.19 | 0.18 | | met |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.202, 0.239, 0.293 | 0.208, 0.248, 0.303 | 0.204, 0.265, 0.340 | 0.220, 0.291, 0.357 | ten samples 0.198 to 0.353 | met |
-| trim code from the procedure | 2 to 29 | 18 | 18 | 12 | 5 | 16 to 23 | met |
-| model_agreement, model against core at that code (%) | 15 at typ | 1.83 | 0.25 | 1.18 | 1.94 | 0 to 2.55 | met |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.001 | 0.002 | 0.007 | 0.062 | 0 to 0.004 | |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.211, 0.231, 0.307 | 0.225, 0.249, 0.316 | 0.214, 0.280, 0.329 | 0.206, 0.253, 0.362 | at the code 0.218 to 0.284 in ten samples, neighbours 0.179 to 0.328 | met at the code; sample 8's lower neighbour is under 3/16 |
+| trim code from the procedure | 2 to 29 | 16 | 16 | 11 | 4 | 14 to 19 | |
+| model_agreement, model against core at that code (%) | 15 at typ | 0.27 | 0.25 | 1.12 | 0.74 | 0 to 1.35 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.002 | 0.013 | 0.072 | 0.001 to 0.003 | |
 | alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
 | logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | met |
-| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.151 | | | | | met |
+| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.129 | | | | | met |
 
-An input at a code centre sits about half an LSB from a transition once the
-offset is removed, so an ideal quantizer's code error there is 0.5 LSB, and
-the rows at the procedure's code read 0.48 to 0.73 (0.011 in sample 1,
-whose corrected offset lands near a whole LSB). The
-reference settles before the supply reaches 90% on the 100 us ramp, so
-reference_delay_us is 0 there at every corner. The planted faults are all
-caught: the ring's enable gating of the wrong polarity fails
-oscillator_startup in both configurations, the time comparators decoded on
-their own fail logic_bench, one DAC unit too many in every group fails dnl,
-and the tie-pitch fault of the layout fails the decision core's DRC. The
-decision core's own configuration gave SIGNOFF PASS: no DRC error, an LVS
-match of the drawn core, and start-up on its extracted netlist within 0.78
-periods. The codes and trim benches draw the same chips for each seed (both
-print one comparator device's threshold shift, core_delvto_mv, which is
--0.456, -0.761 and 0.122 mV in samples 1 to 3 in both benches).
+An ideal converter reads the code inputs with no error. The rows at the
+corners read 0.43 to 0.51 LSB because of the offset that they remove: it is
+taken at code 0 in whole codes (-0.25 LSB at every corner) and corrected by
+h0 - h, the procedure's estimate of the G3 threshold at the two codes, so
+it lands near -0.5 LSB and the words, which sit at code centres, stay
+about half an LSB from it (0.27 to 0.72 in the samples, whose offsets are
+whole codes of their own). The reference settles before the supply reaches
+90% on the 100 us ramp, so reference_delay_us is 0 there at every corner.
+The planted faults are all caught: the ring's enable gating of the wrong
+polarity fails oscillator_startup in both configurations, the time
+comparators decoded on their own fail logic_bench, one DAC unit too many in
+every group fails dnl, and the tie-pitch fault of the layout fails the
+decision core's DRC. The decision core's own configuration gave SIGNOFF
+PASS: no DRC error, an LVS match of the drawn core, and start-up on its
+extracted netlist within 0.85 periods. The codes and trim benches draw the
+same chips for each seed (both print one comparator device's threshold
+shift, core_delvto_mv, which is 1.064, 1.564 and -0.752 mV in samples 1 to 3
+in both benches).
 
 ### Block figures
 
@@ -257,25 +258,42 @@ three-inverter buffers. Extracted wiring of the drawn core, summed by net
 mismatch draw (1% over the square root of the unit area in um², the kit's
 mismatch model, capacitor seed 1), kT/C at the corner's temperature, the
 comparator's noise from .noise and its offset, the fitted decision time (an
-integration floor and tau ln(V0/|v|) below it), tap1 and tap3 against the
-trim code, and alpha from the DAC netlist. The model bench
+integration floor and tau ln(V0/|v|) below it), tap1, tap2 and tap3 against
+the trim code, and alpha from the DAC netlist. The model bench
 (`benches/model.py`) fits all of these on the extracted core at each corner,
+each tap and its group's lag in that group's own periods of a conversion,
 runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
-code, and prints the model rows at that code. From the model bench of the
-clean-clone `bash .ci/run` of commit 0942c5b on 2026-12-25, one run at each
-corner:
+code, and prints the model rows at that code. Each group's threshold is the
+level that decides exactly at its strobe, over the full scale of the group's
+last stage (alpha VREF/8, /64 and /512); a group over-ranges at 1/2. From
+the model bench of the clean-clone `bash .ci/run` of commit 94d7f25 on
+2026-12-25, one run at each corner:
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| dnl_lsb | 0.7 | 0.28 | 0.22 | 0.28 | 0.22 |
+| dnl_lsb | 0.7 | 0.19 | 0.19 | 0.22 | 0.16 |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| sndr_db, noise an estimate | 55, 57 at typ | 61.24 | 61.20 | 60.91 | 61.31 |
-| mean_cycles | 8.5 (stretch) | 9.51 | 9.53 | 9.47 | 9.51 |
-| procedure's code | 2 to 29 | 18 | 18 | 12 | 5 |
-| model threshold at that code (of FS) | | 0.244 | 0.248 | 0.262 | 0.285 |
-| tau / floor (ns) | | 0.589 / 5.32 | 0.896 / 5.52 | 0.880 / 6.21 | 0.750 / 5.36 |
-| apertures of outp / outn after the strobe (ps) | | +10 / -7 | -353 / -343 | -366 / -343 | +207 / +171 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.19 | 61.21 | 60.84 | 61.37 |
+| mean_cycles | 8.5 (stretch) | 9.52 | 9.52 | 9.43 | 9.52 |
+| procedure's code | 2 to 29 | 16 | 16 | 11 | 4 |
+| tap1 / tap2 / tap3 after ckc at that code (ns) | | 6.71 / 7.60 / 8.07 | 8.55 / 9.77 / 10.16 | 8.65 / 9.82 / 10.45 | 7.09 / 8.03 / 8.44 |
+| G1 / G2 / G3 threshold (of its last stage's FS) | 1/2 over-ranges | 0.030 / 0.063 / 0.231 | 0.025 / 0.050 / 0.249 | 0.037 / 0.074 / 0.277 | 0.019 / 0.053 / 0.255 |
+| tap1 / tap2 margin over the decision time at alpha VREF (ns) | more than 0 | 1.38 / 2.27 | 2.71 / 3.93 | 2.23 / 3.41 | 1.78 / 2.72 |
+| tau / floor (ns) | | 0.577 / 5.33 | 0.849 / 5.84 | 0.808 / 6.41 | 0.748 / 5.31 |
+| apertures of outp / outn after the strobe (ps) | | +117 / +111 | +138 / +135 | +157 / +166 | +72 / +80 |
 | comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
+
+tap2 sits 0.65 to 0.75 of the way from tap1 to tap3 at the procedure's code
+on the drawn core (0.58 to 0.68 at code 31), later than the schematic
+placed it, because tap1 is the slow edge of a long-channel sense inverter
+with 12 fF of wire and tap2's starved node carries 6 fF. The placement
+study (`benches/tap2_placement.py` on the same run's model fits) gives
+9.29 to 9.44 mean cycles with tap2 a quarter of the way, 9.38 to 9.49
+halfway and 9.52 to 9.59 at tap3, with no group over-ranging at any of
+them, so the drawn tap2 takes 0.04 to 0.08 cycles off a shared tap3. The
+first group's threshold is 0.02 to 0.04, because tap1 clears the
+comparator's floor by 1.4 ns or more, so G1 rarely skips, and most of the
+gap to the 8.5-cycle stretch figure lies there.
 
 The trim bench fits the model in its own run folder, takes the procedure's
 code, and bisects the extracted core's 00 band at code 0, at that code and at
@@ -288,10 +306,12 @@ at the band edges of each code that it chooses until it chooses one it has
 read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
-slow_hot and fast_cold (Design failures, "Procedure's code misses the threshold at two corners"). In the CI run of 0942c5b, with the
-core's two nbias caps drawn, they agree within 0.25 to 1.94% at the corners
-and 0 to 2.55% in the ten samples, and the threshold and both neighbours lie
-in 3/16 to 3/8 everywhere (0.198 to 0.357 of FS).
+slow_hot and fast_cold (Design failures, "Procedure's code misses the
+threshold at two corners"). In the CI run of 94d7f25 they agree within
+0.25 to 1.12% at the corners and 0 to 1.35% in the ten samples, and the threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.218 to 0.284 of FS). One neighbour falls outside: the lower one of sample 8, at 0.179. These agreements still rest on apertures read at the band of
+the code that the model chooses, so they cannot show an error in the
+fitted law itself (design review case D1). The apertures of the time
+comparator bench below are the block figures that are to replace them.
 
 ### Logic
 
@@ -326,20 +346,21 @@ which the groups' redundancy absorbs.
 ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
 the extracted core, with a pulse of two stage delays, the slow and fast
 Liberty and a 5% derate. The port budgets count ring stage delays of
-1.42 ns: tcp and tcn are at their rail at least 0.58 ns before the rise
-that captures them, the least margin of the time comparator bench below,
+1.42 ns: tcp and tcn are at their rail at least 0.79 ns before the rise
+that captures them, the least margin of the time comparator bench for
+decisions 0.1 ns or more ahead of their strobe,
 and dacp, dacn and sel must settle within two stage delays after the fall. The sum is read off the
 DAC registers rather than held in its own, the word and TFLAG registers take
 a clock gated open for the finishing edge alone, and the clock tree is built
 of sg13g2_buf_2. The kit has rising-edge flops only, so the flops clocked at
-the fall each take an inverted clock. From `make flow` on 2026-12-25 (414
+the fall each take an inverted clock. From `make flow` inside the CI of 94d7f25 (414
 cells after synthesis, 450 after routing with the clock tree, 39 flip-flops
 and the gate's latch):
 
 | Figure | slow | fast |
 |---|---|---|
 | Setup slack (ns) | 0.000, latch borrowing | 0.000, latch borrowing |
-| Hold slack (ns) | 0.334 | 0.139 |
+| Hold slack (ns) | 0.306 | 0.129 |
 | Routing and antenna violations | 0 | |
 | Power at typ, 11 ck_int pulses a microsecond (uW) | 37.34 at typ_1p20V_25C | |
 
@@ -353,17 +374,17 @@ minimum to maximum, clock tree included):
 
 | Output | From | slow | typ | fast |
 |---|---|---|---|---|
-| smp | CLK rise / fall | 0.445 / 0.428 | 0.278 / 0.268 | 0.180 / 0.175 |
-| en | ck_int fall | 1.272 to 1.304 | 0.797 to 0.809 | 0.511 to 0.519 |
-| en | CLK rise | 1.041 to 1.282 | 0.652 to 0.815 | 0.420 to 0.507 |
-| en | CLK fall | 1.163 to 1.176 | 0.735 to 0.741 | 0.464 to 0.467 |
-| sel | ck_int fall | 1.049 to 1.247 | 0.653 to 0.783 | 0.424 to 0.499 |
-| dacp | ck_int fall | 1.088 to 1.165 | 0.678 to 0.732 | 0.438 to 0.466 |
-| dacn | ck_int fall | 1.085 to 1.198 | 0.675 to 0.753 | 0.436 to 0.480 |
-| dout | ck_int fall | 1.107 to 1.136 | 0.691 to 0.712 | 0.450 to 0.460 |
-| tflag | ck_int fall | 1.121 to 1.135 | 0.700 to 0.711 | 0.455 to 0.459 |
-| drdy | ck_int fall | 1.556 to 1.821 | 0.972 to 1.142 | 0.635 to 0.739 |
-| drdy | CLK rise / fall | 0.988 to 1.002 / 0.992 to 1.034 | 0.622 to 0.631 / 0.626 to 0.653 | 0.405 to 0.410 / 0.411 to 0.426 |
+| smp | CLK rise / fall | 0.467 / 0.446 | 0.291 / 0.278 | 0.188 / 0.182 |
+| en | ck_int fall | 1.281 to 1.317 | 0.800 to 0.816 | 0.512 to 0.522 |
+| en | CLK rise | 1.051 to 1.294 | 0.657 to 0.821 | 0.423 to 0.510 |
+| en | CLK fall | 1.173 to 1.184 | 0.739 to 0.744 | 0.466 to 0.469 |
+| sel | ck_int fall | 1.073 to 1.260 | 0.666 to 0.789 | 0.431 to 0.503 |
+| dacp | ck_int fall | 1.110 to 1.196 | 0.689 to 0.749 | 0.445 to 0.476 |
+| dacn | ck_int fall | 1.108 to 1.200 | 0.688 to 0.753 | 0.444 to 0.478 |
+| dout | ck_int fall | 1.159 to 1.184 | 0.721 to 0.740 | 0.467 to 0.476 |
+| tflag | ck_int fall | 1.175 to 1.189 | 0.731 to 0.744 | 0.474 to 0.479 |
+| drdy | ck_int fall | 1.577 to 1.833 | 0.983 to 1.148 | 0.642 to 0.742 |
+| drdy | CLK rise / fall | 1.021 to 1.034 / 1.021 to 1.064 | 0.642 to 0.650 / 0.643 to 0.671 | 0.418 to 0.422 / 0.422 to 0.437 |
 
 The typ column is timed at typ_1p20V_25C on the same routed design. The codes bench delays
 every logic output by the latest figure of its group, over its bits and both
