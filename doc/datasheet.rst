@@ -288,7 +288,8 @@ best figure. At the time of the runs above these were:
 - One trim step moves the threshold by 0.1 to 0.4 tau against the 0.1 tau
   that the trim window asks for. The threshold at the procedure's code lies
   in 3/16 to 3/8 because the model agrees with the core within about 1.4%
-  there, and a model 10% off would put it outside.
+  there, and a model 10% off would put it outside. In mismatch sample 8 the
+  lower neighbour of the procedure's code reads 0.179 of FS, under 3/16.
 - The trim holds only at the temperature and supply where it was taken. A
   part trimmed at 27 C and 1.2 V can leave the window at 0 C, 85 C, 1.08 V
   or 1.32 V, so trim at the conditions of use.

@@ -376,6 +376,20 @@ Last word of the codes bench never read
    refused the record. The deck now runs 250 ns into that acquisition.
 
 
+Core runs lost to a singular matrix and an unreadable period (fixed)
+   In the clean-clone CI of c89e2f3 the trim run of mismatch sample 8 stopped
+   when source stepping reported a singular matrix at a node between two of
+   the reference's resistor segments (xc.net_42_27_9), though it went on to
+   an operating point, and the slow_hot trim run and the slow_cold model run
+   of the DAC fault lost a period: after a transient interrupted without
+   convergence at the first ckc edge, ngspice started the analysis again on
+   resume, and the record then held no rising ck_int edge while ckc was high.
+   A core run now takes the default operating-point path after a singular
+   matrix, as it already did where source stepping found no point, and
+   starts again with the next largest step when a period cannot be read, as
+   it does after a timestep too small. Sample 8 and the slow_hot trim ran
+   through in the CI of 94d7f25, the latter after one restart.
+
 Layout
 ------
 

@@ -64,8 +64,10 @@ clean-clone run of `bash .ci/run` of commit 94d7f25 on 2026-12-25 (the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
 `signoff/pending` lists every row that is not met, which CI prints. The
-verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF_CONVERTER
-for the converter.
+verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF FAIL
+for the converter, on threshold_mismatch alone (18 of 19 rows met, the
+three planted faults caught). That row is now listed in `signoff/pending`
+with its figure, so the same figures give SIGNOFF OPEN.
 
 The codes and trim benches each fit the model in their own run folder and
 take the code that the tester procedure chooses on it. The codes bench
@@ -93,7 +95,7 @@ procedure's code and both neighbours.
 | oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.82 | 0.85 | 0.83 | 0.82 | | met on the extracted core |
 | reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.19 | 0.18 | | met |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.211, 0.231, 0.307 | 0.225, 0.249, 0.316 | 0.214, 0.280, 0.329 | 0.206, 0.253, 0.362 | at the code 0.218 to 0.284 in ten samples, neighbours 0.179 to 0.328 | met at the code; sample 8's lower neighbour is under 3/16 |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.211, 0.231, 0.307 | 0.225, 0.249, 0.316 | 0.214, 0.280, 0.329 | 0.206, 0.253, 0.362 | at the code 0.218 to 0.284 in ten samples, neighbours 0.179 to 0.328 | threshold met at every corner; threshold_mismatch missed, sample 8's lower neighbour 0.179 under 3/16 (pending) |
 | trim code from the procedure | 2 to 29 | 16 | 16 | 11 | 4 | 14 to 19 | |
 | model_agreement, model against core at that code (%) | 15 at typ | 0.27 | 0.25 | 1.12 | 0.74 | 0 to 1.35 | met |
 | threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.002 | 0.013 | 0.072 | 0.001 to 0.003 | |
@@ -308,7 +310,9 @@ the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (Design failures, "Procedure's code misses the
 threshold at two corners"). In the CI run of 94d7f25 they agree within
-0.25 to 1.12% at the corners and 0 to 1.35% in the ten samples, and the threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.218 to 0.284 of FS). One neighbour falls outside: the lower one of sample 8, at 0.179. These agreements still rest on apertures read at the band of
+0.25 to 1.12% at the corners and 0 to 1.35% in the ten samples, and the threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.218 to 0.284 of FS). One neighbour falls outside, the lower one of sample 8 at 0.179, and the
+threshold_mismatch row, which judges the code and both neighbours, is missed
+there (`signoff/pending`). These agreements still rest on apertures read at the band of
 the code that the model chooses, so they cannot show an error in the
 fitted law itself (design review case D1). The apertures of the time
 comparator bench below are the block figures that are to replace them.
@@ -493,50 +497,26 @@ Run the sign-off as CI does:
 
 ## CI times
 
-Times of the clean-clone CI run of commit 6d0e372 on 8 cores on
-2026-12-25, each run from its first file to its last, with the runs of each
-configuration side by side. Its figures are those of the run of 0942c5b,
-value for value.
+The clean-clone run of `bash .ci/run` of commit 94d7f25 on 8 cores on
+2026-12-25 took 85.0 minutes and 538 core-minutes of CPU time (user
+plus system of the whole run, `/usr/bin/time`). The run of c89e2f3 before it,
+the same circuits without the retries of a core run, took 76.5 minutes and
+475 core-minutes and stopped in two trim runs and one fault run (failure
+log, "Core runs lost to a singular matrix and an unreadable period").
+Times of the run of 94d7f25, each run from its first file to its last, with
+the runs of each configuration side by side:
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 47.5 / 50.8 / 48.3 / 48.7 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 47.1 / 46.7 / 48.2 minutes |
-| model fit inside each codes run | 5.0 to 10.8 minutes |
-| trim, each corner and sample, with its model fit | 8.8 to 14.4 minutes, 152 in all |
-| model fit inside each trim run | 4.0 to 9.7 minutes |
-| model, each corner | 4.5 to 9.0 minutes, 27.3 in all |
-| start-up, each corner, in each configuration | 1.6 to 4.2 minutes, 20.5 in all |
-| planted faults of the converter (start-up at every corner, logic bench, model at every corner) | 14.5 minutes |
-| whole .ci/run | 89.0 minutes, 570 core-minutes of CPU time |
-| the same run of commit 0942c5b | 83.4 minutes, 515 core-minutes |
-| the same run of commit 89f60c3, later that day (codes 290, trim 140 core-minutes) | 78.9 minutes, 503 core-minutes |
-| codes at typ on one core, with its model fit, beside the CI runs of 160c542 and 9e66fdc | 45.2 minutes (4.3 of them the fit) |
-
-The clean-clone run of commit 9e66fdc, before the band was read in
-conversion runs, took 74.0 minutes and 461 core-minutes: the model fit took
-4.0 to 5.3 minutes and a trim run 6.5 to 9.8. The fit now reads the band
-edges at up to three codes, which takes it to 8.5 to 10.8 minutes at the
-slow corners. The three runs of the same work, 0942c5b, 6d0e372 and
-89f60c3 (the commits between them drop two unused arguments in the model
-bench and the conversion core, and change documents and one file that CI
-does not read), printed the same figures and took 503 to 570 core-minutes;
-runs side by side share the machine's memory bus, so the time an iteration
-takes varies from run to run.
+| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 51.8 / 53.8 / 52.3 / 51.8 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 54.5 / 51.9 / 52.3 minutes |
+| trim, each corner and sample, with its model fit | 8.6 to 12.5 minutes, 152.8 in all |
+| model, each corner | 4.3 to 6.6 minutes, 21.6 in all |
+| start-up, each corner, in the converter's configuration / the decision core's | 1.4 to 2.3 / 3.2 to 4.6 minutes |
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core. The codes runs are 337 of the 570
-core-minutes, and their conversions, after the fits, about 280. The first
-three conversions of the typical codes deck of the run of 0942c5b (the
-offset inputs at code 0), rerun beside one other run on 8 cores on
-2026-12-25, took 77,951 Newton iterations, 26,000 a conversion, at 3.3 ms an
-iteration: 14,273 accepted and 6,849 rejected time points, 10.5 accepted
-points a nanosecond while the ring runs and about 60 points in all over the
-600 ns between conversions. A profile of the same run puts 69% of the time in the PSP
-model of the macro's 525 transistors and its calls to the mathematical
-library. At that cost the 24 conversions of a codes run take about 34
-minutes on one core before the model fit of 4 to 11 minutes, so the seven
-codes runs alone need more than the whole aim. The failure log ("Codes run over its time
-aims") records what was measured and refused, among it ``xtrtol=5``,
-which saved 13% but stopped every codes run of one clean-clone run, and
-``maxord=3`` and ``itl4=30``, which changed no iteration.
+its aim of 12 minutes alone on one core; `ci_time` in `signoff/pending`
+keeps the figures. The codes runs' conversions cost about 26,000 Newton
+iterations each at 3.3 ms an iteration, 69% of it in the PSP model of the
+macro's transistors (measured on commit 0942c5b), and the failure log
+("Codes run over its time aims") records what was measured and refused.
