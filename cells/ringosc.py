@@ -24,6 +24,9 @@ LOGIC_P = (0.3, 0.13)
 DRIVE_N = (0.45, 0.13)
 DRIVE_P = (0.9, 0.13)
 RING_WIRE = "0.5f"
+# ck_int is high for this many stage delays: the logic's paths from the digit register at its
+# rise to the stage registers at its fall need two at the fastest ring (one failed setup)
+PULSE = 2
 # G2 strobe: a stage that tap1 pulls down through DELAY_SOURCES copies of the ring's
 # own starving source, so its delay follows the ring's current over trim and corners
 DELAY_SOURCES = 3
@@ -99,7 +102,7 @@ def tap_chain(name, k, stages, output, rising=True):
     # a ring node rising with the wanted edge needs one inverter after the sense inverter
     restore = inverted != rising
     sensed = f"{name}_s" if restore else output
-    lines = [f"* {name} from ring{node}, {k} stage delays"]
+    lines = [f"* {name} from ring{node}, {k} stage delay{'' if k == 1 else 's'}"]
     lines += inverter(f"{name}s", sensed, f"ring{node}", SENSE_N, SENSE_P,
                       "long channel limits the crowbar current on slow ring edges")
     if restore:
@@ -159,12 +162,17 @@ def bias():
     lines += ["", "* binary trim DAC, trim4 is the MSB"]
     for bit in range(5):
         lines += inverter(f"t{bit}", f"trim{bit}_b", f"trim{bit}", note="minimum logic size" if bit == 0 else "")
+    lines += ["* Each switch sits at its source's supply end, so a source's drain is nbias itself and the",
+              "* node between them is held at vdd while the bit is on. With the switch at the drain end,",
+              "* the drawn wire of dac0 beside tap1 and tap3 kicked the half-on switch every period and",
+              "* moved the ring current by half a step with bit 0 alone."]
     for bit in range(5):
         fingers = 2 ** bit
-        lines.append(pmos(f"Pu{bit}", f"dac{bit}", "pref", "vdd", (unit_width * fingers, DAC_LENGTH, fingers),
+        lines.append(pmos(f"Pu{bit}", "nbias", "pref", f"dac{bit}", (unit_width * fingers, DAC_LENGTH, fingers),
                           "2.2 times the reference length, so the DAC sum is about half the reference" if bit == 0 else ""))
-        lines.append(pmos(f"Pw{bit}", "nbias", f"trim{bit}_b", f"dac{bit}", (0.5, 0.13),
-                          "switch, short to keep its drop and charge small" if bit == 0 else ""))
+        lines.append(pmos(f"Pw{bit}", f"dac{bit}", f"trim{bit}_b", "vdd", (0.5 * max(1, fingers // 4), 0.13),
+                          "switch, its width following the bit's current from bit 2 up: a 0.5 um switch "
+                          "at 16 units took 0.11 of a step off the MSB (operating point, extracted core)" if bit == 0 else ""))
 
     lines += ["", "* starving mirrors for the ring"]
     lines.append(nmos("Nbias", "nbias", "nbias", "vss", BIAS_N, "long, for matching at a low current density"))
@@ -196,8 +204,8 @@ def netlist(stages, taps, ckint, command, wires=False):
     sensed = set()
     chains = []
     sources = [("ckc", 0, "ckc_b", False), ("tap1", taps[0], "tap1", True), ("tap3", taps[1], "tap3", True)]
-    if ckint < stages:
-        sources.append(("cki", ckint, "cki_t", True))
+    fall = ckint + PULSE
+    sources += [("cki", ckint, "cki_t", True), ("ckf", fall - stages, "ckf_t", True)]
     for name, k, output, rising in sources:
         chain, node = tap_chain(name, k, stages, output, rising)
         if node in sensed:
@@ -210,11 +218,10 @@ def netlist(stages, taps, ckint, command, wires=False):
     lines += inverter("ckd", "ckc", "ckc_b", DRIVE_N, DRIVE_P, "drives the comparator clock, 3 fF of gates plus wire")
 
     lines += ["", "* ck_int driver"]
-    lines += ["* A pulse from the tap to the fall of ckc: the logic captures the digit at",
-              "* its rise and moves the DAC at its fall, half a period before the next ckc."]
-    if ckint >= stages:
-        sys.exit("ck_int must rise before ckc falls")
-    lines += nand2("ckg", "cki_b", "cki_t", "ckc", "gates the tap with ckc")
+    lines += [f"* A pulse from {ckint} to {fall} stage delays after the rise of ckc: the logic captures",
+              "* the digit at its rise, two stage delays after tap3, and moves the DAC at its fall,",
+              f"* {2 * stages - fall} stage delays before the next ckc. ckf_t is high from {fall - stages} to {fall} stage delays."]
+    lines += nand2("ckg", "cki_b", "cki_t", "ckf_t", "high from the tap's rise to the fall of ckf_t")
     lines += inverter("cki", "ck_int", "cki_b", note="drives a standard-cell input plus wire")
 
     lines += ["", "* G2 strobe, a starved stage after tap1"]
@@ -251,7 +258,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stages", type=int, default=7)
     parser.add_argument("--taps", default="3,4", help="stage delays of tap1 and of tap3; G2 strobes between them")
-    parser.add_argument("--ckint", type=int, default=5, help="stage delays of ck_int, less than half a period")
+    parser.add_argument("--ckint", type=int, default=6,
+                        help="stage delays of ck_int's rise; it falls PULSE stage delays later, past the fall of ckc")
     parser.add_argument("--output", default=str(Path(__file__).with_suffix(".spice")))
     parser.add_argument("--wires-output", default=str(Path(__file__).with_name("ringosc_wires.spice")),
                         help="the same subcircuit with the estimated ring wire loads")
@@ -263,6 +271,8 @@ def main():
         sys.exit("--stages must be odd and at least 3")
     if len(taps) != 2 or not 0 < taps[0] < taps[1] < ckint < arguments.stages:
         sys.exit("--taps needs two stage counts, 0 < tap1 < tap3 < ck_int < stages")
+    if not arguments.stages < ckint + PULSE < arguments.stages + taps[0]:
+        sys.exit("ck_int must fall after ckc falls and before tap1 of the next half period")
 
     command = (f"cells/ringosc.py --stages {arguments.stages} "
                f"--taps {','.join(map(str, taps))} --ckint {ckint}")

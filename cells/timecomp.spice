@@ -15,6 +15,7 @@ XIP db d vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd
 XMT tail strobe vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ with the wide latch, resolves within 1 ns at slow_hot
 XM1 ds d tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM2 dr db tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XM7 ds vdd dr vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ always on: once d has switched, the side whose input is off still reaches the tail and the latch regenerates; without it a read 1.5 ps from the aperture stuck half-way for 4.9 ns (latch alone, slow_hot), with it 1.0 ns
 XM3 sb rb ds vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ wide against the hold latch's gates, for a short tau
 XM4 rb sb dr vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XM5 sb rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

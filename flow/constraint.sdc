@@ -6,19 +6,21 @@ set period 19.9
 set stage [expr {$period / 14.0}]
 
 # Least time from a time comparator output reaching its rail to the rise of
-# ck_int, for decisions 0.1 ns or more ahead of their strobe, over the four
-# corners at codes 16 and 31 (time comparator bench, extracted core). A
-# decision inside the aperture can resolve later, even after the rise; the
-# digit register then takes 00 or the digit, and has the pulse's two stage
-# delays to settle before any other flop reads it.
-set settled 0.79
+# ck_int, over every read of the time comparator bench (extracted core, four
+# corners, codes 16 and 31, decisions from 0.6 ns before to 0.6 ns after each
+# strobe, 15 ps apart near it), 1.94 ns at slow_cold. A read closer still to
+# the aperture resolves later; the digit register then takes 00 or the
+# digit, and has the pulse's two stage delays to settle before any other
+# flop reads it.
+set settled 1.94
 
 # sg13g2_buf_1 between the logic and an analog block, slow corner
 set buffer 0.2
 
 # clocks
-# ck_int is a pulse from one stage after tap3 to the fall of ckc, two stage
-# delays wide. Its rise captures the digit and its fall moves the state.
+# ck_int is a pulse from two stage delays after tap3 (six after the rise of
+# ckc) to eight, one past the fall of ckc, two stage delays wide. Its rise
+# captures the digit and its fall moves the state.
 create_clock -name ck_int -period $period -waveform [list 0 [expr {2 * $stage}]] [get_ports ck_int]
 
 # CLK is the 1 MHz master clock, high for the 250 ns of acquisition. It clocks
@@ -38,23 +40,25 @@ set_load 0.020 [get_ports {dout[*] drdy tflag}]
 
 # time comparator outputs
 # They settle at least that long before the rise of ck_int, and return to 0
-# when the strobe falls, five stage delays after the rise at the earliest (G1).
+# when the strobe falls, four stage delays after the rise at the earliest (G1).
 set_input_delay -clock ck_int -max [expr {$period - $settled}] [get_ports {tcp tcn}]
-set_input_delay -clock ck_int -min [expr {5 * $stage}] [get_ports {tcp tcn}]
+set_input_delay -clock ck_int -min [expr {4 * $stage}] [get_ports {tcp tcn}]
 
 # DAC groups and strobe select
-# Every state output is launched by the fall of ck_int. A DAC group settles
-# within half a period and must be done by the next ckc, seven stage delays
-# after the fall, so each bit reaches its driver within two stage delays. sel
-# keeps the same budget, well before tap1 falls three stage delays after the
-# fall, so the strobe mux switches only while the taps are high.
+# Every state output is launched by the fall of ck_int. A DAC group must be
+# settled by the next ckc, six stage delays after the fall, so each bit
+# reaches its driver within two stage delays. sel keeps the same budget, by
+# the fall of tap1 two stage delays after the fall of ck_int; a strobe edge
+# that its switch makes later finds the comparator in reset and reads 00, and
+# the strobe is low again, clearing the time comparators, before its next rise.
 set_output_delay -clock ck_int -clock_fall -max [expr {$period - 2 * $stage + $buffer}] \
     [get_ports {sel[*] dacp[*] dacn[*]}]
 set_output_delay -clock ck_int -clock_fall -min 0 [get_ports {sel[*] dacp[*] dacn[*]}]
 
 # ring enable
-# en falls after the last decision and must stop the ring before its next ckc.
-set_output_delay -clock ck_int -clock_fall -max [expr {$period - 7 * $stage + $buffer}] [get_ports en]
+# en falls after the last decision and must stop the ring before its next ckc,
+# six stage delays after the fall of ck_int.
+set_output_delay -clock ck_int -clock_fall -max [expr {$period - 6 * $stage + $buffer}] [get_ports en]
 set_output_delay -clock ck_int -clock_fall -min 0 [get_ports en]
 
 # result pins
@@ -64,9 +68,9 @@ set_output_delay -clock ck_int -clock_fall -max 0 [get_ports {dout[*] drdy tflag
 set_output_delay -clock ck_int -clock_fall -min 0 [get_ports {dout[*] drdy tflag}]
 
 # CLK and RST_N
-# Everything that they reach settles within five stage delays, the least time
-# from en rising to the ring's first ck_int edge, so the ring never clocks a
-# register that is still clearing. CLK and the ring share no edges, so the
+# Everything that they reach settles within five stage delays, one less than
+# the time from en rising to the ring's first ck_int edge, so the ring never
+# clocks a register that is still clearing. CLK and the ring share no edges, so the
 # bound is a plain delay with no hold check across.
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_output_delay -clock clk 0 [get_ports smp]

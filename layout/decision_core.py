@@ -712,9 +712,9 @@ def main():
 
     # time comparators mirror about the strobe driver, with the strobed devices next to it
     names = {f"tc.p.{d}": f"tc.n.{d}"
-             for d in "A1 A2 A3 A4 B1 B2 B3 B4 B5 B6 IN IP M1 M2 M3 M4 M5 M6 MT R1 R2".split()}
+             for d in "A1 A2 A3 A4 B1 B2 B3 B4 B5 B6 IN IP M1 M2 M3 M4 M5 M6 M7 MT R1 R2".split()}
     driver = dict(gate="bottom", drain="top", source="top")
-    half = whole(*[f"tc.p.{d}" for d in ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M2", "B6", "MT"]])
+    half = whole(*[f"tc.p.{d}" for d in ["A3", "A4", "B3", "B4", "IN", "M3", "M4", "M1", "M7", "M2", "B6", "MT"]])
     timecomp_n = half + [(f"osc.MNmuxo{k}", None, driver) for k in "abc"] + mirrored(half, names)
     half = whole(*[f"tc.p.{d}" for d in ["A1", "A2", "B1", "B2", "IP", "M5", "M6", "B5", "R1", "R2"]])
     timecomp_p = (half + [("osc.MPmuxoa", None, driver), ("osc.MPmuxob", None, driver),
@@ -723,7 +723,7 @@ def main():
 
     # Fold the ring as 0, 6, 1, 5, 2, 4, 3 so every stage drives a neighbour but one and the
     # return to stage 0 is no longer than the rest. Stages 4 to 6 run leftwards and are mirrored.
-    sense = {0: "ckcs", 1: "d1", 2: "d2", 3: "tap1s", 4: "tap3s", 5: "ckis", 6: "d6"}
+    sense = {0: "ckcs", 1: "ckfs", 2: "d2", 3: "tap1s", 4: "tap3s", 5: "d5", 6: "ckis"}
     ring_n = [("osc.MN0e", None, dict(gate="bottom", drain="top", source="tie"))]
     ring_p = [("osc.MP0e", None, dict(gate="top", drain=None, source="tie"))]
     for stage in (0, 6, 1, 5, 2, 4, 3):
@@ -742,10 +742,10 @@ def main():
         ring_p += tile_p
 
     # Logic: trim, enable and select inverters, ck_int gate, ckc driver under the axis, then the
-    # tap2 delay stage and the strobe mux beside the taps. The ck_int gate takes ckc from below,
-    # in the ckc driver's own channel. The delay stage's n devices turn their strips up and the
+    # tap2 delay stage and the strobe mux beside the taps. The ck_int gate, the NAND of the
+    # edges sensed on ring6 and ring1, sits beside the ckc driver. The delay stage's n devices turn their strips up and the
     # p devices theirs down, so its slow node tap2_b stays in the two middle channels.
-    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "latea", "lateb", "early", "cki", "ckga", "ckgb",
+    logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "latea", "lateb", "early", "ckio", "cki", "ckga", "ckgb",
              "ckd", "mux2b", "mux2a", "t2o", "dlya", "mux1a", "mux1b", "tap3o", "mux3a", "mux3b"])
     turned = dict(driver, mirror=True)
     sides = dict(N=dict(ckga=driver, ckgb=driver, dlya=turned),

@@ -18,8 +18,8 @@ module siltrimsar_ctrl_tb;
 
     // ring timing in stage delays from ckc, fourteen to the period
     localparam real RING_STAGES = 14.0;
-    localparam real RISE_STAGES = 5.0;
-    localparam real FALL_STAGES = 7.0;
+    localparam real RISE_STAGES = 6.0;
+    localparam real FALL_STAGES = 8.0;
     localparam real DAC_SETTLE_STAGES = 2.0;
     // The strobe falls seven stage delays after it rises.
     localparam real STROBE_HIGH_STAGES = 7.0;
@@ -186,8 +186,8 @@ module siltrimsar_ctrl_tb;
     endtask
 
     // Run the ring while en is high
-    // A period starts at ckc, and ck_int is a pulse from its fifth to its
-    // seventh stage delay. Edges are scheduled from the ring's start, so a
+    // A period starts at ckc, and ck_int is a pulse from its sixth to its
+    // eighth stage delay. Edges are scheduled from the ring's start, so a
     // late time comparator can be placed on the rise to the picosecond.
     assign #(ENABLE_DELAY_NS) enable_ring = en;
     assign ck_int = pulse & enable_ring;

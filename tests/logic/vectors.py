@@ -17,12 +17,13 @@ PERIOD_NS = 25.0
 SEED = 1
 RANDOM_CASES = 400
 # Ring periods that stop a conversion with CLK, which rises 750 ns after the
-# sample edge. At 72 ns the ring has taken nine comparisons by then and at
-# 200 ns three. At 71.381 ns the ck_int fall that would end the conversion
+# sample edge. At 71.5 ns the ring has taken nine comparisons by then and at
+# 200 ns three. At 70.899 ns the ck_int fall that would end the conversion
 # comes about 0.5 ns after the CLK rise, before en has stopped the ring.
-STOP_LATE_NS = 72.0
+# ck_int rises six and falls eight stage delays (of fourteen) into a period.
+STOP_LATE_NS = 71.5
 STOP_EARLY_NS = 200.0
-LAST_EDGE_NS = 71.381
+LAST_EDGE_NS = 70.899
 # a slow ring that still finishes before the CLK rise
 SLOW_NS = 64.0
 SEL = (0b00, 0b01, 0b10)
