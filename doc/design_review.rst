@@ -306,16 +306,16 @@ the matching row stands in ``signoff/pending``.
        are widened for the drawn wiring.
        The logic captures tcp and tcn once at the rise of ck_int into one
        2-bit register and moves every other flop at its fall, two stage
-       delays later, half a period before the next ckc
-       (``rtl/siltrimsar_ctrl.sv``, ck_int gated by ckc in
-       ``cells/ringosc.py``).
+       delays later, six before the next ckc (``rtl/siltrimsar_ctrl.sv``).
+       ck_int rises two stage delays after tap3 (``cells/ringosc.py``), and
+       the sense latch has an always-on device between its input drains, so
+       a read near the aperture regenerates instead of sticking half-way.
      - Time comparator bench on the extracted core at the four corners,
        printing each side's aperture, the latest resolution after the
        strobe, the margin to the capture and the outputs' distance from a
-       rail: every decision 0.1 ns or more ahead of its strobe is at its
-       rail 0.79 ns or more before the capture, but reads within about
-       15 ps of the aperture resolved up to 0.09 ns after it
-       (``timecomp_margin`` in ``signoff/pending``). Comparator meta bench
+       rail: every read, 15 ps apart near the strobe, is at its rail 1.94 ns
+       or more before the capture and none is off its rail there (runs of
+       2026-12-26, README "Time comparators and the capture"). Comparator meta bench
        for the trip margin (106 mV or more). Logic bench cases with the
        digit changing 3 ps before, at and 3 ps after the capture edge.
    * - D3

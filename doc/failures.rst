@@ -201,6 +201,31 @@ G2 strobe from two blended taps
    0.47 to 0.56 of the way at code 16 at the four corners (time comparator
    bench, schematic core).
 
+Trim steps alternating with bit 0 (fixed)
+   In the clean-clone CI of 94d7f25 the G3 strobe in the trim bench's G3
+   periods moved by about 0.05 ns from an odd code to the next even one and
+   by about 0.15 ns from an even code to the next odd one, at every corner
+   and in every sample (typ 0.055 and 0.148 ns at codes 15 to 17; sample 8
+   0.166 and 0.047 ns at codes 16 to 18, which put its lower neighbour at
+   0.1791 of FS, under 3/16). The DAC's DC staircase on the same extracted
+   core was even (nbias 2.35, 2.30 and 2.28 mV a step at codes 15 to 18,
+   operating point with the ring stopped), and in a running copy the steps
+   became even (0.106 and 0.101 ns) once the 3.7 fF between the wire of
+   dac0 and the wires of tap1 and tap3 was moved to ground. Each bit's
+   switch sat between its source's drain and nbias with its gate at 0 V
+   and nbias at 0.4 V, so it was barely on, and the kicks that the taps
+   put on dac0 every period reached nbias through it unevenly in the two
+   directions, which moved the ring current by about half a step whenever
+   bit 0 was on. The switches now sit at the supply end of their sources,
+   fully on with 1.2 V of gate drive, so a source's drain is nbias itself
+   and the node between them is held at vdd while the bit is on. On the
+   redrawn core's extraction, all switches still 0.5 um, the running steps
+   at typ were 0.106, 0.101 and 0.108 ns at codes 15 to 18 (G3 strobe in the
+   tenth period, one run a code). At 0.5 um the switch of the 16-unit bit
+   took 0.11 of a step off the MSB (nbias 2.09 mV from code 15 to 16
+   against 2.36 from 14 to 15); the switches of bits 3 and 4 are now 1 and
+   2 um, and the step from 15 to 16 is 2.32 mV.
+
 Whole converter
 ---------------
 
@@ -725,7 +750,7 @@ Slow time comparator at the slow corners (fixed)
    every read was at a rail at the capture at the four corners, with 0.58
    ns of margin at least. On the extracted core see the next entry.
 
-Time comparator outputs slow on the drawn core (open)
+Time comparator outputs slow on the drawn core (fixed)
    On the extracted core at slow_hot the time comparator's outputs reached
    90% of the supply 1.9 ns after the strobe even for decisions 0.6 ns ahead
    of it, where the schematic core took 0.5 ns: each output is the hold
@@ -750,9 +775,29 @@ Time comparator outputs slow on the drawn core (open)
       the capture in others.
 
    Such a read gives 00 or the decided digit, and the clear keeps the
-   previous period's digit out. The repair left is time: a capture two
-   stage delays after tap3 (ck_int from the ring's sixth stage delay to its
-   eighth), which leaves the DAC six of the fourteen stage delays.
+   previous period's digit out.
+
+   4. The capture two stage delays after tap3: ck_int from the ring's sixth
+      stage delay to its eighth, which leaves the DAC six of the fourteen.
+      Strobe to capture grew by about a stage delay (G3 at code 31: 3.64 ns
+      at slow_hot, 3.71 ns at slow_cold), and every read at typ and
+      fast_cold resolved 0.97 ns or more before it, but reads near the
+      aperture now resolved up to 5.2 ns after the strobe, 0.02 ns after
+      the capture at slow_cold (G1, code 31) and 0.13 ns after it at
+      slow_hot (G2, code 31), with 3 and 2 reads off their rail (bench of
+      2026-12-26).
+   5. The cause was in the sense latch. With the latch alone at slow_hot
+      and its input rising in 0.27 ns, a read 13.5 ps from the aperture
+      resolved 1.0 ns after the strobe and one 1.5 ps from it 4.9 ns after,
+      a time constant of several ns where a latch regenerates in a fraction
+      of one. Once d has switched, the input device of the other side is
+      off, so that side's latch node has no path to the tail; it stops
+      half-way and the latch drifts on the fight between the cross-coupled
+      pull-down of one side and the pull-up of the other. An always-on
+      0.15 um device between the two input drains, as in a sense-amplifier
+      flip-flop, keeps both paths: the same read 1.3 ps from the aperture
+      resolves 0.98 ns after the strobe and one 0.3 ps from it 1.24 ns
+      after, a time constant of about 0.16 ns.
 
 Flag fraction collapses at fast_cold at high codes
    At fast_cold tap1 comes before the comparator's floor at high codes, so

@@ -45,9 +45,9 @@ and every later period decides one stage. The ring has seven stages. ckc rises
 at its first stage, G1 strobes three stage delays later (tap1), G3 four stage
 delays later (tap3), and G2 at tap2, which a starved stage on the ring's own
 bias takes from tap1 and places between the two. The logic clock ck_int is a
-pulse from one stage delay after tap3 to the fall of ckc: the logic takes
-the stage's digit at its rise and moves the DAC at its fall, so the DAC
-settles for the half period before the next ckc. A rising CLK always stops
+pulse from two stage delays after tap3 to one stage delay after the fall of
+ckc: the logic takes the stage's digit at its rise and moves the DAC at its
+fall, so the DAC settles for the six stage delays before the next ckc. A rising CLK always stops
 the ring and hands the plates back to the sampler, so a conversion must end before it. The groups are
 stages 1 to 4, 5 to 7 and 8 to 10. When any stage of the last group returns 00,
 the word takes the upper code of the transition it sits on and TFLAG is set, so
@@ -133,31 +133,31 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 36.8 / 23.1 | 47.1 / 27.9 | 43.6 / 27.5 | 32.2 / 19.9 | core timing bench, extracted core with the nbias caps |
-| tap3 after ckc at code 0 / 31 (ns) | | 10.96 / 7.11 | 14.35 / 8.93 | 13.34 / 8.81 | 9.45 / 6.00 | core timing bench, extracted core with the nbias caps |
-| tap1 after ckc at code 0 / 31 (ns) | | 8.96 / 5.58 | 11.87 / 6.96 | 10.75 / 6.73 | 7.74 / 4.77 | core timing bench, extracted core with the nbias caps |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.16 / 10.11 | 5.47 / 11.72 | 6.09 / 11.46 | 5.33 / 9.35 | core timing bench, extracted core with the nbias caps |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.42 | 1.50 | 0.64 | -0.56 (missed) | core timing bench, extracted core with the nbias caps |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | core timing bench, extracted core with the nbias caps, seeds 1 to 10 |
+| Ring period at code 0 / 31 (ns) | 40 or less | 37.3 / 23.4 | 47.8 (missed) / 28.3 | 44.1 (missed) / 27.8 | 32.6 / 20.2 | core timing bench, extracted core of this commit, `signoff sim benches/blocks.toml core_timing -j 2 --corner typ,slow_cold,slow_hot,fast_cold` on 2026-12-26 |
+| tap3 after ckc at code 0 / 31 (ns) | | 10.69 / 6.86 | 14.00 / 8.52 | 12.92 / 8.37 | 9.28 / 5.84 | the same runs |
+| tap1 after ckc at code 0 / 31 (ns) | | 9.07 / 5.65 | 12.09 / 7.09 | 10.91 / 6.83 | 7.83 / 4.84 | the same runs |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.18 / 9.92 | 5.81 / 12.07 | 6.32 / 11.34 | 5.02 / 9.27 | the same runs |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.47 | 1.28 | 0.51 | -0.18 (missed) | the same runs |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, seeds 1 to 10, on the extracted core of 9a97d20 with the nbias caps, not rerun since |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | the same sample runs, not rerun since |
 | Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
-timing rows at the four corners come from `signoff sim benches/blocks.toml
-core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold` on 2026-12-25, on
-the extracted core with its two nbias caps (commit 9a97d20's layout), and
-`make blocks` on a clean clone of 5148977 on 2026-12-25 gave the same
-figures at the four corners and the two sample rows. The ten samples at typ
-(seeds 1 to 10) have a mean period of 36.88 ns at code 0, and their least
-tap1 margin at code 31 is 0.31 ns (sample 2); before the caps the same
-samples gave a sigma of 1.98% and a least margin of 0.17 ns. The drawn wiring slows the ring by about a third at
-code 0, so the period at code 0 exceeds its 40 ns budget at the slow corners.
-The codes in use are faster: the procedure chooses code 18 at slow_cold and
-12 at slow_hot. At fast_cold the comparator is slower than at typ while the
-ring is faster, so tap1 at code 31 comes before the full-scale decision
-there. The procedure chooses code 5 at fast_cold.
+timing rows at the four corners come from the runs named in the table, on
+the extracted core of this commit. The two sample rows come from `signoff sim
+benches/blocks.toml core_timing -j 1 --corner typ --samples 10` on the
+extracted core of 9a97d20 (2026-12-25), before the three-inverter comparator
+buffers, tap2, the later capture and the trim switches at the supply end, and
+were not rerun: the ten samples had a mean period of 36.88 ns at code 0, and
+their least tap1 margin at code 31 was 0.31 ns (sample 2). The drawn wiring
+slows the ring by about a third at code 0, so the period at code 0 exceeds
+its 40 ns budget at the slow corners. The codes in use are faster (the
+procedure's codes of the sign-off run are in the results above). At
+fast_cold the comparator is slower than at typ while the ring is faster, so
+tap1 at code 31 comes before the full-scale decision there; the procedure
+chooses a low code there (4 in the clean-clone CI of 94d7f25).
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -174,20 +174,21 @@ tcp and tcn. At codes 16 and 31 each group's periods take levels whose
 decisions fall from 0.6 ns before to 0.6 ns after that group's strobe, 17
 steps a side, 15 ps apart near the strobe. A read is resolved when the output
 that ends high has crossed 90% of the supply, and the margin is the time from
-there to the rise of ck_int. From the runs of 2026-12-25 on the layout of
-this commit, one run a corner. At fast_cold, code 31, tap1 comes before the
-comparator's floor, so G1 reads nothing there (see `tap_margin`).
+there to the rise of ck_int. From the runs of 2026-12-26 on the layout of
+this commit (`signoff sim benches/blocks.toml timecomp_aperture -j 4 --corner
+typ,slow_cold,slow_hot,fast_cold`), one run a corner. At fast_cold, code 31,
+tap1 comes before the comparator's floor, so G1 reads nothing there (see
+`tap_margin`).
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| G3 aperture of outp / outn after the strobe, code 16 (ps) | 135 / 128 | 111 / 194 | 102 / 199 | 89 / 94 |
-| G2 aperture of outp / outn, code 16 (ps) | 100 / 107 | 134 / 198 | 137 / 212 | 76 / 58 |
-| G3 strobe to capture, code 16 / 31 (ns) | 2.35 / 1.84 | 2.88 / 2.16 | 2.59 / 1.99 | 2.08 / 1.66 |
-| Comparator output rise, 10 to 90% (ns) | 0.18 | 0.23 | 0.27 | 0.13 |
-| Latest resolution after the strobe, decisions 0.1 ns or more ahead of it (ns) | 0.74 | 1.30 | 1.26 | 0.48 |
-| Least margin to the capture, the same decisions (ns) | 1.13 | 0.91 | 0.79 | 1.20 |
-| Latest resolution after the strobe, every read (ns) | 2.27 | 3.75 | 4.13 | 1.44 |
-| Least margin to the capture, every read (ns) | 0.08 | -0.09 (missed) | -0.07 (missed) | 0.63 |
+| G3 aperture of outp / outn after the strobe, code 16 (ps) | 85 / 92 | 112 / 195 | 98 / 197 | 64 / 48 |
+| G2 aperture of outp / outn, code 16 (ps) | 98 / 54 | 133 / 198 | 134 / 129 | 40 / 58 |
+| G3 strobe to capture, code 16 / 31 (ns) | 3.74 / 3.11 | 4.55 / 3.70 | 4.36 / 3.63 | 3.25 / 2.71 |
+| Comparator output rise, 10 to 90% (ns) | 0.18 | 0.23 | 0.28 | 0.13 |
+| Latest resolution after the strobe, every read (ns) | 1.34 | 2.08 | 2.06 | 0.67 |
+| Least margin to the capture, every read (ns) | 2.17 | 1.94 | 2.03 | 2.15 |
+| Reads off their rail at the capture | 0 | 0 | 0 | 0 |
 | Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 |
 
 The trip margin comes from the comparator meta bench (schematic comparator,
@@ -196,16 +197,18 @@ outputs stay low at zero input until ckc falls at slow_cold and fast_cold.
 Before the hold-latch clear, a late time comparator showed the previous
 period's digit: its output fell 1.3 ns after the strobe at slow_hot while
 the new one stood at 0.41 to 0.63 V at the capture. Now an output is at 0 at
-the start of every period, and every decision 0.1 ns or more ahead of its
-strobe is at its rail at least 0.79 ns before the capture at every corner.
-Reads that land within about 15 ps of the aperture leave the latch near its
-metastable point and resolve late, three of them after the capture (G3 at
-slow_cold and slow_hot at code 31, by up to 0.09 ns, and G2 at slow_hot at
-code 16). Such a read can give 00
-or the decided digit, both within the redundancy, and the digit register
-has the pulse's two stage delays to settle. This is the `timecomp_margin`
-row of `signoff/pending`. The flow's input delay for tcp and tcn takes the
-0.79 ns.
+the start of every period. Two more changes made every read resolve before
+the capture (failure log, "Time comparator outputs slow on the drawn
+core"): ck_int rises two stage delays after tap3 instead of one, and the
+sense latch has an always-on device between its input drains, without which
+a read near the aperture left one side of the latch with no path to its
+tail and resolved up to 5.2 ns after the strobe at slow_cold. Every read of
+the bench, 15 ps apart near the strobe, is now at its rail at least 1.94 ns
+before the capture, and the flow's input delay for tcp and tcn takes that
+figure. A read nearer the aperture still can resolve later, with a time
+constant of about 0.16 ns at slow_hot (the latch alone); it can only give
+00 or the decided digit, both within the redundancy, and the digit register
+has the pulse's two stage delays to settle before any other flop reads it.
 
 ### Layout of the decision core
 
@@ -213,7 +216,7 @@ row of `signoff/pending`. The flow's input delay for tcp and tcn takes the
 
 `layout/decision_core.py` places the kit's PCells one at a time and draws
 the wires of the decision core (`make layout`). The cell is 113.3 by
-290.15 um (32,874 um²), 2.8 pF of it the two MIM caps on the ring's bias
+293.15 um (33,214 um²), 2.8 pF of it the two MIM caps on the ring's bias
 line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
 and 3 in two facing rows, so every stage, the return to stage 0 included,
 drives a wire of the same length, and every ring node carries the same
@@ -336,12 +339,13 @@ gave 0 failures and 0 unknown outputs. The planted logic fault (each time
 comparator decoded on its own, so 11 counts as a decided digit) gave 627
 failures on a patched copy.
 
-ck_int is a pulse from the ring: it rises five stage delays after ckc, one
-after tap3, and falls with ckc, two stage delays later. The logic captures
+ck_int is a pulse from the ring: it rises six stage delays after ckc, two
+after tap3, and falls two stage delays later, one after ckc, from the NAND of
+two sensed ring nodes (ring6 and ring1). The logic captures
 tcp and tcn once, at its rise, into one 2-bit digit register, and every other
 flop (stage, DAC bits, select, the G3 flag, ready, and the word behind its
-clock gate) moves at its fall from that register alone. The DAC then has
-half a period to settle before the next ckc. A time comparator that has not
+clock gate) moves at its fall from that register alone. The DAC then has six
+stage delays to settle before the next ckc. A time comparator that has not
 resolved at the capture reads 0, because its hold latch is cleared while the
 strobe is low, so a late comparator can only turn a decided digit into 00,
 which the groups' redundancy absorbs.
@@ -350,10 +354,10 @@ which the groups' redundancy absorbs.
 ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
 the extracted core, with a pulse of two stage delays, the slow and fast
 Liberty and a 5% derate. The port budgets count ring stage delays of
-1.42 ns: tcp and tcn are at their rail at least 0.79 ns before the rise
-that captures them, the least margin of the time comparator bench for
-decisions 0.1 ns or more ahead of their strobe,
-and dacp, dacn and sel must settle within two stage delays after the fall. The sum is read off the
+1.42 ns: tcp and tcn are at their rail at least 1.94 ns before the rise
+that captures them, the least margin over every read of the time comparator
+bench, and dacp, dacn and sel must settle within two stage delays after the
+fall, which leaves the DAC four more before the next ckc. The sum is read off the
 DAC registers rather than held in its own, the word and TFLAG registers take
 a clock gated open for the finishing edge alone, and the clock tree is built
 of sg13g2_buf_2. The kit has rising-edge flops only, so the flops clocked at
