@@ -41,8 +41,14 @@ NBIAS_CAP = (30.0, 30.0)
 # trim DAC
 UNIT = (0.5, 1.0)
 REFERENCE_FINGERS = 106
-BASE_FINGERS = 32
-DAC_LENGTH = 2.2
+# The base and the trim bits are the same unit. At 3 um a unit carries 0.77 of
+# what it did at 2.2 um (operating point at typ), so 42 units carry the 32 of
+# before and code 0 is unchanged, while a trim step is 0.77 of what it was:
+# 1/42 to 1/73 of the ring current, a trim span of 1.74. At 2.2 um a step was
+# 0.18 to 0.22 tau at typ, and a neighbour of the procedure's code fell under
+# 3/16 (failure log, "Trim step too coarse at the MSB").
+BASE_FINGERS = 42
+DAC_LENGTH = 3.0
 
 
 def geometry(width, length, fingers=1):
@@ -157,7 +163,7 @@ def bias():
 
     lines += ["", "* base current"]
     lines.append(pmos("Pbase", "nbias", "pref", "vdd", (unit_width * BASE_FINGERS, DAC_LENGTH, BASE_FINGERS),
-                      "32 units against 1 to 31, a trim span of 1.97 in current"))
+                      "42 units against 1 to 31, a trim span of 1.74 in current"))
 
     lines += ["", "* binary trim DAC, trim4 is the MSB"]
     for bit in range(5):
@@ -169,7 +175,7 @@ def bias():
     for bit in range(5):
         fingers = 2 ** bit
         lines.append(pmos(f"Pu{bit}", "nbias", "pref", f"dac{bit}", (unit_width * fingers, DAC_LENGTH, fingers),
-                          "2.2 times the reference length, so the DAC sum is about half the reference" if bit == 0 else ""))
+                          "3 times the reference length, so a unit carries about a third of a reference unit" if bit == 0 else ""))
         lines.append(pmos(f"Pw{bit}", f"dac{bit}", f"trim{bit}_b", "vdd", (0.5 * max(1, fingers // 4), 0.13),
                           "switch, its width following the bit's current from bit 2 up: a 0.5 um switch "
                           "at 16 units took 0.11 of a step off the MSB (operating point, extracted core)" if bit == 0 else ""))

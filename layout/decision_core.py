@@ -764,9 +764,9 @@ def main():
                    "cmp.MB")
     bias_p = whole("osc.MPbias", "osc.ref.MPstart")
 
-    # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 2.2 um
+    # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 3 um
     mirror_rows = units(layout, ["osc.ref.MPref", "osc.MPcmp", "osc.ref.MPvgs"], 48)
-    dac_rows = units(layout, ["osc.MPbase", "osc.MPu4", "osc.MPu3", "osc.MPu2", "osc.MPu1", "osc.MPu0"], 23)
+    dac_rows = units(layout, ["osc.MPbase", "osc.MPu4", "osc.MPu3", "osc.MPu2", "osc.MPu1", "osc.MPu0"], 25)
 
     # Keep the ring, its buffers, the time comparators, the comparator and the latch caps adjacent
     # at the top, so ckc, strobe and the latch nodes stay short. The bias arrays feed only static
