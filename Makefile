@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings layout extract rules flow plots
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings trim-hold layout extract rules flow plots
 
 all: rtl generated
 
@@ -75,6 +75,27 @@ CROSSINGS := slow_cold_fast_passives,slow_hot_fast_passives,fast_hot_low_supply
 crossings: extract
 	signoff sim benches/blocks.toml sampler_track dac_settle comparator_delay timecomp ring_period startup \
 	  --corner $(CROSSINGS) --out $(BUILD)/signoff/blocks.sim.crossings
+
+# The code that the procedure chooses at typ, from the model bench there,
+# held at 0 and 85 C and at 1.08 and 1.32 V, outside the sign-off. The three
+# runs go side by side, two at a time each.
+HOLD := $(BUILD)/signoff/blocks.sim.trim_hold
+trim-hold: extract
+	rm -rf $(HOLD)
+	signoff sim signoff/siltrimsar.toml model --corner typ --out $(HOLD)/chosen
+	code=$$(sed -n 's/^code = //p' $(HOLD)/chosen/spec/model/typ/command.log); \
+	[ -n "$$code" ] || { echo "the model bench at typ printed no code"; exit 1; }; \
+	echo "holding code $$code"; \
+	TRIM_HOLD_CODE=$$code signoff sim benches/blocks.toml trim_hold --corner typ --at temp=0,85 \
+	  --out $(HOLD)/temperature > $(HOLD)/temperature.log 2>&1 & first=$$!; \
+	TRIM_HOLD_CODE=$$code signoff sim benches/blocks.toml trim_hold --corner typ --at vdd=1.08 --at vref=1.08 \
+	  --out $(HOLD)/low_supply > $(HOLD)/low_supply.log 2>&1 & second=$$!; \
+	TRIM_HOLD_CODE=$$code signoff sim benches/blocks.toml trim_hold --corner typ --at vdd=1.32 --at vref=1.32 \
+	  --out $(HOLD)/high_supply > $(HOLD)/high_supply.log 2>&1 & third=$$!; \
+	status=0; \
+	wait $$first || status=1; wait $$second || status=1; wait $$third || status=1; \
+	cat $(HOLD)/temperature.log $(HOLD)/low_supply.log $(HOLD)/high_supply.log; \
+	exit $$status
 
 # logic through the stock OpenROAD flow, fresh each time
 FLOW_HOME ?= /opt/orfs/flow
