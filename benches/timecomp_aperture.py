@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Time comparator aperture and resolution on the decision core."""
 
-import importlib.util
 import pathlib
 import sys
 import time
@@ -9,7 +8,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import conversion, trim  # noqa: E402
-from siltrimsar.command import environment, spiceinit  # noqa: E402
+from siltrimsar.command import environment, load_bench, spiceinit  # noqa: E402
 
 # Codes near the middle and at the top of the trim: code 31 has the shortest
 # stage delay, so the least time from the strobe to the capture. At code 0
@@ -25,15 +24,6 @@ START = time.monotonic()
 
 def say(text):
     print(f"timecomp {time.monotonic() - START:6.1f} s: {text}", flush=True)
-
-
-def model_bench():
-    """The model bench's decision-time sweep and fit, loaded from its file."""
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.say = say
-    return module
 
 
 def group_of(period):
@@ -139,7 +129,7 @@ def main():
     env = environment("timecomp", temperature=True)
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, {env['temp']} C")
-    bench = model_bench()
+    bench = load_bench(ROOT / "benches" / "model.py", say)
     scale = env["vref"]
     core = conversion.Core(env, say)
     law, offset, rms, _ = bench.fit_centred(core, scale)

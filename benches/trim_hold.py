@@ -10,7 +10,6 @@ is fitted to this run's blocks, so its threshold at the held code is its
 prediction at this temperature and supply.
 """
 
-import importlib.util
 import os
 import pathlib
 import sys
@@ -19,7 +18,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import conversion, fitting, procedure, trim  # noqa: E402
-from siltrimsar.command import environment, spiceinit  # noqa: E402
+from siltrimsar.command import environment, load_bench, spiceinit  # noqa: E402
 
 # the specification's window for the G3 threshold, in FS of the last stage
 WINDOW = (3 / 16, 3 / 8)
@@ -28,15 +27,6 @@ START = time.monotonic()
 
 def say(text):
     print(f"trim_hold {time.monotonic() - START:6.1f} s: {text}", flush=True)
-
-
-def trim_bench():
-    """The trim bench's alpha run and band reads, loaded from its file."""
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.say = say
-    return module
 
 
 def held_code():
@@ -55,7 +45,7 @@ def main():
     env = environment("trim_hold", temperature=True)
     spiceinit(env)
     say(f"corner {env['corner']}, vdd {env['vdd']} V, vref {env['vref']} V, {env['temp']} C, code {code} held")
-    bench = trim_bench()
+    bench = load_bench(ROOT / "benches" / "trim.py", say)
 
     fitted = fitting.model_fit(env["run"], say)
     modelled = fitted["thresholds"]

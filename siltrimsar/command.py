@@ -1,5 +1,6 @@
 """Command benches under signoff"""
 
+import importlib.util
 import os
 import pathlib
 import sys
@@ -43,3 +44,12 @@ def spiceinit(env):
 def failed(text, failures=FAILURES):
     lowered = text.lower()
     return any(word in lowered for word in failures)
+
+
+def load_bench(path, say):
+    """Another command bench's module, loaded from its file, printing through say."""
+    spec = importlib.util.spec_from_file_location(pathlib.Path(path).stem + "_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.say = say
+    return module
