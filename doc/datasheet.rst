@@ -65,14 +65,14 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-335 ns at typ, 427 ns at slow_cold, 424 ns at slow_hot and 324 ns at
-fast_cold at the procedure's code, and up to 398, 512, 472 and 347 ns at
+350 ns at typ, 437 ns at slow_cold, 442 ns at slow_hot and 333 ns at
+fast_cold at the procedure's code, and up to 397, 508, 473 and 344 ns at
 the untrimmed code 0, the slowest ring (extracted core, the codes bench of
-the CI of 94d7f25, 24 conversions at each corner with a 750 ns low clock;
-the three mismatch samples at typ took up to 347 ns and 415 ns). A clock
+the CI of b3a83f7, 24 conversions at each corner with a 750 ns low clock;
+the three mismatch samples at typ took up to 358 ns and 405 ns). A clock
 low for 500 ns, a 50% duty cycle at 1 MHz, therefore holds at the
 procedure's code at the four corners, but not at code 0 at slow_cold, which
-takes 512 ns. Take the offset at code 0 with the clock low for 600 ns or
+takes 508 ns. Take the offset at code 0 with the clock low for 600 ns or
 more (see the known limits).
 
 Trim and test procedure
@@ -97,7 +97,7 @@ Results
 -------
 
 Figures come from the runs named in the last column, the clean-clone CI of
-94d7f25 on 2026-12-25. "Extracted" means the extracted decision core with
+b3a83f7 on 2026-12-26. "Extracted" means the extracted decision core with
 the schematic sampler and DAC, "model" means the Python model fitted by the
 model bench on the extracted core at that corner.
 
@@ -113,151 +113,151 @@ model bench on the extracted core at that corner.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.481
      - 0.508
-     - 0.513
-     - 0.431
-     - extracted, CI of 94d7f25
+     - 0.505
+     - 0.529
+     - 0.397
+     - extracted, CI of b3a83f7
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.720, 0.266, 0.280
+     - 0.505, 0.763, 0.008
      - -
      - -
      - -
-     - extracted, CI of 94d7f25
+     - extracted, CI of b3a83f7
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 351.5
-     - 238.2
-     - 277.9
-     - 403.1
-     - extracted, CI of 94d7f25
+     - 353.3
+     - 241.9
+     - 276.6
+     - 405.7
+     - extracted, CI of b3a83f7
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.481
-     - -0.492
-     - -0.513
-     - -0.431
-     - extracted, CI of 94d7f25
+     - -0.508
+     - -0.505
+     - -0.471
+     - -0.397
+     - extracted, CI of b3a83f7
    * - Trim code of the codes bench, from the procedure
      - 
-     - 16
-     - 16
-     - 11
+     - 21
+     - 21
+     - 14
      - 4
-     - model on the extracted core, CI of 94d7f25
+     - model on the extracted core, CI of b3a83f7
    * - Analog power over the code inputs (uW)
      - 
-     - 19.2
-     - 15.4
-     - 15.7
-     - 24.1
-     - extracted, CI of 94d7f25
+     - 19.9
+     - 16.0
+     - 16.2
+     - 25.1
+     - extracted, CI of b3a83f7
    * - Logic power, routed (uW)
      - 
      - 37.3
      - -
      - -
      - -
-     - ``make flow`` inside the CI, CI of 94d7f25
+     - ``make flow`` inside the CI, CI of b3a83f7
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 56.6
+     - 57.2
      - -
      - -
      - -
-     - extracted plus routed, CI of 94d7f25
+     - extracted plus routed, CI of b3a83f7
    * - Oscillator start-up (periods)
      - 1
-     - 0.82
-     - 0.85
+     - 0.81
      - 0.83
      - 0.82
-     - extracted, CI of 94d7f25
+     - 0.81
+     - extracted, CI of b3a83f7
    * - Reference start-up, 1 us ramp (us)
      - 20
-     - 0.19
-     - 0.15
-     - 0.19
      - 0.18
-     - schematic reference, CI of 94d7f25
+     - 0.15
+     - 0.20
+     - 0.18
+     - schematic reference, CI of b3a83f7
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
      - 76.9
      - 83.2
      - 83.6
-     - schematic reference, CI of 94d7f25
+     - schematic reference, CI of b3a83f7
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.211, 0.231, 0.307
-     - 0.225, 0.249, 0.316
-     - 0.214, 0.280, 0.329
-     - 0.206, 0.253, 0.362
-     - extracted, code from the model, CI of 94d7f25
+     - 0.223, 0.262, 0.300
+     - 0.229, 0.263, 0.300
+     - 0.201, 0.236, 0.275
+     - 0.179 (missed), 0.234, 0.285
+     - extracted, code from the model, CI of b3a83f7
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.218 to 0.284 at the code
+     - 0.237 to 0.267 at the code, neighbours 0.203 to 0.318
      - -
      - -
      - -
-     - extracted, code from the model, CI of 94d7f25
+     - extracted, code from the model, CI of b3a83f7
    * - Model against core threshold at that code (%)
      - 15 at typ
+     - 0.24
+     - 0.24
      - 0.27
-     - 0.25
-     - 1.12
-     - 0.74
-     - model and extracted, CI of 94d7f25
+     - 0.27
+     - model and extracted, CI of b3a83f7
    * - Untrimmed threshold, code 0 (of FS)
      - printed
      - 0.003
-     - 0.002
-     - 0.013
-     - 0.072
-     - extracted, CI of 94d7f25
+     - 0.003
+     - 0.012
+     - 0.093
+     - extracted, CI of b3a83f7
    * - DNL (LSB)
      - 0.7
      - 0.19
      - 0.19
-     - 0.22
+     - 0.28
      - 0.16
-     - model, CI of 94d7f25
+     - model, CI of b3a83f7
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
      - 0
-     - model, CI of 94d7f25
+     - model, CI of b3a83f7
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
-     - 61.2
+     - 61.3
      - 61.2
      - 60.8
      - 61.4
-     - model, CI of 94d7f25
+     - model, CI of b3a83f7
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
+     - 9.47
      - 9.52
-     - 9.52
-     - 9.43
-     - 9.52
-     - model, CI of 94d7f25
+     - 9.54
+     - 9.56
+     - model, CI of b3a83f7
    * - G1 / G2 / G3 threshold (of its last stage's FS)
      - 1/2 over-ranges
-     - 0.030 / 0.063 / 0.231
-     - 0.025 / 0.050 / 0.249
-     - 0.037 / 0.074 / 0.277
-     - 0.019 / 0.053 / 0.255
-     - model, CI of 94d7f25
+     - 0.034 / 0.064 / 0.261
+     - 0.027 / 0.047 / 0.263
+     - 0.030 / 0.053 / 0.235
+     - 0.019 / 0.047 / 0.233
+     - model, CI of b3a83f7
    * - Trim code from the procedure
      - 2 to 29
-     - 16
-     - 16
-     - 11
+     - 21
+     - 21
+     - 14
      - 4
-     - model, CI of 94d7f25
+     - model, CI of b3a83f7
 
 Curves
 ------
@@ -285,25 +285,24 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- One trim step moves the threshold by 0.1 to 0.4 tau against the 0.1 tau
+- One trim step moves the threshold by 0.13 to 0.27 tau against the 0.1 tau
   that the trim window asks for. The threshold at the procedure's code lies
-  in 3/16 to 3/8 because the model agrees with the core within about 1.4%
-  there, and a model 10% off would put it outside. In mismatch sample 8 the
-  lower neighbour of the procedure's code reads 0.179 of FS, under 3/16.
-- The trim holds only at the temperature and supply where it was taken. A
-  part trimmed at 27 C and 1.2 V can leave the window at 0 C, 85 C, 1.08 V
-  or 1.32 V, so trim at the conditions of use.
-- The ring period at code 0 exceeds its 40 ns budget at the slow corners,
-  and tap1 at code 31 comes before the comparator's full-scale decision at
-  fast_cold. The codes in use run faster. Code 0 at slow_cold takes 512 ns
+  in 3/16 to 3/8 at every corner and in every sample, and so do both
+  neighbours except the lower one at fast_cold (0.179 of FS), where the
+  ring sits at a low code and one unit is the largest fraction of its
+  current. A tester that lands one code low there leaves the window.
+- The trim holds only at the temperature and supply where it was taken.
+  With the code chosen at 27 C and 1.2 V (21) held, the extracted core's G3
+  threshold is 0.084 of FS at 0 C, 1.95 at 85 C (G3 over-ranges), 0.169 at
+  1.08 V and 0.854 at 1.32 V (``make trim-hold``, 2026-12-26), so trim at
+  the conditions of use.
+- The ring period at code 0 exceeds its 40 ns budget at the slow corners
+  (47.4 ns at slow_cold, 44.2 ns at slow_hot, core timing bench). The codes
+  in use run faster. Code 0 at slow_cold takes 508 ns
   to convert, so the offset taken there needs a clock low for 600 ns or
   more.
-- A time comparator whose comparator decides within about 15 ps of its
-  aperture can resolve after the logic captures it, by up to 0.09 ns at the
-  slow corners. The logic then takes 00 or the decided digit, both within
-  the redundancy.
 - The routed logic takes 37.3 uW against its 25 uW share of the budget,
-  which the converter's total still meets at typ (56.6 uW).
+  which the converter's total still meets at typ (57.2 uW).
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first group's threshold is kept small to clear
   the comparator's integration floor.

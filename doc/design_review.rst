@@ -40,7 +40,9 @@ the matching row stands in ``signoff/pending``.
      - Trim step 0.1 tau or less at every code. The model is aimed at 5% of
        the core.
      - trim bench prints ``threshold_fs`` at the chosen code and at both
-       neighbours, every value held to 3/16 to 3/8.
+       neighbours, every value held to 3/16 to 3/8; missed at fast_cold's
+       lower neighbour (0.179), and the step is 0.13 to 0.27 tau (below the
+       table, "Trim window with the measured step").
    * - R3
      - A threshold referred to the converter input, while the core works at
        the comparator input, is 3 to 6% off through the attenuation alpha.
@@ -160,13 +162,12 @@ the matching row stands in ``signoff/pending``.
        00 and the word over-ranged to 480 or 543.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
-       and G2 shares tap3. On the extracted core with the base current of
-       32 units and its two nbias caps, tap1 clears the comparator's
-       decision time at full scale at code 31, its fastest, by 0.42 ns at
-       typ, 1.50 ns at slow_cold and 0.64 ns at slow_hot, but at fast_cold
-       it comes 0.56 ns early. There the procedure chooses code 5, and tap1
-       at code 0 clears it by 2.4 ns. The fast_cold margin at code 31 is open
-       (``benches/core_timing.sp``, ``make blocks``).
+       and G2 shares tap3. On the extracted core with the trim unit of 0.5
+       by 3 um and a base of 42 units, tap1 clears the comparator's decision
+       time at full scale at code 31, its fastest, by 0.90 ns at typ, 1.85 ns
+       at slow_cold, 1.04 ns at slow_hot and 0.16 ns at fast_cold (core
+       timing bench, 2026-12-26). With the unit of 2.2 um and 32 units of
+       base, code 31 was 13% faster and tap1 came 0.18 ns early at fast_cold.
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
        alpha VREF and the margin of each tap (``make blocks``, four corners
        and ten samples); codes bench inputs at plus and minus 15/16 of full
@@ -219,10 +220,14 @@ the matching row stands in ``signoff/pending``.
      - The trim span was 1.32 against 1.35 to 1.55 planned, and the corners
        alone chose codes 3 and 26.
      - moderate
-     - The base current is 32 units against 31, a span of 1.97 in current.
-       At 48 units fast_cold had no code with its threshold in range and
-       slow_hot chose code 0. At 36 units the extracted core chose code 1 at
-       fast_cold, because its comparator slowed more than its ring.
+     - The base current is 42 units against 31, a span of 1.74 in current,
+       with units of 0.5 by 3 um whose base carries the current that 32
+       units of 2.2 um did, so the trim step is 0.77 of theirs (Design
+       failures, "Trim step too coarse at the MSB"). With the 2.2 um unit, 48
+       units of base left fast_cold no code with its threshold in range and
+       slow_hot chose code 0, and 36 units made the extracted core choose
+       code 1 at fast_cold, because its comparator slowed more than its
+       ring: code 0's current is kept.
      - trim bench prints the procedure's code at every corner and sample
        (18, 18, 12 and 5 at the corners, 16 to 23 in the samples, all in 2
        to 29, clean-clone CI of 0942c5b). The window sum is redone below the
@@ -313,7 +318,7 @@ the matching row stands in ``signoff/pending``.
      - Time comparator bench on the extracted core at the four corners,
        printing each side's aperture, the latest resolution after the
        strobe, the margin to the capture and the outputs' distance from a
-       rail: every read, 15 ps apart near the strobe, is at its rail 1.94 ns
+       rail: every read, 15 ps apart near the strobe, is at its rail 2.13 ns
        or more before the capture and none is off its rail there (runs of
        2026-12-26, README "Time comparators and the capture"). Comparator meta bench
        for the trip margin (106 mV or more). Logic bench cases with the
@@ -327,9 +332,13 @@ the matching row stands in ``signoff/pending``.
      - serious
      - A trim-hold bench, then either a time reference that tracks the
        comparator or the background calibration of the time references.
-     - Not covered yet. Neither the trim-hold bench nor the calibration is
-       built; the datasheet states that the trim holds only at the
-       temperature and supply where it was taken.
+     - Measured, not repaired: ``make trim-hold`` holds the code chosen at
+       typ (21) and bisects the extracted core's band at 0 and 85 C and at
+       1.08 and 1.32 V: 0.084, 1.947, 0.169 and 0.854 of FS, every one
+       outside 3/16 to 3/8, with the model within 2 to 4% of each
+       (README, "Trim hold"). The background calibration is not built; the
+       datasheet states that the trim holds only at the temperature and
+       supply where it was taken.
    * - D4
      - A swap of any two of DOUT[4:0] passes every code row, because the 16
        static inputs at 32(2i-15)+0.5 LSB leave bits 0 to 4 at 00000, and
@@ -407,18 +416,18 @@ Trim window with the measured step
 
 The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
-codes in tau is the logarithm of their thresholds' ratio. On the extracted
-core with its two nbias caps (trim bench, ``signoff sim`` on 2026-12-25, one
-run at each corner and ten samples at typ, the band read in conversion runs)
-the neighbours were 0.2024, 0.2393 and 0.2925 of FS at typ (codes 17 to 19),
-steps of 0.17 and 0.20 tau; 0.2084, 0.2481 and 0.3030 at slow_cold, 0.17 and
-0.20 tau; 0.2044, 0.2650 and 0.3403 at slow_hot, 0.26 and 0.25 tau; and
-0.2203, 0.2905 and 0.3565 at fast_cold (codes 4 to 6), 0.28 and 0.20 tau.
-Each threshold is bisected to 0.005 of FS, 0.02 tau of the step. The 0.1 tau
-step that R2 asks for is not met. All three values lie in 3/16 to 3/8 at
-every corner and in every sample (0.1981 to 0.3527 of FS) only because the
-model now agrees with the core within 0 to 2.6% at the procedure's code,
-so the chosen code lies within about half a step of 1/4 and one step either side still fits the window.
-A model error of 10% would again put a neighbour outside. A finer step at
-the same span needs more trim bits than the specification's five, and a
-smaller unit would narrow the span that fast_cold needs.
+codes in tau is the logarithm of their thresholds' ratio. A code half a step
+under 1/4 and a neighbour one step further fit only with steps of 0.19 tau
+or less. In the clean-clone CI of b3a83f7 (trim unit 0.5 by 3 um, base 42
+units) the neighbours were 0.2228, 0.2617 and 0.3003 of FS at typ (codes 20
+to 22), steps of 0.16 and 0.14 tau; 0.2289, 0.2631 and 0.3004 at slow_cold,
+0.14 and 0.13 tau; 0.2008, 0.2357 and 0.2754 at slow_hot, 0.16 and 0.16 tau;
+and 0.1792, 0.2337 and 0.2847 at fast_cold (codes 3 to 5), 0.27 and 0.20
+tau. Each threshold is bisected to 0.005 of FS. The 0.1 tau step that R2
+asks for is not met anywhere, and at fast_cold, where the ring sits at a low
+code and one unit is the largest fraction of its current, the lower
+neighbour falls under 3/16 (``signoff/pending``; Design failures, "Trim step
+too coarse at fast_cold"). With the 2.2 um unit the CI of b2d509b had put
+typ's lower neighbour at 0.1869, a step of 0.22 tau. A linear 5-bit trim
+cannot give 0.19 tau at fast_cold's code and still reach the code 29 that
+mismatch sample 5 needs; a trim of equal ratio steps or a sixth bit would.

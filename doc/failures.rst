@@ -226,6 +226,41 @@ Trim steps alternating with bit 0 (fixed)
    against 2.36 from 14 to 15); the switches of bits 3 and 4 are now 1 and
    2 um, and the step from 15 to 16 is 2.32 mV.
 
+Trim step too coarse at the MSB (fixed at typ)
+   With the switches at the supply end and the new time comparator latch,
+   the clean-clone CI of b2d509b (stopped after its trim runs at typ and
+   slow_cold) chose code 16 at typ, 0.2338 of FS on the core, and its lower
+   neighbour 15 read 0.1869, under 3/16 by less than the bisection's 0.005;
+   the upper one read 0.2804. The steps were ln(0.2338/0.1869) = 0.22 tau
+   across the MSB and 0.18 tau above it. Below the target the window is
+   ln(4/3) = 0.29 tau, so a code half a step under 1/4 and a neighbour one
+   step further leave room for steps of 0.19 tau at most; the plan's review
+   asked for 0.1 (R2). Five bits cannot give 0.1 tau over the codes that the
+   corners and samples choose (4 to 22 at the old step, about 3.6 tau). The
+   unit is now 0.5 by 3 um, which carries 0.77 of the current of the 2.2 um
+   unit (operating point at typ), and the base 42 units, so code 0 keeps its
+   current (nbias 0.3534 V against 0.3530) and a step is 0.77 of what it
+   was, 1.85 mV of nbias at code 16 against 2.32. A code that was 16 is about
+   21 now and one that was 4 about 5, and code 31 carries 0.89 of the
+   current it did.
+
+Trim step too coarse at fast_cold (open)
+   With the 3 um unit the clean-clone CI of b3a83f7 put every threshold and
+   both neighbours in 3/16 to 3/8 at typ (codes 20 to 22: 0.2228, 0.2617,
+   0.3003, steps of 0.16 and 0.14 tau), slow_cold and slow_hot and in all
+   ten samples (0.2033 to 0.3176 with both neighbours), but at fast_cold the
+   procedure chose code 4 (0.2337 of FS) and code 3 read 0.1792, a step of
+   0.27 tau. At fast_cold the ring needs the least current, so it sits at a
+   low code, where one unit is the largest fraction of the ring current
+   (1/45 there against 1/63 at typ's code 21), and its tap3 step was 0.177
+   ns. Sample 5 needed code 29, so the unit cannot shrink much further: the
+   currents that the corners and samples need span about 1.5 to 1, and 31
+   equal steps over it are at least 1.6% of the current at its low end,
+   about 0.19 tau at fast_cold, with no code to spare at either end (steps
+   of equal ratio would be 1.3%, about 0.16 tau). A step of equal ratio at every code
+   (a trim whose unit grows with the code) or a sixth bit would hold the
+   window; neither is built, and the row stands in ``signoff/pending``.
+
 Whole converter
 ---------------
 
@@ -797,7 +832,9 @@ Time comparator outputs slow on the drawn core (fixed)
       0.15 um device between the two input drains, as in a sense-amplifier
       flip-flop, keeps both paths: the same read 1.3 ps from the aperture
       resolves 0.98 ns after the strobe and one 0.3 ps from it 1.24 ns
-      after, a time constant of about 0.16 ns.
+      after, a time constant of about 0.16 ns. On the extracted core every
+      read of the bench resolved at least 1.94 ns before the capture at
+      the four corners, and none was off its rail (2026-12-26).
 
 Flag fraction collapses at fast_cold at high codes
    At fast_cold tap1 comes before the comparator's floor at high codes, so

@@ -60,14 +60,16 @@ The decision core is drawn, and every bench that holds it simulates its
 extracted layout (C only, fingers merged). The sampler, the DAC and the
 buffers are schematic, and the logic is the RTL, cosimulated with the routed
 clock-to-output delays of its corner. The sign-off figures come from the
-clean-clone run of `bash .ci/run` of commit 94d7f25 on 2026-12-25 (the codes
+clean-clone run of `bash .ci/run` of commit b3a83f7 on 2026-12-26 (the codes
 bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
 other benches at vntol 10 uV), read from its run folders, and
 `signoff/pending` lists every row that is not met, which CI prints. The
-verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF FAIL
-for the converter, on threshold_mismatch alone (18 of 19 rows met, the
-three planted faults caught). That row is now listed in `signoff/pending`
-with its figure, so the same figures give SIGNOFF OPEN.
+commits after b3a83f7 change only the documents, `signoff/pending`, the
+trim-hold bench (outside CI) and a helper that two benches outside CI use.
+The verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF
+FAIL for the converter on one row, threshold, whose lower neighbour of the
+procedure's code at fast_cold reads 0.1792 of FS; that row is now listed in
+`signoff/pending` with its figure, so the same figures give SIGNOFF OPEN.
 
 The codes and trim benches each fit the model in their own run folder and
 take the code that the tester procedure chooses on it. The codes bench
@@ -83,32 +85,32 @@ procedure's code and both neighbours.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.481 | | | | | met |
-| static_corners (LSB) | 2 | 0.481 | 0.508 | 0.513 | 0.431 | | met |
-| static_mismatch (LSB) | 2 | | | | | 0.720, 0.266, 0.280 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 351.5 | 238.2 | 277.9 | 403.1 | 334.9, 359.3, 349.5 | met |
-| power, analog plus routed logic at typ (uW) | 60 | 56.57 (19.23 + 37.34) | | | | 56.53, 55.94, 56.09 | met |
-| analog power over the code inputs (uW) | | 19.23 | 15.44 | 15.69 | 24.07 | 19.19, 18.60, 18.75 | |
-| offset after the h0 - h correction, printed only (LSB) | | -0.481 | -0.492 | -0.513 | -0.431 | 1.280, -1.734, -2.280 | |
-| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | 1.5, -1.5, -2.0 | |
-| codes bench trim code, from the procedure | | 16 | 16 | 11 | 4 | 16, 18, 15 | |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.82 | 0.85 | 0.83 | 0.82 | | met on the extracted core |
-| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.19 | 0.18 | | met |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.508 | | | | | met |
+| static_corners (LSB) | 2 | 0.508 | 0.505 | 0.529 | 0.397 | | met |
+| static_mismatch (LSB) | 2 | | | | | 0.505, 0.763, 0.008 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 353.3 | 241.9 | 276.6 | 405.7 | 354.3, 365.4, 344.8 | met |
+| power, analog plus routed logic at typ (uW) | 60 | 57.21 (19.91 + 37.30) | | | | 57.23, 57.31, 56.29 | met |
+| analog power over the code inputs (uW) | | 19.91 | 15.96 | 16.22 | 25.05 | 19.92, 20.00, 18.98 | |
+| offset after the h0 - h correction, printed only (LSB) | | -0.508 | -0.505 | -0.471 | -0.397 | -2.505, -0.763, -1.992 | |
+| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | -2.25, -0.5, -1.75 | |
+| codes bench trim code, from the procedure | | 21 | 21 | 14 | 4 | 24, 21, 21 | |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.81 | 0.83 | 0.82 | 0.81 | | met on the extracted core |
+| reference_startup, 1 us ramp (us) | 20 | 0.18 | 0.15 | 0.20 | 0.18 | | met |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.211, 0.231, 0.307 | 0.225, 0.249, 0.316 | 0.214, 0.280, 0.329 | 0.206, 0.253, 0.362 | at the code 0.218 to 0.284 in ten samples, neighbours 0.179 to 0.328 | threshold met at every corner; threshold_mismatch missed, sample 8's lower neighbour 0.179 under 3/16 (pending) |
-| trim code from the procedure | 2 to 29 | 16 | 16 | 11 | 4 | 14 to 19 | |
-| model_agreement, model against core at that code (%) | 15 at typ | 0.27 | 0.25 | 1.12 | 0.74 | 0 to 1.35 | met |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.002 | 0.013 | 0.072 | 0.001 to 0.003 | |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.223, 0.262, 0.300 | 0.229, 0.263, 0.300 | 0.201, 0.236, 0.275 | 0.179, 0.234, 0.285 | at the code 0.237 to 0.267 in ten samples, neighbours 0.203 to 0.318 | threshold missed at fast_cold's lower neighbour (pending); threshold_mismatch met |
+| trim code from the procedure | 2 to 29 | 21 | 21 | 14 | 4 | 17 to 29 | |
+| model_agreement, model against core at that code (%) | 15 at typ | 0.24 | 0.24 | 0.27 | 0.27 | 0.25 to 1.96 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.003 | 0.012 | 0.093 | 0.000 to 0.005 | |
 | alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
 | logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | met |
-| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.129 | | | | | met |
+| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.135 | | | | | met |
 
 An ideal converter reads the code inputs with no error. The rows at the
-corners read 0.43 to 0.51 LSB because of the offset that they remove: it is
+corners read 0.40 to 0.53 LSB because of the offset that they remove: it is
 taken at code 0 in whole codes (-0.25 LSB at every corner) and corrected by
 h0 - h, the procedure's estimate of the G3 threshold at the two codes, so
 it lands near -0.5 LSB and the words, which sit at code centres, stay
-about half an LSB from it (0.27 to 0.72 in the samples, whose offsets are
+about half an LSB from it (0.01 to 0.76 in the samples, whose offsets are
 whole codes of their own). The reference settles before the supply reaches
 90% on the 100 us ramp, so reference_delay_us is 0 there at every corner.
 The planted faults are all caught: the ring's enable gating of the wrong
@@ -119,7 +121,7 @@ decision core's DRC. The decision core's own configuration gave SIGNOFF
 PASS: no DRC error, an LVS match of the drawn core, and start-up on its
 extracted netlist within 0.85 periods. The codes and trim benches draw the
 same chips for each seed (both print one comparator device's threshold
-shift, core_delvto_mv, which is 1.064, 1.564 and -0.752 mV in samples 1 to 3
+shift, core_delvto_mv, which is -1.334, 1.208 and 1.629 mV in samples 1 to 3
 in both benches).
 
 ### Block figures
@@ -133,11 +135,11 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 37.3 / 23.4 | 47.8 (missed) / 28.3 | 44.1 (missed) / 27.8 | 32.6 / 20.2 | core timing bench, extracted core of this commit, `signoff sim benches/blocks.toml core_timing -j 2 --corner typ,slow_cold,slow_hot,fast_cold` on 2026-12-26 |
-| tap3 after ckc at code 0 / 31 (ns) | | 10.69 / 6.86 | 14.00 / 8.52 | 12.92 / 8.37 | 9.28 / 5.84 | the same runs |
-| tap1 after ckc at code 0 / 31 (ns) | | 9.07 / 5.65 | 12.09 / 7.09 | 10.91 / 6.83 | 7.83 / 4.84 | the same runs |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.18 / 9.92 | 5.81 / 12.07 | 6.32 / 11.34 | 5.02 / 9.27 | the same runs |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.47 | 1.28 | 0.51 | -0.18 (missed) | the same runs |
+| Ring period at code 0 / 31 (ns) | 40 or less | 37.0 / 25.3 | 47.4 (missed) / 30.7 | 44.2 (missed) / 30.2 | 32.2 / 21.8 | core timing bench, extracted core of this commit, `signoff sim benches/blocks.toml core_timing -j 2` at two corners a run on 2026-12-26 |
+| tap3 after ckc at code 0 / 31 (ns) | | 10.61 / 7.35 | 13.84 / 9.17 | 12.91 / 9.00 | 9.16 / 6.25 | the same runs |
+| tap1 after ckc at code 0 / 31 (ns) | | 8.96 / 6.08 | 11.89 / 7.66 | 10.85 / 7.36 | 7.69 / 5.18 | the same runs |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.18 / 9.95 | 5.80 / 12.08 | 6.32 / 11.34 | 5.02 / 9.27 | the same runs |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.90 | 1.85 | 1.04 | 0.16 | the same runs |
 | Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, seeds 1 to 10, on the extracted core of 9a97d20 with the nbias caps, not rerun since |
 | tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | the same sample runs, not rerun since |
 | Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
@@ -156,8 +158,10 @@ slows the ring by about a third at code 0, so the period at code 0 exceeds
 its 40 ns budget at the slow corners. The codes in use are faster (the
 procedure's codes of the sign-off run are in the results above). At
 fast_cold the comparator is slower than at typ while the ring is faster, so
-tap1 at code 31 comes before the full-scale decision there; the procedure
-chooses a low code there (4 in the clean-clone CI of 94d7f25).
+tap1 at code 31 comes closest to the full-scale decision there: 0.16 ns
+after it with the trim unit of 3 um. With the unit of 2.2 um, code 31
+carried 1.13 times that current and put tap1 0.18 ns before it (same bench,
+2026-12-26).
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -175,19 +179,19 @@ decisions fall from 0.6 ns before to 0.6 ns after that group's strobe, 17
 steps a side, 15 ps apart near the strobe. A read is resolved when the output
 that ends high has crossed 90% of the supply, and the margin is the time from
 there to the rise of ck_int. From the runs of 2026-12-26 on the layout of
-this commit (`signoff sim benches/blocks.toml timecomp_aperture -j 4 --corner
-typ,slow_cold,slow_hot,fast_cold`), one run a corner. At fast_cold, code 31,
-tap1 comes before the comparator's floor, so G1 reads nothing there (see
-`tap_margin`).
+this commit (`signoff sim benches/blocks.toml timecomp_aperture -j 2
+--corner slow_cold,slow_hot`, then `typ,fast_cold`), one run a corner. At
+fast_cold, code 31, tap1 comes close to the comparator's floor, so G1 reads
+fewer decisions there (15 of 34).
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| G3 aperture of outp / outn after the strobe, code 16 (ps) | 85 / 92 | 112 / 195 | 98 / 197 | 64 / 48 |
-| G2 aperture of outp / outn, code 16 (ps) | 98 / 54 | 133 / 198 | 134 / 129 | 40 / 58 |
-| G3 strobe to capture, code 16 / 31 (ns) | 3.74 / 3.11 | 4.55 / 3.70 | 4.36 / 3.63 | 3.25 / 2.71 |
+| G3 aperture of outp / outn after the strobe, code 16 (ps) | 88 / 93 | 106 / 183 | 102 / 196 | 62 / 48 |
+| G2 aperture of outp / outn, code 16 (ps) | 94 / 102 | 126 / 188 | 133 / 207 | 41 / 59 |
+| G3 strobe to capture, code 16 / 31 (ns) | 3.96 / 3.38 | 4.84 / 4.04 | 4.65 / 3.96 | 3.42 / 2.93 |
 | Comparator output rise, 10 to 90% (ns) | 0.18 | 0.23 | 0.28 | 0.13 |
-| Latest resolution after the strobe, every read (ns) | 1.34 | 2.08 | 2.06 | 0.67 |
-| Least margin to the capture, every read (ns) | 2.17 | 1.94 | 2.03 | 2.15 |
+| Latest resolution after the strobe, every read (ns) | 1.47 | 2.08 | 2.38 | 0.70 |
+| Least margin to the capture, every read (ns) | 2.29 | 2.29 | 2.13 | 2.37 |
 | Reads off their rail at the capture | 0 | 0 | 0 | 0 |
 | Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 |
 
@@ -203,9 +207,10 @@ core"): ck_int rises two stage delays after tap3 instead of one, and the
 sense latch has an always-on device between its input drains, without which
 a read near the aperture left one side of the latch with no path to its
 tail and resolved up to 5.2 ns after the strobe at slow_cold. Every read of
-the bench, 15 ps apart near the strobe, is now at its rail at least 1.94 ns
-before the capture, and the flow's input delay for tcp and tcn takes that
-figure. A read nearer the aperture still can resolve later, with a time
+the bench, 15 ps apart near the strobe, is now at its rail at least 2.13 ns
+before the capture. The flow's input delay for tcp and tcn takes 1.94 ns,
+the least margin of the same bench on the layout before the trim unit grew
+to 3 um (slow_cold, 2026-12-26). A read nearer the aperture still can resolve later, with a time
 constant of about 0.16 ns at slow_hot (the latch alone); it can only give
 00 or the decided digit, both within the redundancy, and the digit register
 has the pulse's two stage delays to settle before any other flop reads it.
@@ -215,8 +220,8 @@ has the pulse's two stage delays to settle before any other flop reads it.
 ![Decision core layout](doc/decision_core_layout.png)
 
 `layout/decision_core.py` places the kit's PCells one at a time and draws
-the wires of the decision core (`make layout`). The cell is 113.3 by
-293.15 um (33,214 um²), 2.8 pF of it the two MIM caps on the ring's bias
+the wires of the decision core (`make layout`). The cell is 121.8 by
+293.15 um (35,694 um²), 2.8 pF of it the two MIM caps on the ring's bias
 line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
 and 3 in two facing rows, so every stage, the return to stage 0 included,
 drives a wire of the same length, and every ring node carries the same
@@ -271,33 +276,34 @@ runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. Each group's threshold is the
 level that decides exactly at its strobe, over the full scale of the group's
 last stage (alpha VREF/8, /64 and /512); a group over-ranges at 1/2. From
-the model bench of the clean-clone `bash .ci/run` of commit 94d7f25 on
-2026-12-25, one run at each corner:
+the model bench of the clean-clone `bash .ci/run` of commit b3a83f7 on
+2026-12-26, one run at each corner:
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| dnl_lsb | 0.7 | 0.19 | 0.19 | 0.22 | 0.16 |
+| dnl_lsb | 0.7 | 0.19 | 0.19 | 0.28 | 0.16 |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| sndr_db, noise an estimate | 55, 57 at typ | 61.19 | 61.21 | 60.84 | 61.37 |
-| mean_cycles | 8.5 (stretch) | 9.52 | 9.52 | 9.43 | 9.52 |
-| procedure's code | 2 to 29 | 16 | 16 | 11 | 4 |
-| tap1 / tap2 / tap3 after ckc at that code (ns) | | 6.71 / 7.60 / 8.07 | 8.55 / 9.77 / 10.16 | 8.65 / 9.82 / 10.45 | 7.09 / 8.03 / 8.44 |
-| G1 / G2 / G3 threshold (of its last stage's FS) | 1/2 over-ranges | 0.030 / 0.063 / 0.231 | 0.025 / 0.050 / 0.249 | 0.037 / 0.074 / 0.277 | 0.019 / 0.053 / 0.255 |
-| tap1 / tap2 margin over the decision time at alpha VREF (ns) | more than 0 | 1.38 / 2.27 | 2.71 / 3.93 | 2.23 / 3.41 | 1.78 / 2.72 |
-| tau / floor (ns) | | 0.577 / 5.33 | 0.849 / 5.84 | 0.808 / 6.41 | 0.748 / 5.31 |
-| apertures of outp / outn after the strobe (ps) | | +117 / +111 | +138 / +135 | +157 / +166 | +72 / +80 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.25 | 61.19 | 60.83 | 61.37 |
+| mean_cycles | 8.5 (stretch) | 9.47 | 9.52 | 9.54 | 9.56 |
+| procedure's code | 2 to 29 | 21 | 21 | 14 | 4 |
+| tap1 / tap2 / tap3 after ckc at that code (ns) | | 6.69 / 7.65 / 8.04 | 8.53 / 9.84 / 10.13 | 8.82 / 10.13 / 10.60 | 7.16 / 8.14 / 8.51 |
+| G1 / G2 / G3 threshold (of its last stage's FS) | 1/2 over-ranges | 0.034 / 0.064 / 0.261 | 0.027 / 0.047 / 0.263 | 0.030 / 0.053 / 0.235 | 0.019 / 0.047 / 0.233 |
+| tap1 / tap2 margin over the decision time at alpha VREF (ns) | more than 0 | 1.36 / 2.32 | 2.68 / 3.99 | 2.41 / 3.72 | 1.87 / 2.86 |
+| tau / floor (ns) | | 0.581 / 5.32 | 0.841 / 5.84 | 0.817 / 6.41 | 0.744 / 5.29 |
+| apertures of outp / outn after the strobe (ps) | | +85 / +84 | +145 / +133 | +149 / +142 | +61 / +62 |
 | comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
 
-tap2 sits 0.65 to 0.75 of the way from tap1 to tap3 at the procedure's code
-on the drawn core (0.58 to 0.68 at code 31), later than the schematic
-placed it, because tap1 is the slow edge of a long-channel sense inverter
+tap2 sits 0.71 to 0.82 of the way from tap1 to tap3 at the procedure's code
+on the drawn core (0.65 to 0.75 in the CI of 94d7f25, with the 2.2 um trim
+unit), later than the schematic placed it, because tap1 is the slow edge of a long-channel sense inverter
 with 12 fF of wire and tap2's starved node carries 6 fF. The placement
-study (`benches/tap2_placement.py` on the same run's model fits) gives
+study (`benches/tap2_placement.py` on the model fits of the CI of 94d7f25)
+gives
 9.29 to 9.44 mean cycles with tap2 a quarter of the way, 9.38 to 9.49
 halfway and 9.52 to 9.59 at tap3, with no group over-ranging at any of
 them, so the drawn tap2 takes 0.04 to 0.08 cycles off a shared tap3. The
-first group's threshold is 0.02 to 0.04, because tap1 clears the
-comparator's floor by 1.4 ns or more, so G1 rarely skips, and most of the
+first group's threshold is 0.02 to 0.03, because tap1 clears the
+comparator's floor by 1.36 ns or more, so G1 rarely skips, and most of the
 gap to the 8.5-cycle stretch figure lies there.
 
 The trim bench fits the model in its own run folder, takes the procedure's
@@ -312,13 +318,41 @@ read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (Design failures, "Procedure's code misses the
-threshold at two corners"). In the CI run of 94d7f25 they agree within
-0.25 to 1.12% at the corners and 0 to 1.35% in the ten samples, and the threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.218 to 0.284 of FS). One neighbour falls outside, the lower one of sample 8 at 0.179, and the
-threshold_mismatch row, which judges the code and both neighbours, is missed
-there (`signoff/pending`). These agreements still rest on apertures read at the band of
+threshold at two corners"). In the CI run of b3a83f7 they agree within
+0.24 to 0.27% at the corners and 0.25 to 1.96% in the ten samples, and the
+threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.234 to
+0.267 of FS). One neighbour falls outside, the lower one at fast_cold at
+0.179, and the threshold row, which judges the code and both neighbours, is
+missed there (`signoff/pending`). These agreements still rest on apertures read at the band of
 the code that the model chooses, so they cannot show an error in the
 fitted law itself (design review case D1). The apertures of the time
 comparator bench below are the block figures that are to replace them.
+
+### Trim hold
+
+A tester trims a part once. `make trim-hold` takes the code that the
+procedure chooses on the model bench at typ (27 C, 1.2 V), holds it, and
+reads the extracted core's G3 band at 0 and 85 C (1.2 V) and at 1.08 and
+1.32 V (27 C) at the typical process, as the trim bench reads it
+(`benches/trim_hold.py`, the `trim_hold` bench of `benches/blocks.toml`).
+The model is fitted to each run's own blocks, so its threshold at the held
+code is its prediction there. It is not a CI run and no row of the locked
+files. From `make trim-hold` on the working tree of 2026-12-26, the core of
+this commit, code 21 held:
+
+| Condition | Core threshold at code 21 (of FS) | Model at code 21 | Procedure's own code there |
+|---|---|---|---|
+| 27 C, 1.2 V (trim bench of the CI) | 0.2617 | 0.2611 | 21 |
+| 0 C, 1.2 V | 0.0844 (under 3/16) | 0.0813 | 28 |
+| 85 C, 1.2 V | 1.9473 (G3 over-ranges) | 1.8968 | 6 |
+| 27 C, 1.08 V | 0.1687 (under 3/16) | 0.1656 | 24 |
+| 27 C, 1.32 V | 0.8537 (over 3/8; G3 over-ranges at 1/2) | 0.8237 | 13 |
+
+One trim does not hold: the G3 threshold leaves the 3/16 to 3/8 window at
+every one of the four conditions, as the plan's review found with the model
+alone (case D3), so a part must be trimmed at the temperature and supply of
+its use until the time references are calibrated in the background. The
+model follows the core within 2 to 4% at all four.
 
 ### Logic
 
@@ -334,8 +368,9 @@ the capture edge at a G2 or a G3 band edge. There the bench accepts either
 digit only if the DAC bits, the select, the stages that follow and the word
 all follow the same one, and each word must lie within 1 LSB of the input
 (513 either way at stage 5; 517 and 518, -0.75 and +0.25 LSB, at stage 9).
-Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-25, it
-gave 0 failures and 0 unknown outputs. The planted logic fault (each time
+Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-26 and
+in the CI of b3a83f7, it gave 0 failures and 0 unknown outputs, with ck_int
+from the sixth to the eighth stage delay of each period. The planted logic fault (each time
 comparator decoded on its own, so 11 counts as a decided digit) gave 627
 failures on a patched copy.
 
@@ -351,8 +386,8 @@ strobe is low, so a late comparator can only turn a decided digit into 00,
 which the groups' redundancy absorbs.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
-ck_int at 19.9 ns, the ring's fastest period over all corners and codes on
-the extracted core, with a pulse of two stage delays, the slow and fast
+ck_int at 19.9 ns, under the ring's fastest period over all corners and codes
+on the extracted core (21.8 ns at fast_cold, code 31, core timing bench), with a pulse of two stage delays, the slow and fast
 Liberty and a 5% derate. The port budgets count ring stage delays of
 1.42 ns: tcp and tcn are at their rail at least 1.94 ns before the rise
 that captures them, the least margin over every read of the time comparator
@@ -361,23 +396,24 @@ fall, which leaves the DAC four more before the next ckc. The sum is read off th
 DAC registers rather than held in its own, the word and TFLAG registers take
 a clock gated open for the finishing edge alone, and the clock tree is built
 of sg13g2_buf_2. The kit has rising-edge flops only, so the flops clocked at
-the fall each take an inverted clock. From `make flow` inside the CI of 94d7f25 (414
-cells after synthesis, 450 after routing with the clock tree, 39 flip-flops
-and the gate's latch):
+the fall each take an inverted clock. From `make flow` inside the CI of b3a83f7 (the
+cell counts from the CI of 94d7f25, on the same RTL: 414 cells after
+synthesis, 450 after routing with the clock tree, 39 flip-flops and the
+gate's latch):
 
 | Figure | slow | fast |
 |---|---|---|
 | Setup slack (ns) | 0.000, latch borrowing | 0.000, latch borrowing |
-| Hold slack (ns) | 0.306 | 0.129 |
+| Hold slack (ns) | 0.329 | 0.135 |
 | Routing and antenna violations | 0 | |
-| Power at typ, 11 ck_int pulses a microsecond (uW) | 37.34 at typ_1p20V_25C | |
+| Power at typ, 11 ck_int pulses a microsecond (uW) | 37.30 at typ_1p20V_25C | |
 
 The word gate's latch is transparent while ck_int is high and holds its
 enable while it is low, so STA lets it borrow time and reports its path with
 0.000 ns. The clock gating check at the AND gate after it is the check that
 bounds that path. The power report still takes the register activity
 typed into `flow/power.tcl` (0.125, counted for 37 registers) and the gate
-open for one ck_int period in eleven. Routed clock-to-output delays (ns,
+open for one ck_int period in eleven. Routed clock-to-output delays of the flow of 94d7f25 (ns,
 minimum to maximum, clock tree included):
 
 | Output | From | slow | typ | fast |
