@@ -399,13 +399,14 @@ the matching row stands in ``signoff/pending``.
      - G2 takes its own strobe, tap2, from a stage that tap1 pulls down
        through three copies of the ring's own starving source
        (``cells/ringosc.py``), so it follows the ring's current over trim
-       and corners. On the drawn core it sits 0.65 to 0.75 of the way from
-       tap1 to tap3 at the procedure's code, where the model puts G2 at 0.05
-       to 0.07 of its last stage's full scale, far from its over-range
-       limit. The placement study gives 9.29 to 9.44 mean cycles with tap2 a
-       quarter of the way and 9.52 to 9.59 at tap3, against 9.43 to 9.52
-       drawn. G1's threshold of 0.02 to 0.04 now holds most of the gap to
-       the 8.5-cycle stretch figure.
+       and corners. On the drawn core it sits 0.71 to 0.82 of the way from
+       tap1 to tap3 at the procedure's code, where the model puts G2 at
+       0.047 to 0.064 of its last stage's full scale, far from its
+       over-range limit, and mean_cycles at 9.47 to 9.56 (CI of b3a83f7).
+       The placement study, on the fits of the CI of 94d7f25, gave 9.29 to
+       9.44 mean cycles with tap2 a quarter of the way and 9.52 to 9.59 at
+       tap3. G1's threshold of 0.02 to 0.03 holds most of the gap to the
+       8.5-cycle stretch figure.
      - Model bench: ``tap2_ns``, ``threshold_g1_fs`` to ``threshold_g3_fs``,
        ``tap1_margin_ns``, ``tap2_margin_ns`` and ``mean_cycles`` at every
        corner (README, "Model"); ``benches/tap2_placement.py`` for the

@@ -554,6 +554,15 @@ the runs of each configuration side by side:
 | model, each corner | 4.3 to 6.6 minutes, 21.6 in all |
 | start-up, each corner, in the converter's configuration / the decision core's | 1.4 to 2.3 / 3.2 to 4.6 minutes |
 
+The clean-clone run of b3a83f7 on 2026-12-26, which the figures above come
+from, took 136.2 minutes and 652 core-minutes of CPU time, but it shared the
+8 cores with up to eight other simulations of this work (the core timing,
+time comparator and trim-hold benches, and a codes run of its own that ran
+through the mismatch samples at slow_cold), so neither figure is a clean
+measurement: its codes runs took 89.9 to 95.9 minutes each and its trim runs
+12.3 to 21.3. The run of 94d7f25 above is the last measurement on an
+otherwise idle machine.
+
 The whole run is over its aim of 240 core-minutes, and the codes bench over
 its aim of 12 minutes alone on one core; `ci_time` in `signoff/pending`
 keeps the figures. The codes runs' conversions cost about 26,000 Newton
