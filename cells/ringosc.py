@@ -44,7 +44,7 @@ REFERENCE_FINGERS = 106
 # The base and the trim bits are the same unit. At 3 um a unit carries 0.77 of
 # what it did at 2.2 um (operating point at typ), so 42 units carry the 32 of
 # before and code 0 is unchanged, while a trim step is 0.77 of what it was:
-# 1/42 to 1/73 of the ring current, a trim span of 1.74. At 2.2 um a step was
+# 1/43 to 1/73 of the ring current, a trim span of 1.74. At 2.2 um a step was
 # 0.18 to 0.22 tau at typ, and a neighbour of the procedure's code fell under
 # 3/16 (failure log, "Trim step too coarse at the MSB").
 BASE_FINGERS = 42
