@@ -78,7 +78,7 @@ crossings: extract
 
 # The code that the procedure chooses at typ, from the model bench there,
 # held at 0 and 85 C and at 1.08 and 1.32 V, outside the sign-off. The three
-# runs go side by side, two at a time each.
+# runs go side by side, the temperature run with both of its points at once.
 HOLD := $(BUILD)/signoff/blocks.sim.trim_hold
 trim-hold: extract
 	rm -rf $(HOLD)

@@ -743,8 +743,9 @@ def main():
 
     # Logic: trim, enable and select inverters, ck_int gate, ckc driver under the axis, then the
     # tap2 delay stage and the strobe mux beside the taps. The ck_int gate, the NAND of the
-    # edges sensed on ring6 and ring1, sits beside the ckc driver. The delay stage's n devices turn their strips up and the
-    # p devices theirs down, so its slow node tap2_b stays in the two middle channels.
+    # edges sensed on ring6 and ring1, sits beside the ckc driver. The delay stage's n devices
+    # turn their strips up and the p devices theirs down, so its slow node tap2_b stays in the
+    # two middle channels.
     logic = ([f"t{bit}" for bit in range(5)] + ["en", "s0", "s1", "latea", "lateb", "early", "ckio", "cki", "ckga", "ckgb",
              "ckd", "mux2b", "mux2a", "t2o", "dlya", "mux1a", "mux1b", "tap3o", "mux3a", "mux3b"])
     turned = dict(driver, mirror=True)
