@@ -52,6 +52,10 @@ Clock                  1 MHz, high for 250 ns or more (acquisition),
 Input source           200 ohm, common mode VDD/2
 ====================== =============================================
 
+Conversions are valid from about 18 us after VDD and VREF reach their final
+value, the settling of the VCM and VTOP divider (an estimate, not a run).
+Earlier conversions can return wrong words or no DRDY.
+
 Conversion
 ----------
 
@@ -258,6 +262,10 @@ model bench on the extracted core at that corner.
      - 14
      - 4
      - model, CI of b3a83f7
+
+The reference start-up is the time that the ring's bias reference takes to
+settle after the supply ramp. It is not the macro's wake-up time, which the
+VCM and VTOP divider sets (see the operating conditions).
 
 Curves
 ------

@@ -382,7 +382,9 @@ the matching row stands in ``signoff/pending``.
        power-up.
      - moderate
      - A wake-up run from a supply ramp, or a fast-start switch on VTOP.
-     - Not covered yet.
+     - Not covered yet. The datasheet's operating conditions give about
+       18 us from the supplies to the first valid conversion, an estimate
+       from the divider's time constant, not a run.
    * - D9
      - Sign-off takes 503 to 570 core-minutes, so a 2-core machine would
        take over 4 hours.

@@ -28,7 +28,7 @@ group's 00 band lies.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD, VSS | supply | 1.08 to 1.32 V. Conversions are valid from about 18 us after VDD and VREF reach their final value, the settling of the VCM and VTOP divider (an estimate, not a run); earlier conversions can return wrong words or no DRDY |
 | VREF | supply | Reference, equal to VDD, a separate pin so that its power can be measured |
 | VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
 | CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; up to 409 ns at the trimmed code and 498 ns at code 0 in the codes bench) |
@@ -113,6 +113,8 @@ it lands near -0.5 LSB and the words, which sit at code centres, stay
 about half an LSB from it (0.01 to 0.76 in the samples, whose offsets are
 whole codes of their own). The reference settles before the supply reaches
 90% on the 100 us ramp, so reference_delay_us is 0 there at every corner.
+The reference start-up is not the macro's wake-up time, which the VCM and
+VTOP divider sets (about 18 us, see VDD in the port table).
 The planted faults are all caught: the ring's enable gating of the wrong
 polarity fails oscillator_startup in both configurations, the time
 comparators decoded on their own fail logic_bench, one DAC unit too many in
