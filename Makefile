@@ -58,11 +58,11 @@ typ: rtl extract $(BUILD)/flow/routed_delays.spice
 signoff: rtl extract $(BUILD)/flow/routed_delays.spice
 	signoff run signoff/siltrimsar.toml
 
-# decision-core timing at the four corners and ten samples, outside the sign-off
+# decision-core timing at the five corners and ten samples, outside the sign-off
 blocks: extract
 	mkdir -p $(BUILD)/blocks
 	status=0; \
-	signoff sim benches/blocks.toml core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold \
+	signoff sim benches/blocks.toml core_timing -j 1 --corner typ,slow_cold,slow_hot,fast_cold,fast_hot \
 	  --out $(BUILD)/signoff/blocks.sim.core_timing.corners || status=1; \
 	signoff sim benches/blocks.toml core_timing -j 1 --corner typ --samples 10 \
 	  --out $(BUILD)/signoff/blocks.sim.core_timing.samples || status=1; \

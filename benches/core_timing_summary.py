@@ -7,7 +7,7 @@ import re
 import statistics
 import sys
 
-CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 SAMPLES = 10
 FIGURES = [
     "td_full_pos_ns", "td_full_neg_ns", "td_full_ns",

@@ -6,8 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-SIZE = re.compile(r"^(\w+)=(\S+)$")
+PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+# summed over the fingers; every other parameter is kept as extracted
+AREAS = ("as", "ad", "ps", "pd")
+SUMMED = ("w", "ng") + AREAS
 
 
 def value(text):
@@ -28,44 +31,54 @@ def merge(lines):
             kept.append(line)
             continue
         drain, gate, source, body, model = fields[1:6]
-        sizes = {}
+        parameters = {}
         for field in fields[6:]:
-            match = SIZE.match(field)
+            match = PARAMETER.match(field)
             if not match:
                 sys.exit(f"unreadable device line: {line}")
-            sizes[match.group(1)] = match.group(2)
+            parameters[match.group(1)] = match.group(2)
+        missing = [name for name in ("w", "l") + AREAS if name not in parameters]
+        if missing:
+            sys.exit(f"device line without {', '.join(missing)}: {line}")
 
         # drop dummies with every terminal on one net
         if drain == gate == source == body:
             dropped += 1
             continue
 
-        # fingers in parallel share gate, body, length and the pair of diffusions
-        key = (model, gate, body, tuple(sorted((drain, source))), sizes["l"])
+        # Fingers in parallel share gate, body, the pair of diffusions and
+        # every parameter that is not summed (length, pre_layout and any other).
+        others = tuple((name, text) for name, text in parameters.items() if name not in SUMMED)
+        key = (model, gate, body, tuple(sorted((drain, source))), others)
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "count": 0,
-                           "w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+            groups[key] = {"drain": drain, "source": source, "ng": 0, "w": 0.0,
+                           **{name: 0.0 for name in AREAS}}
             order.append(key)
         group = groups[key]
-        group["count"] += 1
-        group["w"] += value(sizes["w"])
-        for name in ("as", "ad", "ps", "pd"):
-            group[name] += value(sizes[name])
+        group["ng"] += int(value(parameters.get("ng", "1")))
+        group["w"] += value(parameters["w"])
+
+        # a finger drawn the other way round brings its source area to the drain
+        flipped = drain != group["drain"]
+        for name in AREAS:
+            target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name] if flipped else name
+            group[target] += value(parameters[name])
 
     # name each transistor by its nets, so benches can probe it whatever the layout
     devices = []
     names = set()
     for key in order:
-        model, gate, body, diffusions, length = key
+        model, gate, body, diffusions, others = key
         group = groups[key]
         name = "X" + "_".join((gate,) + diffusions)
         while name in names:
             name += "_"
         names.add(name)
+        kept_parameters = " ".join(f"{parameter}={text}" for parameter, text in others)
         devices.append(f"{name} {group['drain']} {gate} {group['source']} {body} {model} "
-                       f"w={group['w'] * 1e6:.4g}u l={length} ng={group['count']} "
+                       f"w={group['w'] * 1e6:.4g}u ng={group['ng']} "
                        f"as={group['as'] * 1e12:.5g}p ad={group['ad'] * 1e12:.5g}p "
-                       f"ps={group['ps'] * 1e6:.5g}u pd={group['pd'] * 1e6:.5g}u")
+                       f"ps={group['ps'] * 1e6:.5g}u pd={group['pd'] * 1e6:.5g}u {kept_parameters}")
     return kept, devices, dropped
 
 

@@ -1,0 +1,78 @@
+"""Finger merge of the extracted decision core, on a case of known answer."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "merge_fingers.spice"
+
+
+def merge(tmp_path, source=CASE):
+    out = tmp_path / "merged.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(source), str(out)],
+                          capture_output=True, text=True)
+    return done, out
+
+
+def devices(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5].startswith("sg13_lv_"):
+            found[tuple(fields[1:6])] = found.get(tuple(fields[1:6]), []) + [
+                dict(field.split("=") for field in fields[6:])]
+    return found
+
+
+def test_fingers_summed_by_orientation(tmp_path):
+    # three fingers, the middle one drawn from b to a
+    done, out = merge(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    [device] = [d for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u"]
+    assert device["w"] == "3u"
+    assert device["ng"] == "3"
+    assert (device["ad"], device["as"]) == ("9p", "11p")
+    assert (device["pd"], device["ps"]) == ("12u", "14u")
+
+
+def test_extracted_parameters_kept(tmp_path):
+    # every merged device keeps pre_layout and the rest as the extraction wrote them
+    done, out = merge(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    merged = [d for group in devices(out).values() for d in group]
+    assert len(merged) == 4
+    assert all("pre_layout" in d for d in merged)
+    [long] = [d for d in merged if d["l"] == "0.5u"]
+    assert (long["pre_layout"], long["w"], long["ng"]) == ("0", "2u", "1")
+
+
+def test_fingers_with_other_parameters_not_merged(tmp_path):
+    # one PMOS with trise=2 and one with pre_layout=1 stay two transistors
+    done, out = merge(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    pmos = devices(out)[("b", "g", "vdd", "vdd", "sg13_lv_pmos")]
+    assert sorted((d["pre_layout"], d.get("trise")) for d in pmos) == [("0", "2"), ("1", None)]
+
+
+def test_shorted_dummy_dropped_and_wiring_kept(tmp_path):
+    done, out = merge(tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "7 fingers into 4 transistors, 1 shorted dummies dropped" in done.stdout
+    assert "C0 a vss 2f" in out.read_text()
+
+
+def test_garbled_device_line_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(CASE.read_text().replace("w=2u l=0.5u", "w=2u l 0.5u"))
+    done, _ = merge(tmp_path, garbled)
+    assert done.returncode != 0
+    assert "unreadable device line" in done.stdout + done.stderr
+
+
+def test_missing_area_fails(tmp_path):
+    bare = tmp_path / "bare.spice"
+    bare.write_text(CASE.read_text().replace("as=7p ", ""))
+    done, _ = merge(tmp_path, bare)
+    assert done.returncode != 0
+    assert "without as" in done.stdout + done.stderr
