@@ -595,8 +595,10 @@ Extracted core slower and offset in the trim bench
    signal nets moved to ground, the alternation went away, so it is carried
    by coupling from the previous decision. With all wiring capacitance
    removed, the merged netlist chose code 19 with thresholds of 0.213,
-   0.253 and 0.289 of FS, beside the schematic's code 21, which shows that
-   the merging itself keeps the circuit. The converter's benches therefore
+   0.253 and 0.289 of FS, beside the schematic's code 21. That merge still
+   dropped the extraction's pre_layout=0 (see "Merged extraction lost
+   pre_layout=0"), so it did not show that the merge kept the circuit. The
+   converter's benches therefore
    still judge the schematic core. The fix needs symmetric wiring of the
    comparator halves, a shield between the decision nets and the time
    comparators' outputs, and the comparator and ring recentred for the
@@ -620,6 +622,26 @@ Ring period over its budget at the slow corners (open)
    code 0 takes longer to simulate. Raising every ring current with the
    comparator's tail current would restore both, and needs the threshold
    recentred at every corner.
+
+Merged extraction lost pre_layout=0 (fixed)
+   ``layout/merge_fingers.py`` wrote each merged transistor with its summed
+   width, junction areas and finger count only. The extraction gives every
+   finger ``pre_layout=0``, and without it the kit's default of 1 adds the
+   model's own overlap and fringe capacitance on top of the extracted
+   wiring, so every bench that holds the core ran a slower core than the one
+   drawn. At typ, code 21, G3 select, the merged ring ran at 27.845 ns with
+   the strobe 8.044 ns after ckc, against 25.001 and 7.243 ns for signoff's
+   extraction with its fingers (merge bench). The model agreed with the
+   core within 0.3% because it was fitted on the same netlist. The merge
+   also added each finger's source area to the merged source whatever the
+   finger's orientation, which mixed the drain and source areas of the
+   latch devices. The merge now keeps every parameter that it does not sum,
+   merges only fingers that share them, and adds a flipped finger's areas
+   to the other side; the merged ring then runs at 24.975 ns (0.105% from
+   the fingers). The merge bench's row ``merge_period`` and
+   ``tests/test_merge_fingers.py`` now guard it. With the corrected netlist
+   the fastest ring period fell to 19.39 ns (fast_cold, code 31), under the
+   19.9 ns at which the logic was timed, so the flow now runs at 18.0 ns.
 
 Threshold neighbours under 3/16 in two mismatch samples (fixed)
    On the extracted core a trim step is 0.05 of FS at typ, 0.15 to 0.29 tau

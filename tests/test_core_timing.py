@@ -56,8 +56,8 @@ def test_deck_reads_the_known_timing_of_a_behavioural_core(tmp_path):
     (1, "outn rose at the positive full-scale input"),
     (2, "no strobe edge"),
     (3, "fewer than four comparator clock edges"),
-    (4, "so both or neither rose"),
     (5, "strobe came after the comparator reset"),
+    (6, "so both or neither rose"),
 ])
 def test_deck_fails_a_broken_core(tmp_path, fault, cause):
     code, log = run_deck(tmp_path, fault)
@@ -65,6 +65,17 @@ def test_deck_fails_a_broken_core(tmp_path, fault, cause):
     assert cause in log.read_text()
     with pytest.raises(summary.RunFailed):
         summary.read_figures(log)
+
+
+def test_unresolved_quarter_inputs_take_the_reset(tmp_path):
+    # both quarter inputs at both codes stay open until ckc falls, 20 and 15 ns
+    code, log = run_deck(tmp_path, 4)
+    assert code == 0
+    text = log.read_text()
+    assert "quarter_unresolved = 4" in text
+    figures = summary.read_figures(log)
+    assert figures["td_quarter_ns"] == pytest.approx(20.0, abs=0.01)
+    assert figures["td_full_ns"] == pytest.approx(EXPECTED["td_full_ns"], abs=0.01)
 
 
 def test_figures_are_read_from_a_log(tmp_path):

@@ -3,8 +3,9 @@
 * The clock runs at 40 ns with trim code 0 and 30 ns with code 31. Every delay
 * below is in ns after a rising ckc, and the parameter fault breaks one thing:
 * 1 swaps the full-scale outputs, 2 never strobes with select 10, 3 stops the
-* clock after two periods, 4 leaves the quarter inputs unresolved and 5 puts
-* tap3 after the comparator reset at code 0.
+* clock after two periods, 4 leaves the quarter inputs unresolved, 5 puts
+* tap3 after the comparator reset at code 0 and 6 leaves the full-scale
+* inputs unresolved.
 
 .subckt sg13g2_buf_1 X A VDD VSS
 EBUF X VSS A VSS 1
@@ -55,9 +56,9 @@ Bneg neg vss V = v(trim4) > 0.6
 + ? (v(inn) - v(inp) > 0.1 ? v(fn31) : v(qn31))
 + : (v(inn) - v(inp) > 0.1 ? v(fn0) : v(qn0))
 Bfull full vss V = abs(v(inp) - v(inn)) > 0.1 ? 1 : 0
-Boutp outp vss V = {fault} == 4 && v(full) < 0.5 ? 0
+Boutp outp vss V = {fault} == 4 && v(full) < 0.5 ? 0 : {fault} > 5.5 && v(full) > 0.5 ? 0
 + : (v(inp) > v(inn) ? ({fault} == 1 && v(full) > 0.5 ? 0 : v(pos)) : ({fault} == 1 && v(full) > 0.5 ? v(neg) : 0))
-Boutn outn vss V = {fault} == 4 && v(full) < 0.5 ? 0
+Boutn outn vss V = {fault} == 4 && v(full) < 0.5 ? 0 : {fault} > 5.5 && v(full) > 0.5 ? 0
 + : (v(inn) > v(inp) ? ({fault} == 1 && v(full) > 0.5 ? 0 : v(neg)) : ({fault} == 1 && v(full) > 0.5 ? v(pos) : 0))
 
 * unused outputs
