@@ -69,15 +69,15 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-350 ns at typ, 437 ns at slow_cold, 442 ns at slow_hot and 333 ns at
-fast_cold at the procedure's code, and up to 397, 508, 473 and 344 ns at
-the untrimmed code 0, the slowest ring (extracted core, the codes bench of
-the CI of b3a83f7, 24 conversions at each corner with a 750 ns low clock;
-the three mismatch samples at typ took up to 358 ns and 405 ns). A clock
-low for 500 ns, a 50% duty cycle at 1 MHz, therefore holds at the
-procedure's code at the four corners, but not at code 0 at slow_cold, which
-takes 508 ns. Take the offset at code 0 with the clock low for 600 ns or
-more (see the known limits).
+319 ns at typ, 401 ns at slow_cold, 403 ns at slow_hot and 302 ns at
+fast_cold at the procedure's code, and up to 354, 455 and 426 ns at typ,
+slow_cold and slow_hot at the untrimmed code 0, the slowest ring, with ten
+comparisons (extracted core, the codes bench of the CI of c001eeb, 24
+conversions at each corner with a 750 ns low clock; the three mismatch
+samples at typ took up to 326 ns and 362 ns). A clock low for 500 ns, a
+50% duty cycle at 1 MHz, therefore holds at both codes at these corners. At
+fast_hot the trim procedure finds no code (see the known limits), so no
+conversion time is given there.
 
 Trim and test procedure
 -----------------------
@@ -88,9 +88,10 @@ conversion, add +1 for each TFLAG set and -1 for each TFLAG clear, and step
 TRIM from 0 upwards to the first code at which the sum is zero or positive.
 At that code half of the last-stage decisions are redundant, which is a
 threshold of 1/4 of the last stage's full scale. The flag fraction is twice
-the threshold only below 1/2. If the fraction never reaches one half, the
-chip fails. The procedure is ``siltrimsar/procedure.py``, and it runs on the
-model at each corner in the model and trim benches.
+the threshold only below 1/2. If the fraction is above one half already at
+code 0, or never reaches one half, the chip cannot be trimmed and fails.
+The procedure is ``siltrimsar/procedure.py``, and it runs on the model at
+each corner in the model and trim benches.
 
 The common offset is taken at the untrimmed code 0 and removed from the
 code rows. It contains the threshold at code 0, so it must be corrected by
@@ -101,9 +102,10 @@ Results
 -------
 
 Figures come from the runs named in the last column, the clean-clone CI of
-b3a83f7 on 2026-12-26. "Extracted" means the extracted decision core with
+c001eeb on 2026-12-26. "Extracted" means the extracted decision core with
 the schematic sampler and DAC, "model" means the Python model fitted by the
-model bench on the extracted core at that corner.
+model bench on the extracted core at that corner. "No code" means that the
+trim procedure found no code at that corner, so the bench stopped there.
 
 .. list-table::
    :header-rows: 1
@@ -114,154 +116,176 @@ model bench on the extracted core at that corner.
      - slow_cold
      - slow_hot
      - fast_cold
+     - fast_hot
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.508
      - 0.505
-     - 0.529
-     - 0.397
-     - extracted, CI of b3a83f7
+     - 0.508
+     - 0.725
+     - 0.549
+     - no code (missed)
+     - extracted, CI of c001eeb
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.505, 0.763, 0.008
+     - 0.253, 0.253, 0.019
      - -
      - -
      - -
-     - extracted, CI of b3a83f7
+     - -
+     - extracted, CI of c001eeb
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 353.3
-     - 241.9
-     - 276.6
-     - 405.7
-     - extracted, CI of b3a83f7
+     - 395.8
+     - 294.8
+     - 324.1
+     - 448.4
+     - no code (missed)
+     - extracted, CI of c001eeb
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.508
-     - -0.505
-     - -0.471
-     - -0.397
-     - extracted, CI of b3a83f7
+     - -0.495
+     - -0.492
+     - -0.725
+     - -0.549
+     - -
+     - extracted, CI of c001eeb
    * - Trim code of the codes bench, from the procedure
      - 
-     - 21
-     - 21
-     - 14
-     - 4
-     - model on the extracted core, CI of b3a83f7
+     - 17
+     - 17
+     - 11
+     - 1
+     - none
+     - model on the extracted core, CI of c001eeb
    * - Analog power over the code inputs (uW)
      - 
-     - 19.9
-     - 16.0
-     - 16.2
-     - 25.1
-     - extracted, CI of b3a83f7
+     - 19.1
+     - 15.4
+     - 15.6
+     - 24.0
+     - -
+     - extracted, CI of c001eeb
    * - Logic power, routed (uW)
      - 
-     - 37.3
+     - 38.5
      - -
      - -
      - -
-     - ``make flow`` inside the CI, CI of b3a83f7
+     - -
+     - ``make flow`` inside the CI, CI of c001eeb
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 57.2
+     - 57.6
      - -
      - -
      - -
-     - extracted plus routed, CI of b3a83f7
+     - -
+     - extracted plus routed, CI of c001eeb
    * - Oscillator start-up (periods)
      - 1
-     - 0.81
      - 0.83
-     - 0.82
-     - 0.81
-     - extracted, CI of b3a83f7
+     - 0.85
+     - 0.84
+     - 0.83
+     - 0.83
+     - extracted, CI of c001eeb
    * - Reference start-up, 1 us ramp (us)
      - 20
-     - 0.18
+     - 0.19
      - 0.15
      - 0.20
      - 0.18
-     - schematic reference, CI of b3a83f7
+     - 0.26
+     - schematic reference, CI of c001eeb
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
      - 76.9
      - 83.2
      - 83.6
-     - schematic reference, CI of b3a83f7
+     - 88.4
+     - schematic reference, CI of c001eeb
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.223, 0.262, 0.300
-     - 0.229, 0.263, 0.300
-     - 0.201, 0.236, 0.275
-     - 0.179 (missed), 0.234, 0.285
-     - extracted, code from the model, CI of b3a83f7
+     - 0.214, 0.249, 0.284
+     - 0.218, 0.253, 0.294
+     - 0.214, 0.253, 0.296
+     - 0.201, 0.246, 0.294
+     - no code (missed)
+     - extracted, code from the model, CI of c001eeb
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.237 to 0.267 at the code, neighbours 0.203 to 0.318
+     - 0.231 to 0.273 at the code, neighbours 0.199 to 0.316
      - -
      - -
      - -
-     - extracted, code from the model, CI of b3a83f7
+     - -
+     - extracted, code from the model, CI of c001eeb
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 0.24
-     - 0.24
-     - 0.27
-     - 0.27
-     - model and extracted, CI of b3a83f7
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25
+     - -
+     - model and extracted, CI of c001eeb
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0.003
-     - 0.003
-     - 0.012
-     - 0.093
-     - extracted, CI of b3a83f7
+     - 0.005
+     - 0.007
+     - 0.027
+     - 0.201
+     - -
+     - extracted, CI of c001eeb
    * - DNL (LSB)
      - 0.7
      - 0.19
      - 0.19
-     - 0.28
+     - 0.22
      - 0.16
-     - model, CI of b3a83f7
+     - no code (missed)
+     - model, CI of c001eeb
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
      - 0
-     - model, CI of b3a83f7
+     - no code (missed)
+     - model, CI of c001eeb
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
-     - 61.3
+     - 61.2
      - 61.2
      - 60.8
-     - 61.4
-     - model, CI of b3a83f7
+     - 61.3
+     - no code (missed)
+     - model, CI of c001eeb
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
-     - 9.47
-     - 9.52
+     - 9.50
      - 9.54
-     - 9.56
-     - model, CI of b3a83f7
+     - 9.51
+     - 9.54
+     - -
+     - model, CI of c001eeb
    * - G1 / G2 / G3 threshold (of its last stage's FS)
      - 1/2 over-ranges
-     - 0.034 / 0.064 / 0.261
-     - 0.027 / 0.047 / 0.263
-     - 0.030 / 0.053 / 0.235
-     - 0.019 / 0.047 / 0.233
-     - model, CI of b3a83f7
+     - 0.029 / 0.057 / 0.248
+     - 0.024 / 0.043 / 0.252
+     - 0.030 / 0.054 / 0.252
+     - 0.018 / 0.047 / 0.246
+     - -
+     - model, CI of c001eeb
    * - Trim code from the procedure
      - 2 to 29
-     - 21
-     - 21
-     - 14
-     - 4
-     - model, CI of b3a83f7
+     - 17
+     - 17
+     - 11
+     - 1
+     - none
+     - model, CI of c001eeb
 
 The reference start-up is the time that the ring's bias reference takes to
 settle after the supply ramp. It is not the macro's wake-up time, which the
@@ -283,8 +307,8 @@ Curves
    :width: 70%
 
 ``doc/plots.py`` draws these from the model bench's fits in the clean-clone
-CI of 0942c5b (``make plots``), before the time comparators and the G2
-strobe of the present core. The comparator noise in the model is an estimate from
+CI of c001eeb (``make plots``), at the four corners where the procedure
+finds a code. The comparator noise in the model is an estimate from
 .noise and kT/C, because ngspice has no periodic noise analysis.
 
 Known limits
@@ -293,24 +317,33 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- One trim step moves the threshold by 0.13 to 0.27 tau against the 0.1 tau
-  that the trim window asks for. The threshold at the procedure's code lies
-  in 3/16 to 3/8 at every corner and in every sample, and so do both
-  neighbours except the lower one at fast_cold (0.179 of FS), where the
-  ring sits at a low code and one unit is the largest fraction of its
-  current. A tester that lands one code low there leaves the window.
+- At fast_hot (fast silicon, 1.32 V, 85 C) the trim cannot be set. The
+  comparator's regeneration slows with temperature while the ring does
+  not, so even code 0, the slowest ring, strobes G3 so early that the
+  model's flag fraction is 1.000, and the procedure finds no code. The
+  code rows, the threshold and the model's rows have no value there. At
+  fast_cold the procedure chooses code 1, under the 2 to 29 that the trim
+  was sized for, although the threshold and both neighbours lie in 3/16 to
+  3/8 there.
+- At code 31 tap1 comes before the comparator's decision at full scale at
+  fast_cold (by 0.02 ns) and at fast_hot (by 0.90 ns), so G1 would return
+  00 for the largest inputs there. The procedure's codes at those corners
+  are the lowest, where tap1 clears it.
+- One trim step moves the threshold by 0.13 to 0.20 tau at the corners and
+  0.09 to 0.24 tau in the samples, against the 0.1 tau that the trim window
+  asks for. The threshold at the procedure's code and
+  both neighbours lies in 3/16 to 3/8 at the four other corners and in
+  every sample.
 - The trim holds only at the temperature and supply where it was taken.
-  With the code chosen at 27 C and 1.2 V (21) held, the extracted core's G3
-  threshold is 0.084 of FS at 0 C, 1.95 at 85 C (G3 over-ranges), 0.169 at
-  1.08 V and 0.854 at 1.32 V (``make trim-hold``, 2026-12-26), so trim at
+  With the code chosen at 27 C and 1.2 V (17) held, the extracted core's G3
+  threshold is 0.081 of FS at 0 C, 1.86 at 85 C (G3 over-ranges), 0.160 at
+  1.08 V and 0.840 at 1.32 V (``make trim-hold``, 2026-12-26), so trim at
   the conditions of use.
-- The ring period at code 0 exceeds its 40 ns budget at the slow corners
-  (47.4 ns at slow_cold, 44.2 ns at slow_hot, core timing bench). The codes
-  in use run faster. Code 0 at slow_cold takes 508 ns
-  to convert, so the offset taken there needs a clock low for 600 ns or
-  more.
-- The routed logic takes 37.3 uW against its 25 uW share of the budget,
-  which the converter's total still meets at typ (57.2 uW).
+- The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.4 ns,
+  core timing bench). The codes in use run faster, and a conversion at code
+  0 still ends within 455 ns there.
+- The routed logic takes 38.5 uW against its 25 uW share of the budget,
+  which the converter's total still meets at typ (57.6 uW).
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first group's threshold is kept small to clear
   the comparator's integration floor.

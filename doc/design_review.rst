@@ -6,7 +6,8 @@ specification and the plan, and it was fixed before the first circuit. A
 second reading of the plan added cases S1 and S2. The first transistor cut was
 reviewed in turn (cases C1 to C9), and the top-plate level was changed after a
 finding of the corner work (case T1). The signed-off macro was reviewed again
-as a release would be (cases D1 to D10). The table keeps each failing case, its
+as a release would be (cases D1 to D10), and a fault of the extraction's
+finger merge found later is case D11. The table keeps each failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not covered yet" means that the part which would show it is not built, and
 the matching row stands in ``signoff/pending``.
@@ -40,9 +41,11 @@ the matching row stands in ``signoff/pending``.
      - Trim step 0.1 tau or less at every code. The model is aimed at 5% of
        the core.
      - trim bench prints ``threshold_fs`` at the chosen code and at both
-       neighbours, every value held to 3/16 to 3/8; missed at fast_cold's
-       lower neighbour (0.179), and the step is 0.13 to 0.27 tau (below the
-       table, "Trim window with the measured step").
+       neighbours, every value held to 3/16 to 3/8; met at the four corners
+       where the procedure finds a code and in every sample, with steps of
+       0.13 to 0.20 tau at the corners and 0.09 to 0.24 tau in the samples;
+       at fast_hot there is no code (below the table, "Trim window with the
+       measured step").
    * - R3
      - A threshold referred to the converter input, while the core works at
        the comparator input, is 3 to 6% off through the attenuation alpha.
@@ -58,10 +61,13 @@ the matching row stands in ``signoff/pending``.
      - One reference sets both the ring's and the comparator's currents, so
        both delays scale as C/I. The comparator's common mode VTOP is chosen
        for headroom. S1 refines this.
-     - trim bench prints ``tap3_over_decision`` at code 16 at every corner.
-       ``make crossings`` runs the block benches at the three crossings
-       (README). The trim bench has not run there, and 3-sigma samples are
-       not covered yet.
+     - trim bench prints ``tap3_over_decision`` at the procedure's code at
+       every corner. ``make crossings`` runs the block benches at the three
+       crossings (README). The trim bench has not run there, and 3-sigma
+       samples are not covered yet. At fast_hot (ff, 1.32 V, 85 C) the
+       comparator slows with temperature while the ring does not, and even
+       code 0 strobes too early for any code to be found
+       (``signoff/pending``).
    * - R5
      - At slow_cold code 16 can strobe 2 tau early, so h16 nears 1.85 LSB
        and an offset taken at code 16 carries h16 into the code rows.
@@ -162,16 +168,18 @@ the matching row stands in ``signoff/pending``.
        00 and the word over-ranged to 480 or 543.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
-       and G2 shares tap3. On the extracted core with the trim unit of 0.5
-       by 3 um and a base of 42 units, tap1 clears the comparator's decision
-       time at full scale at code 31, its fastest, by 0.90 ns at typ, 1.85 ns
-       at slow_cold, 1.04 ns at slow_hot and 0.16 ns at fast_cold (core
-       timing bench, 2026-12-26). With the unit of 2.2 um and 32 units of
-       base, code 31 was 13% faster and tap1 came 0.18 ns early at fast_cold.
+       and G2 takes tap2 between them. On the corrected extraction (trim
+       unit of 0.5 by 3 um, base of 42 units) tap1 clears the comparator's
+       decision time at full scale at code 31, its fastest, by 0.67 ns at
+       typ, 1.51 ns at slow_cold and 0.81 ns at slow_hot, but comes 0.02 ns
+       early at fast_cold and 0.90 ns early at fast_hot, where tap2 is
+       0.23 ns early too (core timing bench, 2026-12-26; ``tap_margin`` in
+       ``signoff/pending``). At code 0, where the procedure sets both fast
+       corners, tap1 clears it by 2.2 and 1.1 ns.
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
-       alpha VREF and the margin of each tap (``make blocks``, four corners
-       and ten samples); codes bench inputs at plus and minus 15/16 of full
-       scale inside ``error_lsb`` at every corner and sample.
+       alpha VREF and the margin of each tap (``make blocks``, five corners
+       and ten samples); codes bench inputs at plus and minus
+       15/16 of full scale inside ``error_lsb`` at every corner and sample.
    * - C2
      - The codes bench took 54 to 89 minutes a corner and CI 105 of its 120
        minutes on 8 cores.
@@ -210,8 +218,8 @@ the matching row stands in ``signoff/pending``.
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
      - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 2.44% on the
-       extracted core with its nbias caps (``make blocks`` on 2026-12-25).
+       The ring period sigma at code 0 over ten samples is 1.48% on the
+       corrected extraction (``make blocks``, 2026-12-26).
        Sample 2 was traced to a ring 30% fast (Design failures, "One
        mismatch sample with every G1 and G2 stage at 00").
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
@@ -228,10 +236,11 @@ the matching row stands in ``signoff/pending``.
        slow_hot chose code 0, and 36 units made the extracted core choose
        code 1 at fast_cold, because its comparator slowed more than its
        ring: code 0's current is kept.
-     - trim bench prints the procedure's code at every corner and sample
-       (18, 18, 12 and 5 at the corners, 16 to 23 in the samples, all in 2
-       to 29, clean-clone CI of 0942c5b). The window sum is redone below the
-       table.
+     - trim bench prints the procedure's code at every corner and sample:
+       17, 17, 11 and 1 at typ, slow_cold, slow_hot and fast_cold, none at
+       fast_hot, and 14 to 25 in the samples (clean-clone CI of c001eeb), so
+       fast_cold and fast_hot leave 2 to 29 (``trim_range`` in
+       ``signoff/pending``). The window sum is redone below the table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -315,12 +324,13 @@ the matching row stands in ``signoff/pending``.
        ck_int rises two stage delays after tap3 (``cells/ringosc.py``), and
        the sense latch has an always-on device between its input drains, so
        a read near the aperture regenerates instead of sticking half-way.
-     - Time comparator bench on the extracted core at the four corners,
+     - Time comparator bench on the extracted core at the five corners,
        printing each side's aperture, the latest resolution after the
        strobe, the margin to the capture and the outputs' distance from a
-       rail: every read, 15 ps apart near the strobe, is at its rail 2.13 ns
+       rail: every read, 15 ps apart near the strobe, is at its rail 1.82 ns
        or more before the capture and none is off its rail there (runs of
-       2026-12-26, README "Time comparators and the capture"). Comparator meta bench
+       2026-12-26 on the corrected extraction, README "Time comparators and
+       the capture"). Comparator meta bench
        for the trip margin (106 mV or more). Logic bench cases with the
        digit changing 3 ps before, at and 3 ps after the capture edge.
    * - D3
@@ -333,8 +343,8 @@ the matching row stands in ``signoff/pending``.
      - A trim-hold bench, then either a time reference that tracks the
        comparator or the background calibration of the time references.
      - Measured, not repaired: ``make trim-hold`` holds the code chosen at
-       typ (21) and bisects the extracted core's band at 0 and 85 C and at
-       1.08 and 1.32 V: 0.084, 1.947, 0.169 and 0.854 of FS, every one
+       typ (17) and bisects the extracted core's band at 0 and 85 C and at
+       1.08 and 1.32 V: 0.081, 1.860, 0.160 and 0.840 of FS, every one
        outside 3/16 to 3/8, with the model within 2 to 4% of each
        (README, "Trim hold"). The background calibration is not built; the
        datasheet states that the trim holds only at the temperature and
@@ -401,11 +411,12 @@ the matching row stands in ``signoff/pending``.
      - G2 takes its own strobe, tap2, from a stage that tap1 pulls down
        through three copies of the ring's own starving source
        (``cells/ringosc.py``), so it follows the ring's current over trim
-       and corners. On the drawn core it sits 0.71 to 0.82 of the way from
+       and corners. On the drawn core it sits 0.72 to 0.84 of the way from
        tap1 to tap3 at the procedure's code, where the model puts G2 at
-       0.047 to 0.064 of its last stage's full scale, far from its
-       over-range limit, and mean_cycles at 9.47 to 9.56 (CI of b3a83f7).
-       The placement study, on the fits of the CI of 94d7f25, gave 9.29 to
+       0.043 to 0.057 of its last stage's full scale, far from its
+       over-range limit, and mean_cycles at 9.50 to 9.54 (CI of c001eeb).
+       The placement study, on the fits of the CI of 94d7f25 (the netlist that
+       the merge had slowed, not rerun), gave 9.29 to
        9.44 mean cycles with tap2 a quarter of the way and 9.52 to 9.59 at
        tap3. G1's threshold of 0.02 to 0.03 holds most of the gap to the
        8.5-cycle stretch figure.
@@ -414,6 +425,13 @@ the matching row stands in ``signoff/pending``.
        corner (README, "Model"); ``benches/tap2_placement.py`` for the
        placement.
 
+   * - D11
+     - The finger merge dropped pre_layout=0, so every core bench ran a ring
+       11% slower than drawn, and the model agreed, fitted on it.
+     - serious
+     - The merge keeps every parameter it does not sum.
+     - Row ``merge_period``; ``tests/test_merge_fingers.py``.
+
 Trim window with the measured step
 ----------------------------------
 
@@ -421,16 +439,19 @@ The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
 codes in tau is the logarithm of their thresholds' ratio. A code half a step
 under 1/4 and a neighbour one step further fit only with steps of 0.19 tau
-or less. In the clean-clone CI of b3a83f7 (trim unit 0.5 by 3 um, base 42
-units) the neighbours were 0.2228, 0.2617 and 0.3003 of FS at typ (codes 20
-to 22), steps of 0.16 and 0.14 tau; 0.2289, 0.2631 and 0.3004 at slow_cold,
-0.14 and 0.13 tau; 0.2008, 0.2357 and 0.2754 at slow_hot, 0.16 and 0.16 tau;
-and 0.1792, 0.2337 and 0.2847 at fast_cold (codes 3 to 5), 0.27 and 0.20
-tau. Each threshold is bisected to 0.005 of FS. The 0.1 tau step that R2
-asks for is not met anywhere, and at fast_cold, where the ring sits at a low
-code and one unit is the largest fraction of its current, the lower
-neighbour falls under 3/16 (``signoff/pending``; Design failures, "Trim step
-too coarse at fast_cold"). With the 2.2 um unit the CI of b2d509b had put
-typ's lower neighbour at 0.1869, a step of 0.22 tau. A linear 5-bit trim
-cannot give 0.19 tau at fast_cold's code and still reach the code 29 that
-mismatch sample 5 needs; a trim of equal ratio steps or a sixth bit would.
+or less. In the clean-clone CI of c001eeb, on the corrected extraction
+(trim unit 0.5 by 3 um, base 42 units), the neighbours were 0.2135, 0.2489
+and 0.2842 of FS at typ (codes 16 to 18), steps of 0.15 and 0.13 tau;
+0.2179, 0.2528 and 0.2938 at slow_cold, 0.15 and 0.15 tau; 0.2138, 0.2526
+and 0.2961 at slow_hot, 0.17 and 0.16 tau; and 0.2007, 0.2462 and 0.2935 at
+fast_cold (codes 0 to 2), 0.20 and 0.18 tau. In the ten samples the steps
+were 0.09 to 0.24 tau, and every neighbour lay in 0.199 to 0.316 of FS. Each
+threshold is bisected to 0.005 of FS. The 0.1 tau step that R2 asks for is
+not met anywhere. At fast_cold, where the ring sits at its lowest codes and
+one unit is the largest fraction of its current, the step is the largest,
+and the window holds only because code 1 lands near 1/4. At fast_hot code 0
+already strobes too early and no code is found (``signoff/pending``). A
+linear 5-bit trim cannot give 0.19 tau at the fast corners' low codes and
+still reach the code 25 that a mismatch sample needs; a trim of equal ratio
+steps, a sixth bit, or a strobe that follows the comparator over
+temperature would.

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import model  # noqa: E402
 
-CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold")
 RAMP_HITS = 32
 SINE_SAMPLES = 4096
 

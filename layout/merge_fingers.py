@@ -11,6 +11,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 # summed over the fingers; every other parameter is kept as extracted
 AREAS = ("as", "ad", "ps", "pd")
 SUMMED = ("w", "ng") + AREAS
+OTHER_SIDE = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
 def value(text):
@@ -61,8 +62,7 @@ def merge(lines):
         # a finger drawn the other way round brings its source area to the drain
         flipped = drain != group["drain"]
         for name in AREAS:
-            target = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name] if flipped else name
-            group[target] += value(parameters[name])
+            group[OTHER_SIDE[name] if flipped else name] += value(parameters[name])
 
     # name each transistor by its nets, so benches can probe it whatever the layout
     devices = []

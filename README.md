@@ -57,19 +57,23 @@ over a uniform input. The tester trims TRIM until half of the flags are set.
 ## Results
 
 The decision core is drawn, and every bench that holds it simulates its
-extracted layout (C only, fingers merged). The sampler, the DAC and the
-buffers are schematic, and the logic is the RTL, cosimulated with the routed
-clock-to-output delays of its corner. The sign-off figures come from the
-clean-clone run of `bash .ci/run` of commit b3a83f7 on 2026-12-26 (the codes
-bench at gear, reltol 1e-4, xtrtol 3 and ngspice's own vntol of 1 uV, the
-other benches at vntol 10 uV), read from its run folders, and
-`signoff/pending` lists every row that is not met, which CI prints. The
-commits after b3a83f7 change only the documents, `signoff/pending`, the
-trim-hold bench (outside CI) and a helper that two benches outside CI use.
-The verdicts of that run are SIGNOFF PASS for the decision core and SIGNOFF
-FAIL for the converter on one row, threshold, whose lower neighbour of the
-procedure's code at fast_cold reads 0.1792 of FS; that row is now listed in
-`signoff/pending` with its figure, so the same figures give SIGNOFF OPEN.
+extracted layout (C only, fingers merged with every extracted parameter
+kept). The sampler, the DAC and the buffers are schematic, and the logic is
+the RTL, cosimulated with the routed clock-to-output delays of its corner.
+The sign-off figures come from the clean-clone run of `bash .ci/run` of
+commit c001eeb on 2026-12-26 (the codes bench at gear, reltol 1e-4, xtrtol 3
+and ngspice's own vntol of 1 uV, the other benches at vntol 10 uV), read
+from its run folders, and `signoff/pending` lists every row that is not
+met, which CI prints. The commits after c001eeb change the documents and
+their plots, `signoff/pending`, the plot script's list of corners and the
+form of one loop in the finger merge, whose output is byte-identical. The verdicts of that run are SIGNOFF PASS for
+the decision core and SIGNOFF FAIL for the converter, on the rows now
+listed in `signoff/pending`: at fast_hot (ff, 1.32 V, 85 C) the model's
+flag fraction is already 1.000 at code 0, the slowest ring, so the tester
+procedure finds no code and the codes, trim and model benches stop there,
+and the planted DAC fault cannot be counted where its row has no value.
+With that list the same figures give SIGNOFF OPEN. Every other row is met
+at every corner.
 
 The codes and trim benches each fit the model in their own run folder and
 take the code that the tester procedure chooses on it. The codes bench
@@ -83,45 +87,48 @@ procedure's code and both neighbours.
 
 ### Sign-off rows
 
-| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Samples at typ | Status |
-|---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.508 | | | | | met |
-| static_corners (LSB) | 2 | 0.508 | 0.505 | 0.529 | 0.397 | | met |
-| static_mismatch (LSB) | 2 | | | | | 0.505, 0.763, 0.008 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 353.3 | 241.9 | 276.6 | 405.7 | 354.3, 365.4, 344.8 | met |
-| power, analog plus routed logic at typ (uW) | 60 | 57.21 (19.91 + 37.30) | | | | 57.23, 57.31, 56.29 | met |
-| analog power over the code inputs (uW) | | 19.91 | 15.96 | 16.22 | 25.05 | 19.92, 20.00, 18.98 | |
-| offset after the h0 - h correction, printed only (LSB) | | -0.508 | -0.505 | -0.471 | -0.397 | -2.505, -0.763, -1.992 | |
-| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.25 | -0.25 | -2.25, -0.5, -1.75 | |
-| codes bench trim code, from the procedure | | 21 | 21 | 14 | 4 | 24, 21, 21 | |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.81 | 0.83 | 0.82 | 0.81 | | met on the extracted core |
-| reference_startup, 1 us ramp (us) | 20 | 0.18 | 0.15 | 0.20 | 0.18 | | met |
-| reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | | met |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.223, 0.262, 0.300 | 0.229, 0.263, 0.300 | 0.201, 0.236, 0.275 | 0.179, 0.234, 0.285 | at the code 0.237 to 0.267 in ten samples, neighbours 0.203 to 0.318 | threshold missed at fast_cold's lower neighbour (pending); threshold_mismatch met |
-| trim code from the procedure | 2 to 29 | 21 | 21 | 14 | 4 | 17 to 29 | |
-| model_agreement, model against core at that code (%) | 15 at typ | 0.24 | 0.24 | 0.27 | 0.27 | 0.25 to 1.96 | met |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.003 | 0.012 | 0.093 | 0.000 to 0.005 | |
-| alpha | | 0.968 | 0.969 | 0.969 | 0.966 | 0.967 to 0.968 | |
-| logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | met |
-| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.135 | | | | | met |
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Samples at typ | Status |
+|---|---|---|---|---|---|---|---|---|
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.505 | | | | | | met |
+| static_corners (LSB) | 2 | 0.505 | 0.508 | 0.725 | 0.549 | no code | | missed at fast_hot (pending) |
+| static_mismatch (LSB) | 2 | | | | | | 0.253, 0.253, 0.019 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 395.8 | 294.8 | 324.1 | 448.4 | no code | 396.7, 406.4, 388.4 | missed at fast_hot (pending) |
+| power, analog plus routed logic at typ (uW) | 60 | 57.61 (19.13 + 38.48) | | | | | 57.64, 57.71, 57.11 | met |
+| analog power over the code inputs (uW) | | 19.13 | 15.38 | 15.64 | 24.01 | | 19.16, 19.22, 18.63 | |
+| offset after the h0 - h correction, printed only (LSB) | | -0.495 | -0.492 | -0.725 | -0.549 | | -2.747, -0.747, -1.981 | |
+| offset at code 0 before it (LSB) | | -0.25 | -0.25 | -0.5 | -0.5 | | -2.5, -0.5, -1.75 | |
+| codes bench trim code, from the procedure | | 17 | 17 | 11 | 1 | none | 20, 17, 17 | |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.83 | 0.85 | 0.84 | 0.83 | 0.83 | | met on the extracted core |
+| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.18 | 0.26 | | met |
+| reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | 88.4 | | met |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.214, 0.249, 0.284 | 0.218, 0.253, 0.294 | 0.214, 0.253, 0.296 | 0.201, 0.246, 0.294 | no code | at the code 0.231 to 0.273 in ten samples, neighbours 0.199 to 0.316 | threshold missed at fast_hot (pending); threshold_mismatch met |
+| trim code from the procedure | 2 to 29 | 17 | 17 | 11 | 1 (missed) | none (missed) | 14 to 25 | trim_range pending |
+| model_agreement, model against core at that code (%) | 15 at typ | 0.25 | 0.25 | 0.25 | 0.25 | | 0.00 to 2.81 | met |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.005 | 0.007 | 0.027 | 0.201 | | 0.002 to 0.013 | |
+| alpha | | 0.968 | 0.969 | 0.969 | 0.967 | | 0.968 to 0.969 | |
+| merge_period, merged ring against the fingers at code 21 (%) | 1 at typ | 0.105 | | | | | | met |
+| logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | | met |
+| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.144 | | | | | | met |
 
 An ideal converter reads the code inputs with no error. The rows at the
-corners read 0.40 to 0.53 LSB because of the offset that they remove: it is
-taken at code 0 in whole codes (-0.25 LSB at every corner) and corrected by
-h0 - h, the procedure's estimate of the G3 threshold at the two codes, so
-it lands near -0.5 LSB and the words, which sit at code centres, stay
-about half an LSB from it (0.01 to 0.76 in the samples, whose offsets are
-whole codes of their own). The reference settles before the supply reaches
+corners read 0.51 to 0.72 LSB because of the offset that they remove: it is
+taken at code 0 in whole codes (-0.25 or -0.5 LSB) and corrected by h0 - h,
+the procedure's estimate of the G3 threshold at the two codes, so it lands
+near -0.5 or -0.75 LSB and the words, which sit at code centres, stay that
+far from it (0.02 to 0.25 in the samples, whose offsets are whole codes of
+their own). The reference settles before the supply reaches
 90% on the 100 us ramp, so reference_delay_us is 0 there at every corner.
 The reference start-up is not the macro's wake-up time, which the VCM and
 VTOP divider sets (about 18 us, see VDD in the port table).
-The planted faults are all caught: the ring's enable gating of the wrong
-polarity fails oscillator_startup in both configurations, the time
-comparators decoded on their own fail logic_bench, one DAC unit too many in
-every group fails dnl, and the tie-pitch fault of the layout fails the
-decision core's DRC. The decision core's own configuration gave SIGNOFF
-PASS: no DRC error, an LVS match of the drawn core, and start-up on its
-extracted netlist within 0.85 periods. The codes and trim benches draw the
+The ring's enable gating of the wrong polarity fails oscillator_startup in
+both configurations, the time comparators decoded on their own fail
+logic_bench, and the tie-pitch fault of the layout fails the decision core's
+DRC. One DAC unit too many in every group moves dnl to 1.09 to 1.16 LSB at the
+other four corners, but signoff cannot count it as caught, because dnl has
+no value at fast_hot even without it (`signoff/pending`).
+The decision core's own configuration gave SIGNOFF PASS: no DRC error, an
+LVS match of the drawn core, and start-up on its extracted netlist within
+0.85 periods at all five corners. The codes and trim benches draw the
 same chips for each seed (both print one comparator device's threshold
 shift, core_delvto_mv, which is -1.334, 1.208 and 1.629 mV in samples 1 to 3
 in both benches).
@@ -131,39 +138,38 @@ in both benches).
 These come from the block benches in `benches/blocks.toml` and from the short
 runs named, before the sign-off run. They are not rows of the sign-off.
 
-| Figure | Budget | typ | slow_cold | slow_hot | fast_cold | Run |
-|---|---|---|---|---|---|---|
-| Comparator decision time at 0.5 mV (ns) | | 5.29 | 7.28 | 7.23 | 5.24 | comparator_delay.sp |
-| Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | comparator_delay.sp |
-| Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | comparator_delay.sp |
-| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 37.0 / 25.3 | 47.4 (missed) / 30.7 | 44.2 (missed) / 30.2 | 32.2 / 21.8 | core timing bench, extracted core of this commit, `signoff sim benches/blocks.toml core_timing -j 2` at two corners a run on 2026-12-26 |
-| tap3 after ckc at code 0 / 31 (ns) | | 10.61 / 7.35 | 13.84 / 9.17 | 12.91 / 9.00 | 9.16 / 6.25 | the same runs |
-| tap1 after ckc at code 0 / 31 (ns) | | 8.96 / 6.08 | 11.89 / 7.66 | 10.85 / 7.36 | 7.69 / 5.18 | the same runs |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 5.18 / 9.95 | 5.80 / 12.08 | 6.32 / 11.34 | 5.02 / 9.27 | the same runs |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.90 | 1.85 | 1.04 | 0.16 | the same runs |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 2.44 | | | | core timing bench, seeds 1 to 10, on the extracted core of 9a97d20 with the nbias caps, not rerun since |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.31 | | | | the same sample runs, not rerun since |
-| Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
+| Figure | Budget | typ | slow_cold | slow_hot | fast_cold | fast_hot | Run |
+|---|---|---|---|---|---|---|---|
+| Comparator decision time at 0.5 mV (ns) | | 5.29 | 7.28 | 7.23 | 5.24 | | comparator_delay.sp |
+| Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | | comparator_delay.sp |
+| Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | | comparator_delay.sp |
+| Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | | sampler tracking bench, top-plate gate of 16 and 8 um |
+| Ring period at code 0 / 31 (ns) | 40 or less | 33.04 / 22.70 | 42.40 (missed) / 27.64 | 39.71 / 27.27 | 28.41 / 19.41 | 29.23 / 20.66 | core timing bench, extracted core, `signoff sim benches/blocks.toml core_timing -j 5` on 2026-12-26 |
+| tap3 after ckc at code 0 / 31 (ns) | | 9.49 / 6.63 | 12.44 / 8.30 | 11.65 / 8.18 | 8.10 / 5.59 | 8.34 / 5.95 | the same runs |
+| tap1 after ckc at code 0 / 31 (ns) | | 8.04 / 5.48 | 10.71 / 6.93 | 9.81 / 6.69 | 6.82 / 4.64 | 6.90 / 4.87 | the same runs |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 4.81 / 8.47 | 5.42 / 10.89 | 5.88 / 10.47 | 4.66 / 8.91 | 5.77 / 13.54 | the same runs |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.67 | 1.51 | 0.81 | -0.02 (missed) | -0.90 (missed) | the same runs |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.48 | | | | | core timing bench, seeds 1 to 10, `signoff sim benches/blocks.toml core_timing -j 3 --corner typ --samples 10` on 2026-12-26 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.35 | | | | | the same sample runs |
+| Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
-timing rows at the four corners come from the runs named in the table, on
-the extracted core of this commit. The two sample rows come from `signoff sim
-benches/blocks.toml core_timing -j 1 --corner typ --samples 10` on the
-extracted core of 9a97d20 (2026-12-25), before the three-inverter comparator
-buffers, tap2, the later capture and the trim switches at the supply end, and
-were not rerun: the ten samples had a mean period of 36.88 ns at code 0, and
-their least tap1 margin at code 31 was 0.31 ns (sample 2). The drawn wiring
-slows the ring by about a third at code 0, so the period at code 0 exceeds
-its 40 ns budget at the slow corners. The codes in use are faster (the
-procedure's codes of the sign-off run are in the results above). At
-fast_cold the comparator is slower than at typ while the ring is faster, so
-tap1 at code 31 comes closest to the full-scale decision there: 0.16 ns
-after it with the trim unit of 3 um. With the unit of 2.2 um, code 31
-carried 1.13 times that current and put tap1 0.18 ns before it (same bench,
-2026-12-26).
+timing rows come from `make blocks` run as the two commands named in the
+table, on the corrected extraction (fingers merged with every extracted
+parameter kept). The ten samples have a mean period of 32.98 ns at code 0,
+and their least tap1 margin at code 31 is 0.35 ns (sample 10). The drawn
+wiring slows the ring, so the period at code 0 exceeds its 40 ns budget at
+slow_cold. The codes in use are faster (the
+procedure's codes of the sign-off run are in the results above). At the fast
+corners the comparator's floor is later than at typ while the ring is
+faster, so tap1 at code 31 comes before the full-scale decision there, by
+0.02 ns at fast_cold and 0.90 ns at fast_hot, where tap2 is 0.23 ns early
+too; G1 then returns 00 for the largest inputs at that code
+(`signoff/pending`, tap_margin). At fast_hot, code 31, the comparator left
+one 1/4 LSB input open until ckc fell, so the bench took the reset as that
+decision's time; the 13.54 ns in the table is a decision made at code 0.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -180,22 +186,24 @@ tcp and tcn. At codes 16 and 31 each group's periods take levels whose
 decisions fall from 0.6 ns before to 0.6 ns after that group's strobe, 17
 steps a side, 15 ps apart near the strobe. A read is resolved when the output
 that ends high has crossed 90% of the supply, and the margin is the time from
-there to the rise of ck_int. From the runs of 2026-12-26 on the layout of
-this commit (`signoff sim benches/blocks.toml timecomp_aperture -j 2
---corner slow_cold,slow_hot`, then `typ,fast_cold`), one run a corner. At
-fast_cold, code 31, tap1 comes close to the comparator's floor, so G1 reads
-fewer decisions there (15 of 34).
+there to the rise of ck_int. The figures below come from `signoff sim
+benches/blocks.toml timecomp_aperture -j 5 --corner
+typ,slow_cold,slow_hot,fast_cold,fast_hot` on the corrected extraction
+(2026-12-26), one run a corner. Where a tap comes before the comparator's
+floor no decision falls near its strobe: G1 reads none at fast_cold, code
+31, and at fast_hot at both codes, and G2 and G3 read none at fast_hot,
+code 31.
 
-| Figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| G3 aperture of outp / outn after the strobe, code 16 (ps) | 88 / 93 | 106 / 183 | 102 / 196 | 62 / 48 |
-| G2 aperture of outp / outn, code 16 (ps) | 94 / 102 | 126 / 188 | 133 / 207 | 41 / 59 |
-| G3 strobe to capture, code 16 / 31 (ns) | 3.96 / 3.38 | 4.84 / 4.04 | 4.65 / 3.96 | 3.42 / 2.93 |
-| Comparator output rise, 10 to 90% (ns) | 0.18 | 0.23 | 0.28 | 0.13 |
-| Latest resolution after the strobe, every read (ns) | 1.47 | 2.08 | 2.38 | 0.70 |
-| Least margin to the capture, every read (ns) | 2.29 | 2.29 | 2.13 | 2.37 |
-| Reads off their rail at the capture | 0 | 0 | 0 | 0 |
-| Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 |
+| Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| G3 aperture of outp / outn after the strobe, code 16 (ps) | 83 / 89 | 109 / 189 | 101 / 197 | 63 / 49 | 64 / 46 |
+| G2 aperture of outp / outn, code 16 (ps) | 99 / 53 | 134 / 198 | 136 / 126 | 39 / 56 | 50 / 36 |
+| G3 strobe to capture, code 16 / 31 (ns) | 3.54 / 3.03 | 4.34 / 3.63 | 4.19 / 3.58 | 3.04 / 2.61 | 3.18 / 2.77 |
+| Comparator output rise, 10 to 90% (ns) | 0.17 | 0.22 | 0.25 | 0.12 | 0.14 |
+| Latest resolution after the strobe, every read (ns) | 1.06 | 1.98 | 2.61 | 0.71 | 0.74 |
+| Least margin to the capture, every read (ns) | 2.07 | 1.95 | 1.82 | 2.05 | 2.44 |
+| Reads off their rail at the capture | 0 | 0 | 0 | 0 | 0 |
+| Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 | |
 
 The trip margin comes from the comparator meta bench (schematic comparator,
 `signoff sim benches/blocks.toml comparator_meta`, 2026-12-25), where both
@@ -209,10 +217,9 @@ core"): ck_int rises two stage delays after tap3 instead of one, and the
 sense latch has an always-on device between its input drains, without which
 a read near the aperture left one side of the latch with no path to its
 tail and resolved up to 5.2 ns after the strobe at slow_cold. Every read of
-the bench, 15 ps apart near the strobe, is now at its rail at least 2.13 ns
-before the capture. The flow's input delay for tcp and tcn takes 1.94 ns,
-the least margin of the same bench on the layout before the trim unit grew
-to 3 um (slow_cold, 2026-12-26). A read nearer the aperture still can resolve later, with a time
+the bench, 15 ps apart near the strobe, is now at its rail at least 1.82 ns
+before the capture (slow_hot, G2, code 31), and the flow's input delay for
+tcp and tcn takes that figure. A read nearer the aperture still can resolve later, with a time
 constant of about 0.16 ns at slow_hot (the latch alone); it can only give
 00 or the decided digit, both within the redundancy, and the digit register
 has the pulse's two stage delays to settle before any other flop reads it.
@@ -243,12 +250,18 @@ that DRC.
 
 `make extract` takes signoff's C-only extraction and merges the parallel
 fingers of each transistor (`layout/merge_fingers.py`), so the converter's
-benches simulate 188 transistors in place of 520 fingers and draw one
-mismatch sample for each transistor, as the schematic does. With every
-wiring capacitance removed, the merged netlist chose the schematic's trim
-code within two codes at typ (19 against 21), on the layout before the
-three-inverter buffers. Extracted wiring of the drawn core, summed by net
-(`make extract` on 2026-12-25):
+benches simulate 192 transistors in place of 530 fingers and draw one
+mismatch sample for each transistor, as the schematic does. The merge sums
+the widths, finger counts and junction areas (a finger drawn the other way
+round adds its areas to the other side) and keeps every other parameter as
+the extraction writes it, `pre_layout=0` among them, so the kit's model adds
+no overlap or fringe estimate of its own on top of the extracted wiring.
+The merge bench (`benches/merge.py`, row `merge_period`) runs the ring at
+typ, code 21, G3 select, on both netlists: 24.975 ns merged against
+25.001 ns for signoff's extraction with its fingers, and a strobe 7.246
+against 7.243 ns after ckc (`signoff sim signoff/siltrimsar.toml merge
+--corner typ`, 2026-12-26). Extracted wiring of the drawn core, summed by
+net (`make extract` on 2026-12-25):
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
@@ -278,35 +291,35 @@ runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. Each group's threshold is the
 level that decides exactly at its strobe, over the full scale of the group's
 last stage (alpha VREF/8, /64 and /512); a group over-ranges at 1/2. From
-the model bench of the clean-clone `bash .ci/run` of commit b3a83f7 on
-2026-12-26, one run at each corner:
+the model bench of the clean-clone `bash .ci/run` of commit c001eeb on
+2026-12-26, one run at each corner. At fast_hot the procedure finds no code
+(flag fraction 1.000 at code 0), so the bench stops there with no figure.
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| dnl_lsb | 0.7 | 0.19 | 0.19 | 0.28 | 0.16 |
+| dnl_lsb | 0.7 | 0.19 | 0.19 | 0.22 | 0.16 |
 | missing_codes | 0 | 0 | 0 | 0 | 0 |
-| sndr_db, noise an estimate | 55, 57 at typ | 61.25 | 61.19 | 60.83 | 61.37 |
-| mean_cycles | 8.5 (stretch) | 9.47 | 9.52 | 9.54 | 9.56 |
-| procedure's code | 2 to 29 | 21 | 21 | 14 | 4 |
-| tap1 / tap2 / tap3 after ckc at that code (ns) | | 6.69 / 7.65 / 8.04 | 8.53 / 9.84 / 10.13 | 8.82 / 10.13 / 10.60 | 7.16 / 8.14 / 8.51 |
-| G1 / G2 / G3 threshold (of its last stage's FS) | 1/2 over-ranges | 0.034 / 0.064 / 0.261 | 0.027 / 0.047 / 0.263 | 0.030 / 0.053 / 0.235 | 0.019 / 0.047 / 0.233 |
-| tap1 / tap2 margin over the decision time at alpha VREF (ns) | more than 0 | 1.36 / 2.32 | 2.68 / 3.99 | 2.41 / 3.72 | 1.87 / 2.86 |
-| tau / floor (ns) | | 0.581 / 5.32 | 0.841 / 5.84 | 0.817 / 6.41 | 0.744 / 5.29 |
-| apertures of outp / outn after the strobe (ps) | | +85 / +84 | +145 / +133 | +149 / +142 | +61 / +62 |
-| comparator noise from .noise / kT/C (uV rms) | | 229 / 58 | 206 / 53 | 276 / 61 | 210 / 58 |
+| sndr_db, noise an estimate | 55, 57 at typ | 61.16 | 61.17 | 60.80 | 61.32 |
+| mean_cycles | 8.5 (stretch) | 9.50 | 9.54 | 9.51 | 9.54 |
+| procedure's code | 2 to 29 | 17 | 17 | 11 | 1 |
+| tap1 / tap2 / tap3 after ckc at that code (ns) | | 6.30 / 7.21 / 7.55 | 8.11 / 9.35 / 9.59 | 8.31 / 9.54 / 9.95 | 6.69 / 7.62 / 7.93 |
+| G1 / G2 / G3 threshold (of its last stage's FS) | 1/2 over-ranges | 0.029 / 0.057 / 0.248 | 0.024 / 0.043 / 0.252 | 0.030 / 0.054 / 0.252 | 0.018 / 0.047 / 0.246 |
+| tap1 / tap2 margin over the decision time at alpha VREF (ns) | more than 0 | 1.34 / 2.24 | 2.64 / 3.89 | 2.33 / 3.56 | 1.75 / 2.68 |
+| tau / floor (ns) | | 0.558 / 4.97 | 0.816 / 5.47 | 0.775 / 5.98 | 0.715 / 4.94 |
+| apertures of outp / outn after the strobe (ps) | | +77 / +89 | +140 / +138 | +133 / +136 | +57 / +60 |
+| comparator noise from .noise / kT/C (uV rms) | | 228 / 58 | 206 / 53 | 275 / 61 | 209 / 58 |
 
-tap2 sits 0.71 to 0.82 of the way from tap1 to tap3 at the procedure's code
-on the drawn core (0.65 to 0.75 in the CI of 94d7f25, with the 2.2 um trim
-unit), later than the schematic placed it, because tap1 is the slow edge of a long-channel sense inverter
-with 12 fF of wire and tap2's starved node carries 6 fF. The placement
-study (`benches/tap2_placement.py` on the model fits of the CI of 94d7f25)
-gives
-9.29 to 9.44 mean cycles with tap2 a quarter of the way, 9.38 to 9.49
-halfway and 9.52 to 9.59 at tap3, with no group over-ranging at any of
-them, so the drawn tap2 takes 0.04 to 0.08 cycles off a shared tap3. The
-first group's threshold is 0.02 to 0.03, because tap1 clears the
-comparator's floor by 1.36 ns or more, so G1 rarely skips, and most of the
-gap to the 8.5-cycle stretch figure lies there.
+tap2 sits 0.72 to 0.84 of the way from tap1 to tap3 at the procedure's code
+on the drawn core, later than the schematic placed it, because tap1 is the
+slow edge of a long-channel sense inverter with 12 fF of wire and tap2's
+starved node carries 6 fF. The placement study (`benches/tap2_placement.py`
+on the model fits of the CI of 94d7f25, on the netlist that the merge had
+slowed) gave 9.29 to 9.44 mean cycles with tap2 a quarter of the way, 9.38
+to 9.49 halfway and 9.52 to 9.59 at tap3, with no group over-ranging at any
+of them; it was not rerun. The first group's threshold is 0.02 to 0.03,
+because tap1 clears the comparator's floor by 1.34 ns or more at the
+procedure's code, so G1 rarely skips, and most of the gap to the 8.5-cycle
+stretch figure lies there.
 
 The trim bench fits the model in its own run folder, takes the procedure's
 code, and bisects the extracted core's 00 band at code 0, at that code and at
@@ -320,12 +333,12 @@ read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (Design failures, "Procedure's code misses the
-threshold at two corners"). In the CI run of b3a83f7 they agree within
-0.24 to 0.27% at the corners and 0.25 to 1.96% in the ten samples, and the
-threshold at the procedure's code lies in 3/16 to 3/8 everywhere (0.234 to
-0.267 of FS). One neighbour falls outside, the lower one at fast_cold at
-0.179, and the threshold row, which judges the code and both neighbours, is
-missed there (`signoff/pending`). These agreements still rest on apertures read at the band of
+threshold at two corners"). In the CI run of c001eeb they agree within
+0.25% at the four corners where the procedure finds a code and 0.00 to
+2.81% in the ten samples, and the threshold at the procedure's code and
+both neighbours lies in 3/16 to 3/8 there (0.199 to 0.316 of FS). At
+fast_hot the procedure finds no code, and the threshold row is missed there
+(`signoff/pending`). These agreements still rest on apertures read at the band of
 the code that the model chooses, so they cannot show an error in the
 fitted law itself (design review case D1). The apertures of the time
 comparator bench below are the block figures that are to replace them.
@@ -339,16 +352,16 @@ reads the extracted core's G3 band at 0 and 85 C (1.2 V) and at 1.08 and
 (`benches/trim_hold.py`, the `trim_hold` bench of `benches/blocks.toml`).
 The model is fitted to each run's own blocks, so its threshold at the held
 code is its prediction there. It is not a CI run and no row of the locked
-files. From `make trim-hold` on the working tree of 2026-12-26, the core of
-this commit, code 21 held:
+files. From `make trim-hold` on the working tree of 2026-12-26, on the
+corrected extraction of the present core, code 17 held:
 
-| Condition | Core threshold at code 21 (of FS) | Model at code 21 | Procedure's own code there |
+| Condition | Core threshold at code 17 (of FS) | Model at code 17 | Procedure's own code there |
 |---|---|---|---|
-| 27 C, 1.2 V (trim bench of the CI) | 0.2617 | 0.2611 | 21 |
-| 0 C, 1.2 V | 0.0844 (under 3/16) | 0.0813 | 28 |
-| 85 C, 1.2 V | 1.9473 (G3 over-ranges) | 1.8968 | 6 |
-| 27 C, 1.08 V | 0.1687 (under 3/16) | 0.1656 | 24 |
-| 27 C, 1.32 V | 0.8537 (over 3/8; G3 over-ranges at 1/2) | 0.8237 | 13 |
+| 27 C, 1.2 V (trim bench of the CI of c001eeb) | 0.2489 | 0.2483 | 17 |
+| 0 C, 1.2 V | 0.0814 (under 3/16) | 0.0783 | 24 |
+| 85 C, 1.2 V | 1.8604 (G3 over-ranges) | 1.8099 | 3 |
+| 27 C, 1.08 V | 0.1603 (under 3/16) | 0.1572 | 20 |
+| 27 C, 1.32 V | 0.8400 (over 3/8; G3 over-ranges at 1/2) | 0.8203 | 9 |
 
 One trim does not hold: the G3 threshold leaves the 3/16 to 3/8 window at
 every one of the four conditions, as the plan's review found with the model
@@ -370,11 +383,10 @@ the capture edge at a G2 or a G3 band edge. There the bench accepts either
 digit only if the DAC bits, the select, the stages that follow and the word
 all follow the same one, and each word must lie within 1 LSB of the input
 (513 either way at stage 5; 517 and 518, -0.75 and +0.25 LSB, at stage 9).
-Run by `signoff sim signoff/siltrimsar.toml logic_bench` on 2026-12-26 and
-in the CI of b3a83f7, it gave 0 failures and 0 unknown outputs, with ck_int
+In the CI of c001eeb it gave 0 failures and 0 unknown outputs, with ck_int
 from the sixth to the eighth stage delay of each period. The planted logic fault (each time
 comparator decoded on its own, so 11 counts as a decided digit) gave 627
-failures on a patched copy.
+failures on a patched copy in the same run.
 
 ck_int is a pulse from the ring: it rises six stage delays after ckc, two
 after tap3, and falls two stage delays later, one after ckc, from the NAND of
@@ -388,56 +400,61 @@ strobe is low, so a late comparator can only turn a decided digit into 00,
 which the groups' redundancy absorbs.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
-ck_int at 19.9 ns, under the ring's fastest period over all corners and codes
-on the extracted core (21.8 ns at fast_cold, code 31, core timing bench), with a pulse of two stage delays, the slow and fast
-Liberty and a 5% derate. The port budgets count ring stage delays of
-1.42 ns: tcp and tcn are at their rail at least 1.94 ns before the rise
-that captures them, the least margin over every read of the time comparator
-bench, and dacp, dacn and sel must settle within two stage delays after the
-fall, which leaves the DAC four more before the next ckc. The sum is read off the
-DAC registers rather than held in its own, the word and TFLAG registers take
-a clock gated open for the finishing edge alone, and the clock tree is built
-of sg13g2_buf_2. The kit has rising-edge flops only, so the flops clocked at
-the fall each take an inverted clock. From `make flow` inside the CI of b3a83f7 (the
-cell counts from the CI of 94d7f25, on the same RTL: 414 cells after
-synthesis, 450 after routing with the clock tree, 39 flip-flops and the
-gate's latch):
+ck_int at 18.0 ns, 7% under the ring's fastest period over all corners and
+codes on the extracted core (19.39 ns at fast_cold, code 31, core timing
+bench) to cover its mismatch (1.48% sigma at code 0), with a pulse of two
+stage delays, the slow and fast Liberty and a 5% derate. The port budgets
+count ring stage delays of 1.29 ns: tcp and tcn are at their rail at least
+1.82 ns before the rise that captures them, the least margin over every
+read of the time comparator bench, and dacp, dacn and sel must settle
+within two stage delays after the fall, which leaves the DAC four more
+before the next ckc. The sum is read off the DAC registers rather than held
+in its own, the word and TFLAG registers take a clock gated open for the
+finishing edge alone, and the clock tree is built of sg13g2_buf_2. The kit
+has rising-edge flops only, so the flops clocked at the fall each take an
+inverted clock. From `make flow` inside the CI of c001eeb (414 cells after
+synthesis; the routed counts from the CI of 94d7f25, on the same RTL: 450
+cells after routing with the clock tree, 39 flip-flops and the gate's
+latch). Repeated runs of the flow on this machine did not give identical
+routes: a run outside CI on the same sources gave a hold slack of 0.131 ns
+and 37.28 uW.
 
 | Figure | slow | fast |
 |---|---|---|
 | Setup slack (ns) | 0.000, latch borrowing | 0.000, latch borrowing |
-| Hold slack (ns) | 0.329 | 0.135 |
+| Hold slack (ns) | 0.347 | 0.144 |
 | Routing and antenna violations | 0 | |
-| Power at typ, 11 ck_int pulses a microsecond (uW) | 37.30 at typ_1p20V_25C | |
+| Power at typ, 11 ck_int pulses a microsecond (uW) | 38.48 at typ_1p20V_25C | |
 
 The word gate's latch is transparent while ck_int is high and holds its
 enable while it is low, so STA lets it borrow time and reports its path with
 0.000 ns. The clock gating check at the AND gate after it is the check that
 bounds that path. The power report still takes the register activity
 typed into `flow/power.tcl` (0.125, counted for 37 registers) and the gate
-open for one ck_int period in eleven. Routed clock-to-output delays of the flow of 94d7f25 (ns,
-minimum to maximum, clock tree included):
+open for one ck_int period in eleven. Routed clock-to-output delays of the
+flow inside the CI of c001eeb (ns, minimum to maximum, clock tree
+included):
 
 | Output | From | slow | typ | fast |
 |---|---|---|---|---|
-| smp | CLK rise / fall | 0.467 / 0.446 | 0.291 / 0.278 | 0.188 / 0.182 |
-| en | ck_int fall | 1.281 to 1.317 | 0.800 to 0.816 | 0.512 to 0.522 |
-| en | CLK rise | 1.051 to 1.294 | 0.657 to 0.821 | 0.423 to 0.510 |
-| en | CLK fall | 1.173 to 1.184 | 0.739 to 0.744 | 0.466 to 0.469 |
-| sel | ck_int fall | 1.073 to 1.260 | 0.666 to 0.789 | 0.431 to 0.503 |
-| dacp | ck_int fall | 1.110 to 1.196 | 0.689 to 0.749 | 0.445 to 0.476 |
-| dacn | ck_int fall | 1.108 to 1.200 | 0.688 to 0.753 | 0.444 to 0.478 |
-| dout | ck_int fall | 1.159 to 1.184 | 0.721 to 0.740 | 0.467 to 0.476 |
-| tflag | ck_int fall | 1.175 to 1.189 | 0.731 to 0.744 | 0.474 to 0.479 |
-| drdy | ck_int fall | 1.577 to 1.833 | 0.983 to 1.148 | 0.642 to 0.742 |
-| drdy | CLK rise / fall | 1.021 to 1.034 / 1.021 to 1.064 | 0.642 to 0.650 / 0.643 to 0.671 | 0.418 to 0.422 / 0.422 to 0.437 |
+| smp | CLK rise / fall | 0.448 / 0.431 | 0.280 / 0.269 | 0.181 / 0.176 |
+| en | ck_int fall | 1.268 to 1.297 | 0.796 to 0.806 | 0.510 to 0.517 |
+| en | CLK rise | 1.014 to 1.252 | 0.635 to 0.796 | 0.409 to 0.494 |
+| en | CLK fall | 1.119 to 1.133 | 0.707 to 0.713 | 0.447 to 0.450 |
+| sel | ck_int fall | 1.086 to 1.252 | 0.675 to 0.785 | 0.437 to 0.500 |
+| dacp | ck_int fall | 1.119 to 1.203 | 0.694 to 0.753 | 0.447 to 0.479 |
+| dacn | ck_int fall | 1.107 to 1.211 | 0.686 to 0.759 | 0.442 to 0.483 |
+| dout | ck_int fall | 1.131 to 1.158 | 0.704 to 0.724 | 0.458 to 0.468 |
+| tflag | ck_int fall | 1.150 to 1.165 | 0.716 to 0.729 | 0.466 to 0.471 |
+| drdy | ck_int fall | 1.589 to 1.830 | 0.991 to 1.148 | 0.647 to 0.743 |
+| drdy | CLK rise / fall | 1.000 to 1.013 / 1.006 to 1.050 | 0.628 to 0.637 / 0.634 to 0.663 | 0.409 to 0.414 / 0.416 to 0.432 |
 
 The typ column is timed at typ_1p20V_25C on the same routed design. The codes bench delays
 every logic output by the latest figure of its group, over its bits and both
 clocks, and the corner's supply selects the column: slow at 1.08 V, fast at
 1.32 V and typ at 1.20 V. The slow Liberty is characterized at 125 C and the
-fast at -40 C, so slow_cold runs with a late bound and fast_cold with an
-early one. d_cosim applies the first 0.1 ns of each delay itself, in place of
+fast at -40 C, so slow_cold runs with a late bound and fast_cold and
+fast_hot with an early one. d_cosim applies the first 0.1 ns of each delay itself, in place of
 its default 1 ns.
 
 ### Crossings
@@ -446,7 +463,9 @@ its default 1 ns.
 transistors at one extreme and the passives at the other. The figures below
 are from that run on a clean clone of 6d0e372 on 2026-12-25 (with the block
 configuration's missing reference cell added, see the failure log's "Start-up
-bench stopped at the crossings"), one run a bench and crossing. The sampler,
+bench stopped at the crossings"), one run a bench and crossing, but for the
+start-up row, which `signoff sim benches/blocks.toml startup` gave on the
+corrected extraction of the core on 2026-12-26. The sampler,
 DAC, comparator, time comparator and ring rows simulate the schematic blocks,
 the ring with its estimated wire loads; the start-up row simulates the
 extracted decision core. The ring and comparator figures here are block
@@ -463,7 +482,7 @@ here missed its budget.
 | Ring period at code 0 / 16 / 31, schematic ring (ns) | 40 or less | 30.2 / 22.7 / 19.2 | 28.6 / 22.3 / 19.2 | 31.7 / 25.0 / 21.7 |
 | tap1 / tap3 after ckc at code 16, schematic ring (ns) | | 5.15 / 6.40 | 4.95 / 6.26 | 5.66 / 6.97 |
 | Ring and bias reference while running, code 16 (uW) | | 11.9 | 12.6 | 10.4 |
-| Start-up on the extracted core, worst of codes 0 and 31 (periods) | 1 | 0.80 | 0.80 | 0.77 |
+| Start-up on the extracted core, worst of codes 0 and 31 (periods) | 1 | 0.86 | 0.85 | 0.82 |
 | Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.1 | 0.17 / 81.9 | 0.32 / 89.8 |
 
 ## Building and testing
@@ -488,7 +507,7 @@ on one core):
 
     make typ
 
-Run the block benches of the decision core (core timing at the four corners
+Run the block benches of the decision core (core timing at the five corners
 and ten samples, about 35 minutes):
 
     make blocks
@@ -556,13 +575,14 @@ the runs of each configuration side by side:
 | model, each corner | 4.3 to 6.6 minutes, 21.6 in all |
 | start-up, each corner, in the converter's configuration / the decision core's | 1.4 to 2.3 / 3.2 to 4.6 minutes |
 
-The clean-clone run of b3a83f7 on 2026-12-26, which the figures above come
-from, took 136.2 minutes and 652 core-minutes of CPU time, but it shared the
-8 cores with up to eight other simulations of this work (the core timing,
-time comparator and trim-hold benches, and a codes run of its own that ran
-through the mismatch samples at slow_cold), so neither figure is a clean
-measurement: its codes runs took 89.9 to 95.9 minutes each and its trim runs
-12.3 to 21.3. The run of 94d7f25 above is the last measurement on an
+The clean-clone run of c001eeb on 2026-12-26, which the figures above come
+from, took 109.3 minutes and 663 core-minutes of CPU time on 8 cores. Up to
+four trim-hold runs shared the machine for its first 23 minutes, so its
+times are somewhat long. Its codes runs took 53 to 61 minutes each (the
+fast_hot run stopped after 6 minutes, when its model fit found no code),
+its trim runs 10 to 14 minutes (176 in all), its model runs 5 to 7, and its
+planted faults 17 minutes in all, most of them the DAC fault's model runs at
+every corner. The run of 94d7f25 above is the last measurement on an
 otherwise idle machine.
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
