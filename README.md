@@ -415,9 +415,9 @@ has rising-edge flops only, so the flops clocked at the fall each take an
 inverted clock. From `make flow` inside the CI of c001eeb (414 cells after
 synthesis; the routed counts from the CI of 94d7f25, on the same RTL: 450
 cells after routing with the clock tree, 39 flip-flops and the gate's
-latch). Repeated runs of the flow on this machine did not give identical
-routes: a run outside CI on the same sources gave a hold slack of 0.131 ns
-and 37.28 uW.
+latch). The clean-clone CI runs of c001eeb and e76a12e gave the same
+routed figures, but a run of `make flow` outside CI on the same sources
+gave another route, with a hold slack of 0.131 ns and 37.28 uW.
 
 | Figure | slow | fast |
 |---|---|---|
@@ -558,32 +558,32 @@ Run the sign-off as CI does:
 
 ## CI times
 
-The clean-clone run of `bash .ci/run` of commit 94d7f25 on 8 cores on
-2026-12-25 took 85.0 minutes and 538 core-minutes of CPU time (user
-plus system of the whole run, `/usr/bin/time`). The run of c89e2f3 before it,
-the same circuits without the retries of a core run, took 76.5 minutes and
-475 core-minutes and stopped in two trim runs and one fault run (failure
-log, "Core runs lost to a singular matrix and an unreadable period").
-Times of the run of 94d7f25, each run from its first file to its last, with
-the runs of each configuration side by side:
+The clean-clone run of `bash .ci/run` of commit e76a12e on 8 cores on
+2026-12-26, on an otherwise idle machine, took 106.9 minutes and 693
+core-minutes of CPU time (user plus system of the whole run,
+`/usr/bin/time`), with verdicts SIGNOFF PASS for the decision core and
+SIGNOFF OPEN for the converter. It gave the same figures as the run of
+c001eeb that the results above come from, which took 109.3 minutes with up
+to four trim-hold runs beside it for its first 23 minutes. Times of the run
+of e76a12e, each run from its first file to its last, with the runs of each
+configuration side by side:
 
 | Run | Time |
 |---|---|
-| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 51.8 / 53.8 / 52.3 / 51.8 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 54.5 / 51.9 / 52.3 minutes |
-| trim, each corner and sample, with its model fit | 8.6 to 12.5 minutes, 152.8 in all |
-| model, each corner | 4.3 to 6.6 minutes, 21.6 in all |
-| start-up, each corner, in the converter's configuration / the decision core's | 1.4 to 2.3 / 3.2 to 4.6 minutes |
+| build, flow and tests | 2 minutes |
+| decision core configuration, five start-up runs | 6.3 minutes |
+| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 58 / 59 / 53 / 55 minutes |
+| codes, fast_hot, stopped when its model fit found no code | 5 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 58 / 58 / 54 minutes |
+| trim, each corner and sample, with its model fit | 5 to 15 minutes, 179 in all |
+| model, each corner | 5 to 8 minutes |
+| planted faults, side by side | 16.2 minutes, nearly all the DAC fault's model runs |
 
-The clean-clone run of c001eeb on 2026-12-26, which the figures above come
-from, took 109.3 minutes and 663 core-minutes of CPU time on 8 cores. Up to
-four trim-hold runs shared the machine for its first 23 minutes, so its
-times are somewhat long. Its codes runs took 53 to 61 minutes each (the
-fast_hot run stopped after 6 minutes, when its model fit found no code),
-its trim runs 10 to 14 minutes (176 in all), its model runs 5 to 7, and its
-planted faults 17 minutes in all, most of them the DAC fault's model runs at
-every corner. The run of 94d7f25 above is the last measurement on an
-otherwise idle machine.
+The codes runs hold seven of the eight cores for their first hour, so the
+trim runs of the samples start only when they end, and the faults follow
+the whole spec check. The clean-clone run of 94d7f25 on 2026-12-25, with
+four corners and the merged netlist that dropped `pre_layout=0`, took 85.0
+minutes and 538 core-minutes.
 
 The whole run is over its aim of 240 core-minutes, and the codes bench over
 its aim of 12 minutes alone on one core; `ci_time` in `signoff/pending`
