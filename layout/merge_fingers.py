@@ -1,5 +1,15 @@
 #!/usr/bin/env python3
-"""Merge the fingers of the extracted decision core."""
+"""Merge the fingers of the extracted decision core.
+
+Fingers in parallel that share every parameter but their areas are written
+as one transistor with the kit's multiplier m set to the finger count, at
+the finger's own width and with the areas of one mean finger. The kit's
+card then evaluates one finger and multiplies it, as it evaluates each of
+the separate fingers. Writing the summed width with ng set to the count
+would not do: the card divides the outer fringe capacitance by ng, so such
+a transistor carries the fringe of one finger where its fingers carry one
+each.
+"""
 
 import argparse
 import re
@@ -8,9 +18,10 @@ from pathlib import Path
 
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-# summed over the fingers; every other parameter is kept as extracted
+# averaged over the fingers, weighted by each line's multiplier; the
+# multiplier is summed and every other parameter is kept as extracted
 AREAS = ("as", "ad", "ps", "pd")
-SUMMED = ("w", "ng") + AREAS
+SUMMED = ("m",) + AREAS
 OTHER_SIDE = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
@@ -48,21 +59,23 @@ def merge(lines):
             continue
 
         # Fingers in parallel share gate, body, the pair of diffusions and
-        # every parameter that is not summed (length, pre_layout and any other).
+        # every parameter that is not summed (width, length, pre_layout and
+        # any other).
         others = tuple((name, text) for name, text in parameters.items() if name not in SUMMED)
         key = (model, gate, body, tuple(sorted((drain, source))), others)
         if key not in groups:
-            groups[key] = {"drain": drain, "source": source, "ng": 0, "w": 0.0,
-                           **{name: 0.0 for name in AREAS}}
+            groups[key] = {"drain": drain, "source": source, "m": 0, **{name: 0.0 for name in AREAS}}
             order.append(key)
         group = groups[key]
-        group["ng"] += int(value(parameters.get("ng", "1")))
-        group["w"] += value(parameters["w"])
+        count = value(parameters.get("m", "1"))
+        if count != int(count) or count < 1:
+            sys.exit(f"multiplier that is not a whole count: {line}")
+        group["m"] += int(count)
 
         # a finger drawn the other way round brings its source area to the drain
         flipped = drain != group["drain"]
         for name in AREAS:
-            group[OTHER_SIDE[name] if flipped else name] += value(parameters[name])
+            group[OTHER_SIDE[name] if flipped else name] += count * value(parameters[name])
 
     # name each transistor by its nets, so benches can probe it whatever the layout
     devices = []
@@ -75,10 +88,10 @@ def merge(lines):
             name += "_"
         names.add(name)
         kept_parameters = " ".join(f"{parameter}={text}" for parameter, text in others)
-        devices.append(f"{name} {group['drain']} {gate} {group['source']} {body} {model} "
-                       f"w={group['w'] * 1e6:.4g}u ng={group['ng']} "
-                       f"as={group['as'] * 1e12:.5g}p ad={group['ad'] * 1e12:.5g}p "
-                       f"ps={group['ps'] * 1e6:.5g}u pd={group['pd'] * 1e6:.5g}u {kept_parameters}")
+        mean = {area: group[area] / group["m"] for area in AREAS}
+        devices.append(f"{name} {group['drain']} {gate} {group['source']} {body} {model} {kept_parameters} "
+                       f"m={group['m']} as={mean['as'] * 1e12:.6g}p ad={mean['ad'] * 1e12:.6g}p "
+                       f"ps={mean['ps'] * 1e6:.6g}u pd={mean['pd'] * 1e6:.6g}u")
     return kept, devices, dropped
 
 

@@ -25,15 +25,40 @@ def devices(path):
     return found
 
 
-def test_fingers_summed_by_orientation(tmp_path):
-    # three fingers, the middle one drawn from b to a
+def test_fingers_counted_by_orientation(tmp_path):
+    # three fingers, the middle one drawn from b to a: one finger's width,
+    # m of three and the mean finger's areas, the middle one's sides swapped
     done, out = merge(tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     [device] = [d for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u"]
-    assert device["w"] == "3u"
-    assert device["ng"] == "3"
-    assert (device["ad"], device["as"]) == ("9p", "11p")
-    assert (device["pd"], device["ps"]) == ("12u", "14u")
+    assert device["w"] == "1u"
+    assert device["m"] == "3"
+    assert "ng" not in device
+    assert (device["ad"], device["as"]) == ("3p", "3.66667p")
+    assert (device["pd"], device["ps"]) == ("4u", "4.66667u")
+
+
+def test_fingers_of_other_widths_not_merged(tmp_path):
+    # the kit's card sees one finger's width, so widths are never summed
+    case = tmp_path / "widths.spice"
+    case.write_text(CASE.read_text().replace("X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u",
+                                             "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1.5u"))
+    done, out = merge(tmp_path, case)
+    assert done.returncode == 0, done.stdout + done.stderr
+    short = sorted((d["w"], d["m"]) for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u")
+    assert short == [("1.5u", "1"), ("1u", "2")]
+
+
+def test_extracted_multiplier_counted(tmp_path):
+    # a line that already carries m counts m fingers, and weighs its areas so
+    case = tmp_path / "multiplied.spice"
+    case.write_text(CASE.read_text().replace("X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u",
+                                             "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u m=2"))
+    done, out = merge(tmp_path, case)
+    assert done.returncode == 0, done.stdout + done.stderr
+    [device] = [d for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u"]
+    assert device["m"] == "4"
+    assert (device["ad"], device["as"]) == ("2.5p", "3.5p")
 
 
 def test_extracted_parameters_kept(tmp_path):
@@ -44,7 +69,7 @@ def test_extracted_parameters_kept(tmp_path):
     assert len(merged) == 4
     assert all("pre_layout" in d for d in merged)
     [long] = [d for d in merged if d["l"] == "0.5u"]
-    assert (long["pre_layout"], long["w"], long["ng"]) == ("0", "2u", "1")
+    assert (long["pre_layout"], long["w"], long["m"]) == ("0", "2u", "1")
 
 
 def test_fingers_with_other_parameters_not_merged(tmp_path):
