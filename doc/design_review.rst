@@ -6,8 +6,8 @@ specification and the plan, and it was fixed before the first circuit. A
 second reading of the plan added cases S1 and S2. The first transistor cut was
 reviewed in turn (cases C1 to C9), and the top-plate level was changed after a
 finding of the corner work (case T1). The signed-off macro was reviewed again
-as a release would be (cases D1 to D10), and a fault of the extraction's
-finger merge found later is case D11. The table keeps each failing case, its
+as a release would be (cases D1 to D10), and two faults of the extraction's
+finger merge found later are cases D11 and D12. The table keeps each failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not covered yet" means that the part which would show it is not built, and
 the matching row stands in ``signoff/pending``.
@@ -431,6 +431,13 @@ the matching row stands in ``signoff/pending``.
      - serious
      - The merge keeps every parameter it does not sum.
      - Row ``merge_period``; ``tests/test_merge_fingers.py``.
+   * - D12
+     - The merge wrote ng, and the kit's card divides fringe
+       capacitance by ng, so the comparator regenerated faster than drawn:
+       the model sat 30% below the drawn core.
+     - serious
+     - Merged groups carry the kit's m.
+     - Row ``merge_threshold``; ``tests/test_merge_fingers.py``.
 
 Trim window with the measured step
 ----------------------------------

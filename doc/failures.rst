@@ -643,6 +643,30 @@ Merged extraction lost pre_layout=0 (fixed)
    the fastest ring period fell to 19.39 ns (fast_cold, code 31), under the
    19.9 ns at which the logic was timed, so the flow now runs at 18.0 ns.
 
+Merged fingers lost their fringe capacitance (fixed)
+   After the entry above the merge still wrote each group of fingers as
+   one transistor of the summed width with ``ng`` set to the finger count.
+   The kit's card divides the outer fringe capacitance by ``ng``, so such a
+   transistor carries the fringe of one finger where its fingers carry one
+   each. The comparator's input pair and latch, drawn with many fingers,
+   lost most of it and regenerated faster than drawn; the ring's devices
+   hardly changed. At typ, code 17, G3 select, the merge bench read a G3
+   half-width of 0.2506 of FS on the merged netlist against 0.3547 on
+   signoff's extraction with its fingers (29.3%), where the ring period
+   agreed within 0.1%. The model agreed with the merged core within 0.25%
+   because it was fitted on it, the merge bench compared only the ring,
+   and the merge test checked that parameters were kept, not that the
+   kit's card saw the same device. The merge now writes each group at the
+   finger's own width with the kit's multiplier ``m`` set to the count and
+   the mean finger's areas, and the merge bench's row ``merge_threshold``
+   compares the G3 half-width as the trim bench reads it: 0.3572 against
+   0.3547 (0.705%, one bisection step at the lower edge), decision at 1/4
+   of FS 7.845 against 7.842 ns (2026-12-27). With the corrected netlist
+   the comparator is slower at every code, so the procedure's codes fell
+   (model bench of 2026-12-27: 14 at typ and slow_cold, 8 at slow_hot), and
+   at fast_cold the flag fraction is already 0.573 at code 0, so the
+   procedure finds no code there either (``signoff/pending``).
+
 Threshold neighbours under 3/16 in two mismatch samples (fixed)
    On the extracted core a trim step is 0.05 of FS at typ, 0.15 to 0.29 tau
    by the ratio of neighbouring thresholds. In samples 3 and 7 the chosen

@@ -1,20 +1,21 @@
 # SILTRIMSAR logic constraints
 
-# Time everything 7% under the ring's fastest period, 19.39 ns at fast_cold,
-# trim code 31, on the extracted core, to cover its mismatch (1.5% sigma in
+# Time everything 7% under the ring's fastest period, 19.42 ns at fast_cold,
+# trim code 31, on the extracted core, to cover its mismatch (1.64% sigma in
 # ten samples at typ). The ring has seven stages, so a stage delay is a
 # fourteenth of the period.
 set period 18.0
 set stage [expr {$period / 14.0}]
 
 # Least time from a time comparator output reaching its rail to the rise of
-# ck_int, over every read of the time comparator bench (extracted core, five
+# ck_int, over the reads of the time comparator bench (extracted core, five
 # corners, codes 16 and 31, decisions from 0.6 ns before to 0.6 ns after each
-# strobe, 15 ps apart near it), 1.82 ns at slow_hot. A read closer still to
-# the aperture resolves later; the digit register then takes 00 or the
-# digit, and has the pulse's two stage delays to settle before any other
-# flop reads it.
-set settled 1.82
+# strobe, 15 ps apart near it): 1.80 ns at slow_hot, code 16, G3. The
+# constraint takes 1.50 ns, 0.3 ns under it. A read closer still to the
+# aperture resolves later; the digit register then takes 00 or the digit,
+# and has the pulse's two stage delays to settle before any other flop
+# reads it.
+set settled 1.50
 
 # sg13g2_buf_1 between the logic and an analog block, slow corner
 set buffer 0.2

@@ -144,32 +144,33 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 33.04 / 22.70 | 42.40 (missed) / 27.64 | 39.71 / 27.27 | 28.41 / 19.41 | 29.23 / 20.66 | core timing bench, extracted core, `signoff sim benches/blocks.toml core_timing -j 5` on 2026-12-26 |
-| tap3 after ckc at code 0 / 31 (ns) | | 9.49 / 6.63 | 12.44 / 8.30 | 11.65 / 8.18 | 8.10 / 5.59 | 8.34 / 5.95 | the same runs |
-| tap1 after ckc at code 0 / 31 (ns) | | 8.04 / 5.48 | 10.71 / 6.93 | 9.81 / 6.69 | 6.82 / 4.64 | 6.90 / 4.87 | the same runs |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 4.81 / 8.47 | 5.42 / 10.89 | 5.88 / 10.47 | 4.66 / 8.91 | 5.77 / 13.54 | the same runs |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.67 | 1.51 | 0.81 | -0.02 (missed) | -0.90 (missed) | the same runs |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.48 | | | | | core timing bench, seeds 1 to 10, `signoff sim benches/blocks.toml core_timing -j 3 --corner typ --samples 10` on 2026-12-26 |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.35 | | | | | the same sample runs |
+| Ring period at code 0 / 31 (ns) | 40 or less | 33.08 / 22.72 | 42.45 (missed) / 27.66 | 39.75 / 27.29 | 28.45 / 19.42 | 29.25 / 20.67 | core timing bench, extracted core, `signoff sim benches/blocks.toml core_timing -j 2` on 2026-12-27 |
+| tap3 after ckc at code 0 / 31 (ns) | | 9.49 / 6.63 | 12.44 / 8.29 | 11.65 / 8.17 | 8.10 / 5.59 | 8.34 / 5.95 | the same runs |
+| tap1 after ckc at code 0 / 31 (ns) | | 8.04 / 5.48 | 10.71 / 6.92 | 9.80 / 6.69 | 6.82 / 4.64 | 6.90 / 4.87 | the same runs |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 4.94 / 9.02 | 5.57 / 11.43 | 6.04 / 10.82 | 4.79 / 8.97 | 5.95 / 13.06 | the same runs |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.54 | 1.35 | 0.65 | -0.15 (missed) | -1.08 (missed) | the same runs |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.64 | | | | | core timing bench, seeds 1 to 10, `signoff sim benches/blocks.toml core_timing -j 2 --corner typ --samples 10` on 2026-12-27 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.22 | | | | | the same sample runs |
 | Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
 timing rows come from `make blocks` run as the two commands named in the
-table, on the corrected extraction (fingers merged with every extracted
-parameter kept). The ten samples have a mean period of 32.98 ns at code 0,
-and their least tap1 margin at code 31 is 0.35 ns (sample 10). The drawn
+table, on the extraction merged with the kit's multiplier (fingers at their
+own width, every extracted parameter kept). The ten samples have a mean
+period of 33.09 ns at code 0, and their least tap1 margin at code 31 is
+0.22 ns (sample 10). The drawn
 wiring slows the ring, so the period at code 0 exceeds its 40 ns budget at
 slow_cold. The codes in use are faster (the
 procedure's codes of the sign-off run are in the results above). At the fast
 corners the comparator's floor is later than at typ while the ring is
 faster, so tap1 at code 31 comes before the full-scale decision there, by
-0.02 ns at fast_cold and 0.90 ns at fast_hot, where tap2 is 0.23 ns early
+0.15 ns at fast_cold and 1.08 ns at fast_hot, where tap2 is 0.37 ns early
 too; G1 then returns 00 for the largest inputs at that code
 (`signoff/pending`, tap_margin). At fast_hot, code 31, the comparator left
 one 1/4 LSB input open until ckc fell, so the bench took the reset as that
-decision's time; the 13.54 ns in the table is a decision made at code 0.
+decision's time; the 13.06 ns in the table is a decision made at code 0.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -251,16 +252,22 @@ that DRC.
 `make extract` takes signoff's C-only extraction and merges the parallel
 fingers of each transistor (`layout/merge_fingers.py`), so the converter's
 benches simulate 192 transistors in place of 530 fingers and draw one
-mismatch sample for each transistor, as the schematic does. The merge sums
-the widths, finger counts and junction areas (a finger drawn the other way
-round adds its areas to the other side) and keeps every other parameter as
-the extraction writes it, `pre_layout=0` among them, so the kit's model adds
-no overlap or fringe estimate of its own on top of the extracted wiring.
-The merge bench (`benches/merge.py`, row `merge_period`) runs the ring at
-typ, code 21, G3 select, on both netlists: 24.975 ns merged against
-25.001 ns for signoff's extraction with its fingers, and a strobe 7.246
-against 7.243 ns after ckc (`signoff sim signoff/siltrimsar.toml merge
---corner typ`, 2026-12-26). Extracted wiring of the drawn core, summed by
+mismatch sample for each transistor, as the schematic does. Each merged
+transistor keeps the finger's own width and every parameter as the
+extraction writes it, `pre_layout=0` among them, and takes the kit's
+multiplier `m` set to the finger count and the mean finger's junction areas
+(a finger drawn the other way round brings its areas to the other side).
+The kit's card then evaluates one finger and multiplies it, as it does each
+separate finger; with the summed width and `ng` set to the count it would
+divide the outer fringe capacitance by `ng`. The merge bench
+(`benches/merge.py`, rows `merge_period` and `merge_threshold`) runs both
+netlists at typ: the ring at code 21, G3 select, 24.999 ns merged against
+25.001 ns for signoff's extraction with its fingers, with the strobe 7.242
+against 7.243 ns after ckc; and the G3 band at code 17 as the trim bench
+reads it, a half-width of 0.3572 against 0.3547 of FS (0.705%, one
+bisection step of 0.005 of FS at the lower edge) and a decision at 1/4 of
+FS 7.845 against 7.842 ns after ckc (`signoff sim signoff/siltrimsar.toml merge
+--corner typ`, 2026-12-27). Extracted wiring of the drawn core, summed by
 net (`make extract` on 2026-12-25):
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
