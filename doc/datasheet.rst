@@ -326,7 +326,7 @@ best figure. At the time of the runs above these were:
   was sized for, although the threshold and both neighbours lie in 3/16 to
   3/8 there.
 - At code 31 tap1 comes before the comparator's decision at full scale at
-  fast_cold (by 0.02 ns) and at fast_hot (by 0.90 ns), so G1 would return
+  fast_cold (by 0.15 ns) and at fast_hot (by 1.08 ns), so G1 would return
   00 for the largest inputs there. The procedure's codes at those corners
   are the lowest, where tap1 clears it.
 - One trim step moves the threshold by 0.13 to 0.20 tau at the corners and
@@ -335,11 +335,11 @@ best figure. At the time of the runs above these were:
   both neighbours lies in 3/16 to 3/8 at the four other corners and in
   every sample.
 - The trim holds only at the temperature and supply where it was taken.
-  With the code chosen at 27 C and 1.2 V (17) held, the extracted core's G3
-  threshold is 0.081 of FS at 0 C, 1.86 at 85 C (G3 over-ranges), 0.160 at
-  1.08 V and 0.840 at 1.32 V (``make trim-hold``, 2026-12-26), so trim at
+  With the code chosen at 27 C and 1.2 V (15) held, the extracted core's G3
+  threshold is 0.081 of FS at 0 C, 1.91 at 85 C (G3 over-ranges), 0.166 at
+  1.08 V and 0.836 at 1.32 V (``make trim-hold``, 2026-12-27), so trim at
   the conditions of use.
-- The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.4 ns,
+- The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.5 ns,
   core timing bench). The codes in use run faster, and a conversion at code
   0 still ends within 455 ns there.
 - The routed logic takes 38.5 uW against its 25 uW share of the budget,

@@ -218,8 +218,9 @@ the matching row stands in ``signoff/pending``.
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
      - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 1.48% on the
-       corrected extraction (``make blocks``, 2026-12-26).
+       The ring period sigma at code 0 over ten samples is 1.64% on the
+       extraction merged with the kit's multiplier (``make blocks``,
+       2026-12-27).
        Sample 2 was traced to a ring 30% fast (Design failures, "One
        mismatch sample with every G1 and G2 stage at 00").
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
@@ -327,10 +328,10 @@ the matching row stands in ``signoff/pending``.
      - Time comparator bench on the extracted core at the five corners,
        printing each side's aperture, the latest resolution after the
        strobe, the margin to the capture and the outputs' distance from a
-       rail: every read, 15 ps apart near the strobe, is at its rail 1.82 ns
+       rail: every read, 15 ps apart near the strobe, is at its rail 1.80 ns
        or more before the capture and none is off its rail there (runs of
-       2026-12-26 on the corrected extraction, README "Time comparators and
-       the capture"). Comparator meta bench
+       2026-12-27 on the extraction merged with the kit's multiplier, README
+       "Time comparators and the capture"); the flow takes 1.50 ns. Comparator meta bench
        for the trip margin (106 mV or more). Logic bench cases with the
        digit changing 3 ps before, at and 3 ps after the capture edge.
    * - D3
@@ -343,9 +344,9 @@ the matching row stands in ``signoff/pending``.
      - A trim-hold bench, then either a time reference that tracks the
        comparator or the background calibration of the time references.
      - Measured, not repaired: ``make trim-hold`` holds the code chosen at
-       typ (17) and bisects the extracted core's band at 0 and 85 C and at
-       1.08 and 1.32 V: 0.081, 1.860, 0.160 and 0.840 of FS, every one
-       outside 3/16 to 3/8, with the model within 2 to 4% of each
+       typ (15) and bisects the extracted core's band at 0 and 85 C and at
+       1.08 and 1.32 V: 0.081, 1.914, 0.166 and 0.836 of FS, every one
+       outside 3/16 to 3/8, with the model within 0.1 to 4% of each
        (README, "Trim hold"). The background calibration is not built; the
        datasheet states that the trim holds only at the temperature and
        supply where it was taken.

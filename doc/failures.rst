@@ -665,7 +665,10 @@ Merged fingers lost their fringe capacitance (fixed)
    the comparator is slower at every code, so the procedure's codes fell
    (model bench of 2026-12-27: 14 at typ and slow_cold, 8 at slow_hot), and
    at fast_cold the flag fraction is already 0.573 at code 0, so the
-   procedure finds no code there either (``signoff/pending``).
+   procedure finds no code there either (``signoff/pending``). The time
+   comparators' least margin to the capture fell to 1.80 ns (slow_hot, code
+   16, G3), under the 1.82 ns that the logic's constraint took, so the
+   constraint now takes 1.50 ns.
 
 Threshold neighbours under 3/16 in two mismatch samples (fixed)
    On the extracted core a trim step is 0.05 of FS at typ, 0.15 to 0.29 tau

@@ -16,7 +16,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from siltrimsar import model  # noqa: E402
 
-CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold")
+# the corners where the procedure finds a code; at fast_cold and fast_hot the
+# model bench stops before it writes a fit
+CORNERS = ("typ", "slow_cold", "slow_hot")
 RAMP_HITS = 32
 SINE_SAMPLES = 4096
 

@@ -188,21 +188,22 @@ decisions fall from 0.6 ns before to 0.6 ns after that group's strobe, 17
 steps a side, 15 ps apart near the strobe. A read is resolved when the output
 that ends high has crossed 90% of the supply, and the margin is the time from
 there to the rise of ck_int. The figures below come from `signoff sim
-benches/blocks.toml timecomp_aperture -j 5 --corner
-typ,slow_cold,slow_hot,fast_cold,fast_hot` on the corrected extraction
-(2026-12-26), one run a corner. Where a tap comes before the comparator's
+benches/blocks.toml timecomp_aperture` on the extraction merged with the
+kit's multiplier (2026-12-27), one run a corner, as three runs of two or
+three corners side by side on a loaded machine. Where a tap comes before the comparator's
 floor no decision falls near its strobe: G1 reads none at fast_cold, code
 31, and at fast_hot at both codes, and G2 and G3 read none at fast_hot,
-code 31.
+code 31; at fast_hot, code 16, G2 decides only 9 of its 34 reads, and its
+outp aperture comes out 17 ps before the strobe.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| G3 aperture of outp / outn after the strobe, code 16 (ps) | 83 / 89 | 109 / 189 | 101 / 197 | 63 / 49 | 64 / 46 |
-| G2 aperture of outp / outn, code 16 (ps) | 99 / 53 | 134 / 198 | 136 / 126 | 39 / 56 | 50 / 36 |
-| G3 strobe to capture, code 16 / 31 (ns) | 3.54 / 3.03 | 4.34 / 3.63 | 4.19 / 3.58 | 3.04 / 2.61 | 3.18 / 2.77 |
+| G3 aperture of outp / outn after the strobe, code 16 (ps) | 87 / 91 | 115 / 198 | 184 / 212 | 63 / 48 | 59 / 43 |
+| G2 aperture of outp / outn, code 16 (ps) | 98 / 53 | 138 / 205 | 133 / 141 | 39 / 56 | -17 / 66 |
+| G3 strobe to capture, code 16 / 31 (ns) | 3.54 / 3.03 | 4.35 / 3.63 | 4.20 / 3.59 | 3.04 / 2.61 | 3.18 / 2.77 |
 | Comparator output rise, 10 to 90% (ns) | 0.17 | 0.22 | 0.25 | 0.12 | 0.14 |
-| Latest resolution after the strobe, every read (ns) | 1.06 | 1.98 | 2.61 | 0.71 | 0.74 |
-| Least margin to the capture, every read (ns) | 2.07 | 1.95 | 1.82 | 2.05 | 2.44 |
+| Latest resolution after the strobe, every read (ns) | 1.45 | 1.97 | 2.48 | 0.68 | 0.64 |
+| Least margin to the capture, every read (ns) | 2.12 | 2.01 | 1.80 | 2.07 | 2.54 |
 | Reads off their rail at the capture | 0 | 0 | 0 | 0 | 0 |
 | Comparator buffer trip margin below the latch's metastable level (mV) | 293 | 106 | 189 | 460 | |
 
@@ -218,9 +219,9 @@ core"): ck_int rises two stage delays after tap3 instead of one, and the
 sense latch has an always-on device between its input drains, without which
 a read near the aperture left one side of the latch with no path to its
 tail and resolved up to 5.2 ns after the strobe at slow_cold. Every read of
-the bench, 15 ps apart near the strobe, is now at its rail at least 1.82 ns
-before the capture (slow_hot, G2, code 31), and the flow's input delay for
-tcp and tcn takes that figure. A read nearer the aperture still can resolve later, with a time
+the bench, 15 ps apart near the strobe, is now at its rail at least 1.80 ns
+before the capture (slow_hot, G3, code 16), and the flow's input delay for
+tcp and tcn takes 1.50 ns, 0.3 ns under that figure. A read nearer the aperture still can resolve later, with a time
 constant of about 0.16 ns at slow_hot (the latch alone); it can only give
 00 or the decided digit, both within the redundancy, and the digit register
 has the pulse's two stage delays to settle before any other flop reads it.
@@ -359,22 +360,23 @@ reads the extracted core's G3 band at 0 and 85 C (1.2 V) and at 1.08 and
 (`benches/trim_hold.py`, the `trim_hold` bench of `benches/blocks.toml`).
 The model is fitted to each run's own blocks, so its threshold at the held
 code is its prediction there. It is not a CI run and no row of the locked
-files. From `make trim-hold` on the working tree of 2026-12-26, on the
-corrected extraction of the present core, code 17 held:
+files. From `make trim-hold` on the working tree of 2026-12-27, on the
+extraction merged with the kit's multiplier, code 15 held (the model bench
+at typ in that run chose 15, at a flag fraction of 0.509):
 
-| Condition | Core threshold at code 17 (of FS) | Model at code 17 | Procedure's own code there |
+| Condition | Core threshold at code 15 (of FS) | Model at code 15 | Procedure's own code there |
 |---|---|---|---|
-| 27 C, 1.2 V (trim bench of the CI of c001eeb) | 0.2489 | 0.2483 | 17 |
-| 0 C, 1.2 V | 0.0814 (under 3/16) | 0.0783 | 24 |
-| 85 C, 1.2 V | 1.8604 (G3 over-ranges) | 1.8099 | 3 |
-| 27 C, 1.08 V | 0.1603 (under 3/16) | 0.1572 | 20 |
-| 27 C, 1.32 V | 0.8400 (over 3/8; G3 over-ranges at 1/2) | 0.8203 | 9 |
+| 27 C, 1.2 V (model bench of that run) | | 0.2549 | 15 |
+| 0 C, 1.2 V | 0.0813 (under 3/16) | 0.0782 | 21 |
+| 85 C, 1.2 V | 1.9139 (G3 over-ranges) | 1.9158 | 2 |
+| 27 C, 1.08 V | 0.1662 (under 3/16) | 0.1618 | 18 |
+| 27 C, 1.32 V | 0.8355 (over 3/8; G3 over-ranges at 1/2) | 0.8324 | 8 |
 
 One trim does not hold: the G3 threshold leaves the 3/16 to 3/8 window at
 every one of the four conditions, as the plan's review found with the model
 alone (case D3), so a part must be trimmed at the temperature and supply of
 its use until the time references are calibrated in the background. The
-model follows the core within 2 to 4% at all four.
+model follows the core within 0.1 to 4% at all four.
 
 ### Logic
 
@@ -408,12 +410,12 @@ which the groups' redundancy absorbs.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
 ck_int at 18.0 ns, 7% under the ring's fastest period over all corners and
-codes on the extracted core (19.39 ns at fast_cold, code 31, core timing
-bench) to cover its mismatch (1.48% sigma at code 0), with a pulse of two
+codes on the extracted core (19.42 ns at fast_cold, code 31, core timing
+bench) to cover its mismatch (1.64% sigma at code 0), with a pulse of two
 stage delays, the slow and fast Liberty and a 5% derate. The port budgets
-count ring stage delays of 1.29 ns: tcp and tcn are at their rail at least
-1.82 ns before the rise that captures them, the least margin over every
-read of the time comparator bench, and dacp, dacn and sel must settle
+count ring stage delays of 1.29 ns: tcp and tcn are taken at their rail
+1.50 ns before the rise that captures them, 0.3 ns under the least margin
+over every read of the time comparator bench (1.80 ns), and dacp, dacn and sel must settle
 within two stage delays after the fall, which leaves the DAC four more
 before the next ckc. The sum is read off the DAC registers rather than held
 in its own, the word and TFLAG registers take a clock gated open for the
@@ -472,7 +474,7 @@ are from that run on a clean clone of 6d0e372 on 2026-12-25 (with the block
 configuration's missing reference cell added, see the failure log's "Start-up
 bench stopped at the crossings"), one run a bench and crossing, but for the
 start-up row, which `signoff sim benches/blocks.toml startup` gave on the
-corrected extraction of the core on 2026-12-26. The sampler,
+extraction of the core merged with the kit's multiplier on 2026-12-27. The sampler,
 DAC, comparator, time comparator and ring rows simulate the schematic blocks,
 the ring with its estimated wire loads; the start-up row simulates the
 extracted decision core. The ring and comparator figures here are block
