@@ -69,15 +69,12 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-319 ns at typ, 401 ns at slow_cold, 403 ns at slow_hot and 302 ns at
-fast_cold at the procedure's code, and up to 354, 455 and 426 ns at typ,
-slow_cold and slow_hot at the untrimmed code 0, the slowest ring, with ten
-comparisons (extracted core, the codes bench of the CI of c001eeb, 24
-conversions at each corner with a 750 ns low clock; the three mismatch
-samples at typ took up to 326 ns and 362 ns). A clock low for 500 ns, a
-50% duty cycle at 1 MHz, therefore holds at both codes at these corners. At
-fast_hot the trim procedure finds no code (see the known limits), so no
-conversion time is given there.
+ten comparisons of the ring's period. On the earlier merge the codes bench
+read up to 455 ns at slow_cold at the untrimmed code 0, the slowest ring,
+so a clock low for 500 ns, a 50% duty cycle at 1 MHz, held; the figures of
+the corrected merge are being retaken (clean-clone CI of b1a6331). At
+fast_cold and fast_hot the trim procedure finds no code (see the known
+limits), so no conversion time is given there.
 
 Trim and test procedure
 -----------------------
@@ -102,7 +99,11 @@ Results
 -------
 
 Figures come from the runs named in the last column, the clean-clone CI of
-c001eeb on 2026-12-26. "Extracted" means the extracted decision core with
+b1a6331 on 2026-12-27, on the extraction merged with the kit's multiplier.
+That run had not ended when this was written; "not retaken" marks a figure
+of the earlier merge, whose comparator was faster than drawn, removed and
+not yet taken again. The reference rows simulate the schematic reference,
+which the merge does not touch. "Extracted" means the extracted decision core with
 the schematic sampler and DAC, "model" means the Python model fitted by the
 model bench on the extracted core at that corner. "No code" means that the
 trim procedure found no code at that corner, so the bench stopped there.
@@ -120,52 +121,52 @@ trim procedure found no code at that corner, so the bench stopped there.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.505
-     - 0.508
-     - 0.725
-     - 0.549
+     - not retaken
+     - not retaken
+     - not retaken
      - no code (missed)
-     - extracted, CI of c001eeb
+     - no code (missed)
+     - extracted, CI of b1a6331 (running)
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.253, 0.253, 0.019
+     - not retaken
      - -
      - -
      - -
      - -
-     - extracted, CI of c001eeb
+     - extracted, CI of b1a6331 (running)
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 395.8
-     - 294.8
-     - 324.1
-     - 448.4
+     - not retaken
+     - not retaken
+     - not retaken
      - no code (missed)
-     - extracted, CI of c001eeb
+     - no code (missed)
+     - extracted, CI of b1a6331 (running)
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.495
-     - -0.492
-     - -0.725
-     - -0.549
+     - not retaken
+     - not retaken
+     - not retaken
      - -
-     - extracted, CI of c001eeb
+     - -
+     - extracted, CI of b1a6331 (running)
    * - Trim code of the codes bench, from the procedure
      - 
-     - 17
-     - 17
-     - 11
-     - 1
+     - 15
+     - 15
+     - 9
      - none
-     - model on the extracted core, CI of c001eeb
+     - none
+     - model on the extracted core, CI of b1a6331
    * - Analog power over the code inputs (uW)
      - 
-     - 19.1
-     - 15.4
-     - 15.6
-     - 24.0
+     - not retaken
+     - not retaken
+     - not retaken
      - -
-     - extracted, CI of c001eeb
+     - -
+     - extracted, CI of b1a6331 (running)
    * - Logic power, routed (uW)
      - 
      - 38.5
@@ -173,23 +174,23 @@ trim procedure found no code at that corner, so the bench stopped there.
      - -
      - -
      - -
-     - ``make flow`` inside the CI, CI of c001eeb
+     - ``make flow`` inside the CI of b1a6331
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 57.6
+     - not retaken
      - -
      - -
      - -
      - -
-     - extracted plus routed, CI of c001eeb
+     - extracted plus routed, CI of b1a6331 (running)
    * - Oscillator start-up (periods)
      - 1
      - 0.83
      - 0.85
      - 0.84
      - 0.83
-     - 0.83
-     - extracted, CI of c001eeb
+     - 0.84
+     - extracted, CI of b1a6331
    * - Reference start-up, 1 us ramp (us)
      - 20
      - 0.19
@@ -197,7 +198,7 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 0.20
      - 0.18
      - 0.26
-     - schematic reference, CI of c001eeb
+     - schematic reference, CI of b1a6331
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
@@ -205,87 +206,87 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 83.2
      - 83.6
      - 88.4
-     - schematic reference, CI of c001eeb
+     - schematic reference, CI of b1a6331
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.214, 0.249, 0.284
-     - 0.218, 0.253, 0.294
-     - 0.214, 0.253, 0.296
-     - 0.201, 0.246, 0.294
+     - 0.217, 0.256, 0.305
+     - 0.208, 0.243, 0.283
+     - not retaken
      - no code (missed)
-     - extracted, code from the model, CI of c001eeb
+     - no code (missed)
+     - extracted, code from the model, CI of b1a6331
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.231 to 0.273 at the code, neighbours 0.199 to 0.316
+     - not retaken
      - -
      - -
      - -
      - -
-     - extracted, code from the model, CI of c001eeb
+     - extracted, code from the model, CI of b1a6331 (running)
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 0.25
-     - 0.25
-     - 0.25
-     - 0.25
+     - 0.24
+     - 0.26
+     - not retaken
      - -
-     - model and extracted, CI of c001eeb
+     - -
+     - model and extracted, CI of b1a6331
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0.005
-     - 0.007
-     - 0.027
-     - 0.201
+     - 0.008
+     - 0.011
+     - not retaken
      - -
-     - extracted, CI of c001eeb
+     - -
+     - extracted, CI of b1a6331
    * - DNL (LSB)
      - 0.7
-     - 0.19
-     - 0.19
-     - 0.22
-     - 0.16
+     - not retaken
+     - not retaken
+     - not retaken
      - no code (missed)
-     - model, CI of c001eeb
+     - no code (missed)
+     - model, CI of b1a6331 (running)
    * - Missing codes
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - not retaken
+     - not retaken
+     - not retaken
      - no code (missed)
-     - model, CI of c001eeb
+     - no code (missed)
+     - model, CI of b1a6331 (running)
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
-     - 61.2
-     - 61.2
-     - 60.8
-     - 61.3
+     - not retaken
+     - not retaken
+     - not retaken
      - no code (missed)
-     - model, CI of c001eeb
+     - no code (missed)
+     - model, CI of b1a6331 (running)
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
-     - 9.50
-     - 9.54
-     - 9.51
-     - 9.54
+     - not retaken
+     - not retaken
+     - not retaken
      - -
-     - model, CI of c001eeb
+     - -
+     - model, CI of b1a6331 (running)
    * - G1 / G2 / G3 threshold (of its last stage's FS)
      - 1/2 over-ranges
-     - 0.029 / 0.057 / 0.248
-     - 0.024 / 0.043 / 0.252
-     - 0.030 / 0.054 / 0.252
-     - 0.018 / 0.047 / 0.246
+     - not retaken
+     - not retaken
+     - not retaken
      - -
-     - model, CI of c001eeb
+     - -
+     - model, CI of b1a6331 (running)
    * - Trim code from the procedure
      - 2 to 29
-     - 17
-     - 17
-     - 11
-     - 1
+     - 15
+     - 15
+     - 9
      - none
-     - model, CI of c001eeb
+     - none
+     - model, CI of b1a6331
 
 The reference start-up is the time that the ring's bias reference takes to
 settle after the supply ramp. It is not the macro's wake-up time, which the
@@ -306,10 +307,12 @@ Curves
 .. image:: threshold_trim.png
    :width: 70%
 
-``doc/plots.py`` draws these from the model bench's fits in the clean-clone
-CI of c001eeb (``make plots``), at the four corners where the procedure
-finds a code. The comparator noise in the model is an estimate from
-.noise and kT/C, because ngspice has no periodic noise analysis.
+``doc/plots.py`` draws these from the model bench's fits (``make plots``).
+The plots shown were drawn from the fits of the clean-clone CI of c001eeb,
+on the earlier merge, and are to be redrawn from the CI of b1a6331 at the
+three corners where the procedure finds a code. The comparator noise in
+the model is an estimate from .noise and kT/C, because ngspice has no
+periodic noise analysis.
 
 Known limits
 ------------
@@ -317,33 +320,30 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- At fast_hot (fast silicon, 1.32 V, 85 C) the trim cannot be set. The
-  comparator's regeneration slows with temperature while the ring does
-  not, so even code 0, the slowest ring, strobes G3 so early that the
-  model's flag fraction is 1.000, and the procedure finds no code. The
-  code rows, the threshold and the model's rows have no value there. At
-  fast_cold the procedure chooses code 1, under the 2 to 29 that the trim
-  was sized for, although the threshold and both neighbours lie in 3/16 to
-  3/8 there.
+- At fast_cold and fast_hot (fast silicon, 1.32 V, 0 and 85 C) the trim
+  cannot be set. Even code 0, the slowest ring, strobes G3 so early against
+  the comparator's decision that the model's flag fraction is already 0.573
+  at fast_cold and 1.000 at fast_hot, and the procedure finds no code. The
+  comparator's regeneration slows with temperature while the ring does not,
+  so it is worst hot. The code rows, the threshold and the model's rows have
+  no value there.
 - At code 31 tap1 comes before the comparator's decision at full scale at
   fast_cold (by 0.15 ns) and at fast_hot (by 1.08 ns), so G1 would return
-  00 for the largest inputs there. The procedure's codes at those corners
-  are the lowest, where tap1 clears it.
-- One trim step moves the threshold by 0.13 to 0.20 tau at the corners and
-  0.09 to 0.24 tau in the samples, against the 0.1 tau that the trim window
-  asks for. The threshold at the procedure's code and
-  both neighbours lies in 3/16 to 3/8 at the four other corners and in
-  every sample.
+  00 for the largest inputs there. At code 0 tap1 clears it there.
+- One trim step moves the threshold by 0.15 to 0.18 tau at typ and
+  slow_cold on the corrected merge (CI of b1a6331), against the 0.1 tau
+  that the trim window asks for. The threshold at the procedure's code and
+  both neighbours lies in 3/16 to 3/8 there.
 - The trim holds only at the temperature and supply where it was taken.
   With the code chosen at 27 C and 1.2 V (15) held, the extracted core's G3
   threshold is 0.081 of FS at 0 C, 1.91 at 85 C (G3 over-ranges), 0.166 at
   1.08 V and 0.836 at 1.32 V (``make trim-hold``, 2026-12-27), so trim at
   the conditions of use.
 - The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.5 ns,
-  core timing bench). The codes in use run faster, and a conversion at code
-  0 still ends within 455 ns there.
-- The routed logic takes 38.5 uW against its 25 uW share of the budget,
-  which the converter's total still meets at typ (57.6 uW).
+  core timing bench, 2026-12-27). The codes in use run faster.
+- The routed logic takes 38.5 uW against its 25 uW share of the budget;
+  the converter's total at typ on the corrected merge is being retaken (it
+  was 57.6 uW on the earlier merge).
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first group's threshold is kept small to clear
   the comparator's integration floor.

@@ -41,11 +41,10 @@ the matching row stands in ``signoff/pending``.
      - Trim step 0.1 tau or less at every code. The model is aimed at 5% of
        the core.
      - trim bench prints ``threshold_fs`` at the chosen code and at both
-       neighbours, every value held to 3/16 to 3/8; met at the four corners
-       where the procedure finds a code and in every sample, with steps of
-       0.13 to 0.20 tau at the corners and 0.09 to 0.24 tau in the samples;
-       at fast_hot there is no code (below the table, "Trim window with the
-       measured step").
+       neighbours, every value held to 3/16 to 3/8; met at typ and
+       slow_cold on the corrected merge with steps of 0.15 to 0.18 tau (the
+       rest of that CI still running); at fast_cold and fast_hot there is no
+       code (below the table, "Trim window with the measured step").
    * - R3
      - A threshold referred to the converter input, while the core works at
        the comparator input, is 3 to 6% off through the attenuation alpha.
@@ -64,9 +63,10 @@ the matching row stands in ``signoff/pending``.
      - trim bench prints ``tap3_over_decision`` at the procedure's code at
        every corner. ``make crossings`` runs the block benches at the three
        crossings (README). The trim bench has not run there, and 3-sigma
-       samples are not covered yet. At fast_hot (ff, 1.32 V, 85 C) the
-       comparator slows with temperature while the ring does not, and even
-       code 0 strobes too early for any code to be found
+       samples are not covered yet. At fast_cold and fast_hot (ff, 1.32 V,
+       0 and 85 C) even the slowest ring is fast against the comparator, more
+       so hot, as the comparator slows with temperature while the ring does
+       not, and even code 0 strobes too early for any code to be found
        (``signoff/pending``).
    * - R5
      - At slow_cold code 16 can strobe 2 tau early, so h16 nears 1.85 LSB
@@ -168,14 +168,14 @@ the matching row stands in ``signoff/pending``.
        00 and the word over-ranged to 480 or 543.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
-       and G2 takes tap2 between them. On the corrected extraction (trim
-       unit of 0.5 by 3 um, base of 42 units) tap1 clears the comparator's
-       decision time at full scale at code 31, its fastest, by 0.67 ns at
-       typ, 1.51 ns at slow_cold and 0.81 ns at slow_hot, but comes 0.02 ns
-       early at fast_cold and 0.90 ns early at fast_hot, where tap2 is
-       0.23 ns early too (core timing bench, 2026-12-26; ``tap_margin`` in
-       ``signoff/pending``). At code 0, where the procedure sets both fast
-       corners, tap1 clears it by 2.2 and 1.1 ns.
+       and G2 takes tap2 between them. On the extraction merged with the
+       kit's multiplier (trim unit of 0.5 by 3 um, base of 42 units) tap1
+       clears the comparator's decision time at full scale at code 31, its
+       fastest, by 0.54 ns at typ, 1.35 ns at slow_cold and 0.65 ns at
+       slow_hot, but comes 0.15 ns early at fast_cold and 1.08 ns early at
+       fast_hot, where tap2 is 0.37 ns early too (core timing bench,
+       2026-12-27; ``tap_margin`` in ``signoff/pending``). At code 0, the
+       slowest ring, tap1 clears it by 2.0 and 0.95 ns there.
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
        alpha VREF and the margin of each tap (``make blocks``, five corners
        and ten samples); codes bench inputs at plus and minus
@@ -238,10 +238,11 @@ the matching row stands in ``signoff/pending``.
        code 1 at fast_cold, because its comparator slowed more than its
        ring: code 0's current is kept.
      - trim bench prints the procedure's code at every corner and sample:
-       17, 17, 11 and 1 at typ, slow_cold, slow_hot and fast_cold, none at
-       fast_hot, and 14 to 25 in the samples (clean-clone CI of c001eeb), so
-       fast_cold and fast_hot leave 2 to 29 (``trim_range`` in
-       ``signoff/pending``). The window sum is redone below the table.
+       15 at typ and slow_cold, none at fast_cold and fast_hot, and the
+       codes bench's fit 9 at slow_hot and 19, 16 and 15 in samples 1 to 3
+       (clean-clone CI of b1a6331, on the extraction merged with the kit's
+       multiplier, still running when this was written), so fast_cold and
+       fast_hot leave 2 to 29 (``trim_range`` in ``signoff/pending``). The window sum is redone below the table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -412,10 +413,12 @@ the matching row stands in ``signoff/pending``.
      - G2 takes its own strobe, tap2, from a stage that tap1 pulls down
        through three copies of the ring's own starving source
        (``cells/ringosc.py``), so it follows the ring's current over trim
-       and corners. On the drawn core it sits 0.72 to 0.84 of the way from
-       tap1 to tap3 at the procedure's code, where the model puts G2 at
+       and corners. On the drawn core, with the earlier merge that made the
+       comparator faster than drawn, it sat 0.72 to 0.84 of the way from
+       tap1 to tap3 at the procedure's code, where the model put G2 at
        0.043 to 0.057 of its last stage's full scale, far from its
-       over-range limit, and mean_cycles at 9.50 to 9.54 (CI of c001eeb).
+       over-range limit, and mean_cycles at 9.50 to 9.54 (CI of c001eeb;
+       being retaken on the corrected merge).
        The placement study, on the fits of the CI of 94d7f25 (the netlist that
        the merge had slowed, not rerun), gave 9.29 to
        9.44 mean cycles with tap2 a quarter of the way and 9.52 to 9.59 at
@@ -447,18 +450,15 @@ The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
 codes in tau is the logarithm of their thresholds' ratio. A code half a step
 under 1/4 and a neighbour one step further fit only with steps of 0.19 tau
-or less. In the clean-clone CI of c001eeb, on the corrected extraction
-(trim unit 0.5 by 3 um, base 42 units), the neighbours were 0.2135, 0.2489
-and 0.2842 of FS at typ (codes 16 to 18), steps of 0.15 and 0.13 tau;
-0.2179, 0.2528 and 0.2938 at slow_cold, 0.15 and 0.15 tau; 0.2138, 0.2526
-and 0.2961 at slow_hot, 0.17 and 0.16 tau; and 0.2007, 0.2462 and 0.2935 at
-fast_cold (codes 0 to 2), 0.20 and 0.18 tau. In the ten samples the steps
-were 0.09 to 0.24 tau, and every neighbour lay in 0.199 to 0.316 of FS. Each
-threshold is bisected to 0.005 of FS. The 0.1 tau step that R2 asks for is
-not met anywhere. At fast_cold, where the ring sits at its lowest codes and
-one unit is the largest fraction of its current, the step is the largest,
-and the window holds only because code 1 lands near 1/4. At fast_hot code 0
-already strobes too early and no code is found (``signoff/pending``). A
+or less. In the clean-clone CI of b1a6331, on the extraction merged with
+the kit's multiplier (trim unit 0.5 by 3 um, base 42 units), the
+neighbours were 0.2167, 0.2555 and 0.3048 of FS at typ (codes 14 to 16),
+steps of 0.16 and 0.18 tau, and 0.2078, 0.2428 and 0.2832 at slow_cold,
+0.16 and 0.15 tau; its trim runs at slow_hot and in the samples had not
+ended when this was written. Each threshold is bisected to 0.005 of FS.
+The 0.1 tau step that R2 asks for is not met anywhere. At fast_cold and
+fast_hot code 0 already strobes too early and no code is found
+(``signoff/pending``). A
 linear 5-bit trim cannot give 0.19 tau at the fast corners' low codes and
 still reach the code 25 that a mismatch sample needs; a trim of equal ratio
 steps, a sixth bit, or a strobe that follows the comparator over
