@@ -565,7 +565,11 @@ SIGNOFF OPEN for the converter, on the merge that wrote ng. The clean-clone
 run of b1a6331 on 2026-12-27, whose figures the results above take, ran the
 two configurations side by side and started with the block runs of that day
 still beside it for its first minutes; it had not ended when this was
-written, 90 minutes in, with the codes runs' conversions still going. Times of the run
+written, 112 minutes in, with the codes runs still converting 81 minutes
+after their model fits ended, against about 40 in the run of e76a12e. A
+ring deck of the merged core runs as fast with the kit's multiplier as
+with ng (62.9 against 60.2 s for 200 ns at typ), so the merge's form is not
+the cause, which is not yet known. Times of the run
 of e76a12e, each run from its first file to its last, with the runs of each
 configuration side by side:
 
