@@ -15,6 +15,15 @@ def merge(tmp_path, source=CASE):
     return done, out
 
 
+def merge_variant(tmp_path, old, new):
+    """Merge the case with one line's text changed, which must be found in it."""
+    text = CASE.read_text()
+    assert text.count(old) == 1, f"the case does not hold {old!r} exactly once"
+    source = tmp_path / "variant.spice"
+    source.write_text(text.replace(old, new))
+    return merge(tmp_path, source)
+
+
 def devices(path):
     found = {}
     for line in path.read_text().splitlines():
@@ -40,10 +49,8 @@ def test_fingers_counted_by_orientation(tmp_path):
 
 def test_fingers_of_other_widths_not_merged(tmp_path):
     # the kit's card sees one finger's width, so widths are never summed
-    case = tmp_path / "widths.spice"
-    case.write_text(CASE.read_text().replace("X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u",
-                                             "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1.5u"))
-    done, out = merge(tmp_path, case)
+    done, out = merge_variant(tmp_path, "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u",
+                              "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1.5u")
     assert done.returncode == 0, done.stdout + done.stderr
     short = sorted((d["w"], d["m"]) for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u")
     assert short == [("1.5u", "1"), ("1u", "2")]
@@ -51,10 +58,8 @@ def test_fingers_of_other_widths_not_merged(tmp_path):
 
 def test_extracted_multiplier_counted(tmp_path):
     # a line that already carries m counts m fingers, and weighs its areas so
-    case = tmp_path / "multiplied.spice"
-    case.write_text(CASE.read_text().replace("X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u",
-                                             "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u m=2"))
-    done, out = merge(tmp_path, case)
+    done, out = merge_variant(tmp_path, "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u",
+                              "X2 a g b vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=0.13u m=2")
     assert done.returncode == 0, done.stdout + done.stderr
     [device] = [d for d in devices(out)[("a", "g", "b", "vss", "sg13_lv_nmos")] if d["l"] == "0.13u"]
     assert device["m"] == "4"
@@ -88,16 +93,12 @@ def test_shorted_dummy_dropped_and_wiring_kept(tmp_path):
 
 
 def test_garbled_device_line_fails(tmp_path):
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text(CASE.read_text().replace("w=2u l=0.5u", "w=2u l 0.5u"))
-    done, _ = merge(tmp_path, garbled)
+    done, _ = merge_variant(tmp_path, "w=2u l=0.5u", "w=2u l 0.5u")
     assert done.returncode != 0
     assert "unreadable device line" in done.stdout + done.stderr
 
 
 def test_missing_area_fails(tmp_path):
-    bare = tmp_path / "bare.spice"
-    bare.write_text(CASE.read_text().replace("as=7p ", ""))
-    done, _ = merge(tmp_path, bare)
+    done, _ = merge_variant(tmp_path, "as=7p ", "")
     assert done.returncode != 0
     assert "without as" in done.stdout + done.stderr
