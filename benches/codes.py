@@ -17,6 +17,11 @@ import flow  # noqa: E402
 
 # the specification states power at the typical corner alone
 POWER_CORNER = "typ"
+# The redundancy inputs run at typ, and every corner converts the edge inputs
+# for the end-margin row; mismatch samples need the offset and static inputs.
+FLAG_CORNER = "typ"
+# runs side by side in each codes run, for a shorter run
+RUNS = 2
 
 COLUMNS = ["clk", "drdy", "tflag", "ckc", "trim"] + [f"dout{i}" for i in reversed(range(10))]
 LOGIC = ROOT / "build" / "rtl" / "siltrimsar_ctrl.vvp"
@@ -40,37 +45,71 @@ def failed(line):
     return command.failed(line, FAILURES)
 
 
-# transistor run
+# transistor runs
 
 
-def simulate(env, code):
-    """Write the deck at this code and run it in batch, returning the log's text."""
+def link_logic(folder):
+    # ngspice lowers the case of sim_args, so the compiled logic is linked
+    # into each run folder and named from there
     if not LOGIC.exists():
         raise RuntimeError(f"{LOGIC} is missing; make rtl builds it")
-
-    # ngspice lowers the case of sim_args, so the compiled logic is linked
-    # into the run folder and named from there
-    link = env["run"] / LOGIC.name
+    link = folder / LOGIC.name
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC)
-    text = codes_deck.deck(code, env["header"], env["netlist"], env["stdcells"], f"./{LOGIC.name}")
-    deck = env["run"] / "codes.sp"
-    deck.write_text(text.replace("$ROOT", str(ROOT)))
 
-    # run it and refuse any failure in the log
+
+def start(env, folder, code, plan, tight):
+    """Write one run's deck in its folder and start ngspice on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    link_logic(folder)
+    text = codes_deck.deck(code, env["header"], env["netlist"], env["stdcells"], f"./{LOGIC.name}", plan, tight=tight)
+    (folder / "codes.sp").write_text(text.replace("$ROOT", str(ROOT)))
     for stale in ("codes.txt", "power.txt"):
-        (env["run"] / stale).unlink(missing_ok=True)
-    log = env["run"] / "codes.log"
-    say(f"running {deck}")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["run"], stdout=out, stderr=subprocess.STDOUT)
-    said = log.read_text(errors="replace")
+        (folder / stale).unlink(missing_ok=True)
+    log = open(folder / "codes.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "codes.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+
+
+def problems_in(folder, status):
+    said = (folder / "codes.log").read_text(errors="replace")
     problems = [line.strip() for line in said.splitlines() if failed(line)]
-    if done.returncode != 0 or problems:
-        raise RuntimeError(f"the codes run failed ({'; '.join(problems[:3]) or f'status {done.returncode}'}), "
-                           f"see {log}")
-    say(f"ngspice done, see {log}")
-    return said
+    if status != 0 and not problems:
+        problems = [f"status {status}"]
+    return said, problems
+
+
+def simulate(env, code, runs):
+    """Run the conversions in their runs side by side, each first at the looser truncation.
+
+    A run that fails there is run once more at xtrtol 3 and reltol 1e-4;
+    a failure then fails the bench. Returns each run's folder and log text.
+    """
+    folders = [env["run"] / f"part{index}" for index in range(len(runs))]
+    started = [start(env, folder, code, plan, tight=False) for folder, plan in zip(folders, runs)]
+    say(f"running {len(runs)} runs of {', '.join(str(len(plan)) for plan in runs)} conversions side by side")
+    texts = {}
+    retry = []
+    for index, (process, log) in enumerate(started):
+        status = process.wait()
+        log.close()
+        said, problems = problems_in(folders[index], status)
+        if problems:
+            say(f"run {index} stopped at the looser truncation ({problems[0]}), running it again at xtrtol 3")
+            (folders[index] / "codes.log").rename(folders[index] / "loose.log")
+            retry.append(index)
+        else:
+            texts[index] = said
+    again = [(index, start(env, folders[index], code, runs[index], tight=True)) for index in retry]
+    for index, (process, log) in again:
+        status = process.wait()
+        log.close()
+        said, problems = problems_in(folders[index], status)
+        if problems:
+            raise RuntimeError(f"the codes run {index} failed at xtrtol 3 too ({'; '.join(problems[:3])}), "
+                               f"see {folders[index] / 'codes.log'}")
+        texts[index] = said
+    say("ngspice done, see " + ", ".join(str(folder / "codes.log") for folder in folders))
+    return folders, [texts[index] for index in range(len(runs))]
 
 
 def printed(text, name):
@@ -117,13 +156,18 @@ def read_power(path):
     return float(fields[1])
 
 
-def conversions(time, wave, vdd, plan):
-    """Word, flag, readiness, end margin and comparison count of each conversion."""
+def conversions(time, wave, vdd, plan, lead=0, first=0):
+    """Word, flag, readiness, end margin and comparison count of each conversion after the lead-in ones.
+
+    Conversions are numbered from first, and the lead-in ones not at all.
+    """
     period, acquisition = codes_plan.PERIOD_NS, codes_plan.ACQUISITION_NS
     done_edges = measure.crossings(time, wave["drdy"], vdd / 2, rising=True)
     ckc_edges = measure.crossings(time, wave["ckc"], vdd / 2, rising=True)
     results = []
     for n, (group, x) in enumerate(plan):
+        if n < lead:
+            continue
         sample_edge = n * period + acquisition
         next_rise = (n + 1) * period
         read_at = next_rise + acquisition - 50.0
@@ -136,7 +180,7 @@ def conversions(time, wave, vdd, plan):
         # the first ckc period is the start-up period
         cycles = sum(1 for t in ckc_edges if sample_edge < t < next_rise) - 1
         results.append(dict(group=group, x=x, code=code, ready=ready, flag=flag, margin=margin, cycles=cycles))
-        print(f"conversion {n:2d} {group:7s} input {x:9.3f} LSB  code {code:4d}  flag {flag}  "
+        print(f"conversion {first + n - lead:2d} {group:7s} input {x:9.3f} LSB  code {code:4d}  flag {flag}  "
               f"ready {int(ready)}  end margin {margin:7.1f} ns  comparisons {cycles}")
     return results
 
@@ -211,16 +255,29 @@ def main():
     say(f"the procedure chose code {code}; flag fractions {fractions[untrimmed]:.4f} at code {untrimmed} "
         f"and {fractions[code]:.4f} at code {code}, so the offset moves by {correction:+.4f} LSB")
 
-    # transistors
-    text = simulate(env, code)
-    time, wave = read_waveforms(env["run"] / "codes.txt")
-    plan = codes_plan.sequence()
-    switched, settle = trim_switch(time, wave, env["vdd"], plan)
-    say(f"trim pins switched to code {code} at {switched:.1f} ns, {settle:.1f} ns before the next sample edge")
-    results = conversions(time, wave, env["vdd"], plan)
+    # transistors, in runs side by side
+    plan = codes_plan.sequence(flags=env["corner"] == FLAG_CORNER and not env["seed"], edges=not env["seed"])
+    parts = codes_plan.parts(plan, RUNS)
+    runs = [([("lead", lead[1])] if lead else []) + part for lead, part in parts]
+    folders, texts = simulate(env, code, runs)
+    results, watts, delvtos = [], [], set()
+    for index, (folder, run) in enumerate(zip(folders, runs)):
+        time, wave = read_waveforms(folder / "codes.txt")
+        lead = 1 if run[0][0] == "lead" else 0
+        if index == 0:
+            switched, settle = trim_switch(time, wave, env["vdd"], run)
+            say(f"trim pins switched to code {code} at {switched:.1f} ns, {settle:.1f} ns before the next sample edge")
+        results += conversions(time, wave, env["vdd"], run, lead=lead, first=len(results))
+        statics = sum(1 for group, _ in run[lead:] if group == "static")
+        if statics:
+            watts.append((read_power(folder / "power.txt"), statics))
+        delvtos.add(printed(texts[index], "core_delvto_mv"))
+    if len(delvtos) != 1:
+        raise ValueError(f"the runs drew different chips (core delvto {sorted(delvtos)} mV)")
+    delvto = delvtos.pop()
     found = figures(results, correction)
-    analog = read_power(env["run"] / "power.txt")
-    delvto = printed(text, "core_delvto_mv")
+    # each static conversion's window is one period, so the mean weighs runs by their count
+    analog = sum(power * count for power, count in watts) / sum(count for _, count in watts)
 
     print(f"trim_code = {code}")
     print(f"h0_lsb = {measure.flag_threshold(fractions[untrimmed]):.4f}")

@@ -10,6 +10,9 @@ EDGE_NS = 5.0
 BITS = [f"DOUT{i}" for i in reversed(range(10))]
 TRIM_BITS = 5
 SAVED = ["v(clk)", "v(drdy)", "v(tflag)", "v(xdut.xcore.ckc)", "v(trim_on)"] + [f"v({b.lower()})" for b in BITS]
+# truncation and tolerance of a first try; a run that stops is run again at xtrtol 3
+LOOSE_XTRTOL = 7
+LOOSE_RELTOL = "3e-4"
 ROUTED_GROUPS = ["smp", "en", "sel", "dacp", "dacn", "dout", "drdy", "tflag"]
 
 
@@ -57,18 +60,55 @@ def trim_pins(untrimmed, code):
     return "\n".join(lines)
 
 
-def deck(code, header, netlist, stdcells, logic, plan=None, untrimmed=codes_plan.UNTRIMMED_CODE):
-    """Deck text, $ROOT standing for the project's folder."""
-    plan = codes_plan.sequence() if plan is None else plan
-    arm = arm_ns(plan)
+def deck(code, header, netlist, stdcells, logic, plan, untrimmed=codes_plan.UNTRIMMED_CODE, tight=False):
+    """Deck text of one run of conversions, $ROOT standing for the project's folder.
+
+    A run that starts with the offset conversions switches the trim pins
+    from the untrimmed code to code after them; any other run holds code.
+    """
+    switched = bool(plan) and plan[0][0] == "offset"
+    arm = arm_ns(plan) if switched else None
     # run into the next acquisition, where the last word is read
     stop = len(plan) * codes_plan.PERIOD_NS + codes_plan.ACQUISITION_NS
     static = [n for n, (group, _) in enumerate(plan) if group == "static"]
-    if not static:
-        raise ValueError("the plan holds no static conversion, over which power is measured")
-    window = (static[0] * codes_plan.PERIOD_NS, (static[-1] + 1) * codes_plan.PERIOD_NS)
     routed = " ".join(f"{group} $&routed_{group}_ns" for group in ROUTED_GROUPS)
     vectors = " ".join(SAVED)
+    if switched:
+        trim = f"""* Trim code {untrimmed} for the offset conversions, then {code}. The pins switch
+* at the DRDY of the last offset conversion, the first after the arm edge
+* at {arm:.0f} ns, so the ring's bias settles through the rest of that
+* conversion's window and the next acquisition.
+Varm arm 0 PWL(0 0 {arm:.0f}n 0 {arm + 0.2:.1f}n {{vdd}})
+Atrig [arm DRDY] [d_arm d_drdy] trim_in
+Aswap d_arm d_drdy NULL NULL d_on d_off trim_latch
+Atrim [d_on d_off] [trim_on trim_off] trim_out
+.model trim_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
+.model trim_latch d_dff(ic=0)
+.model trim_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n)
+{trim_pins(untrimmed, code)}"""
+        said = f"offset conversions at trim code {untrimmed}, the rest at {code}"
+    else:
+        trim = f"""* trim code {code} throughout; trim_on, saved beside the pins, rests low
+{trim_pins(code, code)}
+Rtrim_on trim_on 0 1k"""
+        said = f"every conversion at trim code {code}"
+    if static:
+        window = (static[0] * codes_plan.PERIOD_NS, (static[-1] + 1) * codes_plan.PERIOD_NS)
+        power = f"""meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
+meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
+let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6
+print analog_power_uw
+print analog_power_uw > power.txt"""
+    else:
+        power = "* no static conversion here, so no power window"
+    if tight:
+        steps = """* xtrtol 3 keeps every G3 decision time within 0.02 ns of a run at 1
+set xtrtol=3"""
+        tolerance = ".options vntol=1e-6"
+    else:
+        steps = f"""* looser truncation, for about half the iterations of xtrtol 3 at reltol 1e-4
+set xtrtol={LOOSE_XTRTOL}"""
+        tolerance = f".options vntol=1e-6 reltol={LOOSE_RELTOL}"
     return f"""SILTRIMSAR codes bench
 .include {header}
 .include {netlist}
@@ -101,18 +141,7 @@ Rclk clk_s CLK 100
 Vrst rst_s 0 PWL(0 0 100n 0 100.2n {{vdd}})
 Rrst rst_s RST_N 100
 
-* Trim code {untrimmed} for the offset conversions, then {code}. The pins switch
-* at the DRDY of the last offset conversion, the first after the arm edge
-* at {arm:.0f} ns, so the ring's bias settles through the rest of that
-* conversion's window and the next acquisition.
-Varm arm 0 PWL(0 0 {arm:.0f}n 0 {arm + 0.2:.1f}n {{vdd}})
-Atrig [arm DRDY] [d_arm d_drdy] trim_in
-Aswap d_arm d_drdy NULL NULL d_on d_off trim_latch
-Atrim [d_on d_off] [trim_on trim_off] trim_out
-.model trim_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
-.model trim_latch d_dff(ic=0)
-.model trim_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n)
-{trim_pins(untrimmed, code)}
+{trim}
 
 * The logic holds the top-plate switch open at the operating point, so the
 * floating top plates start at VTOP as after any earlier acquisition.
@@ -122,7 +151,7 @@ Xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * Keep ngspice's own 1 uV voltage tolerance here. At the configuration's
 * 10 uV, with xtrtol 5, every codes run stopped with a timestep too small.
-.options vntol=1e-6
+{tolerance}
 
 * output loads
 {chr(10).join(f'C{b} {b} 0 5f' for b in BITS)}
@@ -131,18 +160,13 @@ Ctflag TFLAG 0 5f
 
 .control
 set num_threads=1
-* xtrtol 3 keeps every G3 decision time within 0.02 ns of a run at 1, for a
-* quarter fewer iterations
-set xtrtol=3
-echo "codes: offset conversions at trim code {untrimmed}, the rest at {code}"
+{steps}
+echo "codes: {said}"
 echo "codes: routed logic delays (ns) {routed}"
 save {vectors} i(vdd) i(vref)
 tran 0.5n {stop:.0f}n 0 10n
-meas tran idd avg i(vdd) from={window[0]:.0f}n to={window[1]:.0f}n
-meas tran iref avg i(vref) from={window[0]:.0f}n to={window[1]:.0f}n
-let analog_power_uw = -(idd*vdd_c + iref*vref_c)*1e6
-print analog_power_uw
-print analog_power_uw > power.txt
+rusage totiter traniter tranpoints accept rejected
+{power}
 * one core device's mismatch, the same chip as the model's decks of this seed
 let core_delvto_mv = @n.xdut.xcore.xinp_xcmp_dip_xcmp_tail.nsg13_lv_nmos[delvto]*1e3
 print core_delvto_mv

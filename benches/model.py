@@ -5,13 +5,14 @@ import dataclasses
 import json
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from siltrimsar import characterise, conversion, model, procedure, trim  # noqa: E402
+from siltrimsar import characterise, conversion, fitting, model, procedure, trim  # noqa: E402
 from siltrimsar.characterise import ReadError  # noqa: E402
 from siltrimsar.command import environment, failed, spiceinit  # noqa: E402
 from siltrimsar.conversion import OPTIONS  # noqa: E402
@@ -21,6 +22,8 @@ TAP_CODES = (0, 8, 16, 24, 31)
 SWEEP_CODE = 16
 SWEEP_OCTAVES = 14
 RECENTRE = 8
+# octaves read again about the offset, from scale/64 down
+RESWEEP_FROM = 6
 WARM_LEVEL = 1 / 1024
 WARM_UP = 8
 NEAREST = 1 / 4096
@@ -29,6 +32,9 @@ NEAREST = 1 / 4096
 EDGE_RESOLUTION = 0.02
 # rounds of reading the apertures at the model's chosen code
 EDGE_ROUNDS = 3
+# Apertures (ns) of the first model. Every corner and sample read 64 to 147
+# ps, and a first model without aperture chose one code below the one kept.
+APERTURE_START = (0.1, 0.1)
 
 # conversion periods of G1, G2 and G3
 GROUP_PERIODS = (trim.G1_PERIODS, trim.G2_PERIODS, trim.G3_PERIODS)
@@ -227,44 +233,51 @@ def noise(env, latch):
 # decision core in a conversion's periods
 
 
-def sweep(core, scale, centre=0.0):
-    """Decision times at SWEEP_CODE over log-spaced levels of both signs about centre.
+def sweep(core, scale):
+    """Decision times at SWEEP_CODE over log-spaced levels of both signs, then small ones about the offset.
 
     The ring runs WARM_UP periods in G3 after one conversion's G1 and G2
     periods, so that the slow drift of the decision time after enable has
-    settled before the law is read. Levels are returned relative to centre.
+    settled before the law is read. A sample's own offset can reach several
+    mV, and then every small level about zero decides on one side, which
+    leaves the offset to a long extrapolation. So the law is fitted once the
+    levels about zero are read, and the same run goes on with the octaves
+    from RESWEEP_FROM down about the offset found, if it exceeds a few of
+    the smallest levels. Returns the fit and the reads that it used, with
+    their levels from the offset.
     """
     levels = [sign * scale * 2.0 ** -octave for octave in range(SWEEP_OCTAVES + 1) for sign in (1, -1)]
+    small = [sign * scale * 2.0 ** -octave for octave in range(RESWEEP_FROM, SWEEP_OCTAVES + 1) for sign in (1, -1)]
     first = trim.G3_PERIODS[0] + WARM_UP
+    state = {}
 
     def level_of(period):
+        # a run started again after a stop reads every level again
+        if period == 1:
+            state.update(reads=[], centre=None)
         if period < first:
-            return centre + (-1) ** period * WARM_LEVEL * scale
-        return centre + levels[period - first]
+            return (-1) ** period * WARM_LEVEL * scale
+        index = period - first
+        if index < len(levels):
+            return levels[index]
+        if state["centre"] is None:
+            law, offset, rms = fit(state["reads"], scale)
+            state["centre"] = -offset if abs(offset) > RECENTRE * scale * 2.0 ** -SWEEP_OCTAVES else 0.0
+            say(f"offset {offset * 1e6:+.1f} uV, reading the small levels again about {state['centre'] * 1e6:+.1f} uV")
+        return state["centre"] + small[index - len(levels)]
 
-    found = core.convert(SWEEP_CODE, level_of, periods=first + len(levels) - 1)
-    reads = [(level - centre, read) for period, level, read in found if period >= first]
-    for level, read in reads:
-        show(centre + level, read)
-    return reads
+    def take(period, level, read):
+        if period >= first:
+            state["reads"].append((level, read))
+            show(level, read)
 
-
-def fit_centred(core, scale):
-    """Fit the law, and sweep again about the offset where it exceeds a few of the smallest levels.
-
-    A sample's own offset can reach several mV, and then every small level
-    of a sweep about zero decides on one side, which leaves the offset to a
-    long extrapolation.
-    """
-    reads = sweep(core, scale)
-    law, offset, rms = fit(reads, scale)
-    if abs(offset) > RECENTRE * scale * 2.0 ** -SWEEP_OCTAVES:
-        say(f"offset {offset * 1e6:+.1f} uV, sweeping again about it")
-        centre = -offset
-        reads = sweep(core, scale, centre)
-        law, residual, rms = fit(reads, scale)
-        offset += residual
-    return law, offset, rms, reads
+    # the octaves above RESWEEP_FROM as first read, the rest as read again
+    core.convert(SWEEP_CODE, level_of, take, periods=first + len(levels) + len(small) - 1)
+    centre = state["centre"]
+    kept = state["reads"][:len(levels) - len(small)] + state["reads"][len(levels):]
+    reads = [(level - centre, read) for level, read in kept]
+    law, residual, rms = fit(reads, scale, centre)
+    return law, residual - centre, rms, reads
 
 
 def show(level, read, label="level"):
@@ -274,9 +287,9 @@ def show(level, read, label="level"):
         f"strobe {read.strobe:.3f} ns{crossed}")
 
 
-def fit(reads, scale):
-    """Floor at full scale, the slower sign, and the log law below it."""
-    full = [read.decided for level, read in reads if abs(level) >= 0.999 * scale]
+def fit(reads, scale, centre=0.0):
+    """Floor at full scale, the slower sign, and the log law below it; levels are read from centre."""
+    full = [read.decided for level, read in reads if abs(level + centre) >= 0.999 * scale]
     if len(full) != 2 or None in full:
         raise RuntimeError("the full-scale inputs of both signs did not both decide")
     decided = [(level, read.decided) for level, read in reads if read.decided is not None]
@@ -384,7 +397,8 @@ def timing(found, law, offset, base):
     return model.Taps(codes, base=base, **{name: tuple(values) for name, values in columns.items()})
 
 
-def main():
+def fit_here():
+    """Fit the model to this run's blocks, run the procedure on it and write fit.json."""
     env = environment("model", temperature=True)
     spiceinit(env)
     say(f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, vref {env['vref']} V, "
@@ -406,7 +420,7 @@ def main():
     # taps and decision times on the core
     scale = model.attenuation(units, extra) * env["vref"]
     core = conversion.Core(env, say)
-    law, offset, rms, reads = fit_centred(core, scale)
+    law, offset, rms, reads = sweep(core, scale)
     say(f"fit at code {SWEEP_CODE}: floor {law.floor:.3f} ns, tau {law.tau:.3f} ns, knee {law.knee * 1e3:.2f} mV, "
         f"offset {offset * 1e6:+.1f} uV, residual {rms * 1e3:.1f} ps rms")
     # Taps and lags at the tap codes, from levels aimed at their strobes;
@@ -422,8 +436,9 @@ def main():
 
     # The aperture is read at the band edges of the code that the model
     # chooses, and the code chosen again, until the model chooses a code
-    # whose edges it has read; the first model has no aperture.
-    apertures, measured = (0.0, 0.0), []
+    # whose edges it has read. The first model takes APERTURE_START, so that
+    # the first round mostly reads the code that the model keeps.
+    apertures, measured = APERTURE_START, []
     for _ in range(EDGE_ROUNDS):
         converter = model.Converter(corner_with(apertures))
         search = procedure.Trim(lambda other: converter.flags(other, TRIM_COUNT))
@@ -454,13 +469,30 @@ def main():
            "thresholds": [converter.threshold(other) for other in range(32)],
            "group_thresholds": [list(converter.thresholds(other)) for other in range(32)],
            "taps_ns": [list(corner.taps.at(other)) for other in range(32)],
-           "model": dataclasses.asdict(corner)}
+           "model": dataclasses.asdict(corner), "periods_read": len(core.reads),
+           "crossed_reads": sum(1 for read in core.reads if read.crossed), "restarts": core.restarts}
     (env["run"] / "fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
     say(f"wrote {env['run'] / 'fit.json'}")
+    print(f"code = {code}")
+    print(f"threshold_fs = {converter.threshold(code):.4f}")
+    say(f"done, {len(core.reads)} periods read, {fitted['crossed_reads']} of them on the losing side, "
+        f"{core.restarts} restarts")
+
+
+def main():
     if "--fit-only" in sys.argv[1:]:
-        print(f"code = {code}")
-        print(f"threshold_fs = {converter.threshold(code):.4f}")
+        fit_here()
         return
+
+    # the fit of this corner and seed, made here or by an earlier bench
+    env = environment("model", temperature=True)
+    fitted = fitting.model_fit(env["run"], say)
+    shutil.copy(env["run"] / "model" / "fit.json", env["run"] / "fit.json")
+    corner = model.corner_from_fit(fitted["model"])
+    converter = model.Converter(corner)
+    code, law = fitted["code"], corner.decision
+    fractions = fitted["fractions"]
+    say(f"procedure chose code {code} on the fit of {env['run'] / 'model'}")
 
     dnl, missing = converter.linearity(code, RAMP_HITS)
     sndr = converter.sndr_db(code, SINE_SAMPLES)
@@ -477,11 +509,11 @@ def main():
     print(f"tau_ns = {law.tau:.4f}")
     print(f"floor_ns = {law.floor:.4f}")
     print(f"knee_mv = {law.knee * 1e3:.4f}")
-    print(f"offset_uv = {offset * 1e6:.2f}")
-    print(f"aperture_outp_ps = {apertures[0] * 1e3:.1f}")
-    print(f"aperture_outn_ps = {apertures[1] * 1e3:.1f}")
+    print(f"offset_uv = {corner.offset * 1e6:.2f}")
+    print(f"aperture_outp_ps = {corner.aperture[0] * 1e3:.1f}")
+    print(f"aperture_outn_ps = {corner.aperture[1] * 1e3:.1f}")
     print("noise is estimated from .noise with a 500 MHz band and from kT/C")
-    print(f"noise_uv = {noise_rms * 1e6:.2f}")
+    print(f"noise_uv = {corner.noise * 1e6:.2f}")
     print(f"ktc_uv = {converter.ktc * 1e6:.2f}")
     print(f"alpha = {converter.alpha:.5f}")
     print(f"tap1_ns = {tap1:.4f}")
@@ -495,10 +527,9 @@ def main():
     print(f"threshold_fs = {converter.threshold(code):.4f}")
     print(f"tap1_margin_ns = {margins[0]:.4f}")
     print(f"tap2_margin_ns = {margins[1]:.4f}")
-    print(f"tflag_fraction = {search.fractions[code]:.4f}")
-    crossed = sum(1 for read in core.reads if read.crossed)
-    print(f"crossed_reads = {crossed}")
-    say(f"done, {len(core.reads)} periods read, {crossed} of them on the losing side, {core.restarts} restarts")
+    print(f"tflag_fraction = {fractions[code]:.4f}")
+    print(f"crossed_reads = {fitted['crossed_reads']}")
+    say("done")
 
 
 if __name__ == "__main__":

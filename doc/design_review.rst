@@ -184,21 +184,18 @@ the matching row stands in ``signoff/pending``.
      - The codes bench took 54 to 89 minutes a corner and CI 105 of its 120
        minutes on 8 cores.
      - serious
-     - A largest step of 10 ns, ``xtrtol=3``, a ring of 7 stages in place
-       of 21 with less than half the ring's transistors, and a DAC decoder
-       and pin buffers cut from 236 to 90 transistors (22% less time a
-       conversion). The typical codes run takes 39.6 minutes alone on one
-       core, so the aim is still missed (see the README's table of CI
-       times). Looser truncation
-       control was measured and refused where it moved a G3 decision time by
-       more than 0.05 ns or stopped (Design failures, "Codes run over its
-       time aims"). A profile of three conversions at typ puts 69% of the
-       time in the PSP model of the 525 transistors, at 26,000 iterations
-       and 3.3 ms an iteration a conversion, so the 24 conversions of a
-       codes run take about 34 minutes on one core, the seven runs about
-       240 core-minutes before their model fits and 270 or more with them:
-       the 240 core-minute aim is
-       out of reach with this bench content, and ci_time stays pending.
+     - A largest step of 10 ns, a ring of 7 stages in place of 21 with
+       less than half the ring's transistors, and a DAC decoder and pin
+       buffers cut from 236 to 90 transistors (22% less time a
+       conversion). The codes bench, which judges words at code centres
+       and end margins of hundreds of ns, converts at xtrtol 7 and reltol
+       3e-4, about half the iterations of xtrtol 3, in two runs side by
+       side, and runs a part again at xtrtol 3 and reltol 1e-4 if it stops;
+       the trim and model benches keep the tight control, where G3 decision
+       times must hold within 0.05 ns (Design failures, "CI ran past its 120
+       minutes"). About 70% of the time is in the PSP model of the macro's
+       transistors, so the 240 core-minute aim is still missed and ci_time
+       stays pending.
      - README table of CI times, from the clean-clone run.
    * - C3
      - The trim bench stopped on its input ramp and resolved the band to
@@ -401,10 +398,12 @@ the matching row stands in ``signoff/pending``.
      - Sign-off takes 503 to 570 core-minutes, so a 2-core machine would
        take over 4 hours.
      - serious
-     - The codes bench at xtrtol 7 once its words agree with xtrtol 3, 20
-       conversions a run, fits without band reads, and trim neighbours at
-       the corners only.
-     - Not covered yet. ``ci_time`` stands in ``signoff/pending``.
+     - One fit per corner and sample, read by the codes, trim and model
+       benches; codes conversions in two runs side by side at xtrtol 7 and
+       reltol 3e-4, again at xtrtol 3 after a stop; fewer sweep periods and
+       band reads in a fit.
+     - README table of CI times; ``ci_time`` stands in ``signoff/pending``
+       while the aim is missed.
    * - D10
      - The ring gave two time references, not three: G2 shared tap3 with
        G3, so its threshold was G3's absolute level, about 1/32 of its last

@@ -397,6 +397,43 @@ Codes run over its time aims
    periods). The aim is out of reach with this bench content on this
    simulator; ci_time stays pending with its measured figure.
 
+CI ran past its 120 minutes (fixed)
+   The landing run of the commit after b1a6331 did not end within its 120
+   minutes, and the clean-clone run of b1a6331 on 8 cores had not ended at
+   112 minutes, its codes runs still converting 81 minutes after their
+   model fits. Three causes added up. The two configurations ran side by
+   side with 8 runs each, so up to 13 simulations shared 8 cores and their
+   memory bus: the same ring deck took 44 s beside one other run and 92 s
+   beside twelve. Each codes, trim and model run fitted the model again, 28
+   fits in all with the planted DAC fault's, where the corners and samples
+   need 15. And the codes conversions cost about 30,000 iterations each at
+   xtrtol 3 on this netlist (90,765 for the first three at typ, 555 s
+   beside two other runs on 2026-12-27).
+
+   Each fit is now made once per corner and sample in a sign-off run and
+   read by every bench that needs it. The first model of a fit starts from
+   apertures of 0.1 ns, so that its first band read is mostly at the code
+   that it keeps, and the sweep reads its small levels again about the
+   offset in the same run, after its first levels, in place of a second run
+   of every level. At typ the fit read 143 periods in place of 210 and
+   chose the same code 15 with thresholds 0.2156, 0.2554 and 0.2964 of FS
+   at codes 14 to 16 (0.2160, 0.2549 and 0.2967 before); the offset stayed
+   at 609.6 uV, tau moved from 0.568 to 0.563 ns, and the law's residual
+   rose from 11.0 to 18.5 ps rms, as the small levels are now read 30
+   periods later in the run. The
+   decision core's configuration runs on one core beside the converter's on
+   the rest. The codes bench converts in two runs side by side at xtrtol 7
+   and reltol 3e-4, with xtrtol 3 and reltol 1e-4 again for a run that
+   stops, and converts the redundancy inputs at typ only and no edge inputs
+   in the mismatch samples. At xtrtol 7 and reltol 3e-4 the first twelve
+   conversions ran through at typ, slow_hot and slow_cold with 15,400,
+   13,700 and 15,000 iterations a conversion, where xtrtol 3 takes about
+   30,000; the first three at typ gave the words of xtrtol 3 (511, 512,
+   512) with end margins 1.2 ns shorter. The codes bench judges words at
+   code centres and end margins of hundreds of ns, so this looser control
+   is kept out of the trim and model benches, whose G3 decision times must
+   hold within 0.05 ns.
+
 Decoder and pin buffers evaluated at every time point
    Every transistor is evaluated at every Newton iteration, and the DAC
    decoder (216 transistors of AND, NOR and inverter cells) and the five

@@ -35,10 +35,25 @@ FLAG_INPUTS = [0.1, 2.1]
 EDGE_INPUTS = [100.25, -199.75]
 
 
-def sequence():
+def sequence(flags=True, edges=True):
     """Every conversion of the bench as (group, input_lsb)."""
     plan = [("offset", x) for x in OFFSET_INPUTS]
     plan += [("static", x) for x in STATIC_INPUTS]
-    plan += [("flag", x) for x in FLAG_INPUTS]
-    plan += [("edge", x) for x in EDGE_INPUTS]
+    if flags:
+        plan += [("flag", x) for x in FLAG_INPUTS]
+    if edges:
+        plan += [("edge", x) for x in EDGE_INPUTS]
     return plan
+
+
+def parts(plan, count):
+    """The plan in count runs of consecutive conversions, each as (lead, conversions).
+
+    Every run after the first starts again from reset, so it converts the
+    input before its first one as a lead-in, which is not judged. Each
+    judged conversion then follows the same input as in one long run.
+    """
+    if not 1 <= count <= len(plan):
+        raise ValueError(f"{len(plan)} conversions cannot be split into {count} runs")
+    edges = [round(index * len(plan) / count) for index in range(count + 1)]
+    return [(plan[start - 1] if start else None, plan[start:stop]) for start, stop in zip(edges, edges[1:])]

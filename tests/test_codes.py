@@ -206,7 +206,8 @@ def test_trim_pins_hold_or_switch_each_bit():
 
 
 def test_the_deck_holds_the_run_and_draws_the_core_first():
-    text = codes_deck.deck(19, "/run/header.spice", "/run/cells.spice", "/kit/stdcells.spice", "./logic.vvp")
+    text = codes_deck.deck(19, "/run/header.spice", "/run/cells.spice", "/kit/stdcells.spice", "./logic.vvp",
+                           codes_plan.sequence())
     lines = text.splitlines()
     assert lines[0] == "SILTRIMSAR codes bench"
     for wanted in (".include /run/header.spice", ".include /run/cells.spice", ".include $ROOT/cells/siltrimsar.spice",
@@ -226,3 +227,72 @@ def test_the_deck_holds_the_run_and_draws_the_core_first():
     # the saved vectors are the columns that are read
     saved = next(line for line in lines if line.startswith("wrdata"))
     assert len(saved.split()) - 2 == len(codes.COLUMNS)
+
+
+def test_a_run_without_offset_conversions_holds_its_code():
+    plan = [("lead", 480.5), ("static", -479.5), ("edge", 100.25)]
+    text = codes_deck.deck(19, "/run/header.spice", "/run/cells.spice", "/kit/stdcells.spice", "./logic.vvp", plan)
+    lines = text.splitlines()
+    assert "every conversion at trim code 19" in text
+    assert not any(line.startswith(("Varm", "Atrig", "Aswap")) for line in lines)
+    # 19 is 10011, every pin held through 1 kohm, and trim_on resting low
+    assert "Vt4 t4 0 {vdd}" in lines and "Rt3 TRIM3 0 1k" in lines and "Rt0 t0 TRIM0 1k" in lines
+    assert "Rtrim_on trim_on 0 1k" in lines
+    assert "tran 0.5n 3250n 0 10n" in lines
+    assert "meas tran idd avg i(vdd) from=1000n to=2000n" in lines
+
+
+def test_a_run_without_static_conversions_measures_no_power():
+    plan = [("lead", 480.5), ("flag", 0.1), ("edge", 100.25)]
+    text = codes_deck.deck(19, "/run/header.spice", "/run/cells.spice", "/kit/stdcells.spice", "./logic.vvp", plan)
+    assert "power.txt" not in text
+    assert "idd" not in text
+
+
+def test_a_tight_run_keeps_xtrtol_3_and_the_header_reltol():
+    plan = codes_plan.sequence()
+    loose = codes_deck.deck(19, "/h", "/c", "/s", "./l.vvp", plan).splitlines()
+    tight = codes_deck.deck(19, "/h", "/c", "/s", "./l.vvp", plan, tight=True).splitlines()
+    assert f"set xtrtol={codes_deck.LOOSE_XTRTOL}" in loose
+    assert f".options vntol=1e-6 reltol={codes_deck.LOOSE_RELTOL}" in loose
+    assert "set xtrtol=3" in tight and ".options vntol=1e-6" in tight
+    assert not any("reltol" in line for line in tight if line.startswith(".options"))
+
+
+# plan
+
+
+def test_the_plan_holds_offsets_first_and_leaves_out_what_is_asked():
+    full = codes_plan.sequence()
+    assert [group for group, _ in full[:4]] == ["offset"] * 4
+    assert len(full) == 24
+    assert len(codes_plan.sequence(flags=False)) == 22
+    assert [group for group, _ in codes_plan.sequence(flags=False, edges=False)].count("static") == 16
+    assert len(codes_plan.sequence(flags=False, edges=False)) == 20
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 7])
+def test_parts_cover_the_plan_once_and_lead_in_with_the_input_before(count):
+    plan = codes_plan.sequence()
+    parts = codes_plan.parts(plan, count)
+    print([(lead, len(part)) for lead, part in parts])
+    assert len(parts) == count
+    assert [entry for _, part in parts for entry in part] == plan
+    assert parts[0][0] is None
+    for (_, before), (lead, _) in zip(parts, parts[1:]):
+        assert lead == before[-1]
+
+
+@pytest.mark.parametrize("count", [0, 25])
+def test_a_plan_cannot_be_split_into_more_parts_than_conversions(count):
+    with pytest.raises(ValueError):
+        codes_plan.parts(codes_plan.sequence(), count)
+
+
+def test_lead_in_conversions_are_read_but_not_returned():
+    plan = [("lead", 0.375)] + PLAN[4:]
+    words = [512, 32, 992]
+    time, wave = record(plan, words, [400.0] * 3, switch=None)
+    results = codes.conversions(time, wave, VDD, plan, lead=1, first=6)
+    assert [result["code"] for result in results] == [32, 992]
+    assert [result["group"] for result in results] == ["static", "static"]

@@ -74,11 +74,21 @@ procedure finds no code and the codes, trim and model benches stop there,
 and the planted DAC fault cannot be counted where its row has no value.
 Every other row is met at every corner.
 
-The codes and trim benches each fit the model in their own run folder and
-take the code that the tester procedure chooses on it. The codes bench
-converts its four offset inputs at code 0, switches the TRIM pins to the
-procedure's code at the DRDY of the last of them, about 600 ns before the
-next sample edge, and converts the rest there. Because the offset taken at
+The model is fitted once for each corner and mismatch sample in a sign-off
+run, by the first of the codes, trim and model benches that needs it, in
+`build/signoff/siltrimsar/spec/fits/`, and the others read that fit; its
+key covers the corner, the seed, the netlist with every file it includes
+and the fit's own code. Each bench takes the code that the tester procedure
+chooses on it. The codes bench converts in two runs side by side, the
+second starting from reset with the conversion before its first one as an
+unjudged lead-in. The first run converts the four offset inputs at code 0,
+switches the TRIM pins to the procedure's code at the DRDY of the last of
+them, about 600 ns before the next sample edge, and converts the rest
+there. Each run tries xtrtol 7 and reltol 3e-4 first and runs again at
+xtrtol 3 and reltol 1e-4 if it stops. The redundancy inputs (0.1 and 2.1
+LSB above a transition) are converted at typ, the inputs 0.25 LSB from a
+transition at every corner, and the mismatch samples convert the offset
+and static inputs. Because the offset taken at
 code 0 contains the G3 threshold h0, it is corrected by h0 - h before it is
 removed from the code rows, each threshold being half of the procedure's
 flag fraction at its code. The trim bench bisects the core's 00 band at the
