@@ -58,11 +58,11 @@ def link_logic(folder):
     link.symlink_to(LOGIC)
 
 
-def start(env, folder, code, plan, tight):
+def start(env, folder, code, plan):
     """Write one run's deck in its folder and start ngspice on it."""
     folder.mkdir(parents=True, exist_ok=True)
     link_logic(folder)
-    text = codes_deck.deck(code, env["header"], env["netlist"], env["stdcells"], f"./{LOGIC.name}", plan, tight=tight)
+    text = codes_deck.deck(code, env["header"], env["netlist"], env["stdcells"], f"./{LOGIC.name}", plan)
     (folder / "codes.sp").write_text(text.replace("$ROOT", str(ROOT)))
     for stale in ("codes.txt", "power.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -79,37 +79,26 @@ def problems_in(folder, status):
 
 
 def simulate(env, code, runs):
-    """Run the conversions in their runs side by side, each first at the looser truncation.
+    """Run the conversions in their runs side by side; a run that fails fails the bench.
 
-    A run that fails there is run once more at xtrtol 3 and reltol 1e-4;
-    a failure then fails the bench. Returns each run's folder and log text.
+    Returns each run's folder and log text.
     """
     folders = [env["run"] / f"part{index}" for index in range(len(runs))]
-    started = [start(env, folder, code, plan, tight=False) for folder, plan in zip(folders, runs)]
+    started = [start(env, folder, code, plan) for folder, plan in zip(folders, runs)]
     say(f"running {len(runs)} runs of {', '.join(str(len(plan)) for plan in runs)} conversions side by side")
-    texts = {}
-    retry = []
-    for index, (process, log) in enumerate(started):
+    texts = []
+    for folder, (process, log) in zip(folders, started):
         status = process.wait()
         log.close()
-        said, problems = problems_in(folders[index], status)
+        said, problems = problems_in(folder, status)
         if problems:
-            say(f"run {index} stopped at the looser truncation ({problems[0]}), running it again at xtrtol 3")
-            (folders[index] / "codes.log").rename(folders[index] / "loose.log")
-            retry.append(index)
-        else:
-            texts[index] = said
-    again = [(index, start(env, folders[index], code, runs[index], tight=True)) for index in retry]
-    for index, (process, log) in again:
-        status = process.wait()
-        log.close()
-        said, problems = problems_in(folders[index], status)
-        if problems:
-            raise RuntimeError(f"the codes run {index} failed at xtrtol 3 too ({'; '.join(problems[:3])}), "
-                               f"see {folders[index] / 'codes.log'}")
-        texts[index] = said
+            for process, _ in started:
+                process.kill()
+            raise RuntimeError(f"the codes run in {folder.name} failed ({'; '.join(problems[:3])}), "
+                               f"see {folder / 'codes.log'}")
+        texts.append(said)
     say("ngspice done, see " + ", ".join(str(folder / "codes.log") for folder in folders))
-    return folders, [texts[index] for index in range(len(runs))]
+    return folders, texts
 
 
 def printed(text, name):

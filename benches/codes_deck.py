@@ -10,9 +10,9 @@ EDGE_NS = 5.0
 BITS = [f"DOUT{i}" for i in reversed(range(10))]
 TRIM_BITS = 5
 SAVED = ["v(clk)", "v(drdy)", "v(tflag)", "v(xdut.xcore.ckc)", "v(trim_on)"] + [f"v({b.lower()})" for b in BITS]
-# truncation and tolerance of a first try; a run that stops is run again at xtrtol 3
-LOOSE_XTRTOL = 7
-LOOSE_RELTOL = "3e-4"
+# truncation control of the transient, which ngspice lowers to 1 for XSPICE devices
+XTRTOL = 7
+XTRTOL_REASON = "xtrtol 7 takes about two thirds of the iterations of xtrtol 3 at reltol 1e-4"
 ROUTED_GROUPS = ["smp", "en", "sel", "dacp", "dacn", "dout", "drdy", "tflag"]
 
 
@@ -60,7 +60,7 @@ def trim_pins(untrimmed, code):
     return "\n".join(lines)
 
 
-def deck(code, header, netlist, stdcells, logic, plan, untrimmed=codes_plan.UNTRIMMED_CODE, tight=False):
+def deck(code, header, netlist, stdcells, logic, plan, untrimmed=codes_plan.UNTRIMMED_CODE):
     """Deck text of one run of conversions, $ROOT standing for the project's folder.
 
     A run that starts with the offset conversions switches the trim pins
@@ -101,14 +101,7 @@ print analog_power_uw
 print analog_power_uw > power.txt"""
     else:
         power = "* no static conversion here, so no power window"
-    if tight:
-        steps = """* xtrtol 3 keeps every G3 decision time within 0.02 ns of a run at 1
-set xtrtol=3"""
-        tolerance = ".options vntol=1e-6"
-    else:
-        steps = f"""* looser truncation, for about half the iterations of xtrtol 3 at reltol 1e-4
-set xtrtol={LOOSE_XTRTOL}"""
-        tolerance = f".options vntol=1e-6 reltol={LOOSE_RELTOL}"
+    steps = f"* {XTRTOL_REASON}\nset xtrtol={XTRTOL}"
     return f"""SILTRIMSAR codes bench
 .include {header}
 .include {netlist}
@@ -151,7 +144,7 @@ Xdut VDD 0 VREF VINP VINN CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * Keep ngspice's own 1 uV voltage tolerance here. At the configuration's
 * 10 uV, with xtrtol 5, every codes run stopped with a timestep too small.
-{tolerance}
+.options vntol=1e-6
 
 * output loads
 {chr(10).join(f'C{b} {b} 0 5f' for b in BITS)}

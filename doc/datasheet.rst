@@ -69,12 +69,12 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-ten comparisons of the ring's period. On the earlier merge the codes bench
-read up to 455 ns at slow_cold at the untrimmed code 0, the slowest ring,
-so a clock low for 500 ns, a 50% duty cycle at 1 MHz, held; the figures of
-the corrected merge are being retaken (clean-clone CI of b1a6331). At
-fast_cold and fast_hot the trim procedure finds no code (see the known
-limits), so no conversion time is given there.
+ten comparisons of the ring's period. The codes bench read up to 456 ns at
+slow_cold at the untrimmed code 0, the slowest ring, and up to 407 ns at
+the trimmed code (clean-clone CI of ffac9cc), so a clock low for 500 ns, a
+50% duty cycle at 1 MHz, holds. At fast_cold and fast_hot the trim
+procedure finds no code (see the known limits), so no conversion time is
+given there.
 
 Trim and test procedure
 -----------------------
@@ -99,10 +99,8 @@ Results
 -------
 
 Figures come from the runs named in the last column, the clean-clone CI of
-b1a6331 on 2026-12-27, on the extraction merged with the kit's multiplier.
-That run had not ended when this was written; "not retaken" marks a figure
-of the earlier merge, whose comparator was faster than drawn, removed and
-not yet taken again. The reference rows simulate the schematic reference,
+ffac9cc on 2026-12-27, on the extraction merged with the kit's multiplier.
+The reference rows simulate the schematic reference,
 which the merge does not touch. "Extracted" means the extracted decision core with
 the schematic sampler and DAC, "model" means the Python model fitted by the
 model bench on the extracted core at that corner. "No code" means that the
@@ -121,36 +119,36 @@ trim procedure found no code at that corner, so the bench stopped there.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - not retaken
-     - not retaken
-     - not retaken
+     - 0.497
+     - 0.474
+     - 0.543
      - no code (missed)
      - no code (missed)
-     - extracted, CI of b1a6331 (running)
+     - extracted, CI of ffac9cc
    * - Code error, three mismatch samples (LSB)
      - 2
-     - not retaken
+     - 0.509, 0.765, 0.017
      - -
      - -
      - -
      - -
-     - extracted, CI of b1a6331 (running)
+     - extracted, CI of ffac9cc
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - not retaken
-     - not retaken
-     - not retaken
+     - 394.2
+     - 294.5
+     - 323.5
      - no code (missed)
      - no code (missed)
-     - extracted, CI of b1a6331 (running)
+     - extracted, CI of ffac9cc
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - not retaken
-     - not retaken
-     - not retaken
+     - -0.497
+     - -0.474
+     - -0.457
      - -
      - -
-     - extracted, CI of b1a6331 (running)
+     - extracted, CI of ffac9cc
    * - Trim code of the codes bench, from the procedure
      - 
      - 15
@@ -158,31 +156,31 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 9
      - none
      - none
-     - model on the extracted core, CI of b1a6331
+     - model on the extracted core, CI of ffac9cc
    * - Analog power over the code inputs (uW)
      - 
-     - not retaken
-     - not retaken
-     - not retaken
+     - 19.20
+     - 15.42
+     - 15.65
      - -
      - -
-     - extracted, CI of b1a6331 (running)
+     - extracted, CI of ffac9cc
    * - Logic power, routed (uW)
      - 
-     - 38.5
+     - 38.48
      - -
      - -
      - -
      - -
-     - ``make flow`` inside the CI of b1a6331
+     - ``make flow`` inside the CI of ffac9cc
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - not retaken
+     - 57.68
      - -
      - -
      - -
      - -
-     - extracted plus routed, CI of b1a6331 (running)
+     - extracted plus routed, CI of ffac9cc
    * - Oscillator start-up (periods)
      - 1
      - 0.83
@@ -190,7 +188,7 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 0.84
      - 0.83
      - 0.84
-     - extracted, CI of b1a6331
+     - extracted, CI of ffac9cc
    * - Reference start-up, 1 us ramp (us)
      - 20
      - 0.19
@@ -198,7 +196,7 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 0.20
      - 0.18
      - 0.26
-     - schematic reference, CI of b1a6331
+     - schematic reference, CI of ffac9cc
    * - Reference loop phase margin (degrees)
      - 45
      - 83.2
@@ -206,79 +204,79 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 83.2
      - 83.6
      - 88.4
-     - schematic reference, CI of b1a6331
+     - schematic reference, CI of ffac9cc
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.217, 0.256, 0.305
-     - 0.208, 0.243, 0.283
-     - not retaken
+     - 0.216, 0.254, 0.307
+     - 0.207, 0.243, 0.281
+     - 0.202, 0.240, 0.284
      - no code (missed)
      - no code (missed)
-     - extracted, code from the model, CI of b1a6331
+     - extracted, code from the model, CI of ffac9cc
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - not retaken
+     - 0.239 to 0.275 at the code, 0.204 to 0.322 with neighbours
      - -
      - -
      - -
      - -
-     - extracted, code from the model, CI of b1a6331 (running)
+     - extracted, code from the model, CI of ffac9cc
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 0.24
+     - 0.74
      - 0.26
-     - not retaken
+     - 0.26
      - -
      - -
-     - model and extracted, CI of b1a6331
+     - model and extracted, CI of ffac9cc
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0.008
+     - 0.010
      - 0.011
-     - not retaken
+     - 0.037
      - -
      - -
-     - extracted, CI of b1a6331
+     - extracted, CI of ffac9cc
    * - DNL (LSB)
      - 0.7
-     - not retaken
-     - not retaken
-     - not retaken
+     - 0.188
+     - 0.250
+     - 0.250
      - no code (missed)
      - no code (missed)
-     - model, CI of b1a6331 (running)
+     - model, CI of ffac9cc
    * - Missing codes
      - 0
-     - not retaken
-     - not retaken
-     - not retaken
+     - 0
+     - 0
+     - 0
      - no code (missed)
      - no code (missed)
-     - model, CI of b1a6331 (running)
+     - model, CI of ffac9cc
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
-     - not retaken
-     - not retaken
-     - not retaken
+     - 61.21
+     - 61.27
+     - 60.80
      - no code (missed)
      - no code (missed)
-     - model, CI of b1a6331 (running)
+     - model, CI of ffac9cc
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
-     - not retaken
-     - not retaken
-     - not retaken
+     - 9.50
+     - 9.58
+     - 9.54
      - -
      - -
-     - model, CI of b1a6331 (running)
+     - model, CI of ffac9cc
    * - G1 / G2 / G3 threshold (of its last stage's FS)
      - 1/2 over-ranges
-     - not retaken
-     - not retaken
-     - not retaken
+     - 0.029 / 0.052 / 0.255
+     - 0.022 / 0.036 / 0.243
+     - 0.031 / 0.049 / 0.240
      - -
      - -
-     - model, CI of b1a6331 (running)
+     - model, CI of ffac9cc
    * - Trim code from the procedure
      - 2 to 29
      - 15
@@ -286,7 +284,7 @@ trim procedure found no code at that corner, so the bench stopped there.
      - 9
      - none
      - none
-     - model, CI of b1a6331
+     - model, CI of ffac9cc
 
 The reference start-up is the time that the ring's bias reference takes to
 settle after the supply ramp. It is not the macro's wake-up time, which the
@@ -308,9 +306,8 @@ Curves
    :width: 70%
 
 ``doc/plots.py`` draws these from the model bench's fits (``make plots``).
-The plots shown were drawn from the fits of the clean-clone CI of c001eeb,
-on the earlier merge, and are to be redrawn from the CI of b1a6331 at the
-three corners where the procedure finds a code. The comparator noise in
+The plots shown were drawn from the fits of the clean-clone CI of ffac9cc
+at the three corners where the procedure finds a code. The comparator noise in
 the model is an estimate from .noise and kT/C, because ngspice has no
 periodic noise analysis.
 
@@ -322,7 +319,7 @@ best figure. At the time of the runs above these were:
 
 - At fast_cold and fast_hot (fast silicon, 1.32 V, 0 and 85 C) the trim
   cannot be set. Even code 0, the slowest ring, strobes G3 so early against
-  the comparator's decision that the model's flag fraction is already 0.573
+  the comparator's decision that the model's flag fraction is already 0.530
   at fast_cold and 1.000 at fast_hot, and the procedure finds no code. The
   comparator's regeneration slows with temperature while the ring does not,
   so it is worst hot. The code rows, the threshold and the model's rows have
@@ -330,10 +327,10 @@ best figure. At the time of the runs above these were:
 - At code 31 tap1 comes before the comparator's decision at full scale at
   fast_cold (by 0.15 ns) and at fast_hot (by 1.08 ns), so G1 would return
   00 for the largest inputs there. At code 0 tap1 clears it there.
-- One trim step moves the threshold by 0.15 to 0.18 tau at typ and
-  slow_cold on the corrected merge (CI of b1a6331), against the 0.1 tau
-  that the trim window asks for. The threshold at the procedure's code and
-  both neighbours lies in 3/16 to 3/8 there.
+- One trim step moves the threshold by 0.13 to 0.22 tau at typ, slow_cold,
+  slow_hot and in the ten mismatch samples (CI of ffac9cc), against the 0.1
+  tau that the trim window asks for. The threshold at the procedure's code
+  and both neighbours lies in 3/16 to 3/8 there.
 - The trim holds only at the temperature and supply where it was taken.
   With the code chosen at 27 C and 1.2 V (15) held, the extracted core's G3
   threshold is 0.081 of FS at 0 C, 1.91 at 85 C (G3 over-ranges), 0.166 at
@@ -342,8 +339,7 @@ best figure. At the time of the runs above these were:
 - The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.5 ns,
   core timing bench, 2026-12-27). The codes in use run faster.
 - The routed logic takes 38.5 uW against its 25 uW share of the budget;
-  the converter's total at typ on the corrected merge is being retaken (it
-  was 57.6 uW on the earlier merge).
+  the converter's total at typ is 57.7 uW (CI of ffac9cc).
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first group's threshold is kept small to clear
   the comparator's integration floor.

@@ -41,10 +41,9 @@ the matching row stands in ``signoff/pending``.
      - Trim step 0.1 tau or less at every code. The model is aimed at 5% of
        the core.
      - trim bench prints ``threshold_fs`` at the chosen code and at both
-       neighbours, every value held to 3/16 to 3/8; met at typ and
-       slow_cold on the corrected merge with steps of 0.15 to 0.18 tau (the
-       rest of that CI still running); at fast_cold and fast_hot there is no
-       code (below the table, "Trim window with the measured step").
+       neighbours, every value held to 3/16 to 3/8; met at typ, slow_cold,
+       slow_hot and in the ten samples with steps of 0.13 to 0.22 tau (CI
+       of ffac9cc); at fast_cold and fast_hot there is no code (below the table, "Trim window with the measured step").
    * - R3
      - A threshold referred to the converter input, while the core works at
        the comparator input, is 3 to 6% off through the attenuation alpha.
@@ -188,14 +187,13 @@ the matching row stands in ``signoff/pending``.
        less than half the ring's transistors, and a DAC decoder and pin
        buffers cut from 236 to 90 transistors (22% less time a
        conversion). The codes bench, which judges words at code centres
-       and end margins of hundreds of ns, converts at xtrtol 7 and reltol
-       3e-4, about half the iterations of xtrtol 3, in two runs side by
-       side, and runs a part again at xtrtol 3 and reltol 1e-4 if it stops;
-       the trim and model benches keep the tight control, where G3 decision
-       times must hold within 0.05 ns (Design failures, "CI ran past its 120
-       minutes"). About 70% of the time is in the PSP model of the macro's
-       transistors, so the 240 core-minute aim is still missed and ci_time
-       stays pending.
+       and end margins of hundreds of ns, converts at xtrtol 7 in two runs
+       side by side, ngspice's own truncation control without XSPICE
+       devices; the trim and model benches, where G3 decision times must
+       hold within 0.05 ns, read the core alone with a largest step of 0.1
+       ns (Design failures, "CI ran past its 120 minutes"). About 70% of the time is in the PSP model of
+       the macro's transistors, so the 240 core-minute aim is still missed
+       and ci_time stays pending.
      - README table of CI times, from the clean-clone run.
    * - C3
      - The trim bench stopped on its input ramp and resolved the band to
@@ -235,11 +233,10 @@ the matching row stands in ``signoff/pending``.
        code 1 at fast_cold, because its comparator slowed more than its
        ring: code 0's current is kept.
      - trim bench prints the procedure's code at every corner and sample:
-       15 at typ and slow_cold, none at fast_cold and fast_hot, and the
-       codes bench's fit 9 at slow_hot and 19, 16 and 15 in samples 1 to 3
-       (clean-clone CI of b1a6331, on the extraction merged with the kit's
-       multiplier, still running when this was written), so fast_cold and
-       fast_hot leave 2 to 29 (``trim_range`` in ``signoff/pending``). The window sum is redone below the table.
+       15 at typ and slow_cold, 9 at slow_hot, none at fast_cold and
+       fast_hot, and 12 to 23 in the ten mismatch samples (clean-clone CI
+       of ffac9cc, on the extraction merged with the kit's multiplier), so
+       fast_cold and fast_hot leave 2 to 29 (``trim_range`` in ``signoff/pending``). The window sum is redone below the table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -399,9 +396,8 @@ the matching row stands in ``signoff/pending``.
        take over 4 hours.
      - serious
      - One fit per corner and sample, read by the codes, trim and model
-       benches; codes conversions in two runs side by side at xtrtol 7 and
-       reltol 3e-4, again at xtrtol 3 after a stop; fewer sweep periods and
-       band reads in a fit.
+       benches; codes conversions in two runs side by side at xtrtol 7;
+       fewer sweep periods and band reads in a fit.
      - README table of CI times; ``ci_time`` stands in ``signoff/pending``
        while the aim is missed.
    * - D10
@@ -412,12 +408,10 @@ the matching row stands in ``signoff/pending``.
      - G2 takes its own strobe, tap2, from a stage that tap1 pulls down
        through three copies of the ring's own starving source
        (``cells/ringosc.py``), so it follows the ring's current over trim
-       and corners. On the drawn core, with the earlier merge that made the
-       comparator faster than drawn, it sat 0.72 to 0.84 of the way from
-       tap1 to tap3 at the procedure's code, where the model put G2 at
-       0.043 to 0.057 of its last stage's full scale, far from its
-       over-range limit, and mean_cycles at 9.50 to 9.54 (CI of c001eeb;
-       being retaken on the corrected merge).
+       and corners. On the drawn core it sits 0.78 to 0.91 of the way from
+       tap1 to tap3 at the procedure's code, where the model puts G2 at
+       0.036 to 0.052 of its last stage's full scale, far from its
+       over-range limit, and mean_cycles at 9.50 to 9.58 (CI of ffac9cc).
        The placement study, on the fits of the CI of 94d7f25 (the netlist that
        the merge had slowed, not rerun), gave 9.29 to
        9.44 mean cycles with tap2 a quarter of the way and 9.52 to 9.59 at
@@ -449,12 +443,12 @@ The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
 codes in tau is the logarithm of their thresholds' ratio. A code half a step
 under 1/4 and a neighbour one step further fit only with steps of 0.19 tau
-or less. In the clean-clone CI of b1a6331, on the extraction merged with
+or less. In the clean-clone CI of ffac9cc, on the extraction merged with
 the kit's multiplier (trim unit 0.5 by 3 um, base 42 units), the
-neighbours were 0.2167, 0.2555 and 0.3048 of FS at typ (codes 14 to 16),
-steps of 0.16 and 0.18 tau, and 0.2078, 0.2428 and 0.2832 at slow_cold,
-0.16 and 0.15 tau; its trim runs at slow_hot and in the samples had not
-ended when this was written. Each threshold is bisected to 0.005 of FS.
+neighbours were 0.2162, 0.2535 and 0.3070 of FS at typ (codes 14 to 16),
+steps of 0.16 and 0.19 tau, 0.2068, 0.2431 and 0.2807 at slow_cold (0.16
+and 0.14 tau) and 0.2020, 0.2403 and 0.2843 at slow_hot (0.17 and 0.17
+tau); in the ten mismatch samples the steps were 0.13 to 0.22 tau. Each threshold is bisected to 0.005 of FS.
 The 0.1 tau step that R2 asks for is not met anywhere. At fast_cold and
 fast_hot code 0 already strobes too early and no code is found
 (``signoff/pending``). A

@@ -397,7 +397,7 @@ Codes run over its time aims
    periods). The aim is out of reach with this bench content on this
    simulator; ci_time stays pending with its measured figure.
 
-CI ran past its 120 minutes (fixed)
+CI ran past its 120 minutes
    The landing run of the commit after b1a6331 did not end within its 120
    minutes, and the clean-clone run of b1a6331 on 8 cores had not ended at
    112 minutes, its codes runs still converting 81 minutes after their
@@ -420,19 +420,26 @@ CI ran past its 120 minutes (fixed)
    at codes 14 to 16 (0.2160, 0.2549 and 0.2967 before); the offset stayed
    at 609.6 uV, tau moved from 0.568 to 0.563 ns, and the law's residual
    rose from 11.0 to 18.5 ps rms, as the small levels are now read 30
-   periods later in the run. The
-   decision core's configuration runs on one core beside the converter's on
-   the rest. The codes bench converts in two runs side by side at xtrtol 7
-   and reltol 3e-4, with xtrtol 3 and reltol 1e-4 again for a run that
-   stops, and converts the redundancy inputs at typ only and no edge inputs
-   in the mismatch samples. At xtrtol 7 and reltol 3e-4 the first twelve
-   conversions ran through at typ, slow_hot and slow_cold with 15,400,
-   13,700 and 15,000 iterations a conversion, where xtrtol 3 takes about
-   30,000; the first three at typ gave the words of xtrtol 3 (511, 512,
-   512) with end margins 1.2 ns shorter. The codes bench judges words at
-   code centres and end margins of hundreds of ns, so this looser control
-   is kept out of the trim and model benches, whose G3 decision times must
-   hold within 0.05 ns.
+   periods later in the run. The decision core's configuration runs on one
+   core beside the converter's. The codes bench converts in two runs side
+   by side, the redundancy inputs at typ only and no edge inputs in the
+   mismatch samples.
+
+   The codes bench first took xtrtol 7 and reltol 3e-4, about 15,400
+   iterations a conversion, and ran a stopped run again at xtrtol 3 and
+   reltol 1e-4. The clean-clone CI of ffac9cc then took 103.6 minutes and
+   620 core-minutes, but one of its twelve codes runs (mismatch sample 2)
+   stopped with a timestep too small at 6.34 us, and signoff voided that
+   run for the stop that the bench reported, although the second try ran
+   through. Rerun beside each other at xtrtol 7 and reltol 1e-4, that run
+   and seven more (typ, slow_cold, slow_hot and a run of sample 1, 90
+   conversions) ran through with about 21,000 iterations a conversion;
+   sample 2's run gave the words of xtrtol 3 with end margins within 0.2
+   ns, and the others gave one code more than reltol 3e-4 on several static
+   inputs, so reltol 3e-4 had moved words too. The codes bench now takes
+   xtrtol 7 at the configuration's reltol 1e-4 with no second try. The
+   trim and model benches read G3 decision times on the core alone with a
+   largest step of 0.1 ns and keep their control.
 
 Decoder and pin buffers evaluated at every time point
    Every transistor is evaluated at every Newton iteration, and the DAC

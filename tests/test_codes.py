@@ -249,14 +249,11 @@ def test_a_run_without_static_conversions_measures_no_power():
     assert "idd" not in text
 
 
-def test_a_tight_run_keeps_xtrtol_3_and_the_header_reltol():
-    plan = codes_plan.sequence()
-    loose = codes_deck.deck(19, "/h", "/c", "/s", "./l.vvp", plan).splitlines()
-    tight = codes_deck.deck(19, "/h", "/c", "/s", "./l.vvp", plan, tight=True).splitlines()
-    assert f"set xtrtol={codes_deck.LOOSE_XTRTOL}" in loose
-    assert f".options vntol=1e-6 reltol={codes_deck.LOOSE_RELTOL}" in loose
-    assert "set xtrtol=3" in tight and ".options vntol=1e-6" in tight
-    assert not any("reltol" in line for line in tight if line.startswith(".options"))
+def test_the_deck_sets_its_truncation_and_keeps_the_header_reltol():
+    lines = codes_deck.deck(19, "/h", "/c", "/s", "./l.vvp", codes_plan.sequence()).splitlines()
+    assert f"set xtrtol={codes_deck.XTRTOL}" in lines
+    assert ".options vntol=1e-6" in lines
+    assert not any("reltol" in line for line in lines if line.startswith(".options"))
 
 
 # plan
@@ -296,3 +293,41 @@ def test_lead_in_conversions_are_read_but_not_returned():
     results = codes.conversions(time, wave, VDD, plan, lead=1, first=6)
     assert [result["code"] for result in results] == [32, 992]
     assert [result["group"] for result in results] == ["static", "static"]
+
+
+# runs side by side
+
+
+class Finished:
+    def __init__(self, status):
+        self.status = status
+
+    def wait(self):
+        return self.status
+
+    def kill(self):
+        pass
+
+
+def fake_start(outcomes):
+    """A start() whose runs end at once, writing the log that outcomes gives for each run."""
+    def start(env, folder, code, plan):
+        folder.mkdir(parents=True, exist_ok=True)
+        index = int(folder.name[len("part"):])
+        (folder / "codes.log").write_text(outcomes[index])
+        return Finished(0), open(folder / "start.log", "w")
+    return start
+
+
+def test_runs_side_by_side_return_their_logs_in_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(codes, "start", fake_start(["core_delvto_mv = 1\n", "core_delvto_mv = 2\n"]))
+    folders, texts = codes.simulate({"run": tmp_path}, 15, [[("offset", 0.1)], [("static", 1.5)]])
+    assert [folder.name for folder in folders] == ["part0", "part1"]
+    assert texts == ["core_delvto_mv = 1\n", "core_delvto_mv = 2\n"]
+
+
+def test_a_run_that_stops_fails_the_bench(tmp_path, monkeypatch):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 6.3e-06\n"
+    monkeypatch.setattr(codes, "start", fake_start(["core_delvto_mv = 1\n", stop]))
+    with pytest.raises(RuntimeError):
+        codes.simulate({"run": tmp_path}, 15, [[("offset", 0.1)], [("static", 1.5)]])

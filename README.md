@@ -31,7 +31,7 @@ group's 00 band lies.
 | VDD, VSS | supply | 1.08 to 1.32 V. Conversions are valid from about 18 us after VDD and VREF reach their final value, the settling of the VCM and VTOP divider (an estimate, not a run); earlier conversions can return wrong words or no DRDY |
 | VREF | supply | Reference, equal to VDD, a separate pin so that its power can be measured |
 | VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
-| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; up to 409 ns at the trimmed code and 498 ns at code 0 in the codes bench) |
+| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; up to 407 ns at the trimmed code and 456 ns at code 0 in the codes bench of the CI of ffac9cc) |
 | RST_N | in | Asynchronous reset, active low |
 | TRIM[4:0] | in | Oscillator trim. 0 (00000), the slowest ring and the smallest threshold, is the untrimmed code |
 | DOUT[9:0] | out | Offset binary output word, valid while DRDY is high |
@@ -61,13 +61,18 @@ extracted layout (C only, parallel fingers merged at their own width with
 the kit's multiplier and every extracted parameter kept). The sampler, the
 DAC and the buffers are schematic, and the logic is the RTL, cosimulated
 with the routed clock-to-output delays of its corner. The sign-off figures
-come from the clean-clone run of `bash .ci/run` of commit b1a6331 on
-2026-12-27 (the codes bench at gear, reltol 1e-4, xtrtol 3 and ngspice's
-own vntol of 1 uV, the other benches at vntol 10 uV), read from its run
+come from the clean-clone run of `bash .ci/run` of commit ffac9cc on
+2026-12-27 (the codes bench at gear, xtrtol 7, reltol 3e-4 and ngspice's
+own vntol of 1 uV, again at xtrtol 3 and reltol 1e-4 for a run that stopped;
+the other benches at reltol 1e-4 and vntol 10 uV), read from its run
 folders, and `signoff/pending` lists every row that is not met, which CI
-prints. The commits after b1a6331 change the documents, their plots and
-the reasons in `signoff/pending`. The verdicts of that run are SIGNOFF PASS
-for the decision core and SIGNOFF OPEN for the converter: at fast_cold
+prints. The verdicts of that run are SIGNOFF PASS for the decision core and
+SIGNOFF FAIL for the converter, because signoff voided the codes run of
+mismatch sample 2 for the stop that its first try reported; the codes
+bench now converts at xtrtol 7 and the configuration's reltol 1e-4, with
+no second try, and the commits after ffac9cc change that, the documents,
+their plots and the reasons in `signoff/pending`. Apart from that run the
+rows stand as they would under SIGNOFF OPEN: at fast_cold
 (ff, 1.32 V, 0 C) and fast_hot (ff, 1.32 V, 85 C) the model's flag fraction
 is already over one half at code 0, the slowest ring, so the tester
 procedure finds no code and the codes, trim and model benches stop there,
@@ -84,8 +89,8 @@ second starting from reset with the conversion before its first one as an
 unjudged lead-in. The first run converts the four offset inputs at code 0,
 switches the TRIM pins to the procedure's code at the DRDY of the last of
 them, about 600 ns before the next sample edge, and converts the rest
-there. Each run tries xtrtol 7 and reltol 3e-4 first and runs again at
-xtrtol 3 and reltol 1e-4 if it stops. The redundancy inputs (0.1 and 2.1
+there. Both runs take xtrtol 7 at the configuration's reltol of 1e-4, and
+a run that stops fails the bench. The redundancy inputs (0.1 and 2.1
 LSB above a transition) are converted at typ, the inputs 0.25 LSB from a
 transition at every corner, and the mismatch samples convert the offset
 and static inputs. Because the offset taken at
@@ -98,49 +103,54 @@ procedure's code and both neighbours.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | not retaken | | | | | | not retaken |
-| static_corners (LSB) | 2 | not retaken | not retaken | not retaken | no code | no code | | missed at fast_cold and fast_hot (pending) |
-| static_mismatch (LSB) | 2 | | | | | | not retaken | not retaken |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | not retaken | not retaken | not retaken | no code | no code | not retaken | missed at fast_cold and fast_hot (pending) |
-| power, analog plus routed logic at typ (uW) | 60 | not retaken | | | | | not retaken | not retaken |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.497 | | | | | | met |
+| static_corners (LSB) | 2 | 0.497 | 0.474 | 0.543 | no code | no code | | missed at fast_cold and fast_hot (pending) |
+| static_mismatch (LSB) | 2 | | | | | | 0.509, 0.765, 0.017 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 394.2 | 294.5 | 323.5 | no code | no code | 397.7, 406.2, 386.5 | missed at fast_cold and fast_hot (pending) |
+| power, analog plus routed logic at typ (uW) | 60 | 57.68 (19.20 + 38.48) | | | | | 57.75, 57.81, 56.91 | met |
+| offset after the h0 - h correction, printed only (LSB) | | -0.497 | -0.474 | -0.457 | | | -2.509, -0.765, -1.983 | |
 | codes bench trim code, from the procedure | | 15 | 15 | 9 | none | none | 19, 16, 15 | |
 | oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.83 | 0.85 | 0.84 | 0.83 | 0.84 | | met on the extracted core |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.217, 0.256, 0.305 | 0.208, 0.243, 0.283 | not retaken | no code | no code | not retaken | missed at fast_cold and fast_hot (pending) |
-| trim code from the procedure | 2 to 29 | 15 | 15 | not retaken | none (missed) | none (missed) | not retaken | trim_range pending |
-| model_agreement, model against core at that code (%) | 15 at typ | 0.24 | 0.26 | not retaken | | | not retaken | met at typ |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.008 | 0.011 | not retaken | | | not retaken | |
-| alpha | | 0.967 | 0.969 | not retaken | | | not retaken | |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.216, 0.254, 0.307 | 0.207, 0.243, 0.281 | 0.202, 0.240, 0.284 | no code | no code | 0.239 to 0.275 at the code, 0.204 to 0.322 with neighbours | missed at fast_cold and fast_hot (pending) |
+| trim code from the procedure | 2 to 29 | 15 | 15 | 9 | none (missed) | none (missed) | 19, 16, 15, 13, 23, 17, 13, 17, 18, 12 | trim_range pending |
+| model_agreement, model against core at that code (%) | 15 at typ | 0.74 | 0.26 | 0.26 | | | 0.00 to 1.62 | met at typ |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.010 | 0.011 | 0.037 | | | 0.003 to 0.017 | |
+| alpha | | 0.967 | 0.969 | 0.968 | | | 0.967 to 0.968 | |
 | reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.18 | 0.26 | | met (schematic reference) |
 | reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | 88.4 | | met (schematic reference) |
-| logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | | met (RTL, CI of c001eeb) |
-| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.144 | | | | | | met (`make flow` inside the CI of b1a6331) |
-| merge_period, merged ring against the fingers at code 21 (%) | 1 at typ | 0.010 | | | | | | met (merge bench run of 2026-12-27) |
-| merge_threshold, merged G3 half-width against the fingers at code 17 (%) | 2 at typ | 0.705 | | | | | | met (merge bench run of 2026-12-27) |
+| logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | | met (RTL) |
+| flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.144 | | | | | | met (`make flow` inside the CI) |
+| merge_period, merged ring against the fingers at code 21 (%) | 1 at typ | 0.010 | | | | | | met |
+| merge_threshold, merged G3 half-width against the fingers at code 17 (%) | 2 at typ | 0.705 (0.3572 against 0.3547) | | | | | | met |
 
-The clean-clone CI of b1a6331, which retakes every row on the extraction
-merged with the kit's multiplier, was still running when this was written:
-its trim runs at typ and slow_cold and the model fits of its codes runs had
-ended, and the cells marked "not retaken" held figures of the earlier
-merge, which the comparator's missing fringe capacitance made faster than
-drawn (failure log, "Merged fingers lost their fringe capacitance"), so
-they were removed. The procedure's codes above are those that the codes
-bench's own model fits chose in that run. The offset is taken at code 0 in
-whole codes and corrected by h0 - h, the procedure's estimate of the G3
-threshold at the two codes, so the words, which sit at code centres, stay
-up to about 0.75 LSB from it at the corners. The reference settles before
-the supply reaches 90% on the 100 us ramp, so reference_delay_us is 0 there
-at every corner. The reference start-up is not the macro's wake-up time,
-which the VCM and VTOP divider sets (about 18 us, see VDD in the port
-table). The ring's enable gating of the wrong polarity fails
-oscillator_startup in both configurations, the time comparators decoded on
-their own fail logic_bench, and the tie-pitch fault of the layout fails the
-decision core's DRC (CI of c001eeb). One DAC unit too many in every group
-moved dnl to 1.09 to 1.16 LSB in the CI of c001eeb, but signoff cannot
-count it as caught, because dnl has no value at fast_cold and fast_hot even
-without it (`signoff/pending`). The decision core's own configuration gave
-SIGNOFF PASS in the CI of b1a6331: no DRC error, an LVS match of the drawn
-core, and start-up on its extracted netlist within 0.85 periods at all five
-corners.
+Every figure in the table comes from the clean-clone CI of ffac9cc, read
+from its run folders. The procedure's codes are those of the shared fits of
+that run, and the codes, trim and model benches of each corner and sample
+read the same fit. The offset is taken at code 0 in whole codes and
+corrected by h0 - h, the procedure's estimate of the G3 threshold at the
+two codes, so the words, which sit at code centres, stay up to about 0.75
+LSB from it at the corners. The codes rows of the table were converted
+at reltol 3e-4, except the first run of mismatch sample 2 (xtrtol 3 and
+reltol 1e-4 after a stop at 6.34 us). Rerun at xtrtol 7 and reltol 1e-4,
+the runs of typ, slow_cold, slow_hot and the second run of sample 1 gave
+worst code errors of 0.503, 0.526 and 0.707 LSB at the three corners and
+one code more on several static inputs, the end margins within 1 ns, and
+sample 2's first run gave the words of xtrtol 3 (runs beside each other on
+2026-12-27, outside CI). The reference settles before the supply reaches 90% on the 100
+us ramp, so reference_delay_us is 0 there at every corner. The reference
+start-up is not the macro's wake-up time, which the VCM and VTOP divider
+sets (about 18 us, see VDD in the port table). The ring's enable gating of the wrong polarity moves
+oscillator_startup to 6.6 periods, and the time comparators decoded on their
+own fail logic_bench; both faults are caught. One DAC unit too many in every
+group moves dnl to 1.09 to 1.13 LSB with 33 to 57 missing codes at typ,
+slow_cold, slow_hot and fast_cold (where the faulted DAC lets the procedure
+find code 2), against 0.19 to 0.25 LSB without it, but signoff cannot count
+it as caught, because dnl has no value at fast_cold and fast_hot even without
+it (`signoff/pending`). The tie-pitch fault of the layout fails the
+decision core's DRC. The decision
+core's own configuration gave SIGNOFF PASS in the same run: no DRC error,
+an LVS match of the drawn core, and start-up on its extracted netlist
+within 0.85 periods at all five corners.
 
 ### Block figures
 
@@ -308,18 +318,24 @@ runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. Each group's threshold is the
 level that decides exactly at its strobe, over the full scale of the group's
 last stage (alpha VREF/8, /64 and /512); a group over-ranges at 1/2. From
-the model bench of the clean-clone CI of b1a6331, which had not run it
-when this was written. On the earlier merge, whose comparator was faster
-than drawn, the model gave dnl 0.16 to 0.22 LSB, no missing code, an SNDR
-of 60.8 to 61.3 dB and 9.50 to 9.54 comparisons a conversion at the corners
-where the procedure found a code (CI of c001eeb); these are not restated
-here as figures of the present netlist. On the corrected merge the model
-bench of 2026-12-27 (`signoff sim signoff/siltrimsar.toml model`, five
-corners side by side) found the flag fraction already 0.573 at code 0 at
-fast_cold and 1.000 at fast_hot, so it stops there with no figure; its runs
-at typ, slow_cold and slow_hot passed their time-out of that day on the
-loaded machine, and the codes and trim benches' own fits chose codes 15, 15
-and 9.
+the model bench of the clean-clone CI of ffac9cc, on the fits shared with
+the codes and trim benches:
+
+| Figure | typ | slow_cold | slow_hot |
+|---|---|---|---|
+| procedure's code | 15 | 15 | 9 |
+| DNL (LSB) / missing codes | 0.188 / 0 | 0.250 / 0 | 0.250 / 0 |
+| SNDR at Nyquist, noise an estimate (dB) | 61.21 | 61.27 | 60.80 |
+| comparisons a conversion, uniform input | 9.50 | 9.58 | 9.54 |
+| G1 / G2 / G3 threshold (of its last stage's FS) | 0.029 / 0.052 / 0.255 | 0.022 / 0.036 / 0.243 | 0.031 / 0.049 / 0.240 |
+| tap1 / tap2 / tap3 (ns) | 6.48 / 7.45 / 7.73 | 8.35 / 9.69 / 9.83 | 8.51 / 9.82 / 10.20 |
+| tau (ns) / floor (ns) | 0.563 / 5.10 | 0.831 / 5.62 | 0.775 / 6.15 |
+| apertures outp / outn (ps) | 84.6 / 73.4 | 136.1 / 133.2 | 138.2 / 131.1 |
+| comparator noise, .noise estimate (uV rms) | 228.7 | 206.4 | 276.0 |
+
+At fast_cold and fast_hot the flag fraction is already 0.530 and 1.000 at
+code 0, so the procedure finds no code and the model bench gives no figure
+there (`signoff/pending`).
 
 The first group's threshold stays small because tap1 clears the
 comparator's floor at the procedure's code, so G1 rarely skips, and most of
@@ -327,8 +343,8 @@ the gap to the 8.5-cycle stretch figure lies there. The placement study of
 tap2 (`benches/tap2_placement.py`, on the model fits of the CI of 94d7f25)
 was not rerun.
 
-The trim bench fits the model in its own run folder, takes the procedure's
-code, and bisects the extracted core's 00 band at code 0, at that code and at
+The trim bench reads the shared fit of its corner or sample, takes the
+procedure's code, and bisects the extracted core's 00 band at code 0, at that code and at
 both neighbours. The model and trim benches read the core in the same way
 (`siltrimsar/conversion.py`): every run starts the ring afresh and runs one
 conversion's periods with the select that the logic sets (G1 in periods 2 to
@@ -339,11 +355,10 @@ read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (Design failures, "Procedure's code misses the
-threshold at two corners"). In the CI run of b1a6331, on the corrected
-merge, they agree within 0.24% at typ and 0.26% at slow_cold, where the
-threshold at the procedure's code 15 and both neighbours lies in 3/16 to
-3/8 (0.208 to 0.305 of FS); its trim runs at slow_hot and in the samples
-had not ended when this was written. At fast_cold and fast_hot the
+threshold at two corners"). In the CI run of ffac9cc they agree
+within 0.74% at typ, 0.26% at slow_cold and slow_hot and 1.62% or less in
+the ten mismatch samples, where the threshold at the procedure's code and
+both neighbours lies in 3/16 to 3/8 (0.202 to 0.322 of FS). At fast_cold and fast_hot the
 procedure finds no code, and the threshold row is missed there
 (`signoff/pending`). These agreements still rest on apertures read at the band of
 the code that the model chooses, so they cannot show an error in the
@@ -365,7 +380,7 @@ at typ in that run chose 15, at a flag fraction of 0.509):
 
 | Condition | Core threshold at code 15 (of FS) | Model at code 15 | Procedure's own code there |
 |---|---|---|---|
-| 27 C, 1.2 V (trim bench of the CI of b1a6331) | 0.2555 | 0.2549 | 15 |
+| 27 C, 1.2 V (trim bench of the CI of ffac9cc) | 0.2535 | 0.2554 | 15 |
 | 0 C, 1.2 V | 0.0813 (under 3/16) | 0.0782 | 21 |
 | 85 C, 1.2 V | 1.9139 (G3 over-ranges) | 1.9158 | 2 |
 | 27 C, 1.08 V | 0.1662 (under 3/16) | 0.1618 | 18 |
@@ -420,7 +435,7 @@ before the next ckc. The sum is read off the DAC registers rather than held
 in its own, the word and TFLAG registers take a clock gated open for the
 finishing edge alone, and the clock tree is built of sg13g2_buf_2. The kit
 has rising-edge flops only, so the flops clocked at the fall each take an
-inverted clock. From `make flow` inside the CI of b1a6331, with tcp and
+inverted clock. From `make flow` inside the CI of ffac9cc, with tcp and
 tcn taken 1.50 ns before the capture (414 cells after synthesis; the
 routed counts from the CI of 94d7f25, on the same RTL: 450 cells after
 routing with the clock tree, 39 flip-flops and the gate's latch). The
@@ -441,7 +456,7 @@ enable while it is low, so STA lets it borrow time and reports its path with
 bounds that path. The power report still takes the register activity
 typed into `flow/power.tcl` (0.125, counted for 37 registers) and the gate
 open for one ck_int period in eleven. Routed clock-to-output delays of the
-flow inside the CI of b1a6331 (ns, minimum to maximum, clock tree
+flow inside the CI of ffac9cc (ns, minimum to maximum, clock tree
 included):
 
 | Output | From | slow | typ | fast |
@@ -485,7 +500,7 @@ here missed its budget.
 |---|---|---|---|---|
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -80.2 | -79.3 | -85.8 |
 | DAC MSB settling (ns) | | 7.3 | 5.2 | 4.7 |
-| alpha | | 0.972 | 0.972 | 0.973 |
+| alpha | | 0.967 | 0.969 | 0.968 | | | 0.967 to 0.968 | |
 | Comparator decision time at 0.5 mV / tau (ns) | | 6.38 / 0.66 | 6.40 / 0.60 | 7.09 / 0.73 |
 | Time comparator clock to output (ns) | | 0.38 | 0.39 | 0.24 |
 | Ring period at code 0 / 16 / 31, schematic ring (ns) | 40 or less | 30.2 / 22.7 / 19.2 | 28.6 / 22.3 / 19.2 | 31.7 / 25.0 / 21.7 |
@@ -567,42 +582,35 @@ Run the sign-off as CI does:
 
 ## CI times
 
-The clean-clone run of `bash .ci/run` of commit e76a12e on 8 cores on
-2026-12-26, on an otherwise idle machine, took 106.9 minutes and 693
+The clean-clone run of `bash .ci/run` of commit ffac9cc on 8 cores on
+2026-12-27, on an otherwise idle machine, took 103.6 minutes and 620
 core-minutes of CPU time (user plus system of the whole run,
-`/usr/bin/time`), with verdicts SIGNOFF PASS for the decision core and
-SIGNOFF OPEN for the converter, on the merge that wrote ng. The clean-clone
-run of b1a6331 on 2026-12-27, whose figures the results above take, ran the
-two configurations side by side and started with the block runs of that day
-still beside it for its first minutes; it had not ended when this was
-written, 112 minutes in, with the codes runs still converting 81 minutes
-after their model fits ended, against about 40 in the run of e76a12e. A
-ring deck of the merged core runs as fast with the kit's multiplier as
-with ng (62.9 against 60.2 s for 200 ns at typ), so the merge's form is not
-the cause, which is not yet known. Times of the run
-of e76a12e, each run from its first file to its last, with the runs of each
-configuration side by side:
+`/usr/bin/time`). The decision core's configuration ran on one core beside
+the converter's on seven. Times of its runs, each from its first file to
+its last:
 
 | Run | Time |
 |---|---|
-| build, flow and tests | 2 minutes |
-| decision core configuration, five start-up runs | 6.3 minutes |
-| codes, typ / slow_cold / slow_hot / fast_cold, each with its model fit | 58 / 59 / 53 / 55 minutes |
-| codes, fast_hot, stopped when its model fit found no code | 5 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 58 / 58 / 54 minutes |
-| trim, each corner and sample, with its model fit | 5 to 15 minutes, 179 in all |
-| model, each corner | 5 to 8 minutes |
-| planted faults, side by side | 16.2 minutes, nearly all the DAC fault's model runs |
+| build, flow and tests | 7 minutes |
+| decision core configuration, DRC, LVS, five start-up runs one after another and its fault | 56 minutes |
+| codes, typ / slow_cold / slow_hot, each with its model fit (about 11 minutes) | 44 / 41 / 40 minutes |
+| codes, mismatch samples 1 / 2 / 3 | 41 / 70 / 41 minutes |
+| codes, fast_cold and fast_hot, stopped when the fit found no code | 12 and 9 minutes |
+| trim, corners and samples 1 to 3, on the fits of the codes runs | 8 to 11 minutes each |
+| trim, samples 4 to 10, each with its model fit | 14 to 21 minutes each |
+| model, each corner, on the shared fits | under a minute |
+| merge | 9 minutes |
+| planted faults, side by side | 19 minutes, most of it the DAC fault's five model fits |
 
-The codes runs hold seven of the eight cores for their first hour, so the
-trim runs of the samples start only when they end, and the faults follow
-the whole spec check. The clean-clone run of 94d7f25 on 2026-12-25, with
-four corners and the merged netlist that dropped `pre_layout=0`, took 85.0
-minutes and 538 core-minutes.
+Sample 2's codes run took 70 minutes because its first run stopped with a
+timestep too small at xtrtol 7 and reltol 3e-4 and was run again at xtrtol
+3; signoff voided that run for the stop that it reported, so the verdict
+of that run was SIGNOFF FAIL, and the codes bench no longer runs again
+after a stop (failure log, "CI ran past its 120 minutes"). At xtrtol 7 and reltol 1e-4 a codes run costs about a third more
+iterations than at reltol 3e-4 (about 21,000 a conversion against 15,400),
+and no whole CI run has been timed with it.
 
-The whole run is over its aim of 240 core-minutes, and the codes bench over
-its aim of 12 minutes alone on one core; `ci_time` in `signoff/pending`
-keeps the figures. The codes runs' conversions cost about 26,000 Newton
-iterations each at 3.3 ms an iteration, 69% of it in the PSP model of the
-macro's transistors (measured on commit 0942c5b), and the failure log
-("Codes run over its time aims") records what was measured and refused.
+The whole run is over its aim of 240 core-minutes; `ci_time` in
+`signoff/pending` keeps the figures. About 70% of a codes conversion's time
+is in the PSP model of the macro's transistors, and the failure log ("Codes
+run over its time aims") records what was measured and refused.
