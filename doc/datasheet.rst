@@ -100,7 +100,10 @@ Results
 
 Figures come from the runs named in the last column, the clean-clone CI of
 ffac9cc on 2026-12-27, on the extraction merged with the kit's multiplier.
-The reference rows simulate the schematic reference,
+Its codes runs converted at reltol 3e-4; at the reltol of 1e-4 that the
+codes bench now takes, the worst code errors were 0.503, 0.526 and 0.707
+LSB at typ, slow_cold and slow_hot (runs outside CI, 2026-12-27). The
+reference rows simulate the schematic reference,
 which the merge does not touch. "Extracted" means the extracted decision core with
 the schematic sampler and DAC, "model" means the Python model fitted by the
 model bench on the extracted core at that corner. "No code" means that the

@@ -406,7 +406,7 @@ the capture edge at a G2 or a G3 band edge. There the bench accepts either
 digit only if the DAC bits, the select, the stages that follow and the word
 all follow the same one, and each word must lie within 1 LSB of the input
 (513 either way at stage 5; 517 and 518, -0.75 and +0.25 LSB, at stage 9).
-In the CI of c001eeb (the same RTL) it gave 0 failures and 0 unknown outputs, with ck_int
+In the CI of ffac9cc it gave 0 failures and 0 unknown outputs, with ck_int
 from the sixth to the eighth stage delay of each period. The planted logic fault (each time
 comparator decoded on its own, so 11 counts as a decided digit) gave 627
 failures on a patched copy in the same run.
