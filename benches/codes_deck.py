@@ -12,7 +12,7 @@ TRIM_BITS = 5
 SAVED = ["v(clk)", "v(drdy)", "v(tflag)", "v(xdut.xcore.ckc)", "v(trim_on)"] + [f"v({b.lower()})" for b in BITS]
 # truncation control of the transient, which ngspice lowers to 1 for XSPICE devices
 XTRTOL = 7
-XTRTOL_REASON = "xtrtol 7 takes about two thirds of the iterations of xtrtol 3 at reltol 1e-4"
+XTRTOL_REASON = "xtrtol 7 takes about four fifths of the iterations of xtrtol 3, with the same words"
 ROUTED_GROUPS = ["smp", "en", "sel", "dacp", "dacn", "dout", "drdy", "tflag"]
 
 
