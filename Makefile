@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 BUILD := build
 
-.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings trim-hold layout extract rules flow plots
+.PHONY: all rtl generated check-generated test typ signoff pending clean blocks crossings trim-hold trim-crossings layout extract rules flow plots
 
 all: rtl generated
 
@@ -95,6 +95,27 @@ trim-hold: extract
 	status=0; \
 	wait $$first || status=1; wait $$second || status=1; wait $$third || status=1; \
 	cat $(HOLD)/temperature.log $(HOLD)/low_supply.log $(HOLD)/high_supply.log; \
+	exit $$status
+
+# The trim bench at the crossings of supply and temperature that the ranges
+# allow, outside the sign-off, the six runs side by side.
+TRIM_CROSS := $(BUILD)/signoff/blocks.sim.trim_crossings
+trim-crossings: extract
+	rm -rf $(TRIM_CROSS) && mkdir -p $(TRIM_CROSS)
+	status=0; pids=""; \
+	for run in "fast_low_supply_hot fast_hot vdd=1.08 vref=1.08" \
+	           "typ_high_supply_hot typ temp=85 vdd=1.32 vref=1.32" \
+	           "slow_high_supply_hot slow_hot vdd=1.32 vref=1.32" \
+	           "fast_low_supply_cold fast_cold vdd=1.08 vref=1.08" \
+	           "typ_low_supply_cold typ temp=0 vdd=1.08 vref=1.08" \
+	           "slow_high_supply_cold slow_cold vdd=1.32 vref=1.32"; do \
+	  set -- $$run; name=$$1; corner=$$2; shift 2; \
+	  ats=""; for at in "$$@"; do ats="$$ats --at $$at"; done; \
+	  signoff sim signoff/siltrimsar.toml trim --corner $$corner --samples 0 $$ats \
+	    --out $(TRIM_CROSS)/$$name > $(TRIM_CROSS)/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $(TRIM_CROSS)/*.log; do echo "== $$log"; tail -n 5 $$log; done; \
 	exit $$status
 
 # logic through the stock OpenROAD flow, fresh each time

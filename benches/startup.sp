@@ -17,16 +17,40 @@ Iloop 0 loop_in DC 0 AC 0
 * comparator bias mirror into a copy of its diode, through the current probe
 XMLcmp ibias pref vddr vddr sg13_lv_pmos w=53u l=1u ng=106 as=18.02p ad=18.02p ps=106.7u pd=106.7u
 Vibias ibias ibias_d 0
-XMLdiode ibias_d ibias_d 0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLdiode0 ibias_d ibias_d ibias_d1 0 sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMLdiode1 ibias_d1 ibias_d ibias_d2 0 sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMLdiode2 ibias_d2 ibias_d ibias_d3 0 sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMLdiode3 ibias_d3 ibias_d 0 0 sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XWibias ibias 0 cparasitic c=3f
 
 * ring base current into a copy of its starving diode
-XMLbase nbias pref vddr vddr sg13_lv_pmos w=16u l=2.2u ng=32 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMLnbias nbias nbias 0 0 sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLbase nbias pref vddr vddr sg13_lv_pmos w=14u l=3u ng=28 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMLnbias0 nbias nbias nbias_s1 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias1 nbias_s1 nbias nbias_s2 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias2 nbias_s2 nbias nbias_s3 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias3 nbias_s3 nbias nbias_s4 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias4 nbias_s4 nbias nbias_s5 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias5 nbias_s5 nbias nbias_s6 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias6 nbias_s6 nbias nbias_s7 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias7 nbias_s7 nbias nbias_s8 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias8 nbias_s8 nbias nbias_s9 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias9 nbias_s9 nbias nbias_s10 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias10 nbias_s10 nbias nbias_s11 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias11 nbias_s11 nbias nbias_s12 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias12 nbias_s12 nbias nbias_s13 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias13 nbias_s13 nbias nbias_s14 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias14 nbias_s14 nbias nbias_s15 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias15 nbias_s15 nbias nbias_s16 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias16 nbias_s16 nbias nbias_s17 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias17 nbias_s17 nbias nbias_s18 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias18 nbias_s18 nbias nbias_s19 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias19 nbias_s19 nbias nbias_s20 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias20 nbias_s20 nbias nbias_s21 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLnbias21 nbias_s21 nbias 0 0 sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * trim DAC units at code 0, where the open switches leave their drains at
 * the supply and their gates load pref the most
-XMLdac dac pref vddr vddr sg13_lv_pmos w=15.5u l=2.2u ng=31 as=5.27p ad=5.27p ps=31.68u pd=31.68u
+XMLdac dac pref vddr vddr sg13_lv_pmos w=15.5u l=3u ng=31 as=5.27p ad=5.27p ps=31.68u pd=31.68u
 
 .control
 * power down the ring for the bias reference runs

@@ -2,7 +2,13 @@
 .subckt comparator inp inn ckc ibias outp outn vdd vss
 
 * tail bias, 1:16 from the untrimmed reference
-XMB ibias ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long L for mirror accuracy
+* The diode is a stack of four at the tail's own length: 28 um2 against the
+* single 2 um2 device, whose mismatch moved the tail current, and with it the
+* decision time against tap3, by several trim codes.
+XMB0 ibias ibias ibias_s1 vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMB1 ibias_s1 ibias ibias_s2 vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMB2 ibias_s2 ibias ibias_s3 vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMB3 ibias_s3 ibias vss vss sg13_lv_nmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 XMS src ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 16 uA tail, low Vdsat at the VCM common mode
 
 * Hold ibias still while the tail switches: XMS's gate carries 0.3 pF and its

@@ -31,9 +31,15 @@ PULSE = 2
 # own starving source, so its delay follows the ring's current over trim and corners
 DELAY_SOURCES = 3
 
-# starving mirrors
-BIAS_N = (1.0, 30.0)
-FEED_N = (1.0, 30.0)
+# Starving mirrors: the diode and its copy for the p side are stacks of
+# devices at the ring sources' own length, so the ring-to-DAC ratio holds over
+# corners. A single 30 um diode against the 1 um sources gave a ratio of 15.7
+# at slow_cold and 29.9 at fast_hot (operating point), which the trim could not
+# span. The feed stack is shorter than the diode, so pbias carries 22/15 of
+# the DAC current.
+DIODE_STACK = 22
+FEED_STACK = 15
+STACK_N = (1.5, 1.0)
 BIAS_P = (2.0, 22.8)
 # decoupling cap on the starving mirror's gate line
 NBIAS_CAP = (30.0, 30.0)
@@ -41,13 +47,12 @@ NBIAS_CAP = (30.0, 30.0)
 # trim DAC
 UNIT = (0.5, 1.0)
 REFERENCE_FINGERS = 106
-# The base and the trim bits are the same unit. At 3 um a unit carries 0.77 of
-# what it did at 2.2 um (operating point at typ), so 42 units carry the 32 of
-# before and code 0 is unchanged, while a trim step is 0.77 of what it was:
-# 1/43 to 1/73 of the ring current, a trim span of 1.74. At 2.2 um a step was
-# 0.18 to 0.22 tau at typ, and a neighbour of the procedure's code fell under
-# 3/16 (failure log, "Trim step too coarse at the MSB").
-BASE_FINGERS = 42
+# The base and the trim bits are the same unit. The corners, the crossings of
+# supply and temperature and the typical mismatch samples need ring currents
+# about 2 to 1 apart (trim bench on the extracted core), so 28 units against
+# 1 to 31 give a span of 2.11, from fast_hot near code 3 to fast silicon at
+# 1.08 V and 0 C near code 29.
+BASE_FINGERS = 28
 DAC_LENGTH = 3.0
 
 
@@ -153,6 +158,16 @@ def ring(stages, wires):
     return lines
 
 
+def stack(name, drain, count, note):
+    """Series NMOS on nbias from drain down to vss, one device a step."""
+    lines = []
+    for step in range(count):
+        top = drain if step == 0 else f"{drain}_s{step}"
+        bottom = "vss" if step == count - 1 else f"{drain}_s{step + 1}"
+        lines.append(nmos(f"{name}{step}", top, "nbias", bottom, STACK_N, note if step == 0 else ""))
+    return lines
+
+
 def bias():
     unit_width, unit_length = UNIT
     lines = ["* reference", "Xref pref vgs_gate vgs_gate vdd vss biasref", ""]
@@ -163,7 +178,7 @@ def bias():
 
     lines += ["", "* base current"]
     lines.append(pmos("Pbase", "nbias", "pref", "vdd", (unit_width * BASE_FINGERS, DAC_LENGTH, BASE_FINGERS),
-                      "42 units against 1 to 31, a trim span of 1.74 in current"))
+                      "28 units against 1 to 31, a trim span of 2.11 in current"))
 
     lines += ["", "* binary trim DAC, trim4 is the MSB"]
     for bit in range(5):
@@ -181,8 +196,8 @@ def bias():
                           "at 16 units took 0.11 of a step off the MSB (operating point, extracted core)" if bit == 0 else ""))
 
     lines += ["", "* starving mirrors for the ring"]
-    lines.append(nmos("Nbias", "nbias", "nbias", "vss", BIAS_N, "long, for matching at a low current density"))
-    lines.append(nmos("Nfeed", "pbias", "nbias", "vss", FEED_N, "copy of the diode"))
+    lines += stack("Nbias", "nbias", DIODE_STACK, "a source's length, so the ratio holds over corners")
+    lines += stack("Nfeed", "pbias", FEED_STACK, "22/15 of the DAC current into pbias, so rise and fall currents keep their ratio")
     for half in ("a", "b"):
         lines.append(f"XCnb{half} nbias vss cap_cmim w={NBIAS_CAP[0]:g}u l={NBIAS_CAP[1]:g}u"
                      + (" ; two of about 1.4 pF: hold nbias through the ring's kicks after enable, "

@@ -7,7 +7,7 @@ second reading of the plan added cases S1 and S2. The first transistor cut was
 reviewed in turn (cases C1 to C9), and the top-plate level was changed after a
 finding of the corner work (case T1). The signed-off macro was reviewed again
 as a release would be (cases D1 to D10), and two faults of the extraction's
-finger merge found later are cases D11 and D12. The table keeps each failing case, its
+finger merge found later are cases D11 and D12, and the fast_hot corner D13. The table keeps each failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not covered yet" means that the part which would show it is not built, and
 the matching row stands in ``signoff/pending``.
@@ -435,6 +435,11 @@ the matching row stands in ``signoff/pending``.
      - serious
      - Merged groups carry the kit's m.
      - Row ``merge_threshold``; ``tests/test_merge_fingers.py``.
+   * - D13
+     - Fast silicon at 85 C: even code 0 strobed G3 too early, so no code.
+     - serious
+     - Starving diode stacked at the sources' length; base of 25 units.
+     - Trim bench at fast_hot; ``make trim-crossings``.
 
 Trim window with the measured step
 ----------------------------------

@@ -261,6 +261,31 @@ Trim step too coarse at fast_cold (open)
    (a trim whose unit grows with the code) or a sixth bit would hold the
    window; neither is built, and the row stands in ``signoff/pending``.
 
+No trim code at fast_cold and fast_hot (fixed)
+   With fast_hot among the corners (ff, 1.32 V, 85 C), the procedure found
+   no code there nor at fast_cold: the model's flag fraction was 1.000 and
+   0.530 at code 0, the slowest ring (clean-clone CI of ffac9cc). The model
+   fits put tap3 at code 0 only 2.0 tau after the comparator's floor at
+   fast_hot against 8.2 at slow_cold. The cause was the starving mirror, a
+   1 by 30 um diode feeding 1.55 by 1 um ring sources. The two lengths see
+   different threshold shifts over process and temperature, so the ring
+   current was 15.7 times the DAC current at slow_cold and 29.9 times at
+   fast_hot (operating point, 22.2 at typ), and the trim's span of 1.74
+   could not hold that on top of the comparator's own spread. The diode is
+   now a stack of 22 devices of 1.5 by 1 um, the sources' own length, and
+   the feed to the p side a stack of 15, and their ratio stays within 26.8
+   to 27.8 over the five corners. The corners still need ring currents
+   about 2 to 1 apart, typical the fastest because its comparator tau (0.56
+   ns) is the shortest, so the base went to 25 units (span 2.24). The trim
+   bench then chose code 3 at fast_hot, but the typical mismatch samples
+   spread over 10 codes and sample 1 found none up to code 31: its tail
+   current, set by a single 1 by 2 um diode, ran about 6% high. The
+   comparator's tail diode is now a stack of four 3.5 by 2 um devices at
+   the tail's length (28 um2), and the ten samples then needed codes 21 to
+   26 against 23 at typ. Fast silicon at 1.08 V and 0 C then needed just
+   over code 31, so the base is 28 units (span 2.11), which moves every
+   code down by three (trim bench runs outside CI, 2026-12-28).
+
 Whole converter
 ---------------
 

@@ -761,8 +761,10 @@ def main():
     logic_p = logic_row("P", logic) + whole(*[f"osc.MPw{bit}" for bit in range(5)])
 
     # long-channel bias devices
-    bias_n = whole("osc.MNbias", "osc.MNfeed", "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick",
-                   "cmp.MB")
+    stacks = sorted((name for name in devices if re.fullmatch(r"osc\.MN(bias|feed)\d+", name)),
+                    key=lambda name: (name[6:10], int(name[10:])))
+    bias_n = whole(*stacks, "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick",
+                   "cmp.MB0", "cmp.MB1", "cmp.MB2", "cmp.MB3")
     bias_p = whole("osc.MPbias", "osc.ref.MPstart")
 
     # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 3 um

@@ -82,7 +82,7 @@ def test_includes_are_spliced_and_a_missing_one_is_an_error(tmp_path):
 
 
 def test_ring_base_is_read_from_its_generator(tmp_path):
-    assert characterise.ringosc_base(RINGOSC) == 42
+    assert characterise.ringosc_base(RINGOSC) == 28
     for text in ("", "BASE_FINGERS = 32\nBASE_FINGERS = 16\n", "BASE_FINGERS = many\n", "BASE_FINGERS = 0\n"):
         path = tmp_path / "ring.py"
         path.write_text(text)
