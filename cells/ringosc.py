@@ -51,7 +51,7 @@ REFERENCE_FINGERS = 106
 # supply and temperature and the typical mismatch samples need ring currents
 # about 2 to 1 apart (trim bench on the extracted core), so 28 units against
 # 1 to 31 give a span of 2.11, from fast_hot near code 3 to fast silicon at
-# 1.08 V and 0 C near code 29.
+# 1.08 V and 0 C near code 28.
 BASE_FINGERS = 28
 DAC_LENGTH = 3.0
 

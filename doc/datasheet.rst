@@ -69,12 +69,10 @@ ring and returns the DAC to sampling, so a conversion must end before it.
 Read DOUT while DRDY is high.
 
 From the falling edge of CLK to the rise of DRDY a conversion takes up to
-ten comparisons of the ring's period. The codes bench read up to 456 ns at
-slow_cold at the untrimmed code 0, the slowest ring, and up to 407 ns at
-the trimmed code (clean-clone CI of ffac9cc), so a clock low for 500 ns, a
-50% duty cycle at 1 MHz, holds. At fast_cold and fast_hot the trim
-procedure finds no code (see the known limits), so no conversion time is
-given there.
+ten comparisons of the ring's period. In the codes bench every conversion,
+at the untrimmed code 0 and at the trimmed code, ended 306 ns or more
+before the next rising edge of CLK (slow_hot, clean-clone CI of 9f43aa4),
+so a clock low for 500 ns, a 50% duty cycle at 1 MHz, holds.
 
 Trim and test procedure
 -----------------------
@@ -99,15 +97,12 @@ Results
 -------
 
 Figures come from the runs named in the last column, the clean-clone CI of
-ffac9cc on 2026-12-27, on the extraction merged with the kit's multiplier.
-Its codes runs converted at reltol 3e-4; at the reltol of 1e-4 that the
-codes bench now takes, the worst code errors were 0.503, 0.526 and 0.707
-LSB at typ, slow_cold and slow_hot (runs outside CI, 2026-12-27). The
-reference rows simulate the schematic reference,
-which the merge does not touch. "Extracted" means the extracted decision core with
-the schematic sampler and DAC, "model" means the Python model fitted by the
-model bench on the extracted core at that corner. "No code" means that the
-trim procedure found no code at that corner, so the bench stopped there.
+9f43aa4 on 2026-12-28, on the extraction merged with the kit's multiplier.
+The codes bench converts at xtrtol 7 and reltol 1e-4. The reference rows
+simulate the schematic reference, which the merge does not touch.
+"Extracted" means the extracted decision core with the schematic sampler
+and DAC, "model" means the Python model fitted by the model bench on the
+extracted core at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -122,52 +117,52 @@ trim procedure found no code at that corner, so the bench stopped there.
      - Source and run
    * - Code error, 16 inputs after the offset (LSB)
      - 1 at typ, 2 at corners
-     - 0.497
-     - 0.474
-     - 0.543
-     - no code (missed)
-     - no code (missed)
-     - extracted, CI of ffac9cc
+     - 0.510
+     - 0.537
+     - 0.506
+     - 0.496
+     - 0.626
+     - extracted, CI of 9f43aa4
    * - Code error, three mismatch samples (LSB)
      - 2
-     - 0.509, 0.765, 0.017
+     - 0.010, 0.254, 0.014
      - -
      - -
      - -
      - -
-     - extracted, CI of ffac9cc
+     - extracted, CI of 9f43aa4
    * - Conversion end before the next CLK rise (ns)
      - 0 or more
-     - 394.2
-     - 294.5
-     - 323.5
-     - no code (missed)
-     - no code (missed)
-     - extracted, CI of ffac9cc
+     - 371.8
+     - 339.6
+     - 306.5
+     - 402.2
+     - 366.0
+     - extracted, CI of 9f43aa4
    * - Offset after the h0 - h correction (LSB)
      - printed
-     - -0.497
-     - -0.474
-     - -0.457
-     - -
-     - -
-     - extracted, CI of ffac9cc
+     - -0.490
+     - -0.463
+     - -0.494
+     - -0.496
+     - -0.374
+     - extracted, CI of 9f43aa4
    * - Trim code of the codes bench, from the procedure
      - 
-     - 15
-     - 15
-     - 9
-     - none
-     - none
-     - model on the extracted core, CI of ffac9cc
+     - 20
+     - 8
+     - 12
+     - 10
+     - 3
+     - model on the extracted core, CI of 9f43aa4
    * - Analog power over the code inputs (uW)
      - 
-     - 19.20
-     - 15.42
-     - 15.65
-     - -
-     - -
-     - extracted, CI of ffac9cc
+     - 19.26
+     - 15.29
+     - 15.69
+     - 24.16
+     - 27.03
+     - extracted, CI of 9f43aa4
    * - Logic power, routed (uW)
      - 
      - 38.48
@@ -175,119 +170,119 @@ trim procedure found no code at that corner, so the bench stopped there.
      - -
      - -
      - -
-     - ``make flow`` inside the CI of ffac9cc
+     - ``make flow`` inside the CI of 9f43aa4
    * - Power, analog plus logic (uW)
      - 60 at typ
-     - 57.68
+     - 57.75
      - -
      - -
      - -
      - -
-     - extracted plus routed, CI of ffac9cc
+     - extracted plus routed, CI of 9f43aa4
    * - Oscillator start-up (periods)
      - 1
-     - 0.83
-     - 0.85
+     - 0.84
+     - 0.87
+     - 0.84
      - 0.84
      - 0.83
-     - 0.84
-     - extracted, CI of ffac9cc
+     - extracted, CI of 9f43aa4
    * - Reference start-up, 1 us ramp (us)
      - 20
-     - 0.19
-     - 0.15
      - 0.20
-     - 0.18
-     - 0.26
-     - schematic reference, CI of ffac9cc
+     - 0.15
+     - 0.21
+     - 0.20
+     - 0.27
+     - schematic reference, CI of 9f43aa4
    * - Reference loop phase margin (degrees)
      - 45
-     - 83.2
-     - 76.9
-     - 83.2
-     - 83.6
-     - 88.4
-     - schematic reference, CI of ffac9cc
+     - 83.9
+     - 77.3
+     - 83.8
+     - 84.3
+     - 89.2
+     - schematic reference, CI of 9f43aa4
    * - G3 threshold at the procedure's code and neighbours (of FS)
      - 3/16 to 3/8
-     - 0.216, 0.254, 0.307
-     - 0.207, 0.243, 0.281
-     - 0.202, 0.240, 0.284
-     - no code (missed)
-     - no code (missed)
-     - extracted, code from the model, CI of ffac9cc
+     - 0.210, 0.243, 0.279
+     - 0.219, 0.263, 0.309
+     - 0.226, 0.266, 0.309
+     - 0.215, 0.267, 0.314
+     - 0.224, 0.263, 0.354
+     - extracted, code from the model, CI of 9f43aa4
    * - G3 threshold, ten mismatch samples (of FS)
      - 3/16 to 3/8
-     - 0.239 to 0.275 at the code, 0.204 to 0.322 with neighbours
+     - 0.236 to 0.277 at the code, 0.201 to 0.317 with neighbours (sample 1's run voided, see the known limits)
      - -
      - -
      - -
      - -
-     - extracted, code from the model, CI of ffac9cc
+     - extracted, code from the model, CI of 9f43aa4
    * - Model against core threshold at that code (%)
      - 15 at typ
-     - 0.74
-     - 0.26
-     - 0.26
-     - -
-     - -
-     - model and extracted, CI of ffac9cc
+     - 1.80
+     - 0.24
+     - 0.24
+     - 0.23
+     - 0.71
+     - model and extracted, CI of 9f43aa4
    * - Untrimmed threshold, code 0 (of FS)
      - printed
-     - 0.010
-     - 0.011
-     - 0.037
-     - -
-     - -
-     - extracted, CI of ffac9cc
+     - 0.003
+     - 0.049
+     - 0.021
+     - 0.022
+     - 0.143
+     - extracted, CI of 9f43aa4
    * - DNL (LSB)
      - 0.7
+     - 0.250
+     - 0.219
+     - 0.219
      - 0.188
-     - 0.250
-     - 0.250
-     - no code (missed)
-     - no code (missed)
-     - model, CI of ffac9cc
+     - 0.281
+     - model, CI of 9f43aa4
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
-     - no code (missed)
-     - no code (missed)
-     - model, CI of ffac9cc
+     - 0
+     - 0
+     - model, CI of 9f43aa4
    * - SNDR at Nyquist, noise an estimate (dB)
      - 55, 57 at typ
      - 61.21
-     - 61.27
-     - 60.80
-     - no code (missed)
-     - no code (missed)
-     - model, CI of ffac9cc
+     - 61.13
+     - 60.86
+     - 61.33
+     - 61.05
+     - model, CI of 9f43aa4
    * - Comparisons a conversion, uniform input
      - 8.5 (stretch)
+     - 9.55
+     - 9.49
      - 9.50
-     - 9.58
      - 9.54
-     - -
-     - -
-     - model, CI of ffac9cc
+     - 9.56
+     - model, CI of 9f43aa4
    * - G1 / G2 / G3 threshold (of its last stage's FS)
      - 1/2 over-ranges
-     - 0.029 / 0.052 / 0.255
-     - 0.022 / 0.036 / 0.243
-     - 0.031 / 0.049 / 0.240
-     - -
-     - -
-     - model, CI of ffac9cc
+     - 0.024 / 0.040 / 0.247
+     - 0.031 / 0.051 / 0.262
+     - 0.031 / 0.050 / 0.265
+     - 0.016 / 0.035 / 0.267
+     - 0.014 / 0.034 / 0.265
+     - model, CI of 9f43aa4
    * - Trim code from the procedure
      - 2 to 29
-     - 15
-     - 15
-     - 9
-     - none
-     - none
-     - model, CI of ffac9cc
+     - 20
+     - 8
+     - 12
+     - 10
+     - 3
+     - model, CI of 9f43aa4
 
 The reference start-up is the time that the ring's bias reference takes to
 settle after the supply ramp. It is not the macro's wake-up time, which the
@@ -309,8 +304,7 @@ Curves
    :width: 70%
 
 ``doc/plots.py`` draws these from the model bench's fits (``make plots``).
-The plots shown were drawn from the fits of the clean-clone CI of ffac9cc
-at the three corners where the procedure finds a code. The comparator noise in
+The plots shown were drawn from the fits of the clean-clone CI of 9f43aa4. The comparator noise in
 the model is an estimate from .noise and kT/C, because ngspice has no
 periodic noise analysis.
 
@@ -320,29 +314,25 @@ Known limits
 Every row that is not met stands in ``signoff/pending`` with its reason and
 best figure. At the time of the runs above these were:
 
-- At fast_cold and fast_hot (fast silicon, 1.32 V, 0 and 85 C) the trim
-  cannot be set. Even code 0, the slowest ring, strobes G3 so early against
-  the comparator's decision that the model's flag fraction is already 0.530
-  at fast_cold and 1.000 at fast_hot, and the procedure finds no code. The
-  comparator's regeneration slows with temperature while the ring does not,
-  so it is worst hot. The code rows, the threshold and the model's rows have
-  no value there.
-- At code 31 tap1 comes before the comparator's decision at full scale at
-  fast_cold (by 0.15 ns) and at fast_hot (by 1.08 ns), so G1 would return
-  00 for the largest inputs there. At code 0 tap1 clears it there.
-- One trim step moves the threshold by 0.13 to 0.22 tau at typ, slow_cold,
-  slow_hot and in the ten mismatch samples (CI of ffac9cc), against the 0.1
-  tau that the trim window asks for. The threshold at the procedure's code
-  and both neighbours lies in 3/16 to 3/8 there.
+- One trim step moves the threshold by up to 0.30 tau at the low codes
+  that fast_hot takes, against the 0.1 tau that the trim window asks for
+  (steps of 0.14 to 0.30 tau over the corners, CI of 9f43aa4).
+  The threshold at the procedure's code and both neighbours lies in 3/16
+  to 3/8 at every corner and in the samples. At typical silicon, 1.32 V and
+  85 C (outside CI) the lower neighbour of the chosen code reads 0.184.
+- In the sign-off run the trim bench's run of mismatch sample 1 met a
+  failed operating point on its quick path, recovered and finished inside
+  the window, but the sign-off gave that run no value.
 - The trim holds only at the temperature and supply where it was taken.
-  With the code chosen at 27 C and 1.2 V (15) held, the extracted core's G3
-  threshold is 0.081 of FS at 0 C, 1.91 at 85 C (G3 over-ranges), 0.166 at
-  1.08 V and 0.836 at 1.32 V (``make trim-hold``, 2026-12-27), so trim at
-  the conditions of use.
-- The ring period at code 0 exceeds its 40 ns budget at slow_cold (42.5 ns,
-  core timing bench, 2026-12-27). The codes in use run faster.
+  With the previous ring and its single 30 um starving diode, the code
+  chosen at 27 C and 1.2 V (15) held gave the extracted core's G3 threshold
+  as 0.081 of FS at 0 C, 1.91 at 85 C (G3 over-ranges), 0.166 at 1.08 V and
+  0.836 at 1.32 V (``make trim-hold``, 2026-12-27, not rerun on the present
+  ring), so trim at the conditions of use.
+- The ring period at code 0 exceeds its 40 ns budget at slow_hot (41.4 ns,
+  core timing bench, 2026-12-28). The codes in use run faster.
 - The routed logic takes 38.5 uW against its 25 uW share of the budget;
-  the converter's total at typ is 57.7 uW (CI of ffac9cc).
+  the converter's total at typ is 57.75 uW (CI of 9f43aa4).
 - The model misses the 8.5-comparison stretch figure by about one
   comparison, because the first group's threshold is kept small to clear
   the comparator's integration floor.

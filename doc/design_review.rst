@@ -41,9 +41,10 @@ the matching row stands in ``signoff/pending``.
      - Trim step 0.1 tau or less at every code. The model is aimed at 5% of
        the core.
      - trim bench prints ``threshold_fs`` at the chosen code and at both
-       neighbours, every value held to 3/16 to 3/8; met at typ, slow_cold,
-       slow_hot and in the ten samples with steps of 0.13 to 0.22 tau (CI
-       of ffac9cc); at fast_cold and fast_hot there is no code (below the table, "Trim window with the measured step").
+       neighbours, every value held to 3/16 to 3/8; met at all five corners
+       with steps of 0.14 to 0.30 tau and in the samples (CI of 9f43aa4),
+       sample 1's run voided (``signoff/pending``); below the table, "Trim
+       window with the measured step".
    * - R3
      - A threshold referred to the converter input, while the core works at
        the comparator input, is 3 to 6% off through the attenuation alpha.
@@ -60,13 +61,11 @@ the matching row stands in ``signoff/pending``.
        both delays scale as C/I. The comparator's common mode VTOP is chosen
        for headroom. S1 refines this.
      - trim bench prints ``tap3_over_decision`` at the procedure's code at
-       every corner. ``make crossings`` runs the block benches at the three
-       crossings (README). The trim bench has not run there, and 3-sigma
-       samples are not covered yet. At fast_cold and fast_hot (ff, 1.32 V,
-       0 and 85 C) even the slowest ring is fast against the comparator, more
-       so hot, as the comparator slows with temperature while the ring does
-       not, and even code 0 strobes too early for any code to be found
-       (``signoff/pending``).
+       every corner. ``make crossings`` runs the block benches at three
+       crossings and ``make trim-crossings`` the trim bench at six (README).
+       The starving diode is now a stack at the ring sources' length, so the
+       ring-to-DAC ratio holds within 4% over the corners (D13). 3-sigma
+       samples are not covered yet.
    * - R5
      - At slow_cold code 16 can strobe 2 tau early, so h16 nears 1.85 LSB
        and an offset taken at code 16 carries h16 into the code rows.
@@ -168,13 +167,11 @@ the matching row stands in ``signoff/pending``.
      - serious
      - The ring has 7 stages, tap1 sits 3 and tap3 4 stage delays after ckc,
        and G2 takes tap2 between them. On the extraction merged with the
-       kit's multiplier (trim unit of 0.5 by 3 um, base of 42 units) tap1
+       kit's multiplier (trim unit of 0.5 by 3 um, base of 28 units) tap1
        clears the comparator's decision time at full scale at code 31, its
-       fastest, by 0.54 ns at typ, 1.35 ns at slow_cold and 0.65 ns at
-       slow_hot, but comes 0.15 ns early at fast_cold and 1.08 ns early at
-       fast_hot, where tap2 is 0.37 ns early too (core timing bench,
-       2026-12-27; ``tap_margin`` in ``signoff/pending``). At code 0, the
-       slowest ring, tap1 clears it by 2.0 and 0.95 ns there.
+       fastest, by 1.04 ns at typ, 0.76 ns at slow_cold, 1.03 ns at
+       slow_hot, 0.76 ns at fast_cold and 0.52 ns at fast_hot, and by 0.69
+       ns or more in the ten samples (core timing bench, 2026-12-28).
      - ``benches/core_timing.sp`` prints the decision time at plus and minus
        alpha VREF and the margin of each tap (``make blocks``, five corners
        and ten samples); codes bench inputs at plus and minus
@@ -212,10 +209,11 @@ the matching row stands in ``signoff/pending``.
      - Single-finger bias diodes gave the ring a delay sigma of 16 to 28%,
        and mismatch sample 2 had every G1 and G2 stage at 00.
      - serious
-     - Bias diodes and mirrors of 30 to 46 um2, sources of 1.6 and 2.2 um2.
-       The ring period sigma at code 0 over ten samples is 1.64% on the
-       extraction merged with the kit's multiplier (``make blocks``,
-       2026-12-27).
+     - Bias diodes and mirrors of 22 to 46 um2 (the starving diode a stack
+       of 22 devices, 33 um2, the comparator's tail diode a stack of four,
+       28 um2), sources of 1.6 and 2.2 um2. The ring period sigma at code 0
+       over ten samples is 1.45% on the extraction merged with the kit's
+       multiplier (core timing bench, 2026-12-28).
        Sample 2 was traced to a ring 30% fast (Design failures, "One
        mismatch sample with every G1 and G2 stage at 00").
      - ``benches/core_timing.sp`` prints the ring period at code 0 for ten
@@ -224,19 +222,14 @@ the matching row stands in ``signoff/pending``.
      - The trim span was 1.32 against 1.35 to 1.55 planned, and the corners
        alone chose codes 3 and 26.
      - moderate
-     - The base current is 42 units against 31, a span of 1.74 in current,
-       with units of 0.5 by 3 um whose base carries the current that 32
-       units of 2.2 um did, so the trim step is 0.77 of theirs (Design
-       failures, "Trim step too coarse at the MSB"). With the 2.2 um unit, 48
-       units of base left fast_cold no code with its threshold in range and
-       slow_hot chose code 0, and 36 units made the extracted core choose
-       code 1 at fast_cold, because its comparator slowed more than its
-       ring: code 0's current is kept.
+     - The base current is 28 units against 31, a span of 2.11 in current,
+       with units of 0.5 by 3 um (Design failures, "Trim step too coarse at
+       the MSB" and "No trim code at fast_cold and fast_hot").
      - trim bench prints the procedure's code at every corner and sample:
-       15 at typ and slow_cold, 9 at slow_hot, none at fast_cold and
-       fast_hot, and 12 to 23 in the ten mismatch samples (clean-clone CI
-       of ffac9cc, on the extraction merged with the kit's multiplier), so
-       fast_cold and fast_hot leave 2 to 29 (``trim_range`` in ``signoff/pending``). The window sum is redone below the table.
+       20 at typ, 8 at slow_cold, 12 at slow_hot, 10 at fast_cold, 3 at
+       fast_hot and 15 to 26 in the ten mismatch samples (clean-clone CI of
+       9f43aa4), and 5 to 28 at the six crossings of ``make
+       trim-crossings``. The window sum is redone below the table.
    * - C6
      - At code 16 the untrimmed threshold spread from 0.07 to 1.01, beyond
        what the offset correction can use.
@@ -438,7 +431,7 @@ the matching row stands in ``signoff/pending``.
    * - D13
      - Fast silicon at 85 C: even code 0 strobed G3 too early, so no code.
      - serious
-     - Starving diode stacked at the sources' length; base of 25 units.
+     - Starving and tail diodes stacked at their mirrors' lengths; base of 28 units.
      - Trim bench at fast_hot; ``make trim-crossings``.
 
 Trim window with the measured step
@@ -448,16 +441,14 @@ The window below the 1/4 target is ln(4/3) = 0.29 tau wide, and the threshold
 moves as exp(-t/tau) with the strobe time t, so the step between neighbouring
 codes in tau is the logarithm of their thresholds' ratio. A code half a step
 under 1/4 and a neighbour one step further fit only with steps of 0.19 tau
-or less. In the clean-clone CI of ffac9cc, on the extraction merged with
-the kit's multiplier (trim unit 0.5 by 3 um, base 42 units), the
-neighbours were 0.2162, 0.2535 and 0.3070 of FS at typ (codes 14 to 16),
-steps of 0.16 and 0.19 tau, 0.2068, 0.2431 and 0.2807 at slow_cold (0.16
-and 0.14 tau) and 0.2020, 0.2403 and 0.2843 at slow_hot (0.17 and 0.17
-tau); in the ten mismatch samples the steps were 0.13 to 0.22 tau. Each threshold is bisected to 0.005 of FS.
-The 0.1 tau step that R2 asks for is not met anywhere. At fast_cold and
-fast_hot code 0 already strobes too early and no code is found
-(``signoff/pending``). A
-linear 5-bit trim cannot give 0.19 tau at the fast corners' low codes and
-still reach the code 25 that a mismatch sample needs; a trim of equal ratio
-steps, a sixth bit, or a strobe that follows the comparator over
-temperature would.
+or less. In the clean-clone CI of 9f43aa4, on the extraction merged with
+the kit's multiplier (trim unit 0.5 by 3 um, base 28 units), the steps
+were 0.15 and 0.14 tau at typ, 0.18 and 0.16 at slow_cold, 0.16 and 0.15
+at slow_hot, 0.22 and 0.16 at fast_cold and 0.16 and 0.30 at fast_hot
+(code 3), and every neighbour stayed in 3/16 to 3/8. Each threshold is
+bisected to 0.005 of FS. The 0.1 tau step that R2 asks for is not met
+anywhere. A linear 5-bit trim over a span of 2.11 gives its coarsest steps
+at the low codes that fast silicon takes when hot; at typical silicon,
+1.32 V and 85 C the lower neighbour of code 5 read 0.184 (``make
+trim-crossings``). A trim of equal ratio steps, a sixth bit, or a strobe
+that follows the comparator over temperature would narrow them.

@@ -284,7 +284,20 @@ No trim code at fast_cold and fast_hot (fixed)
    the tail's length (28 um2), and the ten samples then needed codes 21 to
    26 against 23 at typ. Fast silicon at 1.08 V and 0 C then needed just
    over code 31, so the base is 28 units (span 2.11), which moves every
-   code down by three (trim bench runs outside CI, 2026-12-28).
+   code down by three (trim bench runs outside CI, 2026-12-28). The
+   clean-clone CI of 9f43aa4 then chose codes 20 (typ), 8, 12, 10 and 3
+   (fast_hot) and 15 to 26 in the samples, with every threshold and both
+   neighbours in 3/16 to 3/8, and ``make trim-crossings`` chose 5 to 28 at
+   the six crossings, where only the lower neighbour at typical silicon,
+   1.32 V and 85 C fell under 3/16 (0.184).
+
+Trim run voided by a recovered operating point (open)
+   In the CI of 9f43aa4 the trim bench of mismatch sample 1 found no
+   operating point at code 27 with source stepping alone (trouble at the
+   tap2 delay stage's source node, xc.xosc_tap2_n, which floats while tap1
+   is low), took it on ngspice's default path and finished, but the failed
+   attempt's ngspice error in its output made signoff give the run no value.
+   The quick path needs an operating point that does not fail at that node.
 
 Whole converter
 ---------------

@@ -31,7 +31,7 @@ group's 00 band lies.
 | VDD, VSS | supply | 1.08 to 1.32 V. Conversions are valid from about 18 us after VDD and VREF reach their final value, the settling of the VCM and VTOP divider (an estimate, not a run); earlier conversions can return wrong words or no DRDY |
 | VREF | supply | Reference, equal to VDD, a separate pin so that its power can be measured |
 | VINP, VINN | analog in | Differential input, common mode VDD/2, from a 200 ohm source. Full scale is plus or minus VREF |
-| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; up to 407 ns at the trimmed code and 456 ns at code 0 in the codes bench of the CI of ffac9cc) |
+| CLK | in | 1 MHz master clock. High is acquisition (250 ns or more), the falling edge samples, low is conversion (500 ns or more; every conversion of the codes bench of the CI of 9f43aa4 ended 306 ns or more before the next rise) |
 | RST_N | in | Asynchronous reset, active low |
 | TRIM[4:0] | in | Oscillator trim. 0 (00000), the slowest ring and the smallest threshold, is the untrimmed code |
 | DOUT[9:0] | out | Offset binary output word, valid while DRDY is high |
@@ -61,23 +61,20 @@ extracted layout (C only, parallel fingers merged at their own width with
 the kit's multiplier and every extracted parameter kept). The sampler, the
 DAC and the buffers are schematic, and the logic is the RTL, cosimulated
 with the routed clock-to-output delays of its corner. The sign-off figures
-come from the clean-clone run of `bash .ci/run` of commit ffac9cc on
-2026-12-27 (the codes bench at gear, xtrtol 7, reltol 3e-4 and ngspice's
-own vntol of 1 uV, again at xtrtol 3 and reltol 1e-4 for a run that stopped;
-the other benches at reltol 1e-4 and vntol 10 uV), read from its run
-folders, and `signoff/pending` lists every row that is not met, which CI
-prints. The verdicts of that run are SIGNOFF PASS for the decision core and
-SIGNOFF FAIL for the converter, because signoff voided the codes run of
-mismatch sample 2 for the stop that its first try reported; the codes
-bench now converts at xtrtol 7 and the configuration's reltol 1e-4, with
-no second try, and the commits after ffac9cc change that, the documents,
-their plots and the reasons in `signoff/pending`. Apart from that run the
-rows stand as they would under SIGNOFF OPEN: at fast_cold
-(ff, 1.32 V, 0 C) and fast_hot (ff, 1.32 V, 85 C) the model's flag fraction
-is already over one half at code 0, the slowest ring, so the tester
-procedure finds no code and the codes, trim and model benches stop there,
-and the planted DAC fault cannot be counted where its row has no value.
-Every other row is met at every corner.
+come from the clean-clone run of `bash .ci/run` of commit 9f43aa4 on
+2026-12-28 (the codes bench at gear, xtrtol 7, reltol 1e-4 and ngspice's
+own vntol of 1 uV, the other benches at reltol 1e-4 and vntol 10 uV), read
+from its run folders, and `signoff/pending` lists every row that is not met,
+which CI prints. The verdicts of that run are SIGNOFF PASS for the decision
+core and SIGNOFF FAIL for the converter, for two reasons. Rows that the
+circuit change of that commit met at fast_cold and fast_hot (static_corners,
+conversion_end, threshold, dnl, missing_codes, sndr and the DAC fault)
+still stood in `signoff/pending`, and signoff fails a pending row that
+passes; they are removed now. The trim run of mismatch sample 1 met a failed
+operating point on its quick path at code 27, recovered on ngspice's default
+path and finished inside the window, but signoff gave threshold_mismatch no
+value there for the ngspice error in its output, and that row stands in
+`signoff/pending`. Every other row is met at every corner and sample.
 
 The model is fitted once for each corner and mismatch sample in a sign-off
 run, by the first of the codes, trim and model benches that needs it, in
@@ -103,54 +100,45 @@ procedure's code and both neighbours.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot | Samples at typ | Status |
 |---|---|---|---|---|---|---|---|---|
-| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.497 | | | | | | met |
-| static_corners (LSB) | 2 | 0.497 | 0.474 | 0.543 | no code | no code | | missed at fast_cold and fast_hot (pending) |
-| static_mismatch (LSB) | 2 | | | | | | 0.509, 0.765, 0.017 | met |
-| conversion_end, worst margin to CLK rise (ns) | 0 or more | 394.2 | 294.5 | 323.5 | no code | no code | 397.7, 406.2, 386.5 | missed at fast_cold and fast_hot (pending) |
-| power, analog plus routed logic at typ (uW) | 60 | 57.68 (19.20 + 38.48) | | | | | 57.75, 57.81, 56.91 | met |
-| offset after the h0 - h correction, printed only (LSB) | | -0.497 | -0.474 | -0.457 | | | -2.509, -0.765, -1.983 | |
-| codes bench trim code, from the procedure | | 15 | 15 | 9 | none | none | 19, 16, 15 | |
-| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.83 | 0.85 | 0.84 | 0.83 | 0.84 | | met on the extracted core |
-| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.216, 0.254, 0.307 | 0.207, 0.243, 0.281 | 0.202, 0.240, 0.284 | no code | no code | 0.239 to 0.275 at the code, 0.204 to 0.322 with neighbours | missed at fast_cold and fast_hot (pending) |
-| trim code from the procedure | 2 to 29 | 15 | 15 | 9 | none (missed) | none (missed) | 19, 16, 15, 13, 23, 17, 13, 17, 18, 12 | trim_range pending |
-| model_agreement, model against core at that code (%) | 15 at typ | 0.74 | 0.26 | 0.26 | | | 0.00 to 1.62 | met at typ |
-| threshold_untrimmed, code 0 (of FS) | printed only | 0.010 | 0.011 | 0.037 | | | 0.003 to 0.017 | |
-| alpha | | 0.967 | 0.969 | 0.968 | | | 0.967 to 0.968 | |
-| reference_startup, 1 us ramp (us) | 20 | 0.19 | 0.15 | 0.20 | 0.18 | 0.26 | | met (schematic reference) |
-| reference_stability, phase margin (degrees) | 45 | 83.2 | 76.9 | 83.2 | 83.6 | 88.4 | | met (schematic reference) |
+| static_typ, worst code error after the offset (LSB) | 1 at typ | 0.510 | | | | | | met |
+| static_corners (LSB) | 2 | 0.510 | 0.537 | 0.506 | 0.496 | 0.626 | | met |
+| static_mismatch (LSB) | 2 | | | | | | 0.010, 0.254, 0.014 | met |
+| conversion_end, worst margin to CLK rise (ns) | 0 or more | 371.8 | 339.6 | 306.5 | 402.2 | 366.0 | 378.7, 372.1, 368.8 | met |
+| power, analog plus routed logic at typ (uW) | 60 | 57.75 (19.26 + 38.48) | | | | | 57.40, 57.84, 57.29 | met |
+| offset after the h0 - h correction, printed only (LSB) | | -0.490 | -0.463 | -0.494 | -0.496 | -0.374 | 1.990, -0.254, 1.986 | |
+| codes bench trim code, from the procedure | | 20 | 8 | 12 | 10 | 3 | 26, 21, 20 | |
+| oscillator_startup, worst of codes 0 and 31 from all low and all high (periods) | 1 | 0.84 | 0.87 | 0.84 | 0.84 | 0.83 | | met on the extracted core |
+| threshold at the procedure's code and both neighbours (of FS) | 3/16 to 3/8 | 0.210, 0.243, 0.279 | 0.219, 0.263, 0.309 | 0.226, 0.266, 0.309 | 0.215, 0.267, 0.314 | 0.224, 0.263, 0.354 | 0.236 to 0.277 at the code, 0.201 to 0.317 with neighbours | met; sample 1 voided (pending) |
+| trim code from the procedure | 2 to 29 | 20 | 8 | 12 | 10 | 3 | 26, 21, 20, 23, 21, 21, 15, 17, 18, 20 | met |
+| model_agreement, model against core at that code (%) | 15 at typ | 1.80 | 0.24 | 0.24 | 0.23 | 0.71 | 0.00 to 1.99 | met at typ |
+| threshold_untrimmed, code 0 (of FS) | printed only | 0.003 | 0.049 | 0.021 | 0.022 | 0.143 | 0.000 to 0.006 | |
+| alpha | | 0.967 | 0.969 | 0.968 | 0.966 | 0.966 | 0.967 to 0.968 | |
+| reference_startup, 1 us ramp (us) | 20 | 0.20 | 0.15 | 0.21 | 0.20 | 0.27 | | met (schematic reference) |
+| reference_stability, phase margin (degrees) | 45 | 83.9 | 77.3 | 83.8 | 84.3 | 89.2 | | met (schematic reference) |
 | logic_bench failures / unknown outputs | 0 / 0 | 0 / 0 | | | | | | met (RTL) |
 | flow: route violations, setup and hold slack (ns) | 0, 0, 0 | 0, 0.000, 0.144 | | | | | | met (`make flow` inside the CI) |
-| merge_period, merged ring against the fingers at code 21 (%) | 1 at typ | 0.010 | | | | | | met |
-| merge_threshold, merged G3 half-width against the fingers at code 17 (%) | 2 at typ | 0.705 (0.3572 against 0.3547) | | | | | | met |
+| merge_period, merged ring against the fingers (%) | 1 at typ | 0.007 | | | | | | met |
+| merge_threshold, merged G3 half-width against the fingers (%) | 2 at typ | 1.630 (0.1559 against 0.1534) | | | | | | met |
 
-Every figure in the table comes from the clean-clone CI of ffac9cc, read
+Every figure in the table comes from the clean-clone CI of 9f43aa4, read
 from its run folders. The procedure's codes are those of the shared fits of
 that run, and the codes, trim and model benches of each corner and sample
 read the same fit. The offset is taken at code 0 in whole codes and
 corrected by h0 - h, the procedure's estimate of the G3 threshold at the
-two codes, so the words, which sit at code centres, stay up to about 0.75
-LSB from it at the corners. The codes rows of the table were converted
-at reltol 3e-4, except the first run of mismatch sample 2 (xtrtol 3 and
-reltol 1e-4 after a stop at 6.34 us). Rerun at xtrtol 7 and reltol 1e-4,
-the runs of typ, slow_cold, slow_hot and the second run of sample 1 gave
-worst code errors of 0.503, 0.526 and 0.707 LSB at the three corners and
-one code more on several static inputs, the end margins within 1 ns, and
-sample 2's first run gave the words of xtrtol 3 (runs beside each other on
-2026-12-27, outside CI). The reference settles before the supply reaches 90% on the 100
-us ramp, so reference_delay_us is 0 there at every corner. The reference
-start-up is not the macro's wake-up time, which the VCM and VTOP divider
-sets (about 18 us, see VDD in the port table). The ring's enable gating of the wrong polarity moves
-oscillator_startup to 6.6 periods, and the time comparators decoded on their
-own fail logic_bench; both faults are caught. One DAC unit too many in every
-group moves dnl to 1.09 to 1.13 LSB with 33 to 57 missing codes at typ,
-slow_cold, slow_hot and fast_cold (where the faulted DAC lets the procedure
-find code 2), against 0.19 to 0.25 LSB without it, but signoff cannot count
-it as caught, because dnl has no value at fast_cold and fast_hot even without
-it (`signoff/pending`). The tie-pitch fault of the layout fails the
-decision core's DRC. The decision
+two codes, so the words, which sit at code centres, stay up to about 0.63
+LSB from it at the corners. The reference settles before the supply reaches
+90% on the 100 us ramp, so reference_delay_us is 0 there at every corner.
+The reference start-up is not the macro's wake-up time, which the VCM and
+VTOP divider sets (about 18 us, see VDD in the port table). The ring's
+enable gating of the wrong polarity moves oscillator_startup to 6.6
+periods, and the time comparators decoded on their own give 627 failures
+in logic_bench. One DAC unit too many in every group moves dnl to 1.09 to
+1.16 LSB with 37 to 60 missing codes at the five corners, against 0.19 to
+0.28 LSB and none without it. All three faults are caught, and the
+tie-pitch fault of the layout fails the decision core's DRC. The decision
 core's own configuration gave SIGNOFF PASS in the same run: no DRC error,
 an LVS match of the drawn core, and start-up on its extracted netlist
-within 0.85 periods at all five corners.
+within 0.87 periods at all five corners.
 
 ### Block figures
 
@@ -163,33 +151,28 @@ runs named, before the sign-off run. They are not rows of the sign-off.
 | Comparator tau (ns) | | 0.48 | 0.76 | 0.68 | 0.55 | | comparator_delay.sp |
 | Comparator and buffers at 10 decisions/us (uW) | 5 | 4.09 | | | | | comparator_delay.sp |
 | Sampler tracking HD3, full scale at 500 kHz (dBc) | -66 or less | -85.8 | -86.9 | -78.0 | -88.6 | | sampler tracking bench, top-plate gate of 16 and 8 um |
-| Ring period at code 0 / 31 (ns) | 40 or less | 33.08 / 22.72 | 42.45 (missed) / 27.66 | 39.75 / 27.29 | 28.45 / 19.42 | 29.25 / 20.67 | core timing bench, extracted core, `signoff sim benches/blocks.toml core_timing -j 2` on 2026-12-27 |
-| tap3 after ckc at code 0 / 31 (ns) | | 9.49 / 6.63 | 12.44 / 8.29 | 11.65 / 8.17 | 8.10 / 5.59 | 8.34 / 5.95 | the same runs |
-| tap1 after ckc at code 0 / 31 (ns) | | 8.04 / 5.48 | 10.71 / 6.92 | 9.80 / 6.69 | 6.82 / 4.64 | 6.90 / 4.87 | the same runs |
-| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 4.94 / 9.02 | 5.57 / 11.43 | 6.04 / 10.82 | 4.79 / 8.97 | 5.95 / 13.06 | the same runs |
-| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 0.54 | 1.35 | 0.65 | -0.15 (missed) | -1.08 (missed) | the same runs |
-| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.64 | | | | | core timing bench, seeds 1 to 10, `signoff sim benches/blocks.toml core_timing -j 2 --corner typ --samples 10` on 2026-12-27 |
-| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.22 | | | | | the same sample runs |
-| Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | | ring bench, schematic ring with its estimated wire loads and the base of 32 units, `signoff sim benches/blocks.toml ring_period` on 2026-12-25 |
+| Ring period at code 0 / 31 (ns) | 40 or less | 35.25 / 23.94 | 38.38 / 26.10 | 41.36 (missed) / 28.49 | 32.44 / 21.28 | 35.91 / 24.13 | core timing bench, extracted core, `signoff sim benches/blocks.toml core_timing -j 3 --corner typ,slow_cold,slow_hot,fast_cold,fast_hot` on 2026-12-28 |
+| tap3 after ckc at code 0 / 31 (ns) | | 10.14 / 7.02 | 11.31 / 7.91 | 12.15 / 8.58 | 9.25 / 6.15 | 10.28 / 6.98 | the same runs |
+| tap1 after ckc at code 0 / 31 (ns) | | 8.59 / 5.99 | 9.34 / 6.53 | 10.17 / 7.16 | 7.96 / 5.36 | 8.95 / 6.15 | the same runs |
+| Comparator decision time in the core at full scale / 1/4 LSB (ns) | | 4.94 / 8.96 | 5.77 / 11.67 | 6.13 / 10.93 | 4.60 / 8.60 | 5.63 / 13.11 | the same runs |
+| tap1 margin over the full-scale decision time, code 31 (ns) | more than 0 | 1.04 | 0.76 | 1.03 | 0.76 | 0.52 | the same runs |
+| Ring period sigma at code 0, ten samples (%) | 4 or less | 1.45 | | | | | core timing bench, seeds 1 to 10, `signoff sim benches/blocks.toml core_timing -j 4 --corner typ --samples 10` on 2026-12-28 |
+| tap1 margin at code 31, worst of ten samples (ns) | more than 0 | 0.69 | | | | | the same sample runs |
+| Ring and bias reference while running, code 16 (uW) | | 13.4 | 9.5 | 10.0 | 19.2 | | ring bench, schematic ring with its estimated wire loads, the base of 32 units and the single 30 um diode, `signoff sim benches/blocks.toml ring_period` on 2026-12-25, not rerun |
 
 The comparator figures are from the comparator bench with an ideal 1 uA bias.
 The typ column was run with the final comparator, the other three before its
 0.1 pF bias capacitor was added (4.89 ns and 0.46 ns at typ then). The core
-timing rows come from `make blocks` run as the two commands named in the
-table, on the extraction merged with the kit's multiplier (fingers at their
-own width, every extracted parameter kept). The ten samples have a mean
-period of 33.09 ns at code 0, and their least tap1 margin at code 31 is
-0.22 ns (sample 10). The drawn
-wiring slows the ring, so the period at code 0 exceeds its 40 ns budget at
-slow_cold. The codes in use are faster (the
-procedure's codes of the sign-off run are in the results above). At the fast
-corners the comparator's floor is later than at typ while the ring is
-faster, so tap1 at code 31 comes before the full-scale decision there, by
-0.15 ns at fast_cold and 1.08 ns at fast_hot, where tap2 is 0.37 ns early
-too; G1 then returns 00 for the largest inputs at that code
-(`signoff/pending`, tap_margin). At fast_hot, code 31, the comparator left
-one 1/4 LSB input open until ckc fell, so the bench took the reset as that
-decision's time; the 13.06 ns in the table is a decision made at code 0.
+timing rows come from the two commands of `make blocks`, run as named in
+the table, on the extraction merged with the kit's multiplier (fingers at
+their own width, every extracted parameter kept). The period at code 0
+exceeds its 40 ns budget at slow_hot (`signoff/pending`, ring_period); the
+codes in use are faster (the procedure's codes of the sign-off run are in
+the results above). tap1 clears the comparator's decision at full scale at
+code 31, the fastest ring, at every corner. At fast_hot, code 31, the
+comparator left one 1/4 LSB input open until ckc fell, so the bench took
+the reset as that decision's time; the 13.11 ns in the table is a decision
+made at code 0.
 
 The tracking HD3 was -57.2 dBc at slow_cold with a top-plate gate of 8 and
 4 um, where both of its devices sit near threshold at VCM. With the gate
@@ -250,8 +233,8 @@ has the pulse's two stage delays to settle before any other flop reads it.
 ![Decision core layout](doc/decision_core_layout.png)
 
 `layout/decision_core.py` places the kit's PCells one at a time and draws
-the wires of the decision core (`make layout`). The cell is 121.8 by
-293.15 um (35,694 um²), 2.8 pF of it the two MIM caps on the ring's bias
+the wires of the decision core (`make layout`). The cell is 121.76 by
+293.75 um (35,767 um²), 2.8 pF of it the two MIM caps on the ring's bias
 line nbias in the bottom row. The ring is folded as stages 0, 6, 1, 5, 2, 4
 and 3 in two facing rows, so every stage, the return to stage 0 included,
 drives a wire of the same length, and every ring node carries the same
@@ -260,7 +243,9 @@ dummies, and the comparator and both time comparators are drawn as mirror
 images about one axis with their wiring mirrored too, the three inverters of
 each comparator buffer and the strobe's three-input driver included (the
 driver's middle device sits on the axis). The reference, base
-and trim DAC units sit in arrays with dummies at the ends. The kit's DRC
+and trim DAC units sit in arrays with dummies at the ends, and the ring's
+starving diode, its feed to the p side and the comparator's tail diode are
+stacks of equal devices at the length of the devices they mirror into. The kit's DRC
 deck (through signoff) finds no error, LVS matches, and `make rules`
 measures the space beside wide metal, which that deck does not hold. The
 20 um distance from N+ outside a well to a substrate tie (LU.b) is held by
@@ -318,24 +303,20 @@ runs the tester procedure (`siltrimsar/procedure.py`) on the model for the
 code, and prints the model rows at that code. Each group's threshold is the
 level that decides exactly at its strobe, over the full scale of the group's
 last stage (alpha VREF/8, /64 and /512); a group over-ranges at 1/2. From
-the model bench of the clean-clone CI of ffac9cc, on the fits shared with
+the model bench of the clean-clone CI of 9f43aa4, on the fits shared with
 the codes and trim benches:
 
-| Figure | typ | slow_cold | slow_hot |
-|---|---|---|---|
-| procedure's code | 15 | 15 | 9 |
-| DNL (LSB) / missing codes | 0.188 / 0 | 0.250 / 0 | 0.250 / 0 |
-| SNDR at Nyquist, noise an estimate (dB) | 61.21 | 61.27 | 60.80 |
-| comparisons a conversion, uniform input | 9.50 | 9.58 | 9.54 |
-| G1 / G2 / G3 threshold (of its last stage's FS) | 0.029 / 0.052 / 0.255 | 0.022 / 0.036 / 0.243 | 0.031 / 0.049 / 0.240 |
-| tap1 / tap2 / tap3 (ns) | 6.48 / 7.45 / 7.73 | 8.35 / 9.69 / 9.83 | 8.51 / 9.82 / 10.20 |
-| tau (ns) / floor (ns) | 0.563 / 5.10 | 0.831 / 5.62 | 0.775 / 6.15 |
-| apertures outp / outn (ps) | 84.6 / 73.4 | 136.1 / 133.2 | 138.2 / 131.1 |
-| comparator noise, .noise estimate (uV rms) | 228.7 | 206.4 | 276.0 |
-
-At fast_cold and fast_hot the flag fraction is already 0.530 and 1.000 at
-code 0, so the procedure finds no code and the model bench gives no figure
-there (`signoff/pending`).
+| Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| procedure's code | 20 | 8 | 12 | 10 | 3 |
+| DNL (LSB) / missing codes | 0.250 / 0 | 0.219 / 0 | 0.219 / 0 | 0.188 / 0 | 0.281 / 0 |
+| SNDR at Nyquist, noise an estimate (dB) | 61.21 | 61.13 | 60.86 | 61.33 | 61.05 |
+| comparisons a conversion, uniform input | 9.55 | 9.49 | 9.50 | 9.54 | 9.56 |
+| G1 / G2 / G3 threshold (of its last stage's FS) | 0.024 / 0.040 / 0.247 | 0.031 / 0.051 / 0.262 | 0.031 / 0.050 / 0.265 | 0.016 / 0.035 / 0.267 | 0.014 / 0.034 / 0.265 |
+| tap1 / tap2 / tap3 (ns) | 6.58 / 7.56 / 7.73 | 8.24 / 9.59 / 9.94 | 8.56 / 9.89 / 10.21 | 6.69 / 7.66 / 7.72 | 8.53 / 9.71 / 9.76 |
+| tau (ns) / floor (ns) | 0.556 / 5.08 | 0.831 / 5.84 | 0.786 / 6.24 | 0.655 / 4.81 | 0.878 / 5.96 |
+| apertures outp / outn (ps) | 72.9 / 77.8 | 133.8 / 131.0 | 139.7 / 138.4 | 55.1 / 56.9 | 53.8 / 56.9 |
+| comparator noise, .noise estimate (uV rms) | 226.9 | 208.9 | 276.4 | 204.7 | 273.9 |
 
 The first group's threshold stays small because tap1 clears the
 comparator's floor at the procedure's code, so G1 rarely skips, and most of
@@ -355,12 +336,11 @@ read. In the CI run of 9e66fdc, before this, the trim bench read
 the band with the ring running on and the model took its apertures from a
 bisection through the fitted law; the two then differed by 23 to 36% at
 slow_hot and fast_cold (Design failures, "Procedure's code misses the
-threshold at two corners"). In the CI run of ffac9cc they agree
-within 0.74% at typ, 0.26% at slow_cold and slow_hot and 1.62% or less in
-the ten mismatch samples, where the threshold at the procedure's code and
-both neighbours lies in 3/16 to 3/8 (0.202 to 0.322 of FS). At fast_cold and fast_hot the
-procedure finds no code, and the threshold row is missed there
-(`signoff/pending`). These agreements still rest on apertures read at the band of
+threshold at two corners"). In the CI run of 9f43aa4 they agree
+within 1.80% at typ, 0.24% or less at the other corners and 1.99% or less
+in the ten mismatch samples, and the threshold at the procedure's code and
+both neighbours lies in 3/16 to 3/8 at every corner (0.210 to 0.354 of FS)
+and sample (0.201 to 0.317). These agreements still rest on apertures read at the band of
 the code that the model chooses, so they cannot show an error in the
 fitted law itself (design review case D1). The apertures of the time
 comparator bench below are the block figures that are to replace them.
@@ -375,7 +355,8 @@ reads the extracted core's G3 band at 0 and 85 C (1.2 V) and at 1.08 and
 The model is fitted to each run's own blocks, so its threshold at the held
 code is its prediction there. It is not a CI run and no row of the locked
 files. From `make trim-hold` on the working tree of 2026-12-27, on the
-extraction merged with the kit's multiplier, code 15 held (the model bench
+extraction merged with the kit's multiplier, before the ring's starving
+diode and the comparator's tail diode were stacked (not rerun since), code 15 held (the model bench
 at typ in that run chose 15, at a flag fraction of 0.509):
 
 | Condition | Core threshold at code 15 (of FS) | Model at code 15 | Procedure's own code there |
@@ -423,9 +404,9 @@ strobe is low, so a late comparator can only turn a decided digit into 00,
 which the groups' redundancy absorbs.
 
 `make flow` runs the stock OpenROAD flow on the logic (`flow/`), clocked by
-ck_int at 18.0 ns, 7% under the ring's fastest period over all corners and
-codes on the extracted core (19.42 ns at fast_cold, code 31, core timing
-bench) to cover its mismatch (1.64% sigma at code 0), with a pulse of two
+ck_int at 18.0 ns, 15% under the ring's fastest period over all corners and
+codes on the extracted core (21.28 ns at fast_cold, code 31, core timing
+bench) to cover its mismatch (1.45% sigma at code 0), with a pulse of two
 stage delays, the slow and fast Liberty and a 5% derate. The port budgets
 count ring stage delays of 1.29 ns: tcp and tcn are taken at their rail
 1.50 ns before the rise that captures them, 0.3 ns under the least margin
@@ -509,6 +490,30 @@ here missed its budget.
 | Start-up on the extracted core, worst of codes 0 and 31 (periods) | 1 | 0.86 | 0.85 | 0.82 |
 | Reference delay, 1 us ramp (us) / phase margin (degrees) | 20 / 45 | 0.14 / 77.1 | 0.17 / 81.9 | 0.32 / 89.8 |
 
+The ring, start-up and reference rows above come from before the ring's
+starving diode and the comparator's tail diode were stacked, and were not
+rerun since.
+
+`make trim-crossings` runs the trim bench on the extracted core at the six
+crossings of supply and temperature that the ranges allow, with the
+corner's own passives, side by side. The figures below are from that run
+on 9f43aa4 on 2026-12-28 (runs in build/signoff/blocks.sim.trim_crossings).
+
+| Crossing | Trim code | Threshold at the code and both neighbours (of FS) | Untrimmed, code 0 (of FS) | Model against core (%) |
+|---|---|---|---|---|
+| fast, 1.08 V, 85 C, fast passives | 12 | 0.228, 0.275, 0.303 | 0.030 | 0.68 |
+| typical, 1.32 V, 85 C | 5 | 0.184 (missed), 0.229, 0.283 | 0.068 | 0.27 |
+| slow, 1.32 V, 85 C, slow passives | 12 | 0.226, 0.269, 0.318 | 0.014 | 0.70 |
+| fast, 1.08 V, 0 C, fast passives | 28 | 0.224, 0.254, 0.280 | 0.001 | 0.74 |
+| typical, 1.08 V, 0 C | 25 | 0.214, 0.243, 0.273 | 0.002 | 1.29 |
+| slow, 1.32 V, 0 C, slow passives | 21 | 0.207, 0.245, 0.284 | 0.002 | 0.26 |
+
+The procedure finds a code inside 3/16 to 3/8 at every crossing. At
+typical silicon, 1.32 V and 85 C the lower neighbour of code 5 reads 0.184,
+under 3/16 by less than the bisection's 0.005 of FS, because a step near the
+bottom of the span is 0.22 tau there. Together with the five corners, whose
+codes run from 3 (fast_hot) to 20 (typ), the codes needed lie in 3 to 28.
+
 ## Building and testing
 
 The project needs these tools, which the machine image provides: ngspice 45
@@ -582,33 +587,26 @@ Run the sign-off as CI does:
 
 ## CI times
 
-The clean-clone run of `bash .ci/run` of commit ffac9cc on 8 cores on
-2026-12-27, on an otherwise idle machine, took 103.6 minutes and 620
-core-minutes of CPU time (user plus system of the whole run,
-`/usr/bin/time`). The decision core's configuration ran on one core beside
-the converter's on seven. Times of its runs, each from its first file to
-its last:
+The clean-clone run of `bash .ci/run` of commit 9f43aa4 on 8 cores on
+2026-12-28 took 132.7 minutes and 825 core-minutes of CPU time (user plus
+system of the whole run, `/usr/bin/time`), but six trim runs at nice 19 and
+the core timing runs went beside it for its whole length, so these figures
+are not those of CI alone. The last run on an otherwise idle machine, of
+ffac9cc with the codes bench at reltol 3e-4, took 103.6 minutes and 620
+core-minutes. The decision core's configuration ran on one core beside the
+converter's on seven. Times of the runs of 9f43aa4, each from its first
+file to its last:
 
 | Run | Time |
 |---|---|
-| build, flow and tests | 7 minutes |
-| decision core configuration, DRC, LVS, five start-up runs one after another and its fault | 56 minutes |
-| codes, typ / slow_cold / slow_hot, each with its model fit (about 11 minutes) | 44 / 41 / 40 minutes |
-| codes, mismatch samples 1 / 2 / 3 | 41 / 70 / 41 minutes |
-| codes, fast_cold and fast_hot, stopped when the fit found no code | 12 and 9 minutes |
-| trim, corners and samples 1 to 3, on the fits of the codes runs | 8 to 11 minutes each |
-| trim, samples 4 to 10, each with its model fit | 14 to 21 minutes each |
+| build, flow and tests | 8 minutes |
+| decision core configuration, DRC, LVS, five start-up runs one after another and its fault | 73 minutes |
+| codes, each corner and the three mismatch samples, each with its model fit (about 9 to 12 minutes) | 64 to 67 minutes each, all eight side by side |
+| trim, corners and samples 1 to 3, on the fits of the codes runs | 6 to 8 minutes each |
+| trim, samples 4 to 10, each with its model fit | 19 to 25 minutes each |
 | model, each corner, on the shared fits | under a minute |
-| merge | 9 minutes |
-| planted faults, side by side | 19 minutes, most of it the DAC fault's five model fits |
-
-Sample 2's codes run took 70 minutes because its first run stopped with a
-timestep too small at xtrtol 7 and reltol 3e-4 and was run again at xtrtol
-3; signoff voided that run for the stop that it reported, so the verdict
-of that run was SIGNOFF FAIL, and the codes bench no longer runs again
-after a stop (failure log, "CI ran past its 120 minutes"). At xtrtol 7 and reltol 1e-4 a codes run costs about a third more
-iterations than at reltol 3e-4 (about 21,000 a conversion against 15,400),
-and no whole CI run has been timed with it.
+| merge | 14 minutes |
+| planted faults, side by side | 33 minutes, most of it the DAC fault's five model fits |
 
 The whole run is over its aim of 240 core-minutes; `ci_time` in
 `signoff/pending` keeps the figures. About 70% of a codes conversion's time
