@@ -35,8 +35,8 @@ DELAY_SOURCES = 3
 # devices at the ring sources' own length, so the ring-to-DAC ratio holds over
 # corners. A single 30 um diode against the 1 um sources gave a ratio of 15.7
 # at slow_cold and 29.9 at fast_hot (operating point), which the trim could not
-# span. The feed stack is shorter than the diode, so pbias carries 22/15 of
-# the DAC current.
+# span. The feed stack is the shorter, so pbias carries DIODE_STACK/FEED_STACK
+# of the DAC current.
 DIODE_STACK = 22
 FEED_STACK = 15
 STACK_N = (1.5, 1.0)
@@ -197,7 +197,8 @@ def bias():
 
     lines += ["", "* starving mirrors for the ring"]
     lines += stack("Nbias", "nbias", DIODE_STACK, "a source's length, so the ratio holds over corners")
-    lines += stack("Nfeed", "pbias", FEED_STACK, "22/15 of the DAC current into pbias, so rise and fall currents keep their ratio")
+    lines += stack("Nfeed", "pbias", FEED_STACK, f"{DIODE_STACK}/{FEED_STACK} of the DAC current into pbias, "
+                   "so rise and fall currents keep their ratio")
     for half in ("a", "b"):
         lines.append(f"XCnb{half} nbias vss cap_cmim w={NBIAS_CAP[0]:g}u l={NBIAS_CAP[1]:g}u"
                      + (" ; two of about 1.4 pF: hold nbias through the ring's kicks after enable, "

@@ -760,11 +760,13 @@ def main():
     logic_n = logic_row("N", logic[:split]) + sources + logic_row("N", logic[split:])
     logic_p = logic_row("P", logic) + whole(*[f"osc.MPw{bit}" for bit in range(5)])
 
-    # long-channel bias devices
-    stacks = sorted((name for name in devices if re.fullmatch(r"osc\.MN(bias|feed)\d+", name)),
-                    key=lambda name: (name[6:10], int(name[10:])))
-    bias_n = whole(*stacks, "osc.ref.MNvgs", "osc.ref.MNfollow", "osc.ref.MNsense", "osc.ref.MNkick",
-                   "cmp.MB0", "cmp.MB1", "cmp.MB2", "cmp.MB3")
+    # bias devices, the series stacks in the order of their steps
+    def stack(prefix):
+        steps = [name for name in devices if re.fullmatch(re.escape(prefix) + r"\d+", name)]
+        return sorted(steps, key=lambda name: int(name[len(prefix):]))
+
+    bias_n = whole(*stack("osc.MNbias"), *stack("osc.MNfeed"), "osc.ref.MNvgs", "osc.ref.MNfollow",
+                   "osc.ref.MNsense", "osc.ref.MNkick", *stack("cmp.MB"))
     bias_p = whole("osc.MPbias", "osc.ref.MPstart")
 
     # unit arrays: the reference and its copies at l = 1 um, base and trim DAC at l = 3 um
