@@ -385,12 +385,14 @@ the matching row stands in ``signoff/pending``.
        18 us from the supplies to the first valid conversion, an estimate
        from the divider's time constant, not a run.
    * - D9
-     - Sign-off takes 503 to 570 core-minutes, so a 2-core machine would
-       take over 4 hours.
+     - Sign-off takes 742 core-minutes with all five corners converting
+       (clean-clone CI of 21b5ce5), so a 2-core machine would take over 6
+       hours.
      - serious
      - One fit per corner and sample, read by the codes, trim and model
        benches; codes conversions in two runs side by side at xtrtol 7;
-       fewer sweep periods and band reads in a fit.
+       fewer sweep periods and band reads in a fit; the DAC fault judged
+       at typ alone (dnl_typ), one fit in place of five.
      - README table of CI times; ``ci_time`` stands in ``signoff/pending``
        while the aim is missed.
    * - D10

@@ -479,6 +479,24 @@ CI ran past its 120 minutes
    trim and model benches read G3 decision times on the core alone with a
    largest step of 0.1 ns and keep their control.
 
+CI ran past its 120 minutes with every corner converting
+   The landing run of e739231 did not end within its 7200 s. Once the
+   trim span reached fast_cold and fast_hot, their codes, trim and model
+   runs converted in full, where before they stopped when the procedure
+   found no code: two more codes runs of about 55 core-minutes each and
+   two more trim runs. The planted faults run after every row, and the
+   faulted DAC's copy fitted the model at all five corners of the dnl
+   row, two fits at a time, since signoff shares its runs among the three
+   faults: in the clean-clone run of 9f43aa4 the rows took 97 minutes and
+   the faults 33 more, most of it on two of the eight cores. The DAC fault
+   is now judged on an own row, dnl_typ, the dnl row's figure and limit at
+   the typical corner, so its copy fits the model once.
+   The clean-clone run of 21b5ce5 on an otherwise idle 8-core machine
+   then took 102.7 minutes and 742 core-minutes: the rows 93 minutes and
+   the faults 8, with the same figures as the run of 9f43aa4. It is still
+   over the aim of 240 core-minutes (ci_time stays pending), and its
+   margin to 120 minutes on a machine like this one is about 17 minutes.
+
 Decoder and pin buffers evaluated at every time point
    Every transistor is evaluated at every Newton iteration, and the DAC
    decoder (216 transistors of AND, NOR and inverter cells) and the five

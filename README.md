@@ -61,20 +61,18 @@ extracted layout (C only, parallel fingers merged at their own width with
 the kit's multiplier and every extracted parameter kept). The sampler, the
 DAC and the buffers are schematic, and the logic is the RTL, cosimulated
 with the routed clock-to-output delays of its corner. The sign-off figures
-come from the clean-clone run of `bash .ci/run` of commit 9f43aa4 on
+come from the clean-clone run of `bash .ci/run` of commit 21b5ce5 on
 2026-12-28 (the codes bench at gear, xtrtol 7, reltol 1e-4 and ngspice's
 own vntol of 1 uV, the other benches at reltol 1e-4 and vntol 10 uV), read
 from its run folders, and `signoff/pending` lists every row that is not met,
 which CI prints. The verdicts of that run are SIGNOFF PASS for the decision
-core and SIGNOFF FAIL for the converter, for two reasons. Rows that the
-circuit change of that commit met at fast_cold and fast_hot (static_corners,
-conversion_end, threshold, dnl, missing_codes, sndr and the DAC fault)
-still stood in `signoff/pending`, and signoff fails a pending row that
-passes; they are removed now. The trim run of mismatch sample 1 met a failed
-operating point on its quick path at code 27, recovered on ngspice's default
-path and finished inside the window, but signoff gave threshold_mismatch no
-value there for the ngspice error in its output, and that row stands in
-`signoff/pending`. Every other row is met at every corner and sample.
+core and SIGNOFF OPEN for the converter: the trim run of mismatch sample 1
+met a failed operating point on its quick path at code 27, recovered on
+ngspice's default path and finished inside the window, but signoff gave
+threshold_mismatch no value there for the ngspice error in its output, and
+that row stands in `signoff/pending`. Every other row is met at every
+corner and sample. The circuit is that of 9f43aa4, whose clean-clone run
+gave the same figures.
 
 The model is fitted once for each corner and mismatch sample in a sign-off
 run, by the first of the codes, trim and model benches that needs it, in
@@ -121,7 +119,8 @@ procedure's code and both neighbours.
 | merge_threshold, merged G3 half-width against the fingers (%) | 2 at typ | 1.630 (0.1559 against 0.1534) | | | | | | met |
 
 Every figure in the table comes from the clean-clone CI of 9f43aa4, read
-from its run folders. The procedure's codes are those of the shared fits of
+from its run folders; the clean-clone CI of 21b5ce5, on the same circuit,
+gave the same figures. The procedure's codes are those of the shared fits of
 that run, and the codes, trim and model benches of each corner and sample
 read the same fit. The offset is taken at code 0 in whole codes and
 corrected by h0 - h, the procedure's estimate of the G3 threshold at the
@@ -132,9 +131,11 @@ The reference start-up is not the macro's wake-up time, which the VCM and
 VTOP divider sets (about 18 us, see VDD in the port table). The ring's
 enable gating of the wrong polarity moves oscillator_startup to 6.6
 periods, and the time comparators decoded on their own give 627 failures
-in logic_bench. One DAC unit too many in every group moves dnl to 1.09 to
-1.16 LSB with 37 to 60 missing codes at the five corners, against 0.19 to
-0.28 LSB and none without it. All three faults are caught, and the
+in logic_bench. One DAC unit too many in every group moves dnl at typ to
+1.156 LSB with 55 missing codes, against 0.250 LSB and none without it
+(the fault is judged on dnl_typ, the dnl row at typ alone; the run of
+9f43aa4, which judged it at all five corners, read 1.09 to 1.16 LSB there).
+All three faults are caught, and the
 tie-pitch fault of the layout fails the decision core's DRC. The decision
 core's own configuration gave SIGNOFF PASS in the same run: no DRC error,
 an LVS match of the drawn core, and start-up on its extracted netlist
@@ -587,26 +588,28 @@ Run the sign-off as CI does:
 
 ## CI times
 
-The clean-clone run of `bash .ci/run` of commit 9f43aa4 on 8 cores on
-2026-12-28 took 132.7 minutes and 825 core-minutes of CPU time (user plus
-system of the whole run, `/usr/bin/time`), but six trim runs at nice 19 and
-the core timing runs went beside it for its whole length, so these figures
-are not those of CI alone. The last run on an otherwise idle machine, of
-ffac9cc with the codes bench at reltol 3e-4, took 103.6 minutes and 620
-core-minutes. The decision core's configuration ran on one core beside the
-converter's on seven. Times of the runs of 9f43aa4, each from its first
-file to its last:
+The clean-clone run of `bash .ci/run` of commit 21b5ce5 on 8 cores on
+2026-12-28, on an otherwise idle machine, took 102.7 minutes and 742
+core-minutes of CPU time (user plus system of the whole run,
+`/usr/bin/time`). The landing run of the commit before it did not end
+within its 120 minutes, and the run of 9f43aa4, with side runs beside it,
+took 132.7 minutes: both judged the planted DAC fault at five corners,
+after every row, two model fits at a time (failure log, "CI ran past its
+120 minutes with every corner converting"). The decision core's
+configuration ran on one core beside the converter's. Times of the runs of
+21b5ce5, each from its first file to its last:
 
 | Run | Time |
 |---|---|
-| build, flow and tests | 8 minutes |
-| decision core configuration, DRC, LVS, five start-up runs one after another and its fault | 73 minutes |
-| codes, each corner and the three mismatch samples, each with its model fit (about 9 to 12 minutes) | 64 to 67 minutes each, all eight side by side |
-| trim, corners and samples 1 to 3, on the fits of the codes runs | 6 to 8 minutes each |
-| trim, samples 4 to 10, each with its model fit | 19 to 25 minutes each |
+| build, flow and tests | 2 minutes |
+| decision core configuration, DRC, LVS, five start-up runs one after another and its fault | 61 minutes |
+| codes, each corner and the three mismatch samples, each with its model fit (8 to 14 minutes) | 60 to 65 minutes each, all eight side by side |
+| trim, corners and samples 1 to 3, on the fits of the codes runs | 7 to 9 minutes each |
+| trim, samples 4 to 10, each with its model fit | 18 to 22 minutes each |
 | model, each corner, on the shared fits | under a minute |
-| merge | 14 minutes |
-| planted faults, side by side | 33 minutes, most of it the DAC fault's five model fits |
+| merge | 13 minutes |
+| the converter's rows in all | 93 minutes |
+| planted faults, side by side, after the rows | 8 minutes, most of it the DAC fault's one model fit |
 
 The whole run is over its aim of 240 core-minutes; `ci_time` in
 `signoff/pending` keeps the figures. About 70% of a codes conversion's time
