@@ -297,7 +297,13 @@ Trim run voided by a recovered operating point (open)
    tap2 delay stage's source node, xc.xosc_tap2_n, which floats while tap1
    is low), took it on ngspice's default path and finished, but the failed
    attempt's ngspice error in its output made signoff give the run no value.
-   The quick path needs an operating point that does not fail at that node.
+   The CI of 21b5ce5, on the same circuit, met the same failure in the
+   same run. From a fresh ngspice on that run's core deck, source stepping
+   alone found the point at code 27 at ten levels of that run, with the
+   G1 and G3 selects (2026-12-28), so the failure depends on what the
+   earlier runs of the shared ngspice leave behind, not on the level
+   alone. The quick path needs an operating point that does not fail at
+   that node.
 
 Whole converter
 ---------------
