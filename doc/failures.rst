@@ -489,8 +489,8 @@ CI ran past its 120 minutes with every corner converting
    The landing run of e739231 did not end within its 7200 s. Once the
    trim span reached fast_cold and fast_hot, their codes, trim and model
    runs converted in full, where before they stopped when the procedure
-   found no code: two more codes runs of about 55 core-minutes each and
-   two more trim runs. The planted faults run after every row, and the
+   found no code: two more codes runs (60 to 65 minutes each beside the
+   others in the run of 21b5ce5) and two more trim runs. The planted faults run after every row, and the
    faulted DAC's copy fitted the model at all five corners of the dnl
    row, two fits at a time, since signoff shares its runs among the three
    faults: in the clean-clone run of 9f43aa4 the rows took 97 minutes and

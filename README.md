@@ -593,9 +593,10 @@ The clean-clone run of `bash .ci/run` of commit 21b5ce5 on 8 cores on
 core-minutes of CPU time (user plus system of the whole run,
 `/usr/bin/time`). The landing run of the commit before it did not end
 within its 120 minutes, and the run of 9f43aa4, with side runs beside it,
-took 132.7 minutes: both judged the planted DAC fault at five corners,
-after every row, two model fits at a time (failure log, "CI ran past its
-120 minutes with every corner converting"). The decision core's
+took 132.7 minutes: both were configured to judge the planted DAC fault
+at five corners, after every row, which the run of 9f43aa4 did two model
+fits at a time (failure log, "CI ran past its 120 minutes with every
+corner converting"). The decision core's
 configuration ran on one core beside the converter's. Times of the runs of
 21b5ce5, each from its first file to its last:
 
